@@ -1,0 +1,33 @@
+# MENOS main job: netlists and layouts from the committed sizes file
+PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+SIZES := cells/ota_sizes.toml
+
+.PHONY: all sizes netlist layout extract test signoff clean
+
+all: netlist layout
+
+# Resizing rewrites the committed sizes file, so it is not part of the main job
+sizes:
+	$(PYTHON) -m menos sizes
+
+netlist: cells/ota.spice
+
+cells/ota.spice: $(SIZES) menos/templates/ota.spice.j2 menos/netlist.py menos/sizes.py
+	$(PYTHON) -m menos netlist
+
+layout: build/gds/ota.gds
+
+build/gds/ota.gds: $(SIZES) menos/layout/ota.py menos/layout/pcells.py menos/sizes.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) -m menos.layout.ota
+
+test:
+	$(PYTHON) -m pip install -q -e ".[test]"
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run signoff/channel.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,34 @@
+"""Sized netlists rendered from Jinja2 templates."""
+
+from pathlib import Path
+
+from . import ROOT, sizes
+from .sizes import OTA_DEVICES
+
+TEMPLATES = Path(__file__).with_name("templates")
+
+
+def _environment():
+    # Imported here so the layout, run by the kit's Python without Jinja2, can import this module
+    import jinja2
+
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def device_card(entry):
+    return f"{entry['model']} w={entry['w']:g}u l={entry['l']:g}u ng={entry['ng']}"
+
+
+def render_ota(sizes_path, out_path=None):
+    sizes_path = Path(sizes_path)
+    devices, _ = sizes.read(sizes_path, required=OTA_DEVICES)
+    try:
+        shown = sizes_path.resolve().relative_to(ROOT)
+    except ValueError:
+        shown = sizes_path.name
+    text = _environment().get_template("ota.spice.j2").render(
+        sizes=shown, dev=lambda name: device_card(devices[name]))
+    if out_path is not None:
+        Path(out_path).write_text(text)
+    return text

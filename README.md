@@ -1,0 +1,55 @@
+# MENOS
+
+MENOS (Modulator Equation-driven Noise and Offset Sizer) sizes the column readout of a pitch-matched,
+charge-output CCD in IHP SG13G2 at 3.3 V. Each channel is a charge-sensitive amplifier followed by two
+first-order switched-capacitor sigma-delta modulators (high gain and low gain) that do correlated
+multiple sampling. MENOS turns a channel specification (specs/channel.toml) into sized netlists of
+sg13_hv_nmos, sg13_hv_pmos and cap_cmim devices, draws their layouts with KLayout and the kit's PCells,
+and signs them off.
+
+This release holds the integrator OTA of the modulator: a folded cascode with an NMOS input pair,
+sized by a first hand calculation for the high-gain integrator, with its netlist, layout and
+open-loop bench.
+
+## Getting started
+
+On a fresh machine with the tools below, two commands are needed:
+
+```
+make          # netlists and layouts from the committed sizes file
+make test     # installs the Python dependencies and runs pytest
+```
+
+`make sizes` reruns the first-cut sizing from specs/channel.toml and rewrites cells/ota_sizes.toml,
+the one sizes file that both the netlist template and the layout generator read.
+
+## Tools
+
+| tool | use |
+|---|---|
+| Python 3.11 with numpy, scipy, pandas, jinja2, spicelib, optuna, matplotlib, pytest | the package and its tests |
+| ngspice 45 with the kit's .spiceinit | benches and the first-cut device probe |
+| KLayout 0.30 (klayout.db in `$PYTHON_EXE`) and the kit's SG13_dev PCells | layouts |
+| Magic and Netgen | extraction and LVS, run by signoff |
+| the ihp-sg13g2 kit under `$PDK_ROOT` | models, PCells and rule decks |
+| `signoff` | the sign-off of the project |
+
+The sign-off is the command `signoff`, run as `signoff run signoff/channel.toml`. Its last line is
+the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed in signoff/pending, which holds every figure, cell and fault of the specification not met or
+not built yet.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| menos/ | the Python package |
+| specs/ | channel specifications, the default one included |
+| cells/ | the sizes file and the sized netlists generated from it |
+| benches/ | ngspice decks for signoff and the device probe |
+| signoff/ | channel.toml, the locked limits copy, pending |
+| doc/ | design review, CI budget |
+| tests/ | pytest suites, tests/cases (inputs we wrote) |
+
+CI runs `.ci/run`, which builds every netlist and layout from source, runs `make test`, runs
+`signoff run signoff/channel.toml` whole and prints signoff/pending.
