@@ -8,7 +8,7 @@ integrator_cost HG switched-capacitor integrator around the OTA, 8 MHz, for the 
 * Transient settings. The maximum step is tied to the phase (62.5 ns / 50 = 1.25 ns), the clock edges
 * are breakpoints, and there are no noise sources. The solver is the default one (Sparse); ci_cost.py
 * adds ".option klu" for its KLU runs.
-.option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6
+.option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 noinit
 
 * transmission gate with its local clock inverter
 .subckt tgate a b on vdd vss
@@ -30,9 +30,11 @@ iref vdd ibias {iref}
 vin vin 0 pulse({vcm} {vcm+step} 499n 1n 1n 499n 1u)
 
 * phases: 2 ns gaps at each edge, the early ones fall 1 ns before the delayed ones
-vp1e p1e 0 pulse(0 {vdd} 2n 0.5n 0.5n 57n 125n)
+* Phase 1 and the reset start high, so every capacitor node has a DC path in the operating point
+* (KLU fails on the floating nodes otherwise). Later phase 1 pulses run from 2.5 ns to 59.5 ns.
+vp1e p1e 0 pulse({vdd} 0 59.5n 0.5n 0.5n 67n 125n)
 vp2e p2e 0 pulse(0 {vdd} 64.5n 0.5n 0.5n 57n 125n)
-vp1d p1d 0 pulse(0 {vdd} 2n 0.5n 0.5n 58n 125n)
+vp1d p1d 0 pulse({vdd} 0 60.5n 0.5n 0.5n 66n 125n)
 vp2d p2d 0 pulse(0 {vdd} 64.5n 0.5n 0.5n 58n 125n)
 
 * INV is high in cycles 4 to 7 and swaps phi_A and phi_B; it changes while both are low
@@ -46,7 +48,7 @@ bdp dp 0 v = v(pb)*v(code)
 bdn dn 0 v = v(pb)*(1 - v(code))
 
 * integrator reset in the first phase of every 8th cycle
-vrst rst 0 pulse(0 {vdd} 2n 0.5n 0.5n 57n 1u)
+vrst rst 0 pulse({vdd} 0 59.5n 0.5n 0.5n 942n 1u)
 
 * sampling capacitor
 xss1 vin as pa vdd vss tgate

@@ -1,0 +1,237 @@
+CI budget
+=========
+
+CI must end within 60 minutes, and we plan it for 2 cores. Nearly all of its CPU time goes into the
+transient benches of the channel, so every bench and fault gets its allowance from one number, the
+CPU time that ngspice needs per simulated microsecond. The plan (MENOS architecture, section CI
+budget) assumed 2.5 s per microsecond for the extracted channel. This page holds the measured rate
+on one switched-capacitor integrator of the HG modulator and what it does to the budget.
+
+The integrator bench
+--------------------
+
+benches/integrator_cost.sp is a plain ngspice deck of one HG integrator built around the OTA cell.
+It runs the modulator timing with a fixed DAC code instead of the comparator, so it costs what the
+switched-capacitor part of a conversion costs, without the comparator and the clock logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - part
+     - in the deck
+   * - clock
+     - 8 MHz, phases of 62.5 ns with gaps of about 2 ns at each edge. phi1e and phi2e fall 1 ns
+       before phia and phib, and INV swaps phia and phib in cycles 4 to 7.
+   * - capacitors
+     - cap_cmim with mm_ok=1, sampling 0.9 pF, DAC 0.6 pF, feedback 0.9 pF, load 0.2 pF
+   * - DAC
+     - vrefp = 2.05 V in even cycles, vrefn = 1.25 V in odd cycles
+   * - reset
+     - across the feedback capacitor, closed in phase 1 of every 8th cycle
+   * - switches
+     - 10 transmission gates, each with its local clock inverter (40 sg13_hv devices)
+   * - input
+     - vcm = 1.65 V in cycles 0 to 3, vcm + 0.2 V in cycles 4 to 7
+   * - corner
+     - mos_tt, cap_typ, 27 C, 3.3 V
+   * - transient
+     - 4 us (4 pixels, 32 cycles), maximum step 1.25 ns (the phase over 50), trapezoidal
+       integration, reltol = 1e-3, no noise sources
+
+The deck prints the first DAC step ``step_v`` (ideal -0.267 V), the residue of the first and of the
+last pixel, ``residue_v`` and ``residue_last_v`` (ideal -0.8 V), and the supply current ``idd_ua``.
+A run whose steps or residues are more than 10% from the ideal values is not counted. In the runs
+below the step was -0.264 V and the residue -0.809 V on the schematic and -0.805 V on both extracted
+netlists.
+
+Phase 1 and the reset start high at time zero. With every switch open the capacitor nodes float in
+the operating point, and KLU then fails where the default solver still converges.
+
+How the rate is measured
+------------------------
+
+benches/ci_cost.py runs the deck in build/ci_cost/VARIANT_SOLVER/ with one ngspice thread, once for
+each OTA netlist and solver. The CPU time is the user and system time of the ngspice child, so it
+includes reading the models and the operating point. KLU is selected with ``.option klu`` after
+the title line, and the log must name the solver used. Each variant runs three times, interleaved
+with the others, and the table gives the median and the spread. A failed, incomplete or insane run
+makes the script exit with an error and report no rate.
+
+The extracted netlists were written by ``signoff extract`` with parasitics "c" and "rc" from the
+layout build/gds/ota.gds of commit 6206cfa. They were extracted in a scratch copy of the project
+(signoff/channel.limits.toml, cells/ota.spice, build/gds/ota.gds and a configuration
+build/ci_cost/channel_c.toml or channel_rc.toml, which is signoff/channel.toml without the bench and
+with ``parasitics`` set on the ota cell), so that build/extracted of the project was not touched::
+
+    signoff extract build/ci_cost/channel_c.toml ota    # copied to build/ci_cost/ota_c.spice
+    signoff extract build/ci_cost/channel_rc.toml ota   # copied to build/ci_cost/ota_rc.spice
+
+The "c" netlist is identical to build/signoff/channel/netlists/ota.spice of the sign-off run of
+that commit. Magic writes one device per finger, so the extracted OTA holds 122 transistors against
+18 in the schematic, with 90 wiring capacitors ("c") or 323 capacitors and 517 resistors ("rc").
+
+Measured rates
+--------------
+
+Measured on 2026-12-19 from 21:29 to 21:35 UTC, on the working tree on top of commit 6206cfa
+(benches/integrator_cost.sp with sha256 prefix b811e94cb24e, cells/ota.spice 0155a7604b41,
+ota_c.spice b41ee5375e78, ota_rc.spice f7458faa5671), with ngspice-45 compiled with KLU::
+
+    PDK_ROOT=/opt/pdk /opt/eda/bin/python3 benches/ci_cost.py --netlist c=build/ci_cost/ota_c.spice
+
+The machine has 8 cores (nproc, AMD EPYC, one thread per core) and was shared with other jobs while
+it ran. Three runs of one variant differ by up to 30%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 18 22 18
+
+   * - OTA netlist
+     - solver
+     - time points
+     - CPU s for 4 us
+     - CPU s per us (median)
+     - least to greatest
+   * - schematic
+     - Sparse
+     - 5783
+     - 7.26
+     - 1.82
+     - 1.64 to 1.87
+   * - schematic
+     - KLU
+     - 5783
+     - 7.14
+     - 1.78
+     - 1.69 to 2.03
+   * - extracted "c"
+     - Sparse
+     - 5798
+     - 23.59
+     - 5.90
+     - 4.93 to 6.46
+   * - extracted "c"
+     - KLU
+     - 5798
+     - 20.36
+     - 5.09
+     - 5.00 to 5.90
+   * - extracted "rc"
+     - Sparse
+     - 5783
+     - 38.07
+     - 9.52
+     - 9.43 to 10.00
+   * - extracted "rc"
+     - KLU
+     - 5783
+     - 24.34
+     - 6.09
+     - 6.02 to 7.34
+
+The number of time points hardly changes between netlists, so the extracted OTA costs more at every
+time point, not through more of them. KLU saves nothing that the spread can show on the schematic,
+about 14% on "c" and about 36% on "rc".
+
+What the rates mean for the budget
+----------------------------------
+
+The simulated time per CI run is the plan's: 33 runs of each bench, and the fault reruns that the
+plan put at 27 CPU minutes, which is 648 us at its 2.5 s per us. The minutes below are that time
+multiplied by each rate. The other rows of the plan (18 CPU minutes, 10 of them serial before
+signoff starts) are its estimates and are not measured here. The wall time on N cores is taken as
+the 10 serial minutes plus the rest divided by N, as in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 13 13 13 13 12
+
+   * - bench
+     - simulated us
+     - plan, 2.5 s/us
+     - schematic, KLU
+     - "c", Sparse
+     - "c", KLU
+     - "rc", KLU
+   * - settle
+     - 16.5
+     - 0.7
+     - 0.5
+     - 1.6
+     - 1.4
+     - 1.7
+   * - conversion
+     - 594
+     - 24.8
+     - 17.7
+     - 58.4
+     - 50.4
+     - 60.2
+   * - noise
+     - 1056
+     - 44.0
+     - 31.4
+     - 103.8
+     - 89.6
+     - 107.1
+   * - faults
+     - 648
+     - 27.0
+     - 19.3
+     - 63.7
+     - 55.0
+     - 65.7
+   * - all benches, CPU minutes
+     - 2314.5
+     - 96.4
+     - 68.8
+     - 227.5
+     - 196.4
+     - 234.7
+   * - CI on 2 cores, minutes
+     -
+     - 62.2
+     - 48.4
+     - 127.7
+     - 112.2
+     - 131.4
+   * - CI on 8 cores, minutes
+     -
+     - 23.1
+     - 19.6
+     - 39.4
+     - 35.5
+     - 40.3
+
+The benches are signed off on the extracted netlists, which signoff extracts with "c" unless a
+cell asks for "rc". At the measured "c" rate the planned benches need about 200 CPU minutes, twice
+the plan, and CI on 2 cores takes close to two hours. The channel will cost more than this bench,
+because it holds two modulators, each with its comparator, clock logic and bias, and the trim bank,
+while the bench is one integrator with schematic switches. The rate of the extracted channel has
+not been measured yet. signoff ran its benches with the Sparse solver in the runs of commit 6206cfa, so KLU
+must be set in the project's ``[spice]`` section to get the "c", KLU column.
+
+Wall time of the whole run
+--------------------------
+
+Both runs were made on 2026-12-19 on this machine with 8 cores, while other jobs shared it, and
+both on commit 6206cfa, where the channel has the OTA cell and its open-loop bench only. They are
+a floor for later issues, not an estimate of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - command
+     - wall time
+     - CPU time (user and system)
+     - cores
+   * - ``signoff run signoff/channel.toml``
+     - 11 s
+     - 68 s
+     - 8
+   * - ``bash .ci/run`` in a clean clone, with CI=true and an empty HOME
+     - 35 s
+     - 90 s
+     - 8
