@@ -3,13 +3,16 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 SIZES := cells/ota_sizes.toml
 
-.PHONY: all sizes netlist layout extract test signoff clean
+.PHONY: all sizes sizing-check netlist layout test signoff clean
 
 all: netlist layout
 
 # Resizing rewrites the committed sizes file, so it is not part of the main job
 sizes:
 	$(PYTHON) -m menos sizes
+
+sizing-check: netlist
+	$(PYTHON) -m menos.sizing.check
 
 netlist: cells/ota.spice
 

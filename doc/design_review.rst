@@ -70,8 +70,8 @@ written.
      - medium
      - The tail size lives in cells/ota_sizes.toml, which both the netlist template and the layout
        generator read. The sizer prints its halved-tail prediction at each corner.
-     - first-cut prediction of ``make sizes`` (fails at tt and ss_hot, passes at ff_cold); the
-       ota_tail_halved fault comes with the settling bench
+     - the halved-tail prediction that ``make sizes`` prints (settling fails at all three
+       corners); the ota_tail_halved fault comes with the settling bench
    * - R8
      - The MIM corners scale every capacitor together, so G moves only with mismatch, and a check
        of "within one trim step" passes with a doubled MSB.

@@ -9,7 +9,7 @@ from . import ROOT
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="menos")
     commands = parser.add_subparsers(dest="command", required=True)
-    sizes = commands.add_parser("sizes", help="first-cut OTA sizes from the channel specification")
+    sizes = commands.add_parser("sizes", help="OTA sizes from the channel specification and the gm/ID tables")
     sizes.add_argument("--spec", default=str(ROOT / "specs" / "channel.toml"))
     sizes.add_argument("--out", default=str(ROOT / "cells" / "ota_sizes.toml"))
     netlist = commands.add_parser("netlist", help="render cells/ota.spice from the sizes file")
@@ -18,9 +18,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     if args.command == "sizes":
-        from .sizing import first_cut
+        from .sizing import ota
 
-        first_cut.main(args.spec, args.out)
+        ota.main(args.spec, args.out)
     elif args.command == "netlist":
         from . import netlist as render
 

@@ -6,7 +6,7 @@ This is the project's own cross-check of the ota_ac bench, run on the schematic 
 import math
 from pathlib import Path
 
-from . import ROOT, corners, spice
+from . import ROOT, corners, equations, spice
 
 PARAMETERS = ("gm", "gds", "ids", "cgg")
 DEVICES = {"xmin2": "nmos", "xmps2": "pmos", "xmpc2": "pmos", "xmnc2": "nmos", "xmnm1": "nmos",
@@ -75,13 +75,10 @@ def dc_gain_db(op):
     for device in DEVICES:
         if device not in op:
             raise KeyError(f"operating point lacks {device}")
-    up = op["xmpc2"]["gm"] / op["xmpc2"]["gds"] / (op["xmps2"]["gds"] + op["xmin2"]["gds"])
-    down = op["xmnc2"]["gm"] / op["xmnc2"]["gds"] / op["xmnm2"]["gds"]
-    r_out = up * down / (up + down)
-    gain = op["xmin2"]["gm"] * r_out
-    if gain <= 0:
-        raise ValueError("gain from the operating point is not positive")
-    return 20 * math.log10(gain)
+    r_out = equations.fc_output_resistance(
+        op["xmpc2"]["gm"], op["xmpc2"]["gds"], op["xmps2"]["gds"], op["xmin2"]["gds"],
+        op["xmnc2"]["gm"], op["xmnc2"]["gds"], op["xmnm2"]["gds"])
+    return equations.dc_gain_db(op["xmin2"]["gm"], r_out)
 
 
 def gbw_mhz(op, c_feedback, c_sum, c_load):

@@ -40,6 +40,7 @@ LINE = 0.30
 PITCH = 0.65
 PAD = (0.42, 0.36)       # Metal2 under a Metal1 to Metal3 stack, for the M2.d minimum area
 VIA_HALF = 0.145         # half the long side of a one-cut via pad
+STRIP_MIN = 0.32         # Metal1 strip length that a 0.29 um wide strip needs for M1.d (0.09 um2)
 
 # taps
 TAP = 1.0                # ntap1 narrower than this breaks NBL.a
@@ -231,6 +232,13 @@ class Mos:
         canvas.place(self.cell, dx, dy)
         activ = self.activ.moved(dx, dy)
         pins = []
+
+        # a strip on a narrow finger is shorter than the Metal1 minimum area (M1.d), so it is lengthened
+        if self.activ.height() < STRIP_MIN:
+            middle = (activ.bottom + activ.top) / 2
+            for strip in self.strip_x:
+                canvas.rect("Metal1", strip + dx - VIA_HALF, middle - STRIP_MIN / 2,
+                            strip + dx + VIA_HALF, middle + STRIP_MIN / 2)
 
         # source and drain tracks
         for net, (low, high) in self.tracks.items():

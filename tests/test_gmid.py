@@ -1,0 +1,85 @@
+import pickle
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from menos import corners, gmid
+
+
+@pytest.fixture(scope="module")
+def table(tmp_path_factory):
+    return gmid.Table(gmid.build("tt", tmp_path_factory.mktemp("gmid")))
+
+
+@pytest.mark.parametrize("kind,l,vds,gm_id", [("nmos", 0.6, 1.5, 16.0), ("pmos", 1.0, 0.5, 8.0)])
+def test_lookup_against_op(table, tmp_path, kind, l, vds, gm_id):
+    # on grid lines of L and VDS, so only the VGS interpolation is tested
+    vgs = table.lookup(kind, "VGS", l=l, vds=vds, gm_id=gm_id)
+    op = gmid.op_point(kind, l, vgs, vds, tmp_path)
+    assert op["gm"] / op["ids"] == pytest.approx(gm_id, rel=0.02)
+    assert op["ids"] / gmid.WIDTH_UM == pytest.approx(
+        table.lookup(kind, "ID_W", l=l, vds=vds, gm_id=gm_id), rel=0.03)
+    assert op["gm"] / op["gds"] == pytest.approx(
+        table.lookup(kind, "GM_GDS", l=l, vds=vds, gm_id=gm_id), rel=0.05)
+
+
+def test_current_density_round_trip(table):
+    density = table.lookup("nmos", "ID_W", l=1.0, vds=1.2, gm_id=12.0)
+    assert table.lookup("nmos", "GM_ID", l=1.0, vds=1.2, id_w=density) == pytest.approx(12.0, rel=0.01)
+
+
+@pytest.mark.parametrize("point,message", [
+    (dict(l=10.01, vds=1.2, gm_id=10.0), "L = 10.01 is outside"),
+    (dict(l=0.44, vds=1.2, gm_id=10.0), "L = 0.44 is outside"),
+    (dict(l=1.0, vds=3.31, gm_id=10.0), "VDS = 3.31 is outside"),
+    (dict(l=1.0, vds=1.2, gm_id=40.0), "gm/ID = 40.0 is outside"),
+    (dict(l=1.0, vds=1.2, vgs=2.01), "VGS = 2.01 is outside"),
+    (dict(l=1.0, vds=1.2, id_w=1.0), "outside the table"),
+])
+def test_lookup_just_outside_fails(table, point, message):
+    with pytest.raises(gmid.TableError, match=message):
+        table.lookup("nmos", "ID_W", **point)
+
+
+def test_lookup_edges_pass(table):
+    table.lookup("nmos", "ID_W", l=10.0, vds=3.3, gm_id=10.0)
+    table.lookup("nmos", "ID_W", l=0.45, vds=0.05, vgs=2.0)
+
+
+def test_unknown_figure_device_and_arguments_fail(table):
+    with pytest.raises(gmid.TableError, match="unknown figure"):
+        table.lookup("nmos", "GAIN", l=1.0, vds=1.2, gm_id=10.0)
+    with pytest.raises(gmid.TableError, match="no device"):
+        table.lookup("nokit_nmos", "ID_W", l=1.0, vds=1.2, gm_id=10.0)
+    with pytest.raises(gmid.TableError, match="exactly one"):
+        table.lookup("nmos", "ID_W", l=1.0, vds=1.2, gm_id=10.0, vgs=0.8)
+
+
+def test_corner_missing_from_limits_fails(cases, tmp_path):
+    with pytest.raises(KeyError, match="ss_hot"):
+        corners.get("ss_hot", cases / "limits/no_ss_hot.toml")
+    with pytest.raises(KeyError, match="nokit_corner"):
+        gmid.build("nokit_corner", tmp_path)
+
+
+def test_garbled_tables_fail(table, tmp_path):
+    frame = table.frame
+    cases = {
+        "no_gm.pkl": frame.drop(columns=["gm"]),
+        "nan.pkl": frame.assign(gds=np.where(frame.index == 5, np.nan, frame["gds"])),
+        "holed.pkl": frame.drop(index=[7]),
+    }
+    for name, bad in cases.items():
+        bad.to_pickle(tmp_path / name)
+        with pytest.raises(gmid.TableError):
+            gmid.read(tmp_path / name)
+    (tmp_path / "text.pkl").write_text("not a table\n")
+    with pytest.raises(gmid.TableError):
+        gmid.read(tmp_path / "text.pkl")
+    with open(tmp_path / "list.pkl", "wb") as handle:
+        pickle.dump([1, 2, 3], handle)
+    with pytest.raises(gmid.TableError, match="not a table"):
+        gmid.read(tmp_path / "list.pkl")
+    with pytest.raises(gmid.TableError, match="missing"):
+        gmid.read(tmp_path / "none.pkl")

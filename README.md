@@ -8,8 +8,7 @@ sg13_hv_nmos, sg13_hv_pmos and cap_cmim devices, draws their layouts with KLayou
 and signs them off.
 
 This release holds the integrator OTA of the modulator: a folded cascode with an NMOS input pair,
-sized by a first hand calculation for the high-gain integrator, with its netlist, layout and
-open-loop bench.
+sized from gm/ID tables for the high-gain integrator, with its netlist, layout and open-loop bench.
 
 ## Getting started
 
@@ -20,15 +19,17 @@ make          # netlists and layouts from the committed sizes file
 make test     # installs the Python dependencies and runs pytest
 ```
 
-`make sizes` reruns the first-cut sizing from specs/channel.toml and rewrites cells/ota_sizes.toml,
-the one sizes file that both the netlist template and the layout generator read.
+`make sizes` sweeps the gm/ID tables of every corner into build/gmid (once), sizes the OTA from
+specs/channel.toml and rewrites cells/ota_sizes.toml, the one sizes file that both the netlist
+template and the layout generator read. `make sizing-check` compares the sizer's predictions with
+simulations of the sized schematic and rewrites doc/sizing_check.inc.
 
 ## Tools
 
 | tool | use |
 |---|---|
 | Python 3.11 with numpy, scipy, pandas, jinja2, spicelib, optuna, matplotlib, pytest | the package and its tests |
-| ngspice 45 with the kit's .spiceinit | benches and the first-cut device probe |
+| ngspice 45 with the kit's .spiceinit | gm/ID tables and benches |
 | KLayout 0.30 (klayout.db in `$PYTHON_EXE`) and the kit's SG13_dev PCells | layouts |
 | Magic and Netgen | extraction and LVS, run by signoff |
 | the ihp-sg13g2 kit under `$PDK_ROOT` | models, PCells and rule decks |
@@ -48,7 +49,7 @@ not built yet.
 | cells/ | the sizes file and the sized netlists generated from it |
 | benches/ | ngspice decks for signoff and the device probe |
 | signoff/ | channel.toml, the locked limits copy, pending |
-| doc/ | design review, CI budget |
+| doc/ | design review, sizing, CI budget |
 | tests/ | pytest suites, tests/cases (inputs we wrote) |
 
 CI runs `.ci/run`, which builds every netlist and layout from source, runs `make test`, runs
