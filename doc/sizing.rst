@@ -1,0 +1,161 @@
+Sizing of the integrator OTA
+============================
+
+The HG integrator OTA is a folded cascode with an NMOS input pair, PMOS folding sources and
+cascodes, and a wide-swing NMOS cascode mirror as its load. One reference current of 5 uA enters
+the pin ibias and sets every bias. ``make sizes`` sizes it from the gm/ID tables and writes
+cells/ota_sizes.toml, the one file that the netlist template and the layout generator both read.
+
+The gm/ID tables
+----------------
+
+menos.gmid sweeps a 10 um wide sg13_hv_nmos and sg13_hv_pmos side by side in one ngspice deck per
+corner, over VGS from 0 to 2 V in 20 mV steps, VDS from 0.05 to 3.3 V in 50 mV steps, and the
+lengths 0.45 (0.4 for the PMOS), 0.6, 0.8, 1, 1.5, 2, 3, 5 and 10 um. The corners are read from
+signoff/channel.limits.toml, so the sizer works at exactly the corners that sign-off judges. Each
+point keeps ids, gm, gds, gmb, cgg, cgs, cgd, vth, vdss, sid and sfl of the PSP operating point.
+The tables are kept in build/gmid and are rebuilt when missing (about 10 s a corner).
+
+A lookup gives one figure at a length, a VDS and one of gm/ID, VGS or ID/W, interpolating linearly
+over L and VDS and along the VGS sweep::
+
+    table = menos.gmid.load("ss_hot")
+    table.lookup("nmos", "ID_W", l=0.6, vds=1.5, gm_id=16)
+
+A point outside the table (a length, VDS, VGS, gm/ID or current density it does not hold) raises
+an error instead of extrapolating. The tables hold VSB = 0 only.
+
+How the sizer works
+-------------------
+
+Each device gets a length and a gm/ID, chosen once:
+
+.. list-table::
+   :header-rows: 1
+
+   * - role
+     - devices
+     - L (um)
+     - gm/ID
+     - reason
+   * - input pair
+     - XMin1, XMin2
+     - 0.6
+     - 16 at ss_hot
+     - moderate inversion keeps C_in near 80 fF, a fifth of what the PMOS pair would need
+   * - tail and NMOS bias
+     - XMtail, XMnb0, XMnb1, XMnb2
+     - 2
+     - 10 at tt
+     - the longer device halves the mirror error from the VDS difference to the diode
+   * - folding sources and PMOS bias
+     - XMps1, XMps2, XMpb1, XMpb3
+     - 1
+     - 8 at tt
+     - the PMOS has an Early voltage of 80 V at this length
+   * - PMOS cascodes
+     - XMpc1, XMpc2
+     - 0.6
+     - 12 at tt
+     - the folding pole stays above 350 MHz
+   * - NMOS cascodes and mirror
+     - XMnc1, XMnc2, XMnm1, XMnm2
+     - 1 and 2
+     - 12 and 10 at tt
+     - the NMOS has an Early voltage of 10 V at 1 um, so the mirror takes 2 um
+
+The mirrors are built from unit fingers of 2.5 uA, so their ratios are whole numbers of fingers
+and do not depend on how a finger's width behaves. The sizer then raises the tail by one unit at a
+time until the worst-corner tau is below 5.8 ns divided by the gm margin of 1.1. The feedback
+factor and the load are those of the HG integration phase, with C_f = C_s = 0.9 pF,
+C_dac = 0.6 pF, 50 fF on the summing node and 0.26 pF on the output (the 0.2 pF residue hold
+capacitor of the second review, the comparator and the wiring).
+
+Two rules come from simulation of the sized schematic rather than from the equations.
+
+- The folding sources carry at least 0.9 times the tail current. With less, the folding node on
+  the mirror side collapses by almost 2 V while the pair slews, and its recovery sets the settling
+  time. The ota_step bench at ss_hot gave 66 ns (gap included) at a ratio of 0.78 and 52 ns at
+  0.92.
+- The cascode gate diodes (XMpb2, XMnb3) are sized from the tables so that the folding sources
+  keep 0.5 V and the mirror devices 0.45 V. The tables hold VSB = 0, and the cascodes sit above
+  their bulk, so 0.18 V (PMOS) and 0.12 V (NMOS) are added to the diode voltage. These allowances
+  are the shortfall seen on the schematic at tt without them.
+
+The mirror currents are computed from the tables at each device's own VDS, so the prediction
+carries the mirror errors too. The predicted OTA current agrees with the simulation within 0.5%.
+
+Predicted figures
+-----------------
+
+The generated block below holds the sizes, the figures at each corner, the goals at their worst
+corners and the prediction for the halved tail. It is written by ``make sizing-check`` (which runs
+``python3 -m menos.sizing.check``) at the commit it names.
+
+.. include:: sizing_check.inc
+
+Notes on the comparison
+-----------------------
+
+Every figure lies within its tolerance, and every tolerance is well inside a factor of 2, so a
+halved gm or a doubled load would show. The tolerances follow from what each equation leaves out.
+
+- The open-loop unity-gain frequency is predicted 20 to 27% high, because the sizer's GBW leaves
+  out the pole of the mirror at about 100 MHz, through which half of the signal passes. The hand
+  calculation of menos.opcheck includes it, and tests/test_opcheck.py holds it within 25% of the
+  bench.
+- The 1/f density at 1 kHz is predicted about 19% high. The sizer adds the flicker of the sources
+  and the mirror devices with the same weight as the input pair's.
+- The settling time is the prediction without the 4 ns of non-overlap gaps against the ota_step
+  bench, which steps the output by 1 V from vcm - 0.5 V. The equation slews over the step plus
+  the output's first move the wrong way (0.4 V for these capacitors) and then settles linearly.
+- The noise figures come from the ota_noise bench, a .noise of the HG integration phase with
+  ideal capacitors, so they hold the OTA only. The kT/C equation 2kT(C_s + C_dac)/C_s^2 is checked
+  against hand numbers in tests/test_equations.py. Its check against .noise of a switched
+  configuration comes with the noise bench.
+
+The noise budget of the plan is met in total but not line by line. At ss_hot the sizer predicts
+96 uV of kT/C, 112 uV of sampled OTA thermal noise and 57 uV of flicker after CMS, 158 uV in all
+against the target of 160 uV. The OTA lines exceed their 90 uV and 40 uV budgets. The residue
+hold capacitor adds about 36 uV, which brings the total to about 162 uV.
+
+On the extracted layout
+-----------------------
+
+``signoff sim signoff/channel.toml ota_ac --corner CORNER`` on the extracted netlist of commit
+3a967ac, 30 mismatch samples at each corner, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - DC gain (dB)
+     - tau (ns)
+     - phase margin (deg)
+     - OTA current (uA)
+   * - tt
+     - 81.7 to 83.0
+     - 4.56 to 4.82
+     - 73.5 to 76.4
+     - 97.1 to 113.4
+   * - ss_hot
+     - 81.5 to 82.6
+     - 5.32 to 5.60
+     - 74.3 to 76.8
+     - 96.9 to 111.0
+   * - ff_cold
+     - 81.7 to 83.1
+     - 3.82 to 4.07
+     - 72.2 to 75.6
+     - 97.6 to 116.6
+
+The OTA current exceeds its 110 uA budget in a few samples, because the mismatch of the 5 uA
+reference diode scales every mirror. The channel's supply row has 120 uA of margin for this.
+
+The halved tail
+---------------
+
+The fault ota_tail_halved halves the tail width in cells/ota_sizes.toml. The sizer predicts that
+the settling of a 1 V step then takes 80, 88 and 73 ns at tt, ss_hot and ff_cold, against the
+62.5 ns of the integrator_settling row, so the row should catch it at every corner. The settling
+bench that will check this comes with the channel.
