@@ -23,7 +23,8 @@ written.
      - high
      - rst presets the decision flops to a fixed code, and D_R and D_S count the DAC codes applied
        in cycles 0 to 3 and 4 to 7. The model, the Verilog and the XSPICE logic share this rule.
-     - not yet written (cycle-model and Icarus test of two pixels in a row, ramp run both ways)
+     - cycle model: tests/test_modulator.py (latched count one step off, pixels after different
+       last decisions, ramp both ways); the Icarus test is not yet written
    * - R2
      - With only the swapped phia and phib at the block, the summing-node switches would swap too.
        The integrator then stays non-inverting, and with v_r = v_s = V_cm + 0.2 V the HG state
@@ -31,8 +32,8 @@ written.
      - high
      - The block gets unswapped early phases phi1e and phi2e for the summing-node switches, and
        phia and phib for the input and DAC switches only.
-     - not yet written (LVS with the new pins, bench with v_r = v_s and sign check at
-       v_s = v_r - 0.3 V)
+     - cycle model: tests/test_modulator.py (v_r = v_s gives zero, v_s = v_r - 0.3 V gives
+       +0.3 V); LVS with the new pins and the channel bench are not yet written
    * - R3
      - The summing-node switches do not swap, so the OTA offset integrates with one sign in all
        8 cycles, about 13 V_os in HG and 9 V_os in LG. A shared V_cm fit leaves 0.89% of full scale
@@ -40,8 +41,8 @@ written.
      - high
      - The calibration fits V_cm per modulator with G and Delta V_ref, at points where both
        modulators change D_F, and refuses symmetric points that make the fit singular.
-     - not yet written (model tests with offsets of (+2, -2) mV in both orders, conversion Monte
-       Carlo)
+     - cycle model: tests/test_modulator.py (offset gains of 13.3 and 9.3 for +2 and -2 mV);
+       the calibration tests and the conversion Monte Carlo are not yet written
    * - R4
      - With INV inverted the fit stops at its bounds check and error_pct_fs is never printed, so
        the fault shows as a missing figure and is never caught.
@@ -88,7 +89,8 @@ written.
      - The HG or LG select also takes LG when the two reconstructions differ by more than their
        combined error limits. The model vectors and the conversion ramp get points with v_r outside
        the HG range.
-     - not yet written (cycle model, XSPICE logic and ramp bench are not built)
+     - cycle model and select: tests/test_modulator.py (the case's numbers, HG wrong without an
+       extreme count, LG chosen); XSPICE logic and ramp bench are not built
    * - S2
      - A white trnoise source at vcmo with the rms of the OTA flicker adds like independent samples
        (about 4.7 times at v_o) where real flicker adds like the offset (13 times). The row can read

@@ -1,0 +1,130 @@
+Design
+======
+
+A channel takes the output of the charge-sensitive amplifier and converts it with two first-order
+switched-capacitor sigma-delta modulators in parallel. The high-gain (HG) modulator samples with
+twice the capacitance of the low-gain (LG) one. Each pixel takes 8 clock cycles of 125 ns. Both
+modulators integrate the reset level v_r non-inverting for M = 4 cycles, then INV swaps the
+input-side clocks and they integrate the signal level v_s inverting for 4 more, so the subtraction
+(v_r - v_s) happens in the loop. What is left on the integrator at the end is the residue v_o, and
+the DAC codes counted in the two halves, D_R and D_S, give the MSBs.
+
+The modulator
+-------------
+
+The capacitors are built from one cap_cmim unit. With C_f as the reference:
+
+.. list-table::
+   :header-rows: 1
+
+   * - capacitor
+     - units
+     - ratio to C_f
+   * - feedback C_f
+     - 6
+     - 1
+   * - HG sampling C_s
+     - 6
+     - g = 1
+   * - LG sampling C_s
+     - 3
+     - g = 0.5
+   * - DAC C_dac (both)
+     - 4
+     - k = 2/3
+
+menos.modulator.model follows one pixel cycle by cycle. With x the integrator output measured from
+V_cm, u the input measured from V_cm, and a the DAC code applied in the cycle, one cycle does::
+
+    x = p x + q ( s g u  -  k (2a - 1) dV  +  (g + k) V_os )
+
+where s is +1 in the reset half and -1 in the signal half. The DAC term keeps its sign in both
+halves, because the DAC polarity follows INV where the DAC is driven, so the loop stays negative.
+The OTA offset V_os enters with the same sign in every cycle, since the summing-node switches do
+not swap. p and q are 1 for an ideal OTA; with a finite gain A they are
+(1 + 1/A)/(1 + (1 + g + k)/A) and 1/(1 + (1 + g + k)/A), which is the leakage of the integrator.
+The output clips at a given swing.
+
+The comparator decides at the end of each integration phase, and its decision drives the DAC in
+the next cycle. rst presets the code of cycle 0, and the last decision of a pixel drives nothing.
+D_R and D_S count the codes applied in cycles 0 to 3 and 4 to 7, and D_F = D_R + D_S. A code of 1
+means "the output was high" in both halves, because the INV mapping is done at the DAC.
+
+Summed over a pixel this gives the equations that menos.modulator.reconstruction implements:
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - residue
+     - input
+   * - CMS
+     - v_o = V_cm + g M (v_r - v_s) + 2k (M - D_F) dV
+     - (v_r - v_s) = (v_o - V_cm - 2k (M - D_F) dV) / (g M)
+   * - inverting
+     - v_o = V_cm - g M v_i + k (M - 2D) dV
+     - v_i = -(v_o - V_cm - k (M - 2D) dV) / (g M)
+   * - non-inverting
+     - v_o = V_cm + g M v_i + k (M - 2D) dV
+     - v_i = (v_o - V_cm - k (M - 2D) dV) / (g M)
+
+In CMS mode M is the number of cycles of each half (4). In the other modes M is the oversampling
+ratio (8) and v_i is measured from V_cm. The OTA offset adds 2M (g + k) V_os to the residue, about
+13 V_os in HG and 9 V_os in LG, which is why each modulator gets its own V_cm in the calibration.
+
+For example, with the HG ratios, dV = 0.4 V, v_r = V_cm + 0.15 V and v_s = V_cm, the model applies
+the codes 1, 0, 1, 1 in the reset half and 1, 0, 1, 0 in the signal half. So D_F = 5, the residue
+is V_cm + 0.067 V, and the input comes back as (0.067 + 2 (2/3) 0.4) / 4 = 0.15 V.
+
+The HG result is used unless HG saturated (D_F of 0 or 2M) or the HG and LG results differ by more
+than their combined error limit. The second test catches an HG integrator that clipped in the
+reset half and came back with ordinary counts (second review case S1 in the design review).
+
+Against the VASE paper
+----------------------
+
+The paper (A 4-MHz, 256-Channel Readout ASIC for Column-Parallel CCDs With 78.7-dB Dynamic Range,
+section II.F and the appendix) prints the same relations for equal input capacitors, that is
+g = G/2 and k = 1/2. The tests in tests/test_modulator.py recompute them with the cycle model under
+these conventions:
+
+- In (9) to (11), V_o is measured from V_cm. The printed "+ V_cm" belongs to the final residue, not
+  to every cycle.
+- (11) writes M(2D - 1)/2 with D as the mean decision of the half, which is M/2 - D_R in counts.
+- D counts the codes applied, the preset of cycle 0 included, before the INV mapping.
+
+Under these conventions (10), (11), (13), (2) to (7) and the crosstalk figures of section II.G hold
+exactly. Two printed equations do not:
+
+- (12) as printed gives (D_S - D_R) dV/2 for the DAC term, which does not lead to (13). The form
+  that the model gives, and that leads to (13), is
+  V_o[2M] = (M v_r + (M - 2D_R) dV)/2 - (M v_s - (M - 2D_S) dV)/2 + V_cm.
+- (1), the MSBs in CMS mode, does not match the model under any reading of its symbols that we
+  found. At dV = 0.5 V and N = 3 it gives two counts more than the model. The code does not use it.
+  The relation that does hold is D_F = M + g M (v_r - v_s) / (2k dV), to within one count, which
+  is (2) with the residue bounded. The test of the printed form stays in as a listed miss.
+
+Crosstalk
+---------
+
+A channel's neighbour receives the share C_c / C_in of its charge, where C_in = C_F (1 + A) is the
+effective input capacitance of the charge-sensitive amplifier (section II.G of the paper). The
+paper's figures, recomputed in tests/test_crosstalk.py, are C_in = 5 fF (1 + 700) = 3.5 pF and an
+adjacent ratio of 40/3500, about 1%. For the bondwires, equation (8) gives 64.7 fF/mm at 1.75 mil
+and 19.6 fF/mm at 3.5 mil with a = 0.8 mil entered as a in the formula, where the two-wire formula
+has the radius. menos.equations.crosstalk holds these equations for the crosstalk row of the
+channel pair.
+
+Listed misses
+-------------
+
+These tests fail and stay in the suite as expected failures, so that they show when the reason
+goes away:
+
+.. list-table::
+   :header-rows: 1
+
+   * - test
+     - reason
+   * - tests/test_modulator.py::test_printed_1_against_the_model
+     - printed equation (1) of the VASE paper does not match the model (see above)

@@ -8,7 +8,8 @@ sg13_hv_nmos, sg13_hv_pmos and cap_cmim devices, draws their layouts with KLayou
 and signs them off.
 
 This release holds the integrator OTA of the modulator: a folded cascode with an NMOS input pair,
-sized from gm/ID tables for the high-gain integrator, with its netlist, layout and open-loop bench.
+sized from gm/ID tables for the high-gain integrator, with its netlist, layout and open-loop bench,
+and the cycle model and reconstruction of the two modulators (doc/design.rst).
 
 ## Getting started
 
