@@ -23,6 +23,10 @@ let error = abs(v(out) - final)
 meas tran tsettle when error=1m fall=last
 let step_v = final - start
 let settle_ns = (tsettle - 10n)*1e9
-print step_v settle_ns
+* slew rate over the part of the rise that the pair cannot follow linearly
+meas tran t_low when v(out)=start rise=1
+meas tran t_high when v(out)=start+0.5 rise=1
+let slew_v_us = 0.5/(t_high - t_low)/1e6
+print step_v settle_ns slew_v_us
 .endc
 .end

@@ -109,6 +109,12 @@ halved gm or a doubled load would show. The tolerances follow from what each equ
 - The settling time is the prediction without the 4 ns of non-overlap gaps against the ota_step
   bench, which steps the output by 1 V from vcm - 0.5 V. The equation slews over the step plus
   the output's first move the wrong way (0.4 V for these capacitors) and then settles linearly.
+- The slew rate is the tail-starved output current over the effective load, against the rise of
+  the ota_step output through its first 0.5 V. The output swing is where the cascodes leave
+  saturation, against the ota_swing bench, which moves the output with the loop closed at DC and
+  finds where the open-loop gain falls 20 dB below its value at vcm.
+- The leakage from finite gain, 1/(A beta), is not compared with a simulation. At 82 dB it is
+  0.02% per cycle, below what the transient benches here resolve.
 - The noise figures come from the ota_noise bench, a .noise of the HG integration phase with
   ideal capacitors, so they hold the OTA only. The kT/C equation 2kT(C_s + C_dac)/C_s^2 is checked
   against hand numbers in tests/test_equations.py. Its check against .noise of a switched

@@ -14,7 +14,7 @@ from ..spec import Spec
 from . import ota
 
 BENCHES = {"ac": ROOT / "benches/ota_ac.sp", "step": ROOT / "benches/ota_step.sp",
-           "noise": ROOT / "benches/ota_noise.sp"}
+           "noise": ROOT / "benches/ota_noise.sp", "swing": ROOT / "benches/ota_swing.sp"}
 
 # figure of the sizer, bench, its figure, kind of tolerance, tolerance
 COMPARISONS = [
@@ -24,6 +24,9 @@ COMPARISONS = [
     ("tau_ns", "ac", "tau_ns", "rel", 0.15),
     ("current_ua", "ac", "ota_current_ua", "rel", 0.05),
     ("settle_ns", "step", "settle_ns", "rel", 0.20),
+    ("slew_v_us", "step", "slew_v_us", "rel", 0.25),
+    ("swing_low_v", "swing", "swing_low_v", "abs", 0.15),
+    ("swing_high_v", "swing", "swing_high_v", "abs", 0.15),
     ("white_nv_rthz", "noise", "white_nv_rthz", "rel", 0.20),
     ("flicker_1k_nv_rthz", "noise", "flicker_1k_nv_rthz", "rel", 0.30),
     ("out_white_uv", "noise", "out_white_uv", "rel", 0.25),
