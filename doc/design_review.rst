@@ -1,9 +1,11 @@
 Design review
 =============
 
-The channel plan was reviewed before any design work by reviewers who had only the requirements and
-the plan. Each finding below comes with the case that fails, and every one changed the plan. A second
-review of the plan added cases S1 to S4. Where the part a finding concerns is not built yet, the rule
+Findings R1 to R8 are those of the design review of the channel plan (Design review of the channel
+plan, the findings table), which was made before any design work by reviewers who had only the
+requirements and the plan. Each comes with the case that fails, and every one changed the plan.
+Cases S1 to S4 come from a second reading of the plan and the specification, filed as an issue; S4
+was shown here with the ota_ac bench, and the others wait for the parts they concern. Where the part a finding concerns is not built yet, the rule
 is written into its row of signoff/pending, and the test that will cover it is marked as not yet
 written.
 
