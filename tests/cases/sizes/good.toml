@@ -1,4 +1,4 @@
-# Test case: the sizes as generated, without the generator line
+# Test case: the first-cut OTA sizes of an earlier commit, without the generator line
 ibias_ua = 5
 
 [device.min]
