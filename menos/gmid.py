@@ -227,6 +227,8 @@ class Table:
             peak = int(np.argmax(ratio))
             # beyond the peak gm/ID falls monotonically with VGS
             falling = ratio[peak:]
+            if np.any(np.diff(falling) > 0):
+                raise TableError(f"gm/ID does not fall steadily with VGS at L = {l}, VDS = {vds}")
             if not falling[-1] <= gm_id <= falling[0]:
                 raise TableError(f"gm/ID = {gm_id} is outside the table at L = {l}, VDS = {vds} "
                                  f"({falling[-1]:.2f} to {falling[0]:.2f})")

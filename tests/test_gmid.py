@@ -83,3 +83,12 @@ def test_garbled_tables_fail(table, tmp_path):
         gmid.read(tmp_path / "list.pkl")
     with pytest.raises(gmid.TableError, match="missing"):
         gmid.read(tmp_path / "none.pkl")
+
+
+def test_bumped_gm_id_curve_fails(table):
+    frame = table.frame.copy()
+    rows = frame.index[(frame["device"] == "nmos") & (frame["l"] == 1.0) & (frame["vds"] == 1.2)
+                       & (frame["vgs"] == 1.5)]
+    frame.loc[rows, "gm"] *= 3.0
+    with pytest.raises(gmid.TableError, match="does not fall steadily"):
+        gmid.Table(frame).lookup("nmos", "ID_W", l=1.0, vds=1.2, gm_id=10.0)
