@@ -94,3 +94,16 @@ def test_predictions_against_simulation_at_tt(design, tmp_path):
     misses = [row for row in rows if not row[6]]
     assert len(rows) == len(check.COMPARISONS)
     assert not misses, misses
+
+
+@pytest.mark.parametrize("ratio", [0.5, 0.4, 2.01, "0.9", True])
+def test_source_to_tail_outside_its_range_fails(tables, ratio):
+    with pytest.raises(ValueError, match="source_to_tail"):
+        ota.OtaSizer(Spec.read(ROOT / "specs/channel.toml"), tables, source_to_tail=ratio)
+
+
+def test_lower_source_ratio_settles_slower(tables, tmp_path):
+    # the study behind SOURCE_TO_TAIL, in both orders of the ratios
+    rows = check.source_study([0.9, 0.75], tables, tmp_path)
+    assert rows[0][3] < rows[1][3]
+    assert [row[0] for row in check.source_study([0.75, 0.9], tables, tmp_path)] == [0.75, 0.9]

@@ -3,6 +3,7 @@
 python3 -m menos.sizing.check writes build/sizing/check.csv and doc/sizing_check.inc.
 """
 
+import argparse
 import csv
 import math
 import subprocess
@@ -123,9 +124,41 @@ def write(rows, csv_path, inc_path, report=""):
     inc_path.write_text("\n".join(lines) + "\n")
 
 
+def source_study(ratios, tables, workdir, corner="ss_hot"):
+    """Settling of designs sized for other source-to-tail ratios: (aim, ratio at tt, uA, ns with gap)."""
+    from .. import netlist, sizes
+
+    spec = Spec.read(ROOT / "specs" / "channel.toml")
+    rows = []
+    for aim in ratios:
+        design = ota.OtaSizer(spec, tables, source_to_tail=aim).size()
+        folder = Path(workdir) / f"ratio_{aim:g}"
+        folder.mkdir(parents=True, exist_ok=True)
+        sizes.write(folder / "ota_sizes.toml", design.devices, design.ibias_ua, generator="source_study")
+        cells = folder / "ota.spice"
+        netlist.render_ota(folder / "ota_sizes.toml", cells)
+        figures = opcheck.run_bench(BENCHES["step"], corner, folder / "step", cells)
+        if "settle_ns" not in figures:
+            raise spice.SpiceError(f"ota_step printed no settle_ns for the ratio {aim}")
+        current = design.currents("tt")
+        rows.append((aim, current["mps"] / current["mtail"], design.figures(corner)["current_ua"],
+                     figures["settle_ns"] + spec.clock["gap_ns"]))
+    return rows
+
+
 def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m menos.sizing.check")
+    parser.add_argument("--source-to-tail", type=float, nargs="+", metavar="RATIO",
+                        help="only size for these ratios and print their settling at ss_hot")
+    args = parser.parse_args(argv)
     spec = Spec.read(ROOT / "specs" / "channel.toml")
     tables = {corner: gmid.load(corner) for corner in ota.CORNERS}
+    if args.source_to_tail:
+        print("aim   ratio at tt   current/uA   settle at ss_hot with gaps/ns")
+        for aim, ratio, current, settle in source_study(args.source_to_tail, tables,
+                                                        ROOT / "build" / "sizing" / "ratios"):
+            print(f"{aim:4.2f} {ratio:12.3f} {current:12.1f} {settle:12.1f}")
+        return 0
     design = ota.OtaSizer(spec, tables).size()
     work = ROOT / "build" / "sizing" / "check"
     cells = ROOT / "cells" / "ota.spice"

@@ -80,9 +80,13 @@ def worst(values, sense):
 
 
 class OtaSizer:
-    def __init__(self, spec: Spec, tables):
+    def __init__(self, spec: Spec, tables, source_to_tail=SOURCE_TO_TAIL):
+        if isinstance(source_to_tail, bool) or not isinstance(source_to_tail, (int, float)) \
+                or not 0.5 < source_to_tail <= 2.0:
+            raise ValueError(f"source_to_tail must lie above 0.5 and at most 2, got {source_to_tail!r}")
         self.spec = spec
         self.tables = tables
+        self.source_to_tail = source_to_tail
         missing = [c for c in CORNERS if c not in tables]
         if missing:
             raise KeyError(f"no gm/ID table for the corners {', '.join(missing)}")
@@ -102,7 +106,7 @@ class OtaSizer:
         vdd = self.spec.supply["vdd"]
         vds = Design.drain_voltages(vdd, self.spec.supply["vcm"])
         i_d = units * UNIT_UA * 1e-6 / 2.0
-        i_cascode = (SOURCE_TO_TAIL * 2.0 - 1.0) * i_d
+        i_cascode = (self.source_to_tail * 2.0 - 1.0) * i_d
         devices = {}
         for name, current in (("min", i_d), ("mpc", i_cascode), ("mnc", i_cascode), ("mnm", i_cascode)):
             kind, length, gm_id = CHOICES[name]
@@ -123,11 +127,11 @@ class OtaSizer:
         for name in ("mnb2", "mpb3"):
             dev = devices[name]
             devices[name] = Device(dev.kind, dev.w, 2 * dev.l, 1)
-        # the sources take as many fingers as keep them above SOURCE_TO_TAIL of the tail
+        # the sources take as many fingers as keep them above source_to_tail of the tail
         design = Design(devices, IBIAS_UA, self.spec, self.tables)
         for _ in range(4 * units + 4):
             current = design.currents("tt", diodes=False)
-            if current["mps"] >= SOURCE_TO_TAIL * current["mtail"]:
+            if current["mps"] >= self.source_to_tail * current["mtail"]:
                 break
             mps = devices["mps"]
             finger = mps.w / mps.ng
