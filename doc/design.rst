@@ -74,7 +74,8 @@ ratio (8) and v_i is measured from V_cm. The OTA offset adds 2M (g + k) V_os to 
 
 For example, with the HG ratios, dV = 0.4 V, v_r = V_cm + 0.15 V and v_s = V_cm, the model applies
 the codes 1, 0, 1, 1 in the reset half and 1, 0, 1, 0 in the signal half. So D_F = 5, the residue
-is V_cm + 0.067 V, and the input comes back as (0.067 + 2 (2/3) 0.4) / 4 = 0.15 V.
+is V_cm + 0.067 V, and the input comes back as (0.067 + 2 (2/3) 0.4) / 4 = 0.15 V. The test
+test_worked_example_of_the_design_notes in tests/test_modulator.py holds these numbers.
 
 The HG result is used unless HG saturated (D_F of 0 or 2M) or the HG and LG results differ by more
 than their combined error limit. The second test catches an HG integrator that clipped in the

@@ -75,15 +75,42 @@ Two rules come from simulation of the sized schematic rather than from the equat
 
 - The folding sources carry at least 0.9 times the tail current. With less, the folding node on
   the mirror side collapses by almost 2 V while the pair slews, and its recovery sets the settling
-  time. The ota_step bench at ss_hot gave 66 ns (gap included) at a ratio of 0.78 and 52 ns at
-  0.92.
+  time. ``python3 -m menos.sizing.check --source-to-tail 0.75 0.8 0.85 0.9`` at commit 4cb9fae
+  sizes the OTA for each ratio and runs the ota_step bench at ss_hot:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - ratio aimed at
+       - ratio at tt
+       - OTA current (uA)
+       - settling with the 4 ns of gaps (ns)
+     * - 0.75
+       - 0.768
+       - 89.5
+       - 65.5
+     * - 0.80
+       - 0.816
+       - 94.8
+       - 60.6
+     * - 0.85
+       - 0.864
+       - 100.0
+       - 56.4
+     * - 0.90
+       - 0.911
+       - 105.3
+       - 53.2
+
+  0.9 leaves 9 ns below the 62.5 ns of the settling row within the 110 uA budget.
 - The cascode gate diodes (XMpb2, XMnb3) are sized from the tables so that the folding sources
   keep 0.5 V and the mirror devices 0.45 V. The tables hold VSB = 0, and the cascodes sit above
   their bulk, so 0.18 V (PMOS) and 0.12 V (NMOS) are added to the diode voltage. These allowances
   are the shortfall seen on the schematic at tt without them.
 
 The mirror currents are computed from the tables at each device's own VDS, so the prediction
-carries the mirror errors too. The predicted OTA current agrees with the simulation within 0.5%.
+carries the mirror errors too. The predicted OTA current agrees with the simulation within 0.5%
+(current_ua in the comparison below).
 
 Predicted figures
 -----------------
@@ -108,7 +135,8 @@ halved gm or a doubled load would show. The tolerances follow from what each equ
   and the mirror devices with the same weight as the input pair's.
 - The settling time is the prediction without the 4 ns of non-overlap gaps against the ota_step
   bench, which steps the output by 1 V from vcm - 0.5 V. The equation slews over the step plus
-  the output's first move the wrong way (0.4 V for these capacitors) and then settles linearly.
+  the output's first move the wrong way (0.4 V for these capacitors, a hand figure held in
+  tests/test_equations.py) and then settles linearly.
 - The slew rate is the tail-starved output current over the effective load, against the rise of
   the ota_step output through its first 0.5 V. The output swing is where the cascodes leave
   saturation, against the ota_swing bench, which moves the output with the loop closed at DC and
@@ -121,9 +149,11 @@ halved gm or a doubled load would show. The tolerances follow from what each equ
   configuration comes with the noise bench.
 
 The noise budget of the plan is met in total but not line by line. At ss_hot the sizer predicts
-96 uV of kT/C, 112 uV of sampled OTA thermal noise and 57 uV of flicker after CMS, 158 uV in all
-against the target of 160 uV. The OTA lines exceed their 90 uV and 40 uV budgets. The residue
-hold capacitor adds about 36 uV, which brings the total to about 162 uV.
+(in the generated block above, ktc_cms_uv, ota_cms_uv and flicker_uv) 96 uV of kT/C, 112 uV of
+sampled OTA thermal noise and 57 uV of flicker after CMS, 158 uV in all against the target of
+160 uV. The OTA lines exceed their 90 uV and 40 uV budgets. By hand, the residue hold capacitor
+adds sqrt(kT/0.2 pF)/4, 36 uV at 27 C and 39 uV at ss_hot, which brings the total there to about
+163 uV.
 
 On the extracted layout
 -----------------------
@@ -161,7 +191,7 @@ reference diode scales every mirror. The channel's supply row has 120 uA of marg
 The halved tail
 ---------------
 
-The fault ota_tail_halved halves the tail width in cells/ota_sizes.toml. The sizer predicts that
-the settling of a 1 V step then takes 80, 88 and 73 ns at tt, ss_hot and ff_cold, against the
+The fault ota_tail_halved halves the tail width in cells/ota_sizes.toml. The sizer predicts (in
+the generated block above) that the settling of a 1 V step then takes 80, 88 and 73 ns at tt, ss_hot and ff_cold, against the
 62.5 ns of the integrator_settling row, so the row should catch it at every corner. The settling
 bench that will check this comes with the channel.

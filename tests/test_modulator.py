@@ -231,3 +231,12 @@ def test_select_in_both_orders_and_at_the_limit():
 def test_garbled_input_fails(call, message):
     with pytest.raises(model.ModelError, match=message):
         call()
+
+
+def test_worked_example_of_the_design_notes():
+    chan = channel()
+    conversion = chan.hg.convert("cms", 1.65 + 0.15, 1.65)
+    assert [c.code for c in conversion.trace] == [1, 0, 1, 1, 1, 0, 1, 0]
+    assert conversion.d_f == 5
+    assert conversion.residue - 1.65 == pytest.approx(0.0667, abs=1e-4)
+    assert rec.reconstruct("cms", conversion.residue, 5, M, 1.0, 4 / 6, 0.4, 1.65) == pytest.approx(0.15)
