@@ -116,7 +116,7 @@ written.
        against 5.8 ns.
      - high
      - specs/channel.toml adds a 0.2 pF residue hold capacitor per output (36 uV input-referred
-       kT/C at 27 C after the gain of 4, by hand). The sizer and the ota_ac bench include it. The settle,
+       kT/C at 27 C after the gain of 4, from sqrt(kT/C)). The sizer and the ota_ac bench include it. The settle,
        conversion and noise benches must load the outputs with it too.
      - ota_ac bench (load of 0.26 pF); settle, conversion and noise benches not yet written
 

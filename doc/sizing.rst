@@ -151,7 +151,7 @@ halved gm or a doubled load would show. The tolerances follow from what each equ
 The noise budget of the plan is met in total but not line by line. At ss_hot the sizer predicts
 (in the generated block above, ktc_cms_uv, ota_cms_uv and flicker_uv) 96 uV of kT/C, 112 uV of
 sampled OTA thermal noise and 57 uV of flicker after CMS, 158 uV in all against the target of
-160 uV. The OTA lines exceed their 90 uV and 40 uV budgets. By hand, the residue hold capacitor
+160 uV. The OTA lines exceed their 90 uV and 40 uV budgets. In closed form, the residue hold capacitor
 adds sqrt(kT/0.2 pF)/4, 36 uV at 27 C and 39 uV at ss_hot, which brings the total there to about
 163 uV.
 
