@@ -1,9 +1,4 @@
-"""gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, one ngspice sweep per corner.
-
-A table holds the PSP operating point of a 10 um wide device over VGS, VDS and a fixed list of
-lengths. lookup() answers at a given gm/ID (or VGS), L and VDS by interpolation, and refuses a
-point outside the table.
-"""
+"""gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, one ngspice sweep per corner."""
 
 import math
 from functools import cached_property
@@ -16,14 +11,18 @@ from scipy.interpolate import RegularGridInterpolator
 from . import ROOT, corners, spice
 
 WIDTH_UM = 10.0
-LENGTHS = {"nmos": [0.45, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0],
-           "pmos": [0.4, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0]}
+LENGTHS = {"nmos": [0.45, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0],
+           "pmos": [0.4, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0]}
 VGS = (0.0, 2.0, 0.02)
 VDS = (0.05, 3.3, 0.05)
 QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth", "vdss", "sid", "sfl")
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 TABLES = ROOT / "build" / "gmid"
 MIN_CURRENT = 1e-12
+
+# Interpolated as logarithms over ln(L); these two are taken linearly over ln(L)
+LINEAR = ("vgs", "vth")
+FLOOR = 1e-300
 
 
 class TableError(ValueError):
@@ -116,12 +115,16 @@ def path_for(corner_name):
 
 
 def load(corner_name, rebuild=False):
-    """The corner's table from build/gmid, swept first if it is not there."""
+    """The corner's table from build/gmid, swept again if it is missing or has other lengths."""
     path = path_for(corner_name)
-    if rebuild or not path.is_file():
-        table = build(corner_name)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        table.to_pickle(path)
+    if not rebuild and path.is_file():
+        frame = read(path)
+        if all(sorted(frame.loc[frame["device"] == kind, "l"].unique()) == lengths
+               for kind, lengths in LENGTHS.items()):
+            return Table(frame)
+    table = build(corner_name)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    table.to_pickle(path)
     return Table(read(path))
 
 
@@ -180,11 +183,20 @@ class Table:
 
     @cached_property
     def _interpolators(self):
-        return {kind: {c: RegularGridInterpolator(axes, a) for c, a in arrays.items()}
-                for kind, (axes, arrays) in self._grids.items()}
+        # Current, gm and gds follow power laws of L (ID/W about 1/L, gds steeper, cgg about L), so
+        # they are interpolated as straight lines on log-log axes. A straight line in L read ID/W
+        # up to 14% high midway between two lengths (against an .op, tests/test_gmid.py).
+        interpolators = {}
+        for kind, (axes, arrays) in self._grids.items():
+            log_axes = (np.log(axes[0]), axes[1], axes[2])
+            interpolators[kind] = {
+                c: (c in LINEAR, RegularGridInterpolator(
+                    log_axes, a if c in LINEAR else np.log(np.maximum(a, FLOOR))))
+                for c, a in arrays.items()}
+        return interpolators
 
     def _at(self, device, l, vds):
-        """Curves over VGS at one L and VDS, interpolated linearly between grid lines."""
+        """Curves over VGS at one L and VDS, interpolated over ln(L) and VDS."""
         axes, _ = self._axes(device)
         for value, axis, name in ((l, axes[0], "L"), (vds, axes[1], "VDS")):
             if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
@@ -193,9 +205,10 @@ class Table:
         if key not in self._cache:
             l_clip = min(max(l, axes[0][0]), axes[0][-1])
             vds_clip = min(max(vds, axes[1][0]), axes[1][-1])
-            points = np.column_stack([np.full(len(axes[2]), l_clip), np.full(len(axes[2]), vds_clip),
-                                      axes[2]])
-            self._cache[key] = {c: f(points) for c, f in self._interpolators[device].items()}
+            points = np.column_stack([np.full(len(axes[2]), math.log(l_clip)),
+                                      np.full(len(axes[2]), vds_clip), axes[2]])
+            self._cache[key] = {c: f(points) if linear else np.exp(f(points))
+                                for c, (linear, f) in self._interpolators[device].items()}
         return self._cache[key]
 
     def lookup(self, device, out, *, l, vds, gm_id=None, vgs=None, id_w=None):

@@ -24,6 +24,25 @@ def test_lookup_against_op(table, tmp_path, kind, l, vds, gm_id):
         table.lookup(kind, "GM_GDS", l=l, vds=vds, gm_id=gm_id), rel=0.05)
 
 
+# Midway between two table lengths; a straight line in L reads ID/W 5 to 9% high here
+@pytest.mark.parametrize("kind,l,below,above,gm_id", [("nmos", 4.0, 3.0, 5.0, 8.0),
+                                                      ("pmos", 4.0, 3.0, 5.0, 16.0)])
+def test_lookup_between_lengths_against_op(table, tmp_path, kind, l, below, above, gm_id):
+    vds = 1.0
+    vgs = table.lookup(kind, "VGS", l=l, vds=vds, gm_id=gm_id)
+    op = gmid.op_point(kind, l, vgs, vds, tmp_path)
+    density = op["ids"] / gmid.WIDTH_UM
+    assert table.lookup(kind, "ID_W", l=l, vds=vds, gm_id=gm_id) == pytest.approx(density, rel=0.02)
+    assert table.lookup(kind, "GM_GDS", l=l, vds=vds, gm_id=gm_id) == pytest.approx(
+        op["gm"] / op["gds"], rel=0.03)
+
+    # the tolerance is one that a straight line in L between the two lengths does not meet
+    t = (l - below) / (above - below)
+    straight = ((1 - t) * table.lookup(kind, "ID_W", l=below, vds=vds, vgs=vgs)
+                + t * table.lookup(kind, "ID_W", l=above, vds=vds, vgs=vgs))
+    assert straight > 1.03 * density
+
+
 def test_current_density_round_trip(table):
     density = table.lookup("nmos", "ID_W", l=1.0, vds=1.2, gm_id=12.0)
     assert table.lookup("nmos", "GM_ID", l=1.0, vds=1.2, id_w=density) == pytest.approx(12.0, rel=0.01)

@@ -8,6 +8,8 @@ figure is then predicted at every corner from the tables at the device's own cur
 import math
 from dataclasses import dataclass
 
+from scipy.optimize import brentq
+
 from .. import corners, equations
 from ..spec import Spec
 
@@ -162,15 +164,14 @@ class OtaSizer:
 def diode_for(table, kind, vgs, current):
     """Diode-connected device that carries current at vgs, widest first."""
     lengths = sorted(table.frame.loc[table.frame["device"] == kind, "l"].unique())
+
+    def excess(length, width):
+        return math.log(table.lookup(kind, "ID_W", l=length, vds=vgs, vgs=vgs) * width / current)
+
     for width in DIODE_WIDTHS:
-        densities = [table.lookup(kind, "ID_W", l=l, vds=vgs, vgs=vgs) * width for l in lengths]
-        length = None
-        for index in range(len(lengths) - 1):
-            high, low = densities[index], densities[index + 1]
-            if low <= current <= high:
-                t = (high - current) / (high - low)
-                length = lengths[index] + t * (lengths[index + 1] - lengths[index])
-        if length is not None:
+        short, long = excess(lengths[0], width), excess(lengths[-1], width)
+        if short >= 0 >= long:
+            length = brentq(excess, lengths[0], lengths[-1], args=(width,), xtol=1e-4)
             return Device(kind, width, round(length / FINGER_STEP_UM) * FINGER_STEP_UM, 1)
     raise ValueError(f"no {kind} diode carries {current * 1e6:.2f} uA at {vgs:.3f} V")
 
