@@ -2,6 +2,7 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 SIZES := cells/ota_sizes.toml
+COMPARATOR_SIZES := cells/comparator_sizes.toml
 
 .PHONY: all sizes sizing-check netlist layout test signoff clean
 
@@ -14,10 +15,13 @@ sizes:
 sizing-check: netlist
 	$(PYTHON) -m menos.sizing.check
 
-netlist: cells/ota.spice
+netlist: cells/ota.spice cells/comparator.spice
 
 cells/ota.spice: $(SIZES) menos/templates/ota.spice.j2 menos/netlist.py menos/sizes.py
-	$(PYTHON) -m menos netlist
+	$(PYTHON) -m menos netlist --cell ota
+
+cells/comparator.spice: $(COMPARATOR_SIZES) menos/templates/comparator.spice.j2 menos/netlist.py menos/sizes.py
+	$(PYTHON) -m menos netlist --cell comparator
 
 layout: build/gds/ota.gds
 

@@ -5,6 +5,8 @@ import sys
 
 from . import ROOT
 
+CELLS = ("ota", "comparator")
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="menos")
@@ -12,9 +14,11 @@ def main(argv=None):
     sizes = commands.add_parser("sizes", help="OTA sizes from the channel specification and the gm/ID tables")
     sizes.add_argument("--spec", default=str(ROOT / "specs" / "channel.toml"))
     sizes.add_argument("--out", default=str(ROOT / "cells" / "ota_sizes.toml"))
-    netlist = commands.add_parser("netlist", help="render cells/ota.spice from the sizes file")
-    netlist.add_argument("--sizes", default=str(ROOT / "cells" / "ota_sizes.toml"))
-    netlist.add_argument("--out", default=str(ROOT / "cells" / "ota.spice"))
+    netlist = commands.add_parser("netlist", help="render cells/CELL.spice from cells/CELL_sizes.toml")
+    netlist.add_argument("--cell", choices=CELLS, action="append",
+                         help="one cell (repeatable); every cell when left out")
+    netlist.add_argument("--sizes", help="sizes file, with a single --cell")
+    netlist.add_argument("--out", help="netlist to write, with a single --cell")
     args = parser.parse_args(argv)
 
     if args.command == "sizes":
@@ -24,8 +28,14 @@ def main(argv=None):
     elif args.command == "netlist":
         from . import netlist as render
 
-        render.render_ota(args.sizes, args.out)
-        print(f"wrote {args.out}")
+        cells = args.cell or list(CELLS)
+        if (args.sizes or args.out) and len(cells) != 1:
+            parser.error("--sizes and --out need exactly one --cell")
+        for cell in cells:
+            sizes_path = args.sizes or ROOT / "cells" / f"{cell}_sizes.toml"
+            out = args.out or ROOT / "cells" / f"{cell}.spice"
+            getattr(render, f"render_{cell}")(sizes_path, out)
+            print(f"wrote {out}")
     return 0
 
 

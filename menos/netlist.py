@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from . import ROOT, sizes
-from .sizes import OTA_DEVICES
+from .sizes import COMPARATOR_DEVICES, OTA_DEVICES
 
 TEMPLATES = Path(__file__).with_name("templates")
 
@@ -20,15 +20,23 @@ def device_card(entry):
     return f"{entry['model']} w={entry['w']:g}u l={entry['l']:g}u ng={entry['ng']}"
 
 
-def render_ota(sizes_path, out_path=None):
+def _render(template, sizes_path, out_path, required, bias):
     sizes_path = Path(sizes_path)
-    devices, _ = sizes.read(sizes_path, required=OTA_DEVICES)
+    devices, _ = sizes.read(sizes_path, required=required, bias=bias)
     try:
         shown = sizes_path.resolve().relative_to(ROOT)
     except ValueError:
         shown = sizes_path.name
-    text = _environment().get_template("ota.spice.j2").render(
+    text = _environment().get_template(template).render(
         sizes=shown, dev=lambda name: device_card(devices[name]))
     if out_path is not None:
         Path(out_path).write_text(text)
     return text
+
+
+def render_ota(sizes_path, out_path=None):
+    return _render("ota.spice.j2", sizes_path, out_path, OTA_DEVICES, bias=True)
+
+
+def render_comparator(sizes_path, out_path=None):
+    return _render("comparator.spice.j2", sizes_path, out_path, COMPARATOR_DEVICES, bias=False)
