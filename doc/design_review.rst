@@ -5,7 +5,10 @@ Findings R1 to R8 are those of the design review of the channel plan (Design rev
 plan, the findings table), which was made before any design work by reviewers who had only the
 requirements and the plan. Each comes with the case that fails, and every one changed the plan.
 Cases S1 to S4 come from a second reading of the plan and the specification, filed as an issue; S4
-was shown here with the ota_ac bench, and the others wait for the parts they concern. Where the part a finding concerns is not built yet, the rule
+was shown here with the ota_ac bench, and the others wait for the parts they concern. Findings
+T1 to T5, with the figures in their rows, come from one reviewer who read the changed plan with
+only the requirements and the plan (Design review of the channel plan, Review of the plan change
+after the first cells). Where the part a finding concerns is not built yet, the rule
 is written into its row of signoff/pending, and the test that will cover it is marked as not yet
 written.
 
@@ -119,6 +122,80 @@ written.
        kT/C at 27 C after the gain of 4, from sqrt(kT/C)). The sizer and the ota_ac bench include it. The settle,
        conversion and noise benches must load the outputs with it too.
      - ota_ac bench (load of 0.26 pF); settle, conversion and noise benches not yet written
+   * - T1
+     - The flicker below 1/T of a run was to be added to vin_rms_uv with the offset gain of 13,
+       which takes the OTA input to the residue, although vin_rms_uv is referred to the input, where
+       the gain is 13/4 = 3.25 in HG. With 40 uV of flicker and a 24 us run the bench would add 118
+       to 140 uV instead of about 30 uV, and 3% to 14% of CI runs would fail at random. The budget
+       lines also summed to 152 uV against the target of 150 uV.
+     - high
+     - The added flicker is referred to the input by (C_s + C_dac) 2M / C_f over M C_s / C_f and
+       compared once with a hand calculation. The OTA thermal line is 85 uV, so the lines sum to
+       149 uV at tt, and the sizer holds ss_hot at 160 uV. The kT/C of the hold switch, which has
+       no pin for a source, is added from the extracted hold capacitance and printed apart.
+     - not yet written (unit test of both added terms against a hand calculation, and the pixel
+       count recomputed from the bound), since the noise bench is not built. Design.figures in
+       menos/sizing/ota.py gives flicker_uv as the 1/f density of the input pair, the sources and
+       the mirror integrated from 1/(32 us) to f_clk/2 and multiplied by 2(C_s + C_dac)/C_s, which
+       is the input-referred factor of the fix (3.33 with the capacitors of specs/channel.toml).
+       It adds no flicker below 1/T and no hold switch kT/C, and no test compares it with a hand
+       calculation. The lower edge of its band is 1/(32 us), while the planned noise run is 24 us.
+   * - T2
+     - The CI budget took the rate of the extracted integrator deck, 8.1 s/us, for the whole
+       channel, although two thirds of that time goes into its one OTA. The channel holds two OTAs,
+       two comparators, the trim bank and the hold switches, so at today's finger count it runs at
+       16 s/us or more and CI takes over 60 minutes even on 8 cores. The 20 us conversion run also
+       left no time for the trim step check.
+     - high
+     - The extracted channel, with R and C as the specification asks, holds at most 160
+       transistors, and the layout generator counts them and refuses a channel over the budget.
+       The conversion run is 24 us. The rate of the extracted channel is measured as soon as it
+       exists, as a ratio to the schematic integrator deck.
+     - not yet written (the layout generator's count for the channel, and the measured channel
+       rate and CI wall time in the CI budget page). That page holds the rate of the integrator
+       deck only, since the channel does not exist.
+   * - T3
+     - If the hold switch closes at the start of the integration phase of cycle 7, the OTA first
+       pulls the hold capacitor from the previous pixel's residue, up to 1.2 V away, and then
+       settles the step, which leaves an error of about 1.2% at the end of the phase. A settle
+       bench that steps any other cycle passes. The hold window is 875 ns, not 1 us, because the
+       hold closes again in cycle 7 of the next pixel.
+     - high
+     - The hold closes at the start of the sampling phase of cycle 7, so the OTA restores it before
+       it integrates, and the settle bench steps cycle 7 with the hold closed. The window is stated
+       as 875 ns, and the residue buffer of the next release reads within it or alternates two hold
+       capacitors.
+     - not yet written (settle bench stepping cycle 7, and a run with the previous residue at the
+       far end of the range). The hold capacitor so far exists only as the 0.2 pF load in
+       specs/channel.toml and in the load of the OTA sizer.
+   * - T4
+     - With a 2 V full scale the row allows 10 mV, while the combined error limits of S1 allowed
+       20 mV. An HG result 15 mV off after a small clip is kept beside an LG result 2 mV off, and
+       the row fails. The test also needs calibrated results, which the XSPICE and Verilog logic
+       do not have, since they see only counts.
+     - medium
+     - The logic flags saturation from extreme counts only. The reconstruction makes the final
+       choice, with a threshold no greater than the row's limit less the worst LG error. This
+       replaces the combined error limits of S1.
+     - not yet done. select in menos/modulator/reconstruction.py takes LG when HG is flagged or
+       when the two results differ by more than a positive threshold that the caller passes, and
+       it derives no threshold from the row's limit or the LG error. Its tests in
+       tests/test_modulator.py (test_clipped_hg_is_caught_by_the_disagreement and
+       test_select_in_both_orders_and_at_the_limit) pass a fixed 0.02 V and follow S1. The tests
+       at the threshold and just past it, with HG clipped by a few millivolts, are not yet
+       written.
+   * - T5
+     - With four bits over six sigma, a Monte Carlo sample at 3.3 sigma is left 0.3 sigma from
+       nominal after the last code. That failed the check of "within half a trim step", so the bench
+       printed error_pct_fs = 100. The seeds are fixed, so such a seed set fails the row in every
+       CI run, and about 4% of seed sets hold one.
+     - medium
+     - The trim range covers 4.5 sigma of mismatch plus the predicted systematic error, in place of
+       the three sigma of R8. Calibration fails when the G error left after trimming exceeds what
+       the reconstruction budget allows, or when a step is more than 25% off one LSB. The
+       g_trim_out_of_range fault resizes a capacitor past the wider range.
+     - not yet written (calibration tests at 4.5 sigma and just past the range, and the
+       g_trim_out_of_range fault), since the trim bank and the calibration are not built
 
 The S4 figures come from ``signoff sim signoff/channel.toml ota_ac --schematic --corner ss_hot
 --samples 0 --at cload=0.06p,0.26p,1.06p`` at commit 82d6b5e, on the schematic OTA.

@@ -11,9 +11,10 @@ CELLS = ("ota", "comparator")
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="menos")
     commands = parser.add_subparsers(dest="command", required=True)
-    sizes = commands.add_parser("sizes", help="OTA sizes from the channel specification and the gm/ID tables")
+    sizes = commands.add_parser("sizes", help="OTA and comparator sizes from the channel specification "
+                                              "and the gm/ID tables")
     sizes.add_argument("--spec", default=str(ROOT / "specs" / "channel.toml"))
-    sizes.add_argument("--out", default=str(ROOT / "cells" / "ota_sizes.toml"))
+    sizes.add_argument("--out", default=str(ROOT / "cells"), help="folder for CELL_sizes.toml")
     netlist = commands.add_parser("netlist", help="render cells/CELL.spice from cells/CELL_sizes.toml")
     netlist.add_argument("--cell", choices=CELLS, action="append",
                          help="one cell (repeatable); every cell when left out")
@@ -22,9 +23,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     if args.command == "sizes":
-        from .sizing import ota
+        from pathlib import Path
 
-        ota.main(args.spec, args.out)
+        from .sizing import comparator, ota
+
+        ota.main(args.spec, Path(args.out) / "ota_sizes.toml")
+        comparator.main(args.spec, Path(args.out) / "comparator_sizes.toml")
     elif args.command == "netlist":
         from . import netlist as render
 

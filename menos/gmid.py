@@ -13,9 +13,9 @@ from . import ROOT, corners, spice
 WIDTH_UM = 10.0
 LENGTHS = {"nmos": [0.45, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0],
            "pmos": [0.4, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0]}
-VGS = (0.0, 2.0, 0.02)
+VGS = (0.0, 3.5, 0.02)
 VDS = (0.05, 3.3, 0.05)
-QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth", "vdss", "sid", "sfl")
+QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cgdol", "cjd", "vth", "vdss", "sid", "sfl")
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 TABLES = ROOT / "build" / "gmid"
 MIN_CURRENT = 1e-12
@@ -110,17 +110,45 @@ def op_point(kind, l, vgs, vds, workdir, corner_name="tt"):
         raise TableError(f"the .op printed no {err}") from err
 
 
+def mismatch(kit=None):
+    """Pelgrom coefficients of each device from the kit: (A_VT in V um, A_beta per um)."""
+    folder = spice.kit_dir(*(() if kit is None else (kit,))) / "libs.tech/ngspice/models"
+    path = folder / "sg13g2_moshv_mismatch.lib"
+    if not path.is_file():
+        raise TableError(f"the kit's mismatch file {path} is missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) == 4 and words[0].lower() == ".param" and words[2] == "=":
+            try:
+                values[words[1].lower()] = float(words[3])
+            except ValueError as err:
+                raise TableError(f"{path}: {words[1]} is not a number") from err
+    coefficients = {}
+    for kind in MODELS:
+        names = [f"sg13g2_hv_{kind}_delvto_mm", f"sg13g2_hv_{kind}_factuo_mm"]
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise TableError(f"{path} lacks {', '.join(missing)}")
+        coefficients[kind] = tuple(values[name] for name in names)
+    return coefficients
+
+
 def path_for(corner_name):
     return TABLES / f"{corner_name}.pkl"
 
 
 def load(corner_name, rebuild=False):
-    """The corner's table from build/gmid, swept again if it is missing or has other lengths."""
+    """The corner's table from build/gmid, swept again if it is missing, unreadable or outdated."""
     path = path_for(corner_name)
     if not rebuild and path.is_file():
-        frame = read(path)
-        if all(sorted(frame.loc[frame["device"] == kind, "l"].unique()) == lengths
-               for kind, lengths in LENGTHS.items()):
+        try:
+            frame = read(path)
+        except TableError:
+            frame = None
+        if frame is not None and np.isclose(frame["vgs"].max(), VGS[1]) and all(
+                sorted(frame.loc[frame["device"] == kind, "l"].unique()) == lengths
+                for kind, lengths in LENGTHS.items()):
             return Table(frame)
     table = build(corner_name)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -214,7 +242,8 @@ class Table:
     def lookup(self, device, out, *, l, vds, gm_id=None, vgs=None, id_w=None):
         """One figure of a device at L (um), VDS (V) and one of gm/ID (1/V), VGS (V) or ID/W (A/um).
 
-        out: ID_W (A/um), GM_ID, GM_GDS, GDS_ID, FT (Hz), VGS, VTH, VDSAT, CGG_W (F/um), and the drain
+        out: ID_W (A/um), GM_ID, GM_GDS, GMB_GM, GDS_ID, FT (Hz), VGS, VTH, VDSAT, CGG_W, CGDO_W (gate-drain
+        overlap) and CJD_W (drain junction, as the model draws it for one finger), all F/um, and the drain
         current noise densities SID_W (white) and SFL_W (flicker at 1 Hz), in A^2/Hz per um of W.
         """
         if sum(x is not None for x in (gm_id, vgs, id_w)) != 1:
@@ -256,12 +285,15 @@ class Table:
             "ID_W": lambda: at(current) / width,
             "GM_ID": lambda: at(ratio),
             "GM_GDS": lambda: at(curves["gm"]) / at(curves["gds"]),
+            "GMB_GM": lambda: at(curves["gmb"]) / at(curves["gm"]),
             "GDS_ID": lambda: at(curves["gds"]) / at(current),
             "FT": lambda: at(curves["gm"]) / (2 * math.pi * at(curves["cgg"])),
             "VGS": lambda: at(curves["vgs"]),
             "VTH": lambda: at(curves["vth"]),
             "VDSAT": lambda: at(curves["vdss"]),
             "CGG_W": lambda: at(curves["cgg"]) / width,
+            "CGDO_W": lambda: at(curves["cgdol"]) / width,
+            "CJD_W": lambda: at(curves["cjd"]) / width,
             "SID_W": lambda: at(curves["sid"]) / width,
             "SFL_W": lambda: at(curves["sfl"]) / width,
         }

@@ -13,11 +13,16 @@ DEVICES = {"xmin2": "nmos", "xmps2": "pmos", "xmpc2": "pmos", "xmnc2": "nmos", "
            "xmnm2": "nmos"}
 
 
-def header(corner, cells=ROOT / "cells" / "ota.spice"):
-    """Model, temperature and supply lines for a bench deck, as signoff would put them."""
+def header(corner, cells=ROOT / "cells" / "ota.spice", seed=None):
+    """Model, temperature and supply lines for a bench deck, as signoff would put them.
+
+    With a seed the MOS models carry the kit's mismatch, drawn from that seed.
+    """
+    mos = corner.mos_lib if seed is None else f"{corner.mos_lib}_mismatch"
     return "\n".join([
-        f"* run at {corner.name}",
-        f".lib cornerMOShv.lib {corner.mos_lib}",
+        f"* run at {corner.name}" + ("" if seed is None else f", mismatch seed {seed}"),
+        f".lib cornerMOShv.lib {mos}",
+        *([] if seed is None else [f".option seed={seed}"]),
         f".lib cornerCAP.lib {corner.cap_lib}",
         f".temp {corner.temp}",
         f".param vdd={corner.vdd}",
@@ -26,13 +31,13 @@ def header(corner, cells=ROOT / "cells" / "ota.spice"):
     ])
 
 
-def run_bench(deck_path, corner_name, workdir, cells=ROOT / "cells" / "ota.spice"):
+def run_bench(deck_path, corner_name, workdir, cells=ROOT / "cells" / "ota.spice", seed=None):
     """Run a signoff-style bench deck on the schematic at one corner and return its figures."""
     corner = corners.get(corner_name)
     lines = Path(deck_path).read_text().splitlines()
     if not lines:
         raise spice.SpiceError(f"{deck_path} is empty")
-    text = lines[0] + "\n" + header(corner, cells) + "\n".join(lines[1:]) + "\n"
+    text = lines[0] + "\n" + header(corner, cells, seed) + "\n".join(lines[1:]) + "\n"
     return spice.parse_figures(spice.ngspice(text, workdir, name="bench"))
 
 

@@ -6,12 +6,14 @@ from pathlib import Path
 
 SECTIONS = {
     "clock": ["f_clk_mhz", "osr", "cms_cycles", "gap_ns"],
-    "supply": ["vdd", "vcm"],
+    "supply": ["vdd", "vcm", "delta_vref"],
     "capacitors": ["unit_ff", "feedback_units", "sample_units_hg", "sample_units_lg", "dac_units",
                    "summing_parasitic_ff"],
     "load": ["residue_hold_ff", "comparator_ff", "output_wiring_ff"],
     "ota_hg": ["max_current_ua", "dc_gain_goal_db", "max_tau_ns", "gm_margin", "step_v",
                "settle_error", "slew_budget_ns"],
+    "comparator": ["max_decision_ns", "decision_margin", "overdrive_mv", "large_overdrive_v",
+                   "max_current_ua", "output_load_ff", "latch_edge_ns", "offset_sigmas"],
 }
 
 
@@ -26,6 +28,7 @@ class Spec:
     capacitors: dict
     load: dict
     ota_hg: dict
+    comparator: dict
 
     @classmethod
     def read(cls, path):

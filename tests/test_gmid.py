@@ -53,7 +53,7 @@ def test_current_density_round_trip(table):
     (dict(l=0.44, vds=1.2, gm_id=10.0), "L = 0.44 is outside"),
     (dict(l=1.0, vds=3.31, gm_id=10.0), "VDS = 3.31 is outside"),
     (dict(l=1.0, vds=1.2, gm_id=40.0), "gm/ID = 40.0 is outside"),
-    (dict(l=1.0, vds=1.2, vgs=2.01), "VGS = 2.01 is outside"),
+    (dict(l=1.0, vds=1.2, vgs=3.51), "VGS = 3.51 is outside"),
     (dict(l=1.0, vds=1.2, id_w=1.0), "outside the table"),
 ])
 def test_lookup_just_outside_fails(table, point, message):
@@ -63,7 +63,7 @@ def test_lookup_just_outside_fails(table, point, message):
 
 def test_lookup_edges_pass(table):
     table.lookup("nmos", "ID_W", l=10.0, vds=3.3, gm_id=10.0)
-    table.lookup("nmos", "ID_W", l=0.45, vds=0.05, vgs=2.0)
+    table.lookup("nmos", "ID_W", l=0.45, vds=0.05, vgs=3.5)
 
 
 def test_unknown_figure_device_and_arguments_fail(table):
