@@ -23,11 +23,15 @@ cells/ota.spice: $(SIZES) menos/templates/ota.spice.j2 menos/netlist.py menos/si
 cells/comparator.spice: $(COMPARATOR_SIZES) menos/templates/comparator.spice.j2 menos/netlist.py menos/sizes.py
 	$(PYTHON) -m menos netlist --cell comparator
 
-layout: build/gds/ota.gds
+layout: build/gds/ota.gds build/gds/comparator.gds
 
 build/gds/ota.gds: $(SIZES) menos/layout/ota.py menos/layout/pcells.py menos/sizes.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) -m menos.layout.ota
+
+build/gds/comparator.gds: $(COMPARATOR_SIZES) menos/layout/comparator.py menos/layout/ota.py menos/layout/pcells.py menos/sizes.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) -m menos.layout.comparator
 
 test:
 	$(PYTHON) -m pip install -q -e ".[test]"
