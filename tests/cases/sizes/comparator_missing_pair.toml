@@ -1,0 +1,49 @@
+# Test case: the comparator sizes with the n latch pair mlatn left out
+
+[device.mclkn]
+model = "sg13_hv_nmos"
+w = 0.6
+l = 0.45
+ng = 1
+
+[device.mclkp]
+model = "sg13_hv_pmos"
+w = 1.2
+l = 0.4
+ng = 1
+
+[device.mtail]
+model = "sg13_hv_nmos"
+w = 2
+l = 0.45
+ng = 1
+
+[device.min]
+model = "sg13_hv_nmos"
+w = 2
+l = 0.6
+ng = 1
+
+[device.mreset]
+model = "sg13_hv_pmos"
+w = 0.6
+l = 0.4
+ng = 1
+
+[device.mtop]
+model = "sg13_hv_pmos"
+w = 3
+l = 0.4
+ng = 1
+
+[device.mlatp]
+model = "sg13_hv_pmos"
+w = 1.5
+l = 0.4
+ng = 1
+
+[device.mdrive]
+model = "sg13_hv_nmos"
+w = 0.6
+l = 0.45
+ng = 1
