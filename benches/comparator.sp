@@ -3,27 +3,27 @@ comparator decision time, offset, kickback and supply current at 8 MHz
 * output resistance and load (rsrc, csrc), from the comparator sizer's report at ss_hot. inn is vcm.
 * The trip point is found by bisection in this run, so the small overdrives are taken from the
 * comparator's own threshold and hold in every mismatch sample.
-.param rsrc=2.5k csrc=0.31p cout=10f vin=0 tedge=10n
+.param rsrc=2.5k csrc=0.31p cout=10f vin=0
 vdd vdd 0 {vdd}
 vss vss 0 0
 vcm inn 0 1.65
 vsrc src 0 dc {1.65 + vin} ac 1
 rsrc src inp {rsrc}
 csrc inp 0 {csrc}
-vlatch latch 0 pulse(0 {vdd} {tedge} 0.2n 0.2n 62.3n 125n)
+vlatch latch 0 pulse(0 {vdd} 10n 0.2n 0.2n 62.3n 125n)
 xdut vdd vss inp inn latch outp outn comparator
 coutp outp 0 {cout}
 coutn outn 0 {cout}
 .control
 set curplot = new
 set keep = $curplot
-let low = -0.2
-let high = 0.2
+let low = -0.5
+let high = 0.5
 let step = 0
 let trip = 0
 
-* threshold by bisection, 12 steps over 0.4 V
-dowhile step < 12
+* threshold by bisection, 13 steps over 1 V; without a threshold it ends at -0.5 or 0.5 V
+dowhile step < 13
   let trip = (low + high) / 2
   alterparam vin = $&trip
   reset
@@ -74,6 +74,7 @@ foreach name small_pos_ns small_neg_ns large_pos_ns large_neg_ns
   setplot $keep
   let tcross = {$run}.tcross
   let vfinal = {$run}.vfinal
+  * from the middle of the latch edge
   let tdec = (tcross - 10.1n) * 1e9
   if vfinal * overdrive < 0
     let tdec = 99
@@ -93,7 +94,10 @@ let kick_mv = (vbefore - vlow) * 1e3
 let igate = (v(src) - v(inp)) / @rsrc[resistance]
 meas tran qgate integ igate from=10n to=60n
 let kick_fc = qgate * 1e15
-print kick_mv kick_fc
+* the tail floats in reset, and the latch edge lifts it before the tail pulls it down
+meas tran tail_peak_v max v(xdut.tail) from=9n to=20n
+let tail_margin_v = v(vdd)[0] - tail_peak_v
+print kick_mv kick_fc tail_margin_v
 
 * input capacitance in reset, from the current the source gives at 1 MHz
 alterparam vin = 0

@@ -81,6 +81,95 @@ The HG result is used unless HG saturated (D_F of 0 or 2M) or the HG and LG resu
 than their combined error limit. The second test catches an HG integrator that clipped in the
 reset half and came back with ordinary counts (second review case S1 in the design review).
 
+The comparator
+--------------
+
+Each modulator decides with a double-tail latched comparator (cells/comparator.spice) that
+compares its integrator output (inp) with vcm (inn). It has 14 transistors, each of one finger:
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - devices
+     - what it does
+   * - clock inverter
+     - XMclkn, XMclkp
+     - makes latchb for the latch tail
+   * - preamplifier
+     - XMtail, XMin1, XMin2, XMreset1, XMreset2
+     - while latch is low, the reset devices hold dp and dn at vdd. When latch rises, the tail
+       pulls both down, the side whose input is higher falling faster.
+   * - latch
+     - XMtop, XMlatp1, XMlatp2, XMlatn1, XMlatn2, XMdrive1, XMdrive2
+     - while latch is low, the drive devices (gates on dp and dn) hold outp and outn at vss. When
+       latch rises, XMtop feeds the cross-coupled pair, and the output whose drive device lets go
+       first wins.
+
+outp goes high when inp is above inn. Both outputs are low during reset (latch low), and the
+decision holds for as long as latch is high, so the decision flop may sample it at any time in
+that phase once it is final.
+
+We chose the double tail over a StrongARM latch and over a static preamplifier for three reasons.
+Both of its stages draw current only at the latch edge, which fits the 20 uA that the plan gives
+the two comparators. The latch sits behind the preamplifier, so its swing does not reach the
+input, and only the preamplifier kicks the integrator output. And the 14 devices fit the plan's
+allowance for a comparator in the channel's device budget, where a static preamplifier in front of
+a StrongARM latch needs about 20.
+
+The sizer (menos.sizing.comparator) gives every device one finger of 1 um (XMclkp 2 um, XMtop
+3 um) at the kit's shortest length. Below about 1 um the narrow-channel effect moves the threshold
+away from the 10 um devices of the gm/ID tables. The free choice is the tail's length. A longer
+tail integrates more slowly, which hands the latch more gain and so less of the latch's own
+offset, and kicks the input less, but decides later. The sizer takes the longest tail whose
+decision at 1 mV meets half the 5 ns at the worst corner. Past 2 um the latch edge lifts the
+floating tail node above vdd at ff_cold (TAIL_STUDY), so 2 um is the longest it tries, and the
+row comparator_tail_margin holds the node below vdd.
+
+The loop needs a decision within 5 ns of the latch edge, at ss_hot, for every input that carries
+information. The integrator output is settled to 0.1% of a 1 V step, that is 1 mV, so an overdrive
+of 1 mV from the comparator's own threshold is the smallest the bench holds. Below that a decision
+may go either way, which the loop absorbs as described below.
+
+Offset allowance
+~~~~~~~~~~~~~~~~
+
+The residue and the counts record whatever the comparator decided, so a wrong decision costs
+nothing as long as the integrator does not clip. A first-order loop keeps its state within one DAC
+step plus one input step of the comparator's threshold. Within the HG range an input moves the
+state by at most the DAC step k Delta V_ref in a cycle, so the state stays within 2 k Delta V_ref
+of the threshold, and an offset moves that window. With k = 2/3 and Delta V_ref = 0.4 V the window
+is +/-0.533 V. The OTA swings from 0.63 to 2.47 V at ss_hot (the sizer's swing_low_v and
+swing_high_v), which leaves 0.82 V above vcm, so the allowed offset is 0.82 - 0.533 = 0.287 V either
+way. The LG modulator has the same window over its own range, because g times its larger range is
+the same k Delta V_ref. The cycle model holds this bound (test_offset_allowance_against_the_cycle_model
+in tests/test_comparator.py). The comparator's own offset row allows +/-280 mV. Its 4.5 sigma
+offset predicted by the sizer is about 68 mV.
+
+Kickback
+~~~~~~~~
+
+At the latch edge the tail pulls the input devices' sources down, their channels form, and their
+drains fall from vdd. Their gates draw that charge from the inputs. inn is vcm, a low-impedance
+reference, but inp is the integrator output. When the comparator latches, the integration phase
+has ended and C_f closes the loop around the summing node alone, so the OTA output looks like
+1/(beta gm) in series with its load: 2.5 kOhm and 0.31 pF at ss_hot (from the sizer). The bench
+drives inp through that source.
+
+The kick does not change the residue that the integrator keeps. The summing node is floating while
+the input switches are open, so its charge, and with it the integrator state, is conserved, and
+the output returns to its value with the source's time constant of about 0.8 ns. What the kick can
+disturb is the hold capacitor, which tracks the output in cycle 7. The hold switch must therefore
+open before the latch edge of cycle 7, or at least the recovery time after it (the time for the
+kick to decay below 1 mV, recovery_ns of the sizer, 1.6 ns at ss_hot). The timing of the two edges
+is set in the channel. The kickback row holds the dip within 100 mV, below the OTA pair's linear
+input range (2 I_D/gm = 2/(gm/ID), 126 mV at ss_hot), so that the OTA recovers from it linearly.
+
+Figures
+~~~~~~~
+
+KICK_TABLE
+
 Against the VASE paper
 ----------------------
 

@@ -10,17 +10,34 @@ The gm/ID tables
 ----------------
 
 menos.gmid sweeps a 10 um wide sg13_hv_nmos and sg13_hv_pmos side by side in one ngspice deck per
-corner, over VGS from 0 to 2 V in 20 mV steps, VDS from 0.05 to 3.3 V in 50 mV steps, and the
-lengths 0.45 (0.4 for the PMOS), 0.6, 0.8, 1, 1.5, 2, 3, 5 and 10 um. The corners are read from
+corner, over VGS from 0 to 3.5 V in 20 mV steps, VDS from 0.05 to 3.3 V in 50 mV steps, and the
+lengths 0.45 (0.4 for the PMOS), 0.5, 0.6, 0.8, 1, 1.5, 2, 3, 5 and 10 um. The corners are read from
 signoff/channel.limits.toml, so the sizer works at exactly the corners that sign-off judges. Each
-point keeps ids, gm, gds, gmb, cgg, cgs, cgd, vth, vdss, sid and sfl of the PSP operating point.
-The tables are kept in build/gmid and are rebuilt when missing (about 10 s a corner).
+point keeps ids, gm, gds, gmb, cgg, cgs, cgd, the gate-drain overlap cgdol, the drain junction cjd,
+vth, vdss, sid and sfl of the PSP operating point. The tables are kept in build/gmid and are swept
+again when they are missing, unreadable or made with other lengths or quantities (about 20 s a
+corner).
 
-A lookup gives one figure at a length, a VDS and one of gm/ID, VGS or ID/W, interpolating linearly
-over L and VDS and along the VGS sweep::
+A lookup gives one figure at a length, a VDS and one of gm/ID, VGS or ID/W::
 
     table = menos.gmid.load("ss_hot")
     table.lookup("nmos", "ID_W", l=0.6, vds=1.5, gm_id=16)
+
+Along the VGS sweep and over VDS it interpolates linearly. Between two lengths it interpolates on
+log-log axes, a straight line of ln(quantity) over ln(L), because the current density falls about as
+1/L, gds faster and the capacitances grow with L, each close to a power of L. The lookup first
+interpolated on a straight line in L, which read ID/W up to about 7% high midway between two of the
+table's lengths. tests/test_gmid.py (test_lookup_between_lengths_against_op) holds the log-log
+lookup at L = 4 um, between 3 and 5 um, within 2% of an .op of the same device and bias for both
+devices, and also checks that the straight line in L at that point lies more than 3% high, so the
+tolerance tells the two apart. The 0.5 um length was added because the current density bends most
+between 0.45 and 0.6 um.
+
+The change moved two sizes of the OTA, both cascode gate diodes whose length the sizer solves for
+a voltage: XMpb2 from 5.15 to 5.35 um and XMnb3 from 7.3 to 6.5 um. Their length is now found with
+a root search over the log-log lookup instead of a straight line between two lengths. No other size
+moved, and the OTA current moved by less than 0.1 uA. The comparison with the sized schematic below
+was run again at the commit it names.
 
 A point outside the table (a length, VDS, VGS, gm/ID or current density it does not hold) raises
 an error instead of extrapolating. The tables hold VSB = 0 only.

@@ -110,10 +110,11 @@ def op_point(kind, l, vgs, vds, workdir, corner_name="tt"):
         raise TableError(f"the .op printed no {err}") from err
 
 
-def mismatch(kit=None):
+def mismatch(path=None):
     """Pelgrom coefficients of each device from the kit: (A_VT in V um, A_beta per um)."""
-    folder = spice.kit_dir(*(() if kit is None else (kit,))) / "libs.tech/ngspice/models"
-    path = folder / "sg13g2_moshv_mismatch.lib"
+    if path is None:
+        path = spice.kit_dir() / "libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
+    path = Path(path)
     if not path.is_file():
         raise TableError(f"the kit's mismatch file {path} is missing")
     values = {}

@@ -111,3 +111,21 @@ def test_bumped_gm_id_curve_fails(table):
     frame.loc[rows, "gm"] *= 3.0
     with pytest.raises(gmid.TableError, match="does not fall steadily"):
         gmid.Table(frame).lookup("nmos", "ID_W", l=1.0, vds=1.2, gm_id=10.0)
+
+
+def test_outdated_cache_is_swept_again(table, tmp_path, monkeypatch):
+    swept = []
+
+    def build(corner_name, workdir=None):
+        swept.append(corner_name)
+        return table.frame
+
+    monkeypatch.setattr(gmid, "TABLES", tmp_path)
+    monkeypatch.setattr(gmid, "build", build)
+    table.frame.drop(columns=["cgdol"]).to_pickle(tmp_path / "tt.pkl")
+    gmid.load("tt")
+    table.frame[table.frame["l"] != 0.5].to_pickle(tmp_path / "tt.pkl")
+    gmid.load("tt")
+    assert swept == ["tt", "tt"]
+    gmid.load("tt")
+    assert swept == ["tt", "tt"]

@@ -196,13 +196,46 @@ def source_study(ratios, tables, workdir, corner="ss_hot"):
     return rows
 
 
+def tail_study(lengths, spec, tables, workdir):
+    """The comparator bench for designs with other tail lengths: (um, predicted and simulated
+    decision at ss_hot in ns, kick at ss_hot in mV, tail margin at ff_cold in V)."""
+    from .. import netlist, sizes
+
+    sizer = comparator.ComparatorSizer(spec, tables, ota.OtaSizer(spec, tables).size())
+    rows = []
+    for length in lengths:
+        design = sizer.design(length)
+        folder = Path(workdir) / f"tail_{length:g}"
+        folder.mkdir(parents=True, exist_ok=True)
+        sizes.write(folder / "comparator_sizes.toml", design.devices, None, generator="tail_study")
+        cells = folder / "comparator.spice"
+        netlist.render_comparator(folder / "comparator_sizes.toml", cells)
+        slow = opcheck.run_bench(COMPARATOR_BENCH, "ss_hot", folder / "ss_hot", cells)
+        fast = opcheck.run_bench(COMPARATOR_BENCH, "ff_cold", folder / "ff_cold", cells)
+        for figures, name in ((slow, "decision_small_pos_ns"), (slow, "kick_mv"), (fast, "tail_margin_v")):
+            if name not in figures:
+                raise spice.SpiceError(f"the comparator bench printed no {name} for a {length} um tail")
+        rows.append((length, design.figures("ss_hot")["decision_small_ns"], slow["decision_small_pos_ns"],
+                     slow["kick_mv"], fast["tail_margin_v"]))
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m menos.sizing.check")
     parser.add_argument("--source-to-tail", type=float, nargs="+", metavar="RATIO",
                         help="only size for these ratios and print their settling at ss_hot")
+    parser.add_argument("--tail-length", type=float, nargs="+", metavar="UM",
+                        help="only size the comparator with these tail lengths and run its bench")
     args = parser.parse_args(argv)
     spec = Spec.read(ROOT / "specs" / "channel.toml")
     tables = {corner: gmid.load(corner) for corner in ota.CORNERS}
+    if args.tail_length:
+        print("tail/um  decision at ss_hot/ns (predicted, simulated)  kick at ss_hot/mV  "
+              "tail margin at ff_cold/V")
+        for length, predicted, simulated, kick, margin in tail_study(args.tail_length, spec, tables,
+                                                                      ROOT / "build" / "sizing" / "tails"):
+            print(f"{length:6.2f} {predicted:12.2f} {simulated:10.2f} {kick:20.2f} {margin:18.2f}")
+        return 0
     if args.source_to_tail:
         print("aim   ratio at tt   current/uA   settle at ss_hot with gaps/ns")
         for aim, ratio, current, settle in source_study(args.source_to_tail, tables,

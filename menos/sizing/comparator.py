@@ -24,7 +24,7 @@ WIDTHS = {"mclkn": 1.0, "mclkp": 2.0, "mtail": 1.0, "min": 1.0, "mreset": 1.0, "
 
 # The tail length sets how fast the preamplifier integrates: the longer, the more gain it hands
 # the latch, and the less offset and kickback, but the later the decision. Past 2 um the latch
-# edge couples the floating tail node above vdd (4.1 V at 3 um and ss_hot on the schematic).
+# edge lifts the floating tail node above vdd at ff_cold.
 TAIL_LENGTHS = (2.0, 1.5, 1.0, 0.8, 0.6, 0.45)
 
 # The bench calls a decision made when the outputs differ by this share of vdd

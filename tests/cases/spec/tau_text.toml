@@ -8,6 +8,7 @@ gap_ns = 4.0
 [supply]
 vdd = 3.3
 vcm = 1.65
+delta_vref = 0.4
 
 # Integrator capacitors, in units of the common-centroid cap_cmim unit
 [capacitors]
@@ -32,3 +33,14 @@ gm_margin = 1.10
 step_v = 1.0
 settle_error = 1e-3
 slew_budget_ns = 15.0
+
+# Latched comparator of each modulator, judged at its worst corner
+[comparator]
+max_decision_ns = 5.0
+decision_margin = 2.0
+overdrive_mv = 1.0
+large_overdrive_v = 1.0
+max_current_ua = 10.0
+output_load_ff = 10.0
+latch_edge_ns = 0.2
+offset_sigmas = 4.5

@@ -7,9 +7,10 @@ multiple sampling. MENOS turns a channel specification (specs/channel.toml) into
 sg13_hv_nmos, sg13_hv_pmos and cap_cmim devices, draws their layouts with KLayout and the kit's PCells,
 and signs them off.
 
-This release holds the integrator OTA of the modulator: a folded cascode with an NMOS input pair,
-sized from gm/ID tables for the high-gain integrator, with its netlist, layout and open-loop bench,
-and the cycle model and reconstruction of the two modulators (doc/design.rst).
+This release holds two cells of the modulator, each sized from gm/ID tables with its netlist,
+layout and bench: the integrator OTA (a folded cascode with an NMOS input pair) and the latched
+comparator (a double-tail comparator of 14 single-finger devices). It also holds the cycle model
+and reconstruction of the two modulators (doc/design.rst).
 
 ## Getting started
 
@@ -20,10 +21,11 @@ make          # netlists and layouts from the committed sizes file
 make test     # installs the Python dependencies and runs pytest
 ```
 
-`make sizes` sweeps the gm/ID tables of every corner into build/gmid (once), sizes the OTA from
-specs/channel.toml and rewrites cells/ota_sizes.toml, the one sizes file that both the netlist
-template and the layout generator read. `make sizing-check` compares the sizer's predictions with
-simulations of the sized schematic and rewrites doc/sizing_check.inc.
+`make sizes` sweeps the gm/ID tables of every corner into build/gmid (once), sizes the OTA and the
+comparator from specs/channel.toml and rewrites cells/ota_sizes.toml and cells/comparator_sizes.toml.
+Each cell's netlist template and layout generator read its one sizes file. `make sizing-check`
+compares the sizers' predictions with simulations of the sized schematics, including a 30-sample
+Monte Carlo of the comparator's offset, and rewrites doc/sizing_check.inc.
 
 ## Tools
 
