@@ -5,13 +5,16 @@ import pytest
 
 from menos import sizes
 from menos.layout import comparator
-from menos.layout.pcells import LayoutError
+from menos.layout.pcells import Canvas, LayoutError
 from menos.netlist import render_comparator
 
 PORTS = {"vdd", "vss", "inp", "inn", "latch", "outp", "outn"}
 PIN_LAYERS = {(8, 2), (10, 2), (30, 2)}
 PAIRS = {"min", "mreset", "mlatp", "mlatn", "mdrive"}
-CASES = ["committed", "layout/comparator_fingers.toml", "layout/comparator_tail_longest.toml"]
+CASES = ["committed", "layout/comparator_fingers.toml", "layout/comparator_tail_longest.toml",
+         "layout/comparator_single_fingers.toml", "layout/comparator_pair_narrow.toml",
+         "layout/comparator_pair_tracks.toml", "layout/comparator_pair_widest.toml"]
+SWAP = {"dp": "dn", "dn": "dp", "inp": "inn", "inn": "inp"}
 
 
 def source(cases, case):
@@ -40,6 +43,23 @@ def sized_area(sizes_path):
 def netlist_fingers(sizes_path):
     text = render_comparator(sizes_path)
     return sum(int(re.search(r"\bng=(\d+)", line).group(1)) for line in text.splitlines() if line.startswith("X"))
+
+
+def input_pair(sizes_path):
+    devices, _ = sizes.read(sizes_path, bias=False)
+    parts = comparator.elements(Canvas("comparator"), devices)
+    [band] = [part for part in parts if getattr(part, "ring", None)]
+    return [reach.device for reach in band.devices]
+
+
+def centre(row, gate):
+    places = [index for index, net in enumerate(row.gates) if net == gate]
+    return sum(places) / len(places)
+
+
+def mirror(row):
+    return ([SWAP.get(net, net) for net in reversed(row.strips)] == row.strips
+            and [SWAP[net] for net in reversed(row.gates)] == row.gates)
 
 
 @pytest.fixture(scope="module")
@@ -80,6 +100,49 @@ def test_gate_area_follows_sizes(cases, tmp_path, case):
 def test_one_drawn_transistor_per_finger(cases, tmp_path, case):
     layout = draw(source(cases, case), tmp_path / "comparator.gds")
     assert gates(layout).count() == netlist_fingers(source(cases, case))
+
+
+@pytest.mark.parametrize("case, narrow", [
+    ("layout/comparator_single_fingers.toml", True),
+    ("layout/comparator_pair_narrow.toml", True),
+    ("layout/comparator_pair_tracks.toml", False),
+    ("layout/comparator_fingers.toml", False),
+])
+def test_input_pair_tracks_below_narrow_fingers(cases, case, narrow):
+    [row] = input_pair(source(cases, case))
+    assert row.below == narrow
+    assert row.bottom_gates == (set() if narrow else {"inn"})
+    assert set(row.tracks) == {"dp", "tail", "dn"}
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_input_pair_matched(cases, case):
+    [row] = input_pair(source(cases, case))
+    assert row.gates.count("inp") == row.gates.count("inn")
+    assert mirror(row) or centre(row, "inp") == centre(row, "inn")
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_input_pair_inside_closed_ring(cases, tmp_path, case):
+    layout = draw(source(cases, case), tmp_path / "comparator.gds")
+    top = layout.top_cell()
+    taps = db.Region()
+    for instance in top.each_inst():
+        if instance.cell.name.startswith("ptap1"):
+            taps.insert(instance.bbox())
+    rings = [polygon for polygon in taps.merged().each() if polygon.holes()]
+    assert len(rings) == 1 and rings[0].holes() == 1
+    inside = db.Region(rings[0]).holes()
+    devices, _ = sizes.read(source(cases, case), bias=False)
+    assert (gates(layout) & inside).count() == 2 * devices["min"]["ng"]
+    metal2 = db.Region(top.begin_shapes_rec(layout.layer(10, 0))).merged()
+    assert (metal2.interacting(inside) - inside).is_empty()
+
+
+def test_input_pair_wider_than_ring_refused(cases, tmp_path):
+    with pytest.raises(LayoutError, match="the input pair needs 2 rows"):
+        comparator.build(cases / "layout/comparator_pair_too_wide.toml", tmp_path / "comparator.gds")
+    assert not (tmp_path / "comparator.gds").exists()
 
 
 def test_missing_device_refused(cases, tmp_path):

@@ -8,7 +8,8 @@ from pathlib import Path
 from .. import ROOT, sizes
 from ..sizes import COMPARATOR_DEVICES
 from .ota import MARGIN, WIDTH, fit, flow, pair, single
-from .pcells import RING, RING_CLEAR, WELL_MARGIN, Band, Canvas, LayoutError, Mos, Reroute, Stack, TapRow
+from .pcells import (RING, RING_CLEAR, WELL_MARGIN, Band, Canvas, LayoutError, Mos, Reroute, Stack, TapRow, snap,
+                     tracks)
 
 SIZES = ROOT / "cells" / "comparator_sizes.toml"
 OUT = ROOT / "build" / "gds" / "comparator.gds"
@@ -102,6 +103,21 @@ def mirrored(canvas, name, device, drains, gates, source, room):
     return rows
 
 
+def inputs(canvas, device, room):
+    """The input pair in one row on the tail, interdigitated with inn strapped below.
+
+    A strap below closes the way down from the diffusion, so fingers too narrow for the dp,
+    tail and dn tracks over them take the mirrored halves, both strapped above, and tracks below.
+    """
+    if tracks(snap(device["w"] / device["ng"]), 3) is None:
+        rows = mirrored(canvas, "min", device, ("dp", "dn"), ("inp", "inn"), "tail", room)
+    else:
+        rows = pair(canvas, "min", device, ("dp", "dn"), ("inp", "inn"), "tail", room, bottom=True)
+    if len(rows) != 1:
+        raise LayoutError(f"the input pair needs {len(rows)} rows; its ring holds one")
+    return rows
+
+
 def widened(rows, reach=REACH):
     return [Reach(row, reach) for row in rows]
 
@@ -124,13 +140,11 @@ def elements(canvas, d):
     latch_n = mirrored(canvas, "mlatn", d["mlatn"], ("outp", "outn"), ("outn", "outp"), "vss", inner)
     drive = mirrored(canvas, "mdrive", d["mdrive"], ("outp", "outn"), ("dp", "dn"), "vss", inner)
     ring_room = inner - 2 * (RING + RING_CLEAR)
-    inputs = pair(canvas, "min", d["min"], ("dp", "dn"), ("inp", "inn"), "tail", ring_room, bottom=True)
-    if len(inputs) != 1:
-        raise LayoutError(f"the input pair needs {len(inputs)} rows; its ring holds one")
+    input_pair = inputs(canvas, d["min"], ring_room)
     clock_n = single(canvas, "mclkn", d["mclkn"], "latchb", "latch", "vss", inner)
     tail = single(canvas, "mtail", d["mtail"], "tail", "latch", "vss", inner)
     lower = [Band([row]) for row in widened(latch_n + drive, PAIR_REACH)]
-    lower.append(Band(widened(inputs, PAIR_REACH), ring="vss"))
+    lower.append(Band(widened(input_pair, PAIR_REACH), ring="vss"))
     lower += [Sides(band, gap=SPREAD) for band in flow([*widened(clock_n), *widened(tail)], room, SPREAD)]
 
     return [TapRow("ntap1", "vdd", rail=True), *upper, TapRow("ntap1", "vdd"), *lower,

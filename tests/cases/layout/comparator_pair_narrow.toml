@@ -1,0 +1,55 @@
+# Test case: input pair fingers of 1.01 um, just too narrow for the dp, tail and dn tracks over them
+
+[device.mclkn]
+model = "sg13_hv_nmos"
+w = 1
+l = 0.45
+ng = 1
+
+[device.mclkp]
+model = "sg13_hv_pmos"
+w = 1
+l = 0.4
+ng = 1
+
+[device.mtail]
+model = "sg13_hv_nmos"
+w = 1
+l = 2
+ng = 1
+
+[device.min]
+model = "sg13_hv_nmos"
+w = 4.04
+l = 0.45
+ng = 4
+
+[device.mreset]
+model = "sg13_hv_pmos"
+w = 1
+l = 0.4
+ng = 1
+
+[device.mtop]
+model = "sg13_hv_pmos"
+w = 1
+l = 0.4
+ng = 1
+
+[device.mlatp]
+model = "sg13_hv_pmos"
+w = 1
+l = 0.4
+ng = 1
+
+[device.mlatn]
+model = "sg13_hv_nmos"
+w = 1
+l = 0.45
+ng = 1
+
+[device.mdrive]
+model = "sg13_hv_nmos"
+w = 1
+l = 0.45
+ng = 1
