@@ -1,5 +1,5 @@
-Sizing of the integrator OTA
-============================
+Sizing of the OTA and the comparator
+====================================
 
 The HG integrator OTA is a folded cascode with an NMOS input pair, PMOS folding sources and
 cascodes, and a wide-swing NMOS cascode mirror as its load. One reference current of 5 uA enters
@@ -212,3 +212,58 @@ The fault ota_tail_halved halves the tail width in cells/ota_sizes.toml. The siz
 the generated block above) that the settling of a 1 V step then takes 80, 88 and 73 ns at tt, ss_hot and ff_cold, against the
 62.5 ns of the integrator_settling row, so the row should catch it at every corner. The settling
 bench that will check this comes with the channel.
+
+Sizing of the comparator
+------------------------
+
+The comparator is the double-tail latch of doc/design.rst. menos.equations.comparator holds its
+equations, and ``make sizes`` sizes it with menos.sizing.comparator into cells/comparator_sizes.toml,
+which its netlist template and its layout generator both read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - equation
+   * - preamplifier integration time
+     - C_D (vdd - V_T,drive) / I_D, until the drive devices let the outputs go
+   * - preamplifier gain
+     - (gm/ID) (vdd - V_T,drive), which does not depend on C_D
+   * - regeneration time constant
+     - C_out / (gm_n + gm_p - gds_n - gds_p) of the cross-coupled pair at its trip point
+   * - decision time
+     - the later of the integration and the clock inverter, plus the outputs' rise to the trip
+       point, plus tau ln(0.8 vdd / (gain |v_in|))
+   * - offset sigma
+     - the input pair's A_VT and current-factor mismatch, and the drive pair's A_VT over the gain
+   * - noise
+     - sqrt(4 kT gamma / ((gm/ID) C_D (vdd - V_T,drive))) of the integrating preamplifier
+   * - kickback charge
+     - (C_channel + C_gso) (vcm - V_T) + C_gdo vdd of one input device at the latch edge
+
+The preamplifier current comes from the tables with the tail at VGS = vdd in series with the pair
+at vcm, the pair's threshold raised by its body effect (gmb/gm times its source voltage), because
+the tables hold VSB = 0. The Pelgrom coefficients are read from the kit's mismatch library (A_VT of
+7 and 4.5 mV um, A_beta of 0.5% and 0.4% um for the NMOS and the PMOS).
+
+The comparison with simulation is in the generated block above: the decision time at 1 mV from
+the bench at each corner, the kickback charge, and the offset sigma against 30 mismatch samples of
+the bench at tt (seeds 1 to 30). The tolerances are 35%, 25% and 35%.
+
+- The decision time is predicted about 27% early at every tail length (TAIL_TABLE). The equation
+  leaves out two things the latch edge does on the schematic. It lifts the floating tail node,
+  which the tail must pull down again before the pair conducts, and it lifts dp and dn about
+  0.3 V above vdd through the reset devices' overlap. The drive devices also hold the outputs down
+  for a while as dp and dn fall, which the sum of the two times does not count.
+- The kickback charge is predicted about 18% low. The kick in mV is not compared, because the
+  source gives back part of the charge while the kick lasts. The equation's figure, charge over
+  the source's capacitance, is an upper bound (7.4 mV at ss_hot against 5.3 mV in the bench).
+- The comparison at one point each was all the issue asked for. The large-overdrive decision is
+  not compared, because there the time goes into the outputs' rise to the rail, which the equation
+  leaves out.
+
+The tail's length was chosen with ``python3 -m menos.sizing.check --tail-length 0.45 1 2 3``, which
+sizes the comparator for each length and runs the bench:
+
+TAIL_TABLE_ROWS
+

@@ -66,17 +66,19 @@ def test_noise_hand_number():
 
 
 def test_kickback_hand_numbers():
-    # 2 fF of channel and 0.4 fF of overlap at 0.9 V, the drain overlap over 3.3 V
-    charge = cmp.kickback_charge(2e-15, 0.4e-15, 0.9, 0.4e-15, 3.3)
-    assert charge == pytest.approx(2.4e-15 * 0.9 + 0.4e-15 * 3.3)
+    # 2 fF of channel at 1.0 V over its threshold, 0.4 fF of source overlap over 0.9 V, the drain
+    # overlap over 3.3 V
+    charge = cmp.kickback_charge(2e-15, 1.0, 0.4e-15, 0.9, 0.4e-15, 3.3)
+    assert charge == pytest.approx(2e-15 * 1.0 + 0.4e-15 * 0.9 + 0.4e-15 * 3.3)
     assert cmp.kick_voltage(charge, 0.35e-12) == pytest.approx(charge / 0.35e-12)
     assert cmp.recovery_time(10e-3, 1e-9, 1e-3) == pytest.approx(1e-9 * math.log(10))
     assert cmp.recovery_time(0.5e-3, 1e-9, 1e-3) == 0.0
 
 
 @pytest.mark.parametrize("call", [
-    lambda: cmp.kickback_charge(2e-15, -0.1e-15, 0.9, 0.4e-15, 3.3),
-    lambda: cmp.kickback_charge(2e-15, 0.4e-15, -0.1, 0.4e-15, 3.3),
+    lambda: cmp.kickback_charge(2e-15, 1.0, -0.1e-15, 0.9, 0.4e-15, 3.3),
+    lambda: cmp.kickback_charge(2e-15, 1.0, 0.4e-15, -0.1, 0.4e-15, 3.3),
+    lambda: cmp.kickback_charge(2e-15, -1.0, 0.4e-15, 0.9, 0.4e-15, 3.3),
     lambda: cmp.kick_voltage(-1e-15, 1e-12),
     lambda: cmp.recovery_time(-1e-3, 1e-9, 1e-3),
     lambda: cmp.integration_time(0, 2.0, 20e-6),

@@ -69,20 +69,20 @@ def noise_sigma(temperature, gm_id, c_node, swing, gamma=1.0):
     return math.sqrt(4.0 * K_BOLTZMANN * temperature * gamma / (gm_id * c_node * swing))
 
 
-def kickback_charge(c_channel, c_overlap_source, v_overdrive, c_overlap_drain, v_drain):
+def kickback_charge(c_channel, v_overdrive, c_overlap_source, v_source, c_overlap_drain, v_drain):
     """Charge (C) that one input device's gate draws from its source at the latch edge.
 
-    In reset the tail floats and the device sits at its threshold with its drain at vdd. When the
-    tail pulls the source down, the channel forms (c_channel times the gate overdrive v_overdrive
-    over the final source) and the source overlap charges, and then the drain falls by v_drain
-    through the drain overlap.
+    In reset the tail floats and the device sits at its threshold, its source at v_source and its
+    drain at vdd. When the tail pulls the source to ground, the channel forms (c_channel times the
+    gate overdrive v_overdrive at a grounded source) and the source overlap charges by v_source, and
+    the drain then falls by v_drain through the drain overlap.
     """
     _positive(c_channel=c_channel, v_drain=v_drain)
     if min(c_overlap_source, c_overlap_drain) < 0:
         raise ValueError("capacitances cannot be negative")
-    if v_overdrive < 0:
-        raise ValueError("v_overdrive cannot be negative")
-    return (c_channel + c_overlap_source) * v_overdrive + c_overlap_drain * v_drain
+    if min(v_overdrive, v_source) < 0:
+        raise ValueError("v_overdrive and v_source cannot be negative")
+    return c_channel * v_overdrive + c_overlap_source * v_source + c_overlap_drain * v_drain
 
 
 def kick_voltage(charge, c_node):

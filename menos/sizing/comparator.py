@@ -216,7 +216,8 @@ class Design:
         overlap = dev.w * self._lookup(corner, "min", "CGDO_W", vds=0.05, vgs=vcm)
         gate_on = dev.w * self._lookup(corner, "min", "CGG_W", vds=0.05, vgs=vcm)
         channel = gate_on - 2 * overlap
-        charge = cmp.kickback_charge(channel, overlap, vcm - pre["vth"], overlap, vdd)
+        grounded = self._lookup(corner, "min", "VTH", vds=0.05, vgs=vcm)
+        charge = cmp.kickback_charge(channel, vcm - grounded, overlap, vcm - pre["vth"], overlap, vdd)
         source = self.source(corner)
         kick = cmp.kick_voltage(charge, source.capacitance + gate_on)
         return charge, kick, source
