@@ -27,7 +27,7 @@ dowhile step < 13
   let trip = (low + high) / 2
   alterparam vin = $&trip
   reset
-  tran 0.02n 20n
+  tran 0.1n 20n
   let vd = v(outp) - v(outn)
   meas tran vdiff find vd at=18n
   let vdd_v = v(vdd)[0]
@@ -65,7 +65,7 @@ foreach name small_pos_ns small_neg_ns large_pos_ns large_neg_ns
   set level = "$&threshold"
   alterparam vin = $&decision
   reset
-  tran 0.01n 40n
+  tran 0.02n 40n
   let spread = abs(v(outp) - v(outn))
   meas tran tcross when spread=$level cross=1
   let vd = v(outp) - v(outn)
@@ -87,7 +87,7 @@ end
 * kickback: the input's dip after the edge, and the charge the source gives back to the gate
 alterparam vin = 0
 reset
-tran 0.01n 60n
+tran 0.02n 60n
 meas tran vbefore find v(inp) at=9.9n
 meas tran vlow min v(inp) from=10n to=20n
 let kick_mv = (vbefore - vlow) * 1e3
@@ -111,7 +111,7 @@ print cin_ff
 * supply current over four periods of 125 ns
 alterparam vin = 0.1
 reset
-tran 0.05n 600n
+tran 0.1n 600n
 meas tran iavg avg i(vdd) from=100n to=600n
 let idd_ua = -iavg * 1e6
 print idd_ua

@@ -123,8 +123,9 @@ away from the 10 um devices of the gm/ID tables. The free choice is the tail's l
 tail integrates more slowly, which hands the latch more gain and so less of the latch's own
 offset, and kicks the input less, but decides later. The sizer takes the longest tail whose
 decision at 1 mV meets half the 5 ns at the worst corner. Past 2 um the latch edge lifts the
-floating tail node above vdd at ff_cold (TAIL_STUDY), so 2 um is the longest it tries, and the
-row comparator_tail_margin holds the node below vdd.
+floating tail node above vdd at ff_cold (the tail study in Sizing of the OTA and the comparator,
+section Sizing of the comparator), so 2 um is the longest it tries, and the row
+comparator_tail_margin holds the node below vdd.
 
 The loop needs a decision within 5 ns of the latch edge, at ss_hot, for every input that carries
 information. The integrator output is settled to 0.1% of a 1 V step, that is 1 mV, so an overdrive
@@ -168,7 +169,72 @@ input range (2 I_D/gm = 2/(gm/ID), 126 mV at ss_hot), so that the OTA recovers f
 Figures
 ~~~~~~~
 
-KICK_TABLE
+``signoff run signoff/channel.toml`` at commit 4182052 judged the extracted comparator (Magic, C
+parasitics, 14 transistors, 48.00 x 35.20 um) at every corner with 30 mismatch samples each. The
+ranges over the 30 samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - row
+   * - decision at +1 mV from the threshold (ns)
+     - 1.73 to 1.76
+     - 2.39 to 2.45
+     - 1.21 to 1.23
+     - at most 5
+   * - decision at -1 mV from the threshold (ns)
+     - 1.74 to 1.78
+     - 2.42 to 2.47
+     - 1.21 to 1.24
+     - at most 5
+   * - decision at vcm + 1 V (ns)
+     - 0.80 to 0.83
+     - 1.11 to 1.14
+     - 0.57 to 0.59
+     - at most 5
+   * - decision at vcm - 1 V (ns)
+     - 1.08 to 1.11
+     - 1.49 to 1.53
+     - 0.76 to 0.78
+     - at most 5
+   * - offset (mV)
+     - -57.4 to 14.8
+     - -56.5 to 15.6
+     - -60.7 to 12.0
+     - -280 to 280
+   * - kick at the integrator output (mV)
+     - 4.2 to 5.3
+     - 3.1 to 4.0
+     - 6.3 to 7.3
+     - at most 100
+   * - input capacitance in reset (fF)
+     - 3.17 to 3.19
+     - 3.16 to 3.18
+     - 3.16 to 3.18
+     - at most 30
+   * - supply current at 8 MHz (uA)
+     - 3.52 to 3.68
+     - 3.30 to 3.46
+     - 3.68 to 3.84
+     - at most 10
+   * - tail node below vdd at the latch edge (V)
+     - 1.47 to 1.50
+     - 1.33 to 1.36
+     - 0.88 to 0.89
+     - at least 0
+
+Extraction adds 76 fF of wiring, several times the devices' own capacitance, so the extracted
+comparator decides about twice as late and draws about twice the current of the schematic (0.95 ns
+and 1.7 uA at tt in the sizing comparison). The offset has a mean of about -28 mV after extraction,
+with a sigma of 15 to 16 mV at each corner (16.2 mV on the schematic at tt in the sizing
+comparison). The router places the lines of outp and outn, and of dp and dn, unevenly, so in the
+extracted netlist of that run outn carries about 2 fF more than outp and dn about 0.9 fF more than
+dp. The loop absorbs this offset, whose worst sample is a fifth of the allowance,
+but the next layout should route the two halves alike.
 
 Against the VASE paper
 ----------------------

@@ -250,14 +250,18 @@ The comparison with simulation is in the generated block above: the decision tim
 the bench at each corner, the kickback charge, and the offset sigma against 30 mismatch samples of
 the bench at tt (seeds 1 to 30). The tolerances are 35%, 25% and 35%.
 
-- The decision time is predicted about 27% early at every tail length (TAIL_TABLE). The equation
+- The decision time is predicted about 27% early, at every corner and at every tail length of the
+  study below. The equation
   leaves out two things the latch edge does on the schematic. It lifts the floating tail node,
   which the tail must pull down again before the pair conducts, and it lifts dp and dn about
   0.3 V above vdd through the reset devices' overlap. The drive devices also hold the outputs down
   for a while as dp and dn fall, which the sum of the two times does not count.
-- The kickback charge is predicted about 18% low. The kick in mV is not compared, because the
-  source gives back part of the charge while the kick lasts. The equation's figure, charge over
-  the source's capacitance, is an upper bound (7.4 mV at ss_hot against 5.3 mV in the bench).
+- The kickback charge is predicted 16% low at tt and ss_hot and 23% low at ff_cold, close to its
+  25% tolerance. The equation leaves out the rise of dp and dn above vdd before they fall, and the
+  gate charge of the input device while the tail node is lifted. The kick in mV is not compared,
+  because the source gives back part of the charge while the kick lasts. The equation's figure,
+  charge over the source's capacitance, is an upper bound (7.6 mV at ss_hot against 5.3 mV in the
+  bench).
 - The comparison at one point each was all the issue asked for. The large-overdrive decision is
   not compared, because there the time goes into the outputs' rise to the rail, which the equation
   leaves out.
@@ -265,5 +269,38 @@ the bench at tt (seeds 1 to 30). The tolerances are 35%, 25% and 35%.
 The tail's length was chosen with ``python3 -m menos.sizing.check --tail-length 0.45 1 2 3``, which
 sizes the comparator for each length and runs the bench:
 
-TAIL_TABLE_ROWS
+.. list-table::
+   :header-rows: 1
+
+   * - tail length (um)
+     - decision at ss_hot, predicted (ns)
+     - decision at ss_hot, bench (ns)
+     - kick at ss_hot (mV)
+     - tail node below vdd at ff_cold (V)
+   * - 0.45
+     - 0.82
+     - 1.13
+     - 7.02
+     - 1.57
+   * - 1
+     - 0.86
+     - 1.15
+     - 6.27
+     - 0.93
+   * - 2
+     - 0.95
+     - 1.30
+     - 5.29
+     - 0.13
+   * - 3
+     - 1.04
+     - 1.51
+     - 4.57
+     - -1.21
+
+The run was made at commit af7b722. Every length decides well within 5 ns, so the choice rests on
+what the longer tail gives, a smaller kick and more preamplifier gain (10.5 at 2 um against 6.3 at
+0.45 um, from the sizer), against the tail node. At 3 um the latch edge lifts the floating tail
+node 1.2 V above vdd at ff_cold, and at 2 um it stays 0.13 V below. The row comparator_tail_margin holds that margin on the extracted cell at every corner
+and sample.
 
