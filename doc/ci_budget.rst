@@ -212,12 +212,25 @@ while the bench is one integrator with schematic switches. The rate of the extra
 not been measured yet. signoff ran its benches with the Sparse solver in the runs of commit 6206cfa, so KLU
 must be set in the project's ``[spice]`` section to get the "c", KLU column.
 
+The comparator bench
+--------------------
+
+The comparator's own rows run benches/comparator.sp on the extracted comparator, 30 mismatch
+samples at each of the three corners, 90 runs in every CI run. Each run finds the threshold by
+bisection (13 transients of 20 ns), decides at four inputs, measures the kick and the input
+capacitance, and takes 600 ns for the supply current. On commit 3867a02 one run (ss_hot, sample 1,
+the deck that signoff wrote) took 9.1 and 10.4 s of CPU with one ngspice thread, and the schematic
+integrator deck (benches/integrator_cost.sp, Sparse, 4 us) took 13.4 s in the same minutes. So a
+comparator run costs about 0.7 of that deck, about 2.9 us of it, and the 90 runs about 260 us of
+it, some 15 CPU minutes here. The transients take steps of 0.1 ns in the bisection, where only the
+final decision counts, and 0.02 ns where a time is measured.
+
 Wall time of the whole run
 --------------------------
 
-Both runs were made on 2026-12-19 on this machine with 8 cores, while other jobs shared it, and
-both on commit 6206cfa, where the channel has the OTA cell and its open-loop bench only. They are
-a floor for later issues, not an estimate of them.
+The first two runs were made on 2026-12-19 on this machine with 8 cores, while other jobs shared
+it, on commit 6206cfa, where the channel has the OTA cell and its open-loop bench only. The others
+were made on 2026-12-20 on the same kind of machine, on the commits they name.
 
 .. list-table::
    :header-rows: 1
@@ -234,4 +247,8 @@ a floor for later issues, not an estimate of them.
    * - ``bash .ci/run`` in a clean clone, with CI=true and an empty HOME
      - 35 s
      - 90 s
+     - 8
+   * - ``signoff run signoff/channel.toml`` on commit 3867a02, with the comparator
+     - 112 s
+     - 840 s
      - 8

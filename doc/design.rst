@@ -169,7 +169,7 @@ input range (2 I_D/gm = 2/(gm/ID), 126 mV at ss_hot), so that the OTA recovers f
 Figures
 ~~~~~~~
 
-``signoff run signoff/channel.toml`` at commit 4182052 judged the extracted comparator (Magic, C
+``signoff run signoff/channel.toml`` at commit 3867a02 judged the extracted comparator (Magic, C
 parasitics, 14 transistors, 48.00 x 35.20 um) at every corner with 30 mismatch samples each. The
 ranges over the 30 samples:
 
@@ -182,14 +182,14 @@ ranges over the 30 samples:
      - ff_cold
      - row
    * - decision at +1 mV from the threshold (ns)
-     - 1.73 to 1.76
-     - 2.39 to 2.45
-     - 1.21 to 1.23
+     - 1.74 to 1.79
+     - 2.41 to 2.47
+     - 1.23 to 1.27
      - at most 5
    * - decision at -1 mV from the threshold (ns)
-     - 1.74 to 1.78
-     - 2.42 to 2.47
-     - 1.21 to 1.24
+     - 1.72 to 1.75
+     - 2.39 to 2.45
+     - 1.20 to 1.22
      - at most 5
    * - decision at vcm + 1 V (ns)
      - 0.80 to 0.83
@@ -202,9 +202,9 @@ ranges over the 30 samples:
      - 0.76 to 0.78
      - at most 5
    * - offset (mV)
-     - -57.4 to 14.8
-     - -56.5 to 15.6
-     - -60.7 to 12.0
+     - -57.6 to 14.6
+     - -56.6 to 15.3
+     - -61.1 to 11.7
      - -280 to 280
    * - kick at the integrator output (mV)
      - 4.2 to 5.3
@@ -218,13 +218,13 @@ ranges over the 30 samples:
      - at most 30
    * - supply current at 8 MHz (uA)
      - 3.52 to 3.68
-     - 3.30 to 3.46
+     - 3.31 to 3.46
      - 3.68 to 3.84
      - at most 10
    * - tail node below vdd at the latch edge (V)
-     - 1.47 to 1.50
-     - 1.33 to 1.36
-     - 0.88 to 0.89
+     - 1.48 to 1.51
+     - 1.34 to 1.36
+     - 0.89 to 0.90
      - at least 0
 
 Extraction adds 76 fF of wiring, several times the devices' own capacitance, so the extracted

@@ -250,7 +250,7 @@ The comparison with simulation is in the generated block above: the decision tim
 the bench at each corner, the kickback charge, and the offset sigma against 30 mismatch samples of
 the bench at tt (seeds 1 to 30). The tolerances are 35%, 25% and 35%.
 
-- The decision time is predicted about 27% early, at every corner and at every tail length of the
+- The decision time is predicted 27 to 29% early, at every corner and at every tail length of the
   study below. The equation
   leaves out two things the latch edge does on the schematic. It lifts the floating tail node,
   which the tail must pull down again before the pair conducts, and it lifts dp and dn about
@@ -279,28 +279,28 @@ sizes the comparator for each length and runs the bench:
      - tail node below vdd at ff_cold (V)
    * - 0.45
      - 0.82
-     - 1.13
-     - 7.02
-     - 1.57
+     - 1.11
+     - 7.03
+     - 1.61
    * - 1
      - 0.86
-     - 1.15
-     - 6.27
-     - 0.93
+     - 1.14
+     - 6.28
+     - 0.98
    * - 2
      - 0.95
      - 1.30
      - 5.29
-     - 0.13
+     - 0.16
    * - 3
      - 1.04
      - 1.51
      - 4.57
-     - -1.21
+     - -1.18
 
-The run was made at commit af7b722. Every length decides well within 5 ns, so the choice rests on
+The run was made at commit 3867a02. Every length decides well within 5 ns, so the choice rests on
 what the longer tail gives, a smaller kick and more preamplifier gain (10.5 at 2 um against 6.3 at
 0.45 um, from the sizer), against the tail node. At 3 um the latch edge lifts the floating tail
-node 1.2 V above vdd at ff_cold, and at 2 um it stays 0.13 V below. The row comparator_tail_margin holds that margin on the extracted cell at every corner
+node 1.2 V above vdd at ff_cold, and at 2 um it stays 0.16 V below. The row comparator_tail_margin holds that margin on the extracted cell at every corner
 and sample.
 

@@ -1,7 +1,4 @@
-"""Hand calculation of the OTA's DC gain and GBW from its simulated operating point.
-
-This is the project's own cross-check of the ota_ac bench, run on the schematic at one corner.
-"""
+"""The OTA's DC gain and GBW from its simulated operating point, and bench runs on the schematic."""
 
 import math
 from pathlib import Path

@@ -9,7 +9,6 @@ from menos.layout.pcells import Canvas, LayoutError
 from menos.netlist import render_comparator
 
 PORTS = {"vdd", "vss", "inp", "inn", "latch", "outp", "outn"}
-PIN_LAYERS = {(8, 2), (10, 2), (30, 2)}
 PAIRS = {"min", "mreset", "mlatp", "mlatn", "mdrive"}
 CASES = ["committed", "layout/comparator_fingers.toml", "layout/comparator_tail_longest.toml",
          "layout/comparator_single_fingers.toml", "layout/comparator_pair_narrow.toml",
@@ -77,16 +76,8 @@ def test_fits_the_column(drawn):
     assert box.height() < 100
 
 
-def test_every_port_labelled_on_metal_in_top_cell(drawn):
-    top = drawn.top_cell()
-    labelled = {}
-    for index in drawn.layer_indexes():
-        info = drawn.get_info(index)
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                labelled.setdefault(shape.text_string, set()).add((info.layer, info.datatype))
-    for port in PORTS:
-        assert labelled.get(port, set()) & PIN_LAYERS, port
+def test_every_port_labelled_on_metal_in_top_cell(drawn, unlabelled):
+    assert unlabelled(drawn, PORTS) == []
 
 
 @pytest.mark.parametrize("case", CASES)

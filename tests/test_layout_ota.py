@@ -6,7 +6,6 @@ from menos.layout import ota
 from menos.layout.pcells import LayoutError
 
 PORTS = {"vdd", "vss", "inp", "inn", "out", "ibias"}
-PIN_LAYERS = {(8, 2), (10, 2), (30, 2)}
 PAIRS = {"min", "mps", "mpc", "mnc", "mnm"}
 
 
@@ -44,16 +43,8 @@ def test_fits_the_column(drawn):
     assert box.height() < 100
 
 
-def test_every_port_labelled_on_metal_in_top_cell(drawn):
-    top = drawn.top_cell()
-    labelled = {}
-    for index in drawn.layer_indexes():
-        info = drawn.get_info(index)
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                labelled.setdefault(shape.text_string, set()).add((info.layer, info.datatype))
-    for port in PORTS:
-        assert labelled.get(port, set()) & PIN_LAYERS, port
+def test_every_port_labelled_on_metal_in_top_cell(drawn, unlabelled):
+    assert unlabelled(drawn, PORTS) == []
 
 
 @pytest.mark.parametrize("case", ["sizes/good.toml", "sizes/finger_at_limit.toml", "layout/bias_longest.toml"])

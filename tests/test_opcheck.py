@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from menos import ROOT, opcheck, spice
+from menos import ROOT, corners, opcheck, spice
 
 BENCH = ROOT / "benches/ota_ac.sp"
 CAPS = dict(c_feedback=0.9e-12, c_sum=1.55e-12, c_load=0.26e-12)
@@ -63,3 +63,11 @@ def test_bench_on_missing_cells_fails(tmp_path):
 def test_bench_at_unknown_corner_fails(tmp_path):
     with pytest.raises(KeyError, match="nokit_corner"):
         opcheck.run_bench(BENCH, "nokit_corner", tmp_path)
+
+
+def test_header_with_a_seed_draws_mismatch():
+    corner = corners.get("ss_hot")
+    plain = opcheck.header(corner)
+    drawn = opcheck.header(corner, seed=7)
+    assert ".lib cornerMOShv.lib mos_ss\n" in plain and "seed" not in plain
+    assert ".lib cornerMOShv.lib mos_ss_mismatch\n" in drawn and ".option seed=7\n" in drawn

@@ -1,15 +1,12 @@
 """Layout of the double-tail latched comparator, drawn from cells/comparator_sizes.toml."""
 
-import argparse
 import math
 import sys
-from pathlib import Path
 
 from .. import ROOT, sizes
 from ..sizes import COMPARATOR_DEVICES
 from .ota import MARGIN, WIDTH, fit, flow, pair, single
-from .pcells import (RING, RING_CLEAR, WELL_MARGIN, Band, Canvas, LayoutError, Mos, Reroute, Stack, TapRow, snap,
-                     tracks)
+from .pcells import RING, RING_CLEAR, Band, LayoutError, Mos, TapRow, command, draw, snap, tracks
 
 SIZES = ROOT / "cells" / "comparator_sizes.toml"
 OUT = ROOT / "build" / "gds" / "comparator.gds"
@@ -154,42 +151,11 @@ def elements(canvas, d):
 def build(sizes_path=SIZES, out=OUT):
     """Write the comparator's GDS and return its width and height in um."""
     devices, _ = sizes.read(sizes_path, required=COMPARATOR_DEVICES, bias=False)
-    channels = set()
-    while True:
-        canvas = Canvas("comparator")
-        parts = elements(canvas, devices)
-        stack = Stack(canvas, WIDTH, parts, PORTS, channels=channels, margin=MARGIN)
-        try:
-            stack.run()
-        except Reroute as reroute:
-            if reroute.net in channels:
-                raise LayoutError(f"net {reroute.net} cannot be routed") from reroute
-            channels.add(reroute.net)
-            continue
-        break
-
-    # wells and thick oxide over the whole cell
-    well = next(index for index, part in enumerate(parts)
-                if isinstance(part, TapRow) and part.kind == "ntap1" and not part.rail)
-    canvas.rect("NWell", 0, stack.origins[well] - WELL_MARGIN, WIDTH, stack.top)
-    canvas.rect("ThickGateOx", 0, stack.bottom, WIDTH, stack.top)
-    canvas.write(out)
-    box = canvas.top.dbbox()
-    return box.width(), box.height()
+    return draw("comparator", lambda canvas: elements(canvas, devices), PORTS, out, WIDTH, MARGIN)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m menos.layout.comparator", description=__doc__)
-    parser.add_argument("--sizes", type=Path, default=SIZES)
-    parser.add_argument("--out", type=Path, default=OUT)
-    args = parser.parse_args(argv)
-    try:
-        width, height = build(args.sizes, args.out)
-    except (sizes.SizesError, LayoutError) as error:
-        print(f"comparator layout: {error}", file=sys.stderr)
-        return 1
-    print(f"{args.out}: {width:.2f} x {height:.2f} um")
-    return 0
+    return command("menos.layout.comparator", build, SIZES, OUT, argv)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """SG13_dev PCells placed in rows, with straps, taps, vias and Metal3 routes between their pins."""
 
+import argparse
 import math
 import os
 import sys
@@ -584,3 +585,51 @@ class Stack:
             inner = edge - 0.6 if side == "top" else edge + 0.6
             canvas.rect("Metal3.pin", xs[0] - LINE / 2, edge, xs[0] + LINE / 2, inner)
             canvas.label("Metal3.pin", xs[0], (edge + inner) / 2, net)
+
+
+def draw(name, elements, ports, out, width, margin):
+    """Stack the elements from the top down, route them, cover them with wells and write the GDS.
+
+    elements(canvas) returns the parts; a net that finds no straight line is routed through a
+    channel on the next attempt. Returns the cell's width and height in um.
+    """
+    channels = set()
+    while True:
+        canvas = Canvas(name)
+        parts = elements(canvas)
+        stack = Stack(canvas, width, parts, ports, channels=channels, margin=margin)
+        try:
+            stack.run()
+        except Reroute as reroute:
+            if reroute.net in channels:
+                raise LayoutError(f"net {reroute.net} cannot be routed") from reroute
+            channels.add(reroute.net)
+            continue
+        break
+
+    # wells and thick oxide over the whole cell
+    well = next(index for index, part in enumerate(parts)
+                if isinstance(part, TapRow) and part.kind == "ntap1" and not part.rail)
+    canvas.rect("NWell", 0, stack.origins[well] - WELL_MARGIN, width, stack.top)
+    canvas.rect("ThickGateOx", 0, stack.bottom, width, stack.top)
+    canvas.write(out)
+    box = canvas.top.dbbox()
+    return box.width(), box.height()
+
+
+def command(module, build, sizes_path, out, argv=None):
+    """Command line of a layout generator: build from a sizes file, report a refusal on stderr."""
+    from .. import sizes
+
+    cell = module.rsplit(".", 1)[-1]
+    parser = argparse.ArgumentParser(prog=f"python -m {module}")
+    parser.add_argument("--sizes", type=Path, default=sizes_path)
+    parser.add_argument("--out", type=Path, default=out)
+    args = parser.parse_args(argv)
+    try:
+        width, height = build(args.sizes, args.out)
+    except (sizes.SizesError, LayoutError) as error:
+        print(f"{cell} layout: {error}", file=sys.stderr)
+        return 1
+    print(f"{args.out}: {width:.2f} x {height:.2f} um")
+    return 0

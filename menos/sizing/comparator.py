@@ -5,12 +5,12 @@ from dataclasses import dataclass
 
 from scipy.optimize import brentq
 
-from .. import corners, equations, gmid
+from .. import corners, gmid
 from ..equations import comparator as cmp
 from ..spec import Spec
-from .ota import CORNERS, Device, worst
+from .ota import CORNERS, Device, report_lines, worst
 
-# length of each role; widths are whole multiples of WIDTH_STEP_UM, one finger each
+# kind and length of each role, one finger each; the tail's length is the sizer's choice
 LENGTHS = {
     "mclkn": ("nmos", 0.45), "mclkp": ("pmos", 0.4),
     "mtail": ("nmos", 0.45), "min": ("nmos", 0.45), "mreset": ("pmos", 0.4),
@@ -305,17 +305,7 @@ class Design:
         return rows
 
     def report(self):
-        lines = ["device  model          w/um     l/um  ng"]
-        for name, dev in self.devices.items():
-            lines.append(f"{name:7s} {dev.model:13s} {dev.w:8.2f} {dev.l:6.2f} {dev.ng:3d}")
-        table = {c: self.figures(c) for c in CORNERS}
-        lines += ["", "figure              " + "".join(f"{c:>10s}" for c in CORNERS)]
-        for key in table["tt"]:
-            lines.append(f"{key:19s} " + "".join(f"{table[c][key]:10.3f}" for c in CORNERS))
-        lines += ["", "goal                worst corner      value      goal"]
-        for figure, corner, value, goal, met in self.goals():
-            lines.append(f"{figure:19s} {corner:>12s} {value:10.3f} {goal:9.3f}  {'met' if met else 'UNMET'}")
-        return "\n".join(lines)
+        return "\n".join(report_lines(self.devices, {c: self.figures(c) for c in CORNERS}, self.goals(), 19))
 
 
 def main(spec_path=None, out=None, rebuild=False):

@@ -1,9 +1,4 @@
-"""Sizing of the HG integrator OTA from the gm/ID tables.
-
-The topology is the folded cascode of cells/ota.spice. Each device gets a length and a gm/ID at
-tt. The input pair current is the least that meets the tau goal at the worst corner, and every
-figure is then predicted at every corner from the tables at the device's own current density.
-"""
+"""Sizing of the HG integrator OTA from the gm/ID tables."""
 
 import math
 from dataclasses import dataclass
@@ -344,16 +339,7 @@ class Design:
         return rows
 
     def report(self):
-        lines = ["device  model          w/um     l/um  ng"]
-        for name, dev in self.devices.items():
-            lines.append(f"{name:7s} {dev.model:13s} {dev.w:8.2f} {dev.l:6.2f} {dev.ng:3d}")
-        table = {c: self.figures(c) for c in CORNERS}
-        lines += ["", "figure           " + "".join(f"{c:>10s}" for c in CORNERS)]
-        for key in table["tt"]:
-            lines.append(f"{key:16s} " + "".join(f"{table[c][key]:10.3f}" for c in CORNERS))
-        lines += ["", "goal             worst corner      value      goal"]
-        for figure, corner, value, goal, met in self.goals():
-            lines.append(f"{figure:16s} {corner:>12s} {value:10.3f} {goal:9.3f}  {'met' if met else 'UNMET'}")
+        lines = report_lines(self.devices, {c: self.figures(c) for c in CORNERS}, self.goals(), 16)
         halved = {c: self.figures(c, tail_scale=0.5) for c in CORNERS}
         limit = corners.row_limit("integrator_settling")
         lines += ["", "halved tail      " + "".join(f"{c:>10s}" for c in CORNERS)]
@@ -362,6 +348,20 @@ class Design:
         lines.append("settling row     " + "".join(
             f"{settling_verdict(halved[c]['settle_ns'], limit):>10s}" for c in CORNERS))
         return "\n".join(lines)
+
+
+def report_lines(devices, table, goals, width):
+    """Sizes, figures at each corner of {corner: {figure: value}} and goals, as text lines."""
+    lines = ["device  model          w/um     l/um  ng"]
+    for name, dev in devices.items():
+        lines.append(f"{name:7s} {dev.model:13s} {dev.w:8.2f} {dev.l:6.2f} {dev.ng:3d}")
+    lines += ["", "figure".ljust(width + 1) + "".join(f"{c:>10s}" for c in CORNERS)]
+    for key in table["tt"]:
+        lines.append(f"{key:{width}s} " + "".join(f"{table[c][key]:10.3f}" for c in CORNERS))
+    lines += ["", "goal".ljust(width + 1) + "worst corner      value      goal"]
+    for figure, corner, value, goal, met in goals:
+        lines.append(f"{figure:{width}s} {corner:>12s} {value:10.3f} {goal:9.3f}  {'met' if met else 'UNMET'}")
+    return lines
 
 
 def settling_verdict(settle_ns, limit_ns):
