@@ -252,3 +252,7 @@ were made on 2026-12-20 on the same kind of machine, on the commits they name.
      - 112 s
      - 840 s
      - 8
+   * - ``bash .ci/run`` in a clean clone of commit b09460a, with CI=true and an empty HOME
+     - 393 s
+     - 1210 s
+     - 8

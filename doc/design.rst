@@ -162,7 +162,7 @@ the input switches are open, so its charge, and with it the integrator state, is
 the output returns to its value with the source's time constant of about 0.8 ns. What the kick can
 disturb is the hold capacitor, which tracks the output in cycle 7. The hold switch must therefore
 open before the latch edge of cycle 7, or at least the recovery time after it (the time for the
-kick to decay below 1 mV, recovery_ns of the sizer, 1.6 ns at ss_hot). The timing of the two edges
+kick to decay below 1 mV, recovery_ns of the sizer, 1.58 ns at ss_hot). The timing of the two edges
 is set in the channel. The kickback row holds the dip within 100 mV, below the OTA pair's linear
 input range (2 I_D/gm = 2/(gm/ID), 126 mV at ss_hot), so that the OTA recovers from it linearly.
 
@@ -228,8 +228,8 @@ ranges over the 30 samples:
      - at least 0
 
 Extraction adds 76 fF of wiring, several times the devices' own capacitance, so the extracted
-comparator decides about twice as late and draws about twice the current of the schematic (0.95 ns
-and 1.7 uA at tt in the sizing comparison). The offset has a mean of about -28 mV after extraction,
+comparator decides about twice as late as the schematic (0.95 ns at tt in the sizing comparison).
+The offset has a mean of about -28 mV after extraction,
 with a sigma of 15 to 16 mV at each corner (16.2 mV on the schematic at tt in the sizing
 comparison). The router places the lines of outp and outn, and of dp and dn, unevenly, so in the
 extracted netlist of that run outn carries about 2 fF more than outp and dn about 0.9 fF more than

@@ -247,8 +247,9 @@ the tables hold VSB = 0. The Pelgrom coefficients are read from the kit's mismat
 7 and 4.5 mV um, A_beta of 0.5% and 0.4% um for the NMOS and the PMOS).
 
 The comparison with simulation is in the generated block above: the decision time at 1 mV from
-the bench at each corner, the kickback charge, and the offset sigma against 30 mismatch samples of
-the bench at tt (seeds 1 to 30). The tolerances are 35%, 25% and 35%.
+the bench at each corner, the kickback charge, the input capacitance in reset, and the offset sigma
+against 30 mismatch samples of the bench at tt (seeds 1 to 30). The tolerances are 35%, 25%, 25%
+and 35%.
 
 - The decision time is predicted 27 to 29% early, at every corner and at every tail length of the
   study below. The equation

@@ -166,6 +166,14 @@ def test_longest_tail_that_meets_the_goal(spec, tables, design):
         sizer.size()
 
 
+def test_tail_steps_down_just_past_the_goal(tables, design):
+    slowest = max(design.figures(c)["decision_small_ns"] for c in ota.CORNERS)
+    for goal, length in ((slowest, 2.0), (slowest * 0.999, 1.5)):
+        spec = Spec.read(ROOT / "specs/channel.toml")
+        spec.comparator["max_decision_ns"] = goal * spec.comparator["decision_margin"]
+        assert comparator.ComparatorSizer(spec, tables, design.ota).size().devices["mtail"].l == length
+
+
 def test_sizer_refuses_missing_corner(spec, tables, design):
     with pytest.raises(KeyError, match="ff_cold"):
         comparator.ComparatorSizer(spec, {c: tables[c] for c in ("tt", "ss_hot")}, design.ota)

@@ -38,6 +38,7 @@ COMPARATOR_BENCH = ROOT / "benches/comparator.sp"
 COMPARATOR_COMPARISONS = [
     ("decision_small_ns", "decision_small_pos_ns", "rel", 0.35),
     ("kick_fc", "kick_fc", "rel", 0.25),
+    ("cin_ff", "cin_ff", "rel", 0.25),
 ]
 OFFSET_SAMPLES = 30
 OFFSET_TOLERANCE = 0.35
