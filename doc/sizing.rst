@@ -254,8 +254,8 @@ and 35%.
 - The decision time is predicted 27 to 29% early, at every corner and at every tail length of the
   study below. The equation
   leaves out two things the latch edge does on the schematic. It lifts the floating tail node,
-  which the tail must pull down again before the pair conducts, and it lifts dp and dn about
-  0.3 V above vdd through the reset devices' overlap. The drive devices also hold the outputs down
+  which the tail must pull down again before the pair conducts, and it lifts dp and dn
+  above vdd through the reset devices' overlap. The drive devices also hold the outputs down
   for a while as dp and dn fall, which the sum of the two times does not count.
 - The kickback charge is predicted 16% low at tt and ss_hot and 23% low at ff_cold, close to its
   25% tolerance. The equation leaves out the rise of dp and dn above vdd before they fall, and the
@@ -300,8 +300,8 @@ sizes the comparator for each length and runs the bench:
      - -1.18
 
 The run was made at commit 3867a02. Every length decides well within 5 ns, so the choice rests on
-what the longer tail gives, a smaller kick and more preamplifier gain (10.5 at 2 um against 6.3 at
-0.45 um, from the sizer), against the tail node. At 3 um the latch edge lifts the floating tail
+what the longer tail gives, a smaller kick and more preamplifier gain (10.5 at 2 um and ss_hot in the
+comparator sizer's report above), against the tail node. At 3 um the latch edge lifts the floating tail
 node 1.2 V above vdd at ff_cold, and at 2 um it stays 0.16 V below. The row comparator_tail_margin holds that margin on the extracted cell at every corner
 and sample.
 
