@@ -3,8 +3,11 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 SIZES := cells/ota_sizes.toml
 COMPARATOR_SIZES := cells/comparator_sizes.toml
+VECTORS ?= tests/cases/logic_vectors.txt
+RTL ?= rtl
+RTL_BUILD ?= build/rtl
 
-.PHONY: all sizes sizing-check netlist layout test signoff clean
+.PHONY: all sizes sizing-check netlist layout vectors rtl-check test signoff clean
 
 all: netlist layout
 
@@ -32,6 +35,15 @@ build/gds/ota.gds: $(SIZES) menos/layout/ota.py menos/layout/pcells.py menos/siz
 build/gds/comparator.gds: $(COMPARATOR_SIZES) menos/layout/comparator.py menos/layout/ota.py menos/layout/pcells.py menos/sizes.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) -m menos.layout.comparator
+
+# Regenerating the vectors rewrites the committed file, so it is not part of the main job
+vectors:
+	$(PYTHON) -m menos.modulator.vectors --out $(VECTORS)
+
+rtl-check:
+	mkdir -p $(RTL_BUILD)
+	iverilog -g2012 -Wall -o $(RTL_BUILD)/channel_logic.vvp $(RTL)/channel_logic_tb.v $(RTL)/channel_logic.v
+	vvp -n $(RTL_BUILD)/channel_logic.vvp +vectors=$(VECTORS)
 
 test:
 	$(PYTHON) -m pip install -q -e ".[test]"

@@ -1,0 +1,69 @@
+// Digital part of one channel, shared by the HG and LG modulators. The decision flops take the
+// comparator outputs on the rising edge of capture, so each decision drives the DAC in the next
+// cycle, and the INV mapping is applied at the DAC select. The counters add the code applied in
+// each cycle at the falling edge of phi2d, to D_R while INV is low and to D_S while it is high.
+// rst presets the codes to 1 and clears the counters, and HG is flagged on a count of 0 or 8.
+
+`timescale 1ns / 10ps
+`default_nettype none
+
+module channel_logic (
+    input  wire       rst,
+    input  wire       inv,
+    input  wire       phi1d,
+    input  wire       phi2d,
+    input  wire       capture,
+    input  wire       cmp_hg,
+    input  wire       cmp_lg,
+    output wire       phia,
+    output wire       phib,
+    output wire       dac_hg,
+    output wire       dac_lg,
+    output reg        code_hg,
+    output reg        code_lg,
+    output reg  [2:0] dr_hg,
+    output reg  [2:0] ds_hg,
+    output reg  [2:0] dr_lg,
+    output reg  [2:0] ds_lg,
+    output wire       sat_hg
+);
+
+    wire [3:0] count_hg = dr_hg + ds_hg;
+
+    // INV swap of the delayed phases
+    assign phia = inv ? phi2d : phi1d;
+    assign phib = inv ? phi1d : phi2d;
+
+    // decision flops
+    always @(posedge capture or posedge rst)
+        if (rst) begin
+            code_hg <= 1'b1;
+            code_lg <= 1'b1;
+        end else begin
+            code_hg <= cmp_hg;
+            code_lg <= cmp_lg;
+        end
+
+    // DAC select
+    assign dac_hg = code_hg ^ inv;
+    assign dac_lg = code_lg ^ inv;
+
+    // counts of the codes applied
+    always @(negedge phi2d or posedge rst)
+        if (rst) begin
+            dr_hg <= 3'd0;
+            ds_hg <= 3'd0;
+            dr_lg <= 3'd0;
+            ds_lg <= 3'd0;
+        end else begin
+            if (code_hg && !inv) dr_hg <= dr_hg + 3'd1;
+            if (code_hg && inv) ds_hg <= ds_hg + 3'd1;
+            if (code_lg && !inv) dr_lg <= dr_lg + 3'd1;
+            if (code_lg && inv) ds_lg <= ds_lg + 3'd1;
+        end
+
+    assign sat_hg = count_hg == 4'd0 || count_hg == 4'd8;
+
+endmodule
+
+`default_nettype wire
