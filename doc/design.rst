@@ -81,6 +81,106 @@ The HG result is used unless HG saturated (D_F of 0 or 2M) or the HG and LG resu
 than their combined error limit. The second test catches an HG integrator that clipped in the
 reset half and came back with ordinary counts (second review case S1 in the design review).
 
+Digital logic
+~~~~~~~~~~~~~
+
+The decision flops, the INV clock swap, the D_R and D_S counters and the HG flag are not drawn in
+this release. The transistor testbench runs them as XSPICE digital models, and rtl/channel_logic.v
+holds the same logic in Verilog. One instance of channel_logic serves both modulators:
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - meaning
+   * - rst
+     - input
+     - asserted at the start of a pixel, presets code_hg and code_lg to 1 and clears the counters,
+       asynchronously
+   * - inv
+     - input
+     - low in cycles 0 to 3, high in cycles 4 to 7
+   * - phi1d, phi2d
+     - input
+     - delayed phases
+   * - capture
+     - input
+     - the decision flops take cmp_hg and cmp_lg on its rising edge
+   * - cmp_hg, cmp_lg
+     - input
+     - comparator decisions
+   * - phia, phib
+     - output
+     - phi1d and phi2d, swapped while inv is high
+   * - code_hg, code_lg
+     - output
+     - code applied in the cycle, 1 for "the output was high"
+   * - dac_hg, dac_lg
+     - output
+     - DAC select, code XOR inv
+   * - dr_hg[2:0], ds_hg[2:0], dr_lg[2:0], ds_lg[2:0]
+     - output
+     - D_R and D_S, 0 to 4
+   * - sat_hg
+     - output
+     - HG count D_R + D_S is 0 or 8
+
+With t0 the start of a cycle, the testbench drives the clocks as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - signal
+     - high
+   * - phi1d
+     - t0 + 2.5 ns to t0 + 60.5 ns
+   * - phi2d
+     - t0 + 65 ns to t0 + 122.5 ns
+   * - latch (comparator only)
+     - from t0 + 123.5 ns
+   * - capture
+     - t0 + 135 ns to t0 + 155 ns, that is 10 ns into the next cycle
+   * - inv
+     - 499.5 ns to 999.5 ns of the pixel
+   * - rst
+     - 0.5 ns to 59.5 ns of the pixel
+
+The decision latched at the end of cycle n is captured 10 ns into cycle n + 1 and drives its DAC.
+In cycle 0 rst is still high when capture rises, and rst dominates, so cycle 0 applies the preset
+and the last decision of the previous pixel drives nothing. The counters add the code at the
+falling edge of phi2d, 2 ns before inv can change, so every code lands in the half where it was
+applied. The counts are read at 999 ns of the pixel, before the next rst.
+
+``make rtl-check`` compiles the logic and rtl/channel_logic_tb.v with Icarus Verilog (-g2012) and
+runs the testbench on tests/cases/logic_vectors.txt. ``make vectors`` (python3 -m
+menos.modulator.vectors) writes that file from the cycle model, with the capacitor units, Delta
+V_ref and V_cm of specs/channel.toml and an output swing of 0.82 V. It holds 111 pixels:
+
+- a pixel ending on decision 0 and one ending on 1, each followed by v_r = V_cm + 0.15 V, v_s = V_cm
+  (design review R1),
+- v_r = v_s at V_cm and at V_cm + 0.2 V, and v_s = v_r -/+ 0.3 V (design review R2),
+- v_r about 7 mV inside and 10 mV past the HG range k dV / g = 0.267 V on each side, and the second
+  review's case 1 (v_r = V_cm + 0.45 V, v_s = V_cm + 0.35 V),
+- HG counts of 7 and 8, HG clipped at each end, and the ends of the LG range (v_r - v_s = +/-1.066 V),
+- a ramp of v_r - v_s from -0.6 V to 0.6 V in 50 mV steps, up and then down,
+- 40 pixels with v_r and v_s drawn from V_cm +/- 0.55 V with a fixed seed.
+
+The testbench drives each decision from 5 ns after the latch edge until 31 ns into the next cycle,
+and x otherwise, so a flop that samples at the wrong time reads x. It checks code and dac of both
+modulators in every cycle, phia and phib in both phases, and the four counts and sat_hg of every
+pixel, and it prints one line. At commit cb409b3 ``make rtl-check`` printed
+"logic check: 111 pixels, 0 mismatches" with Icarus 13, and tests/test_rtl.py also passed with
+Icarus 12. The tests also show that one flipped expectation, a garbled or empty vector file, and
+each of six faults planted in a copy of the logic (tests/faults) make it fail.
+
+Note that the preset of cycle 0 makes the flag lopsided. Cycle 0 always applies a 1, so the HG
+count never falls below 1, and a pixel at the low end of the range (or past it, with HG clipped)
+gives D_F = 1, which sat_hg does not flag. For v_r = V_cm - 0.45 V and v_s = V_cm + 0.35 V the
+clipped HG result is -0.605 V against -0.800 V from LG, so only the disagreement test of the
+reconstruction rejects it. The zero term of sat_hg is therefore never exercised by the vectors.
+Both are listed misses below.
+
 The comparator
 --------------
 
@@ -286,3 +386,7 @@ goes away:
      - reason
    * - tests/test_modulator.py::test_printed_1_against_the_model
      - printed equation (1) of the VASE paper does not match the model (see above)
+   * - tests/test_rtl.py::test_hg_clipped_low_is_flagged
+     - the low end of HG gives D_F = 1, which sat_hg does not flag (see Digital logic)
+   * - tests/test_rtl.py::test_planted_fault_in_the_zero_term_is_caught
+     - D_F = 0 never occurs, so no vector reaches the zero term of sat_hg (see Digital logic)

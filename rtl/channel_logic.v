@@ -1,8 +1,8 @@
 // Digital part of one channel, shared by the HG and LG modulators. The decision flops take the
-// comparator outputs on the rising edge of capture, so each decision drives the DAC in the next
-// cycle, and the INV mapping is applied at the DAC select. The counters add the code applied in
-// each cycle at the falling edge of phi2d, to D_R while INV is low and to D_S while it is high.
-// rst presets the codes to 1 and clears the counters, and HG is flagged on a count of 0 or 8.
+// comparator outputs on the rising edge of capture, so each decision drives the DAC, through the
+// INV mapping, in the next cycle. At each falling edge of phi2d the counters add the code applied,
+// to D_R while INV is low and to D_S while it is high, and HG is flagged on a count of 0 or 8.
+// rst presets both codes to 1 and clears the counters.
 
 `timescale 1ns / 10ps
 `default_nettype none

@@ -272,6 +272,17 @@ def test_range_ends(pixels):
     assert pixels["hg_clipped_high"].hg.extreme
 
 
+def test_hg_clipped_low_falls_back_to_lg_on_the_disagreement(pixels):
+    chan = vectors.channel(vectors.Spec.read(vectors.SPEC))
+    pixel = pixels["hg_clipped_low"]
+    values = [rec.reconstruct("cms", conversion.residue, conversion.d_f, 4, modulator.gain, modulator.dac,
+                              modulator.delta_vref, modulator.vcm)
+              for modulator, conversion in ((chan.hg, pixel.hg), (chan.lg, pixel.lg))]
+    assert values == pytest.approx([-0.605, -0.800], abs=1e-3)
+    assert pixel.hg.d_f == 1 and not pixel.hg.extreme
+    assert rec.select((values[0], pixel.hg.extreme), (values[1], pixel.lg.extreme), agree=0.01)[0] == "lg"
+
+
 @pytest.mark.xfail(reason="listed miss: with the preset of 1, the low end of HG gives D_F = 1, not 0, so an "
                           "HG integrator clipped low is not flagged by sat_hg", strict=True)
 def test_hg_clipped_low_is_flagged(pixels):

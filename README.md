@@ -10,7 +10,7 @@ and signs them off.
 This release holds two cells of the modulator, each sized from gm/ID tables with its netlist,
 layout and bench: the integrator OTA (a folded cascode with an NMOS input pair) and the latched
 comparator (a double-tail comparator of 14 single-finger devices). It also holds the cycle model
-and reconstruction of the two modulators (doc/design.rst).
+and reconstruction of the two modulators and their digital logic in Verilog (doc/design.rst).
 
 ## Getting started
 
@@ -27,12 +27,17 @@ Each cell's netlist template and layout generator read its one sizes file. `make
 compares the sizers' predictions with simulations of the sized schematics, including a 30-sample
 Monte Carlo of the comparator's offset, and rewrites doc/sizing_check.inc.
 
+`make rtl-check` runs the channel's digital logic (rtl/) in Icarus Verilog against vectors from the
+cycle model, and `make vectors` rewrites those vectors (tests/cases/logic_vectors.txt). `make test`
+runs the check as well, through tests/test_rtl.py.
+
 ## Tools
 
 | tool | use |
 |---|---|
 | Python 3.11 with numpy, scipy, pandas, jinja2, spicelib, optuna, matplotlib, pytest | the package and its tests |
 | ngspice 45 with the kit's .spiceinit | gm/ID tables and benches |
+| Icarus Verilog 12 or 13 (iverilog, vvp) | the testbench of the channel logic |
 | KLayout 0.30 (klayout.db in `$PYTHON_EXE`) and the kit's SG13_dev PCells | layouts |
 | Magic and Netgen | extraction and LVS, run by signoff |
 | the ihp-sg13g2 kit under `$PDK_ROOT` | models, PCells and rule decks |
@@ -51,9 +56,10 @@ not built yet.
 | specs/ | channel specifications, the default one included |
 | cells/ | the sizes file and the sized netlists generated from it |
 | benches/ | ngspice decks for signoff and the device probe |
+| rtl/ | the channel logic in Verilog and its Icarus testbench |
 | signoff/ | channel.toml, the locked limits copy, pending |
 | doc/ | design review, sizing, CI budget |
-| tests/ | pytest suites, tests/cases (inputs we wrote) |
+| tests/ | pytest suites, tests/cases (inputs we wrote), tests/faults (planted bugs) |
 
 CI runs `.ci/run`, which builds every netlist and layout from source, runs `make test`, runs
 `signoff run signoff/channel.toml` whole and prints signoff/pending.
