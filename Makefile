@@ -3,11 +3,12 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 SIZES := cells/ota_sizes.toml
 COMPARATOR_SIZES := cells/comparator_sizes.toml
+CHANNEL_SIZES := cells/channel_sizes.toml cells/ota_lg_sizes.toml specs/channel.toml
 VECTORS ?= tests/cases/logic_vectors.txt
 RTL ?= rtl
 RTL_BUILD ?= build/rtl
 
-.PHONY: all sizes sizing-check netlist layout vectors rtl-check test signoff clean
+.PHONY: all sizes sizing-check netlist layout vectors rtl-check logic-check test signoff clean
 
 all: netlist layout
 
@@ -18,13 +19,20 @@ sizes:
 sizing-check: netlist
 	$(PYTHON) -m menos.sizing.check
 
-netlist: cells/ota.spice cells/comparator.spice
+netlist: cells/ota.spice cells/comparator.spice cells/channel.spice
 
 cells/ota.spice: $(SIZES) menos/templates/ota.spice.j2 menos/netlist.py menos/sizes.py
 	$(PYTHON) -m menos netlist --cell ota
 
 cells/comparator.spice: $(COMPARATOR_SIZES) menos/templates/comparator.spice.j2 menos/netlist.py menos/sizes.py
 	$(PYTHON) -m menos netlist --cell comparator
+
+cells/channel.spice: $(CHANNEL_SIZES) menos/templates/channel.spice.j2 menos/templates/ota.spice.j2 menos/netlist.py menos/sizes.py menos/spec.py
+	$(PYTHON) -m menos netlist --cell channel
+
+# A few pixels through the schematic channel at tt, held to the cycle model (the INV fault's test)
+logic-check:
+	$(PYTHON) -m menos.logic_check
 
 layout: build/gds/ota.gds build/gds/comparator.gds
 

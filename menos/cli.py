@@ -5,7 +5,7 @@ import sys
 
 from . import ROOT
 
-CELLS = ("ota", "comparator")
+CELLS = ("ota", "comparator", "channel")
 
 
 def main(argv=None):
@@ -38,7 +38,11 @@ def main(argv=None):
         for cell in cells:
             sizes_path = args.sizes or ROOT / "cells" / f"{cell}_sizes.toml"
             out = args.out or ROOT / "cells" / f"{cell}.spice"
-            getattr(render, f"render_{cell}")(sizes_path, out)
+            if cell == "channel":
+                render.render_channel(sizes_path, ROOT / "cells" / "ota_lg_sizes.toml",
+                                      ROOT / "specs" / "channel.toml", out)
+            else:
+                getattr(render, f"render_{cell}")(sizes_path, out)
             print(f"wrote {out}")
     return 0
 

@@ -1,11 +1,30 @@
 """Sized netlists rendered from Jinja2 templates."""
 
+import math
 from pathlib import Path
 
 from . import ROOT, sizes
-from .sizes import COMPARATOR_DEVICES, OTA_DEVICES
+from .sizes import CHANNEL_DEVICES, COMPARATOR_DEVICES, OTA_DEVICES
+from .spec import Spec
 
 TEMPLATES = Path(__file__).with_name("templates")
+
+# Pins of the channel in the order of the plan's pin table
+CHANNEL_PORTS = ("vdd", "vss", "vin", "vcm", "vcmo", "vrefp", "vrefn", "ibias", "phi1e", "phi2e",
+                 "phia", "phib", "rst", "hold", "latch", "dac_hg", "dac_lg", "cmp_hg", "cmp_lg",
+                 "vo_hg", "vo_lg", "trim0", "trim1", "trim2", "trim3")
+
+# Transistors the extracted channel may hold, one per finger (design review T2)
+DEVICE_BUDGET = 160
+
+# cap_cmim at typical: 1.5 fF/um2 of area and 0.04 fF/um of perimeter (the kit's cmim_core)
+CMIM_AREA_FF = 1.5
+CMIM_PERIMETER_FF = 0.04
+CMIM_GRID_UM = 0.005
+
+
+class NetlistError(ValueError):
+    pass
 
 
 def _environment():
@@ -20,23 +39,156 @@ def device_card(entry):
     return f"{entry['model']} w={entry['w']:g}u l={entry['l']:g}u ng={entry['ng']}"
 
 
-def _render(template, sizes_path, out_path, required, bias):
-    sizes_path = Path(sizes_path)
-    devices, _ = sizes.read(sizes_path, required=required, bias=bias)
+def _shown(path):
+    path = Path(path)
     try:
-        shown = sizes_path.resolve().relative_to(ROOT)
+        return path.resolve().relative_to(ROOT)
     except ValueError:
-        shown = sizes_path.name
+        return path.name
+
+
+def _render(template, sizes_path, out_path, required, bias, **values):
+    devices, _ = sizes.read(sizes_path, required=required, bias=bias)
     text = _environment().get_template(template).render(
-        sizes=shown, dev=lambda name: device_card(devices[name]))
+        sizes=_shown(sizes_path), dev=lambda name: device_card(devices[name]), **values)
     if out_path is not None:
         Path(out_path).write_text(text)
     return text
 
 
-def render_ota(sizes_path, out_path=None):
-    return _render("ota.spice.j2", sizes_path, out_path, OTA_DEVICES, bias=True)
+def render_ota(sizes_path, out_path=None, name="ota"):
+    return _render("ota.spice.j2", sizes_path, out_path, OTA_DEVICES, bias=True, name=name)
 
 
 def render_comparator(sizes_path, out_path=None):
     return _render("comparator.spice.j2", sizes_path, out_path, COMPARATOR_DEVICES, bias=False)
+
+
+def cmim_side(capacitance_ff):
+    """Side of the square cap_cmim of the given capacitance, on the layout grid."""
+    if isinstance(capacitance_ff, bool) or not isinstance(capacitance_ff, (int, float)) \
+            or not capacitance_ff > 0:
+        raise ValueError(f"capacitance must be a positive number of fF, got {capacitance_ff!r}")
+    # area a^2 and perimeter 4a
+    side = (-4 * CMIM_PERIMETER_FF + math.sqrt((4 * CMIM_PERIMETER_FF) ** 2
+                                               + 4 * CMIM_AREA_FF * capacitance_ff)) / (2 * CMIM_AREA_FF)
+    return round(side / CMIM_GRID_UM) * CMIM_GRID_UM
+
+
+def cmim_card(capacitance_ff):
+    side = cmim_side(capacitance_ff)
+    return f"cap_cmim w={side:g}u l={side:g}u mm_ok=1"
+
+
+def _units(spec, key):
+    value = spec.capacitors[key]
+    if value != int(value):
+        raise NetlistError(f"[capacitors] {key} must be a whole number of units, got {value:g}")
+    return int(value)
+
+
+def render_channel(sizes_path, ota_lg_sizes, spec_path, out_path=None, cells=ROOT / "cells"):
+    """The channel: two modulators around the HG OTA (cell ota) and the LG OTA rendered here.
+    cells holds the ota and comparator netlists it instantiates, which count in its budget."""
+    spec = Spec.read(spec_path)
+    devices, _ = sizes.read(sizes_path, required=CHANNEL_DEVICES, bias=True)
+    modulators = [
+        {"name": "hg", "ota": "ota", "sample_units": _units(spec, "sample_units_hg")},
+        {"name": "lg", "ota": "ota_lg", "sample_units": _units(spec, "sample_units_lg")},
+    ]
+    text = _environment().get_template("channel.spice.j2").render(
+        sources=", ".join(str(_shown(p)) for p in (sizes_path, ota_lg_sizes, spec_path)),
+        ota_lg=render_ota(ota_lg_sizes, name="ota_lg").split("\n", 1)[1].rstrip("\n"),
+        modulators=modulators,
+        ports=" ".join(CHANNEL_PORTS),
+        dac_units=_units(spec, "dac_units"),
+        feedback_units=_units(spec, "feedback_units"),
+        unit_cap=cmim_card(spec.capacitors["unit_ff"]),
+        hold_cap=cmim_card(spec.load["residue_hold_ff"]),
+        dev=lambda name: device_card(devices[name]))
+    check_ports(text, "channel", CHANNEL_PORTS)
+    count = transistor_count("channel", text, *(Path(cells) / f"{name}.spice" for name in ("ota", "comparator")))
+    if count > DEVICE_BUDGET:
+        raise NetlistError(f"the channel holds {count} transistors, over the budget of {DEVICE_BUDGET}")
+    if out_path is not None:
+        Path(out_path).write_text(text)
+    return text
+
+
+def check_ports(text, name, ports):
+    """The subcircuit's pins must be exactly ports, in that order."""
+    for line in _joined(text):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            missing = [port for port in ports if port not in words[2:]]
+            if missing:
+                raise NetlistError(f"subcircuit {name} lacks the pins {', '.join(missing)}")
+            if tuple(words[2:]) != tuple(ports):
+                raise NetlistError(f"subcircuit {name} has the pins {' '.join(words[2:])}, "
+                                   f"not {' '.join(ports)}")
+            return
+    raise NetlistError(f"the netlist has no subcircuit {name}")
+
+
+def transistor_count(top, *netlists):
+    """Transistors that extraction will find in subcircuit top: one for each finger. netlists are
+    texts or paths that define top and every subcircuit below it."""
+    bodies = {}
+    for netlist in netlists:
+        if isinstance(netlist, Path):
+            if not netlist.is_file():
+                raise NetlistError(f"netlist {netlist} is missing")
+            netlist = netlist.read_text()
+        bodies.update(_subcircuits(netlist))
+    if top not in bodies:
+        raise NetlistError(f"no subcircuit {top} in the netlists given")
+    return _fingers(bodies, top, [])
+
+
+def _subcircuits(text):
+    bodies, current = {}, None
+    for line in _joined(text):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1]
+            bodies[current] = []
+        elif head == ".ends":
+            current = None
+        elif current is not None and head.startswith("x"):
+            bodies[current].append(words)
+    if not bodies:
+        raise NetlistError("a netlist holds no subcircuit")
+    return bodies
+
+
+def _joined(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def _fingers(bodies, name, stack):
+    if name in stack:
+        raise NetlistError(f"subcircuit {name} instantiates itself")
+    count = 0
+    for words in bodies[name]:
+        models = [w for w in words[1:] if "=" not in w]
+        model = models[-1]
+        if model in sizes.MODELS:
+            params = dict(w.split("=", 1) for w in words if "=" in w)
+            if "ng" not in params:
+                raise NetlistError(f"{words[0]} in {name} has no ng")
+            count += int(params["ng"])
+        elif model in bodies:
+            count += _fingers(bodies, model, stack + [name])
+        elif model != "cap_cmim":
+            raise NetlistError(f"{words[0]} in {name} instantiates {model}, which is neither a kit "
+                             f"device nor a subcircuit of the netlist")
+    return count

@@ -13,9 +13,11 @@ DEVICES = {"xmin2": "nmos", "xmps2": "pmos", "xmpc2": "pmos", "xmnc2": "nmos", "
 def header(corner, cells=ROOT / "cells" / "ota.spice", seed=None):
     """Model, temperature and supply lines for a bench deck, as signoff would put them.
 
-    With a seed the MOS models carry the kit's mismatch, drawn from that seed.
+    cells is one netlist or a list of them. With a seed the MOS models carry the kit's mismatch,
+    drawn from that seed.
     """
     mos = corner.mos_lib if seed is None else f"{corner.mos_lib}_mismatch"
+    cells = [cells] if isinstance(cells, (str, Path)) else list(cells)
     return "\n".join([
         f"* run at {corner.name}" + ("" if seed is None else f", mismatch seed {seed}"),
         f".lib cornerMOShv.lib {mos}",
@@ -23,7 +25,7 @@ def header(corner, cells=ROOT / "cells" / "ota.spice", seed=None):
         f".lib cornerCAP.lib {corner.cap_lib}",
         f".temp {corner.temp}",
         f".param vdd={corner.vdd}",
-        f".include {Path(cells).resolve()}",
+        *[f".include {Path(cell).resolve()}" for cell in cells],
         "",
     ])
 

@@ -14,6 +14,7 @@ SECTIONS = {
                "settle_error", "slew_budget_ns"],
     "comparator": ["max_decision_ns", "decision_margin", "overdrive_mv", "large_overdrive_v",
                    "max_current_ua", "output_load_ff", "latch_edge_ns", "offset_sigmas"],
+    "reconstruction": ["lg_error_pct_fs", "hg_residue_range_v"],
 }
 
 
@@ -29,6 +30,7 @@ class Spec:
     load: dict
     ota_hg: dict
     comparator: dict
+    reconstruction: dict
 
     @classmethod
     def read(cls, path):

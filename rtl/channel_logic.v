@@ -1,8 +1,8 @@
 // Digital part of one channel, shared by the HG and LG modulators. The decision flops take the
 // comparator outputs on the rising edge of capture, so each decision drives the DAC, through the
-// INV mapping, in the next cycle. At each falling edge of phi2d the counters add the code applied,
-// to D_R while INV is low and to D_S while it is high, and HG is flagged on a count of 0 or 8.
-// rst presets both codes to 1 and clears the counters.
+// INV mapping, in the next cycle. At each rising edge of phi2d the counters add the code applied,
+// to D_R while INV is low and to D_S while it is high, and HG is flagged on a count of 8.
+// rst presets both codes to 1 and clears the counters, so a count never falls below 1.
 
 `timescale 1ns / 10ps
 `default_nettype none
@@ -49,7 +49,7 @@ module channel_logic (
     assign dac_lg = code_lg ^ inv;
 
     // counts of the codes applied
-    always @(negedge phi2d or posedge rst)
+    always @(posedge phi2d or posedge rst)
         if (rst) begin
             dr_hg <= 3'd0;
             ds_hg <= 3'd0;
@@ -62,7 +62,7 @@ module channel_logic (
             if (code_lg && inv) ds_lg <= ds_lg + 3'd1;
         end
 
-    assign sat_hg = count_hg == 4'd0 || count_hg == 4'd8;
+    assign sat_hg = count_hg == 4'd8;
 
 endmodule
 

@@ -198,15 +198,17 @@ def test_clipped_hg_is_caught_by_the_disagreement():
     assert not hg.extreme
     assert hg_value != pytest.approx(0.7, abs=0.01)
     assert lg_value == pytest.approx(0.7)
-    assert rec.select((hg_value, hg.extreme), (lg_value, lg.extreme), agree=0.02) == ("lg", lg_value)
+    residue = hg.residue - 1.65
+    assert abs(residue) < 1.2
+    assert rec.select(hg_value, lg_value, hg.extreme, residue, 0.02, 1.2) == ("lg", lg_value)
 
 
 def test_select_in_both_orders_and_at_the_limit():
-    assert rec.select((0.100, False), (0.110, False), agree=0.02) == ("hg", 0.100)
-    assert rec.select((0.110, False), (0.100, False), agree=0.02) == ("hg", 0.110)
-    assert rec.select((0.100, False), (0.121, False), agree=0.02)[0] == "lg"
-    assert rec.select((0.121, False), (0.100, False), agree=0.02)[0] == "lg"
-    assert rec.select((0.100, True), (0.100, False), agree=0.02)[0] == "lg"
+    assert rec.select(0.100, 0.110, False, 0.3, 0.02, 0.7) == ("hg", 0.100)
+    assert rec.select(0.110, 0.100, False, 0.3, 0.02, 0.7) == ("hg", 0.110)
+    assert rec.select(0.100, 0.121, False, 0.3, 0.02, 0.7)[0] == "lg"
+    assert rec.select(0.121, 0.100, False, 0.3, 0.02, 0.7)[0] == "lg"
+    assert rec.select(0.100, 0.100, True, 0.3, 0.02, 0.7)[0] == "lg"
 
 
 # garbled input
@@ -226,7 +228,7 @@ def test_select_in_both_orders_and_at_the_limit():
     (lambda: paper().convert("cms", 1.65, None), "second input"),
     (lambda: paper(preset=2), "preset"),
     (lambda: paper().convert("cms", 1.65, 1.65, carry=2), "carry"),
-    (lambda: rec.select((0.1, False), (0.1, False), agree=0), "agreement"),
+    (lambda: rec.select(0.1, 0.1, False, 0.3, 0, 0.7), "agreement"),
 ])
 def test_garbled_input_fails(call, message):
     with pytest.raises(model.ModelError, match=message):

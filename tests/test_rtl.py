@@ -183,13 +183,6 @@ def test_r1_pair_catches_a_carried_decision(icarus, tmp_path, fault):
     assert "(r1_after_low," in output and "(r1_after_high," not in output
 
 
-@pytest.mark.xfail(reason="listed miss: rst presets the code of cycle 0 to 1, so D_F of HG is never 0 and "
-                          "no vector from the model reaches the zero term of sat_hg", strict=True)
-def test_planted_fault_in_the_zero_term_is_caught(icarus, tmp_path):
-    status, output = faulty_check(tmp_path, "rtl_sat_without_zero")
-    assert status != 0
-
-
 # the generator
 
 def test_worked_example_by_hand():
@@ -272,7 +265,7 @@ def test_range_ends(pixels):
     assert pixels["hg_clipped_high"].hg.extreme
 
 
-def test_hg_clipped_low_falls_back_to_lg_on_the_disagreement(pixels):
+def test_hg_clipped_low_falls_back_to_lg_on_its_residue_and_the_disagreement(pixels):
     chan = vectors.channel(vectors.Spec.read(vectors.SPEC))
     pixel = pixels["hg_clipped_low"]
     values = [rec.reconstruct("cms", conversion.residue, conversion.d_f, 4, modulator.gain, modulator.dac,
@@ -280,11 +273,15 @@ def test_hg_clipped_low_falls_back_to_lg_on_the_disagreement(pixels):
               for modulator, conversion in ((chan.hg, pixel.hg), (chan.lg, pixel.lg))]
     assert values == pytest.approx([-0.605, -0.800], abs=1e-3)
     assert pixel.hg.d_f == 1 and not pixel.hg.extreme
-    assert rec.select((values[0], pixel.hg.extreme), (values[1], pixel.lg.extreme), agree=0.01)[0] == "lg"
+    residue = pixel.hg.residue - chan.hg.vcm
+    assert residue < -0.7
+    assert rec.select(values[0], values[1], pixel.hg.extreme, residue, 0.01, 0.7)[0] == "lg"
+    assert rec.select(values[0], values[1], pixel.hg.extreme, 0.0, 0.01, 0.7)[0] == "lg"
 
 
-@pytest.mark.xfail(reason="listed miss: with the preset of 1, the low end of HG gives D_F = 1, not 0, so an "
-                          "HG integrator clipped low is not flagged by sat_hg", strict=True)
+@pytest.mark.xfail(reason="listed miss: with the preset of 1 counted, D_F = 1 at the low end of HG is also "
+                          "the count of inputs inside the range, so the logic cannot flag a low clip; the "
+                          "reconstruction takes LG on the residue or the disagreement", strict=True)
 def test_hg_clipped_low_is_flagged(pixels):
     pixel = pixels["hg_clipped_low"]
     assert min(c.state for c in pixel.hg.trace) == -vectors.SWING

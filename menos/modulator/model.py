@@ -90,7 +90,7 @@ class Modulator:
             decision = 1 if state > self.comparator_offset else 0
             trace.append(Cycle(inv, code, state, decision))
             code = decision
-        return Conversion(mode, cycles, trace, self.vcm + state)
+        return Conversion(mode, cycles, trace, self.vcm + state, self.preset)
 
 
 @dataclass
@@ -107,6 +107,7 @@ class Conversion:
     cycles: int
     trace: list = field(repr=False)
     residue: float
+    preset: int = 1
 
     @property
     def d_r(self):
@@ -127,7 +128,11 @@ class Conversion:
 
     @property
     def extreme(self):
-        return self.d_f in (0, len(self.trace))
+        """Whether the count lies at the end of the range that it can show. Cycle 0 applies the
+        preset and is counted, so with a preset of 1 the count never falls below 1, and 1 is also
+        the count of inputs well inside the range; only a count of 2M marks the end. A clip at the
+        other end shows in the residue alone."""
+        return self.d_f == (len(self.trace) if self.preset else 0)
 
 
 @dataclass

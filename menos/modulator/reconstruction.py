@@ -48,18 +48,39 @@ def reconstruct(mode, v_o, count, cycles, gain, dac, delta_vref, vcm):
     return sign * (v_o - vcm - dac * (cycles - 2 * count) * delta_vref) / (gain * cycles)
 
 
-def select(hg, lg, agree):
-    """Pick HG or LG: LG when HG saturated or when the two disagree by more than agree.
+def agreement_threshold(limit_pct, lg_error_pct, full_scale):
+    """Largest HG and LG disagreement, in V, that keeps HG: the row's limit less the worst LG error.
 
-    hg and lg are (value, saturated). The second test catches an HG modulator that clipped and
-    recovered without an extreme count (second review case 1).
+    A kept HG result then lies within the limit of the input whenever LG does within its own error
+    (design review T4).
     """
-    (hg_value, hg_saturated), (lg_value, _) = hg, lg
-    if not agree > 0:
-        raise ModelError(f"the agreement limit must be positive, got {agree!r}")
-    if hg_saturated or abs(hg_value - lg_value) > agree:
-        return "lg", lg_value
-    return "hg", hg_value
+    for name, value in (("limit", limit_pct), ("LG error", lg_error_pct), ("full scale", full_scale)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or value <= 0:
+            raise ModelError(f"the {name} must be a positive number, got {value!r}")
+    if lg_error_pct >= limit_pct:
+        raise ModelError(f"the LG error of {lg_error_pct}% leaves nothing of the {limit_pct}% limit")
+    return (limit_pct - lg_error_pct) / 100 * full_scale
+
+
+def select(hg, lg, saturated, hg_residue, threshold, residue_range):
+    """HG unless the logic flagged it, its residue (from V_cm) lies outside residue_range, or it
+    differs from LG by more than threshold. Returns ("hg" or "lg", value).
+
+    The last test catches an HG modulator that clipped in the reset half and recovered with
+    ordinary counts (second review case 1).
+    """
+    for name, value in (("HG value", hg), ("LG value", lg), ("HG residue", hg_residue)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"the {name} must be a number, got {value!r}")
+    for name, value in (("agreement threshold", threshold), ("residue range", residue_range)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise ModelError(f"the {name} must be a positive number, got {value!r}")
+    if not isinstance(saturated, bool):
+        raise ModelError(f"the HG flag must be True or False, got {saturated!r}")
+    if saturated or abs(hg_residue) > residue_range or abs(hg - lg) > threshold:
+        return "lg", lg
+    return "hg", hg
 
 
 # The printed equations, kept apart so the tests can hold them against the model

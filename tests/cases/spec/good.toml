@@ -44,3 +44,7 @@ max_current_ua = 10.0
 output_load_ff = 10.0
 latch_edge_ns = 0.2
 offset_sigmas = 4.5
+
+[reconstruction]
+lg_error_pct_fs = 0.25
+hg_residue_range_v = 0.7

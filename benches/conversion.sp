@@ -1,0 +1,124 @@
+conversion of a 16-pixel ramp of (v_r - v_s) through one channel, 1 us a pixel
+.include $ROOT/benches/channel_logic.spice
+.param vcm=1.65 dvref=0.4 iref=5u
+.option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 klu
+
+* supplies and references, each on its own source so that its current can be averaged
+vdd vdd 0 {vdd}
+vss vss 0 0
+vcm vcm 0 {vcm}
+vcmo vcmo 0 {vcm}
+vrefp vrefp 0 {vcm+dvref}
+vrefn vrefn 0 {vcm-dvref}
+iref vdd ibias {iref}
+
+* CSA output: (v_r - v_s) = -0.98 + 1.96i/15 V in pixel i, split evenly about vcm. v_s follows in cycle 4
+* and the next v_r right after cycle 7, while the input switches are open.
+vin vin 0 pwl(
++ 0n 1.16 490n 1.16 500n 2.14 998n 2.14 1008n 1.22533 1490n 1.22533
++ 1500n 2.07467 1998n 2.07467 2008n 1.29067 2490n 1.29067 2500n 2.00933 2998n 2.00933
++ 3008n 1.356 3490n 1.356 3500n 1.944 3998n 1.944 4008n 1.42133 4490n 1.42133
++ 4500n 1.87867 4998n 1.87867 5008n 1.48667 5490n 1.48667 5500n 1.81333 5998n 1.81333
++ 6008n 1.552 6490n 1.552 6500n 1.748 6998n 1.748 7008n 1.61733 7490n 1.61733
++ 7500n 1.68267 7998n 1.68267 8008n 1.68267 8490n 1.68267 8500n 1.61733 8998n 1.61733
++ 9008n 1.748 9490n 1.748 9500n 1.552 9998n 1.552 10008n 1.81333 10490n 1.81333
++ 10500n 1.48667 10998n 1.48667 11008n 1.87867 11490n 1.87867 11500n 1.42133 11998n 1.42133
++ 12008n 1.944 12490n 1.944 12500n 1.356 12998n 1.356 13008n 2.00933 13490n 2.00933
++ 13500n 1.29067 13998n 1.29067 14008n 2.07467 14490n 2.07467 14500n 1.22533 14998n 1.22533
++ 15008n 2.14 15490n 2.14 15500n 1.16)
+
+* Clock phases of 125 ns. Phase 1 runs from 2.5 to 60.5 ns, its early version falls 1 ns before;
+* phase 2 runs from 65 to 122.5 ns, its early version falls 1 ns before. Phase 1 and rst start
+* high so that every capacitor node has a DC path in the operating point.
+vphi1e phi1e 0 pulse({vdd} 0 59.5n 0.5n 0.5n 67n 125n)
+vphi1d phi1d 0 pulse({vdd} 0 60.5n 0.5n 0.5n 66n 125n)
+vphi2e phi2e 0 pulse(0 {vdd} 64.5n 0.5n 0.5n 56.5n 125n)
+vphi2d phi2d 0 pulse(0 {vdd} 64.5n 0.5n 0.5n 57.5n 125n)
+
+* comparators latch right after phase 2, and the flops take the decision 11.5 ns later
+vlatch latch 0 pulse(0 {vdd} 123.5n 0.5n 0.5n 40n 125n)
+vcapture capture 0 pulse(0 {vdd} 135n 0.5n 0.5n 20n 125n)
+
+* pixel timing: rst in the first phase of cycle 0, INV in cycles 4 to 7, and hold from the
+* start of cycle 7 until integration has ended, before the latch edge
+vrst rst 0 pulse({vdd} 0 59.5n 0.5n 0.5n 942n 1u)
+vinv inv 0 pulse(0 {vdd} 499.5n 0.5n 0.5n 499.5n 1u)
+vhold hold 0 pulse(0 {vdd} 875.5n 0.5n 0.5n 121.5n 1u)
+
+* trim code of the G trim bank (the bank comes with calibration)
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+
+xdut vdd vss vin vcm vcmo vrefp vrefn ibias phi1e phi2e phia phib rst hold latch dac_hg dac_lg
++ cmp_hg cmp_lg vo_hg vo_lg trim0 trim1 trim2 trim3 channel
+xlogic rst inv phi1d phi2d capture cmp_hg cmp_lg phia phib dac_hg dac_lg code_hg code_lg
++ dr_hg0 dr_hg1 dr_hg2 ds_hg0 ds_hg1 ds_hg2 dr_lg0 dr_lg1 dr_lg2 ds_lg0 ds_lg1 ds_lg2 sat_hg
++ channel_logic
+
+.control
+let pixels = 16
+let stop = pixels*1u
+tran 0.1n $&stop 0 1.25n
+
+* average current from every source the channel draws on, over all pixels
+meas tran avg_vdd avg i(vdd) from=0 to=$&stop
+meas tran avg_vcm avg i(vcm) from=0 to=$&stop
+meas tran avg_vcmo avg i(vcmo) from=0 to=$&stop
+meas tran avg_vrefp avg i(vrefp) from=0 to=$&stop
+meas tran avg_vrefn avg i(vrefn) from=0 to=$&stop
+echo "supply $&avg_vdd $&avg_vcm $&avg_vcmo $&avg_vrefp $&avg_vrefn" > conversion.dat
+
+* per pixel: v_r and v_s as sampled, residues, counts and the HG flag (read before the next
+* rst), and the code applied in each cycle; voltages in mV from vcm
+meas tran vdd_now find v(vdd) at=1u
+let bit = 0.5*vdd_now
+let pixel = 0
+while pixel < pixels
+  let start = pixel*1u
+  let at_r = start + 59n
+  let at_s = start + 997n
+  let at_end = start + 999n
+  meas tran vin_r find v(vin) at=$&at_r
+  meas tran vin_s find v(vin) at=$&at_s
+  meas tran res_hg find v(vo_hg) at=$&at_end
+  meas tran res_lg find v(vo_lg) at=$&at_end
+  meas tran cm_end find v(vcm) at=$&at_end
+  let r_mv = (vin_r - cm_end)*1000
+  let s_mv = (vin_s - cm_end)*1000
+  let hg_mv = (res_hg - cm_end)*1000
+  let lg_mv = (res_lg - cm_end)*1000
+  meas tran q_dr_hg0 find v(dr_hg0) at=$&at_end
+  meas tran q_dr_hg1 find v(dr_hg1) at=$&at_end
+  meas tran q_dr_hg2 find v(dr_hg2) at=$&at_end
+  meas tran q_ds_hg0 find v(ds_hg0) at=$&at_end
+  meas tran q_ds_hg1 find v(ds_hg1) at=$&at_end
+  meas tran q_ds_hg2 find v(ds_hg2) at=$&at_end
+  meas tran q_dr_lg0 find v(dr_lg0) at=$&at_end
+  meas tran q_dr_lg1 find v(dr_lg1) at=$&at_end
+  meas tran q_dr_lg2 find v(dr_lg2) at=$&at_end
+  meas tran q_ds_lg0 find v(ds_lg0) at=$&at_end
+  meas tran q_ds_lg1 find v(ds_lg1) at=$&at_end
+  meas tran q_ds_lg2 find v(ds_lg2) at=$&at_end
+  meas tran q_sat find v(sat_hg) at=$&at_end
+  let dr_hg = (q_dr_hg0 gt bit) + 2*(q_dr_hg1 gt bit) + 4*(q_dr_hg2 gt bit)
+  let ds_hg = (q_ds_hg0 gt bit) + 2*(q_ds_hg1 gt bit) + 4*(q_ds_hg2 gt bit)
+  let dr_lg = (q_dr_lg0 gt bit) + 2*(q_dr_lg1 gt bit) + 4*(q_dr_lg2 gt bit)
+  let ds_lg = (q_ds_lg0 gt bit) + 2*(q_ds_lg1 gt bit) + 4*(q_ds_lg2 gt bit)
+  let sat = q_sat gt bit
+  echo "pixel $&pixel $&r_mv $&s_mv $&hg_mv $&lg_mv $&dr_hg $&ds_hg $&dr_lg $&ds_lg $&sat" >> conversion.dat
+  let cycle = 0
+  while cycle < 8
+    let at_code = start + cycle*125n + 60n
+    meas tran q_code_hg find v(code_hg) at=$&at_code
+    meas tran q_code_lg find v(code_lg) at=$&at_code
+    let applied_hg = q_code_hg gt bit
+    let applied_lg = q_code_lg gt bit
+    echo "code $&pixel $&cycle $&applied_hg $&applied_lg" >> conversion.dat
+    let cycle = cycle + 1
+  end
+  let pixel = pixel + 1
+end
+.endc
+.end
