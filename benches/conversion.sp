@@ -12,8 +12,8 @@ vrefp vrefp 0 {vcm+dvref}
 vrefn vrefn 0 {vcm-dvref}
 iref vdd ibias {iref}
 
-* CSA output: (v_r - v_s) = -0.98 + 1.96i/15 V in pixel i, split evenly about vcm. v_s follows in cycle 4
-* and the next v_r right after cycle 7, while the input switches are open.
+* CSA output: (v_r - v_s) = -0.98 + 1.96i/15 V in pixel i, split evenly about vcm. v_s follows
+* in cycle 4 and the next v_r right after cycle 7, while the input switches are open.
 vin vin 0 pwl(
 + 0n 1.16 490n 1.16 500n 2.14 998n 2.14 1008n 1.22533 1490n 1.22533
 + 1500n 2.07467 1998n 2.07467 2008n 1.29067 2490n 1.29067 2500n 2.00933 2998n 2.00933

@@ -77,9 +77,16 @@ the codes 1, 0, 1, 1 in the reset half and 1, 0, 1, 0 in the signal half. So D_F
 is V_cm + 0.067 V, and the input comes back as (0.067 + 2 (2/3) 0.4) / 4 = 0.15 V. The test
 test_worked_example_of_the_design_notes in tests/test_modulator.py holds these numbers.
 
-The HG result is used unless HG saturated (D_F of 0 or 2M) or the HG and LG results differ by more
-than their combined error limit. The second test catches an HG integrator that clipped in the
-reset half and came back with ordinary counts (second review case S1 in the design review).
+The HG result is kept unless the logic flagged HG, its residue lies more than 0.7 V from V_cm, or
+the HG and LG results differ by more than a threshold. The threshold is the reconstruction row's
+limit less the worst LG error we allow for, 0.5% - 0.25% of the LG full scale of 2.133 V, that is
+5.3 mV (design review T4). A kept HG result then lies within the limit whenever LG lies within its
+own error. The residue test and the disagreement test catch an HG integrator that clipped in the
+reset half and came back with ordinary counts (second review case 1), and falling back to LG costs
+only noise. An unclipped residue stays within 2k dV = 0.533 V of the comparator's threshold, and
+the OTA swings 0.82 V from V_cm at ss_hot, which sets the 0.7 V of the residue test. Both numbers
+are in specs/channel.toml, section reconstruction, and tests/test_conversion.py holds the select at
+its threshold and just past it, with HG clipped by a few millivolts.
 
 Digital logic
 ~~~~~~~~~~~~~
@@ -124,7 +131,7 @@ holds the same logic in Verilog. One instance of channel_logic serves both modul
      - D_R and D_S, 0 to 4
    * - sat_hg
      - output
-     - HG count D_R + D_S is 0 or 8
+     - HG count D_R + D_S is 8
 
 With t0 the start of a cycle, the testbench drives the clocks as follows:
 
@@ -149,8 +156,9 @@ With t0 the start of a cycle, the testbench drives the clocks as follows:
 The decision latched at the end of cycle n is captured 10 ns into cycle n + 1 and drives its DAC.
 In cycle 0 rst is still high when capture rises, and rst dominates, so cycle 0 applies the preset
 and the last decision of the previous pixel drives nothing. The counters add the code at the
-falling edge of phi2d, 2 ns before inv can change, so every code lands in the half where it was
-applied. The counts are read at 999 ns of the pixel, before the next rst.
+rising edge of phi2d, well inside the cycle whose code they count, so every code lands in the half
+where it was applied. The counts are read at 999 ns of the pixel, 59 ns after the last one was
+added and before the next rst.
 
 ``make rtl-check`` compiles the logic and rtl/channel_logic_tb.v with Icarus Verilog (-g2012) and
 runs the testbench on tests/cases/logic_vectors.txt. ``make vectors`` (python3 -m
@@ -174,12 +182,14 @@ pixel, and it prints one line. At commit cb409b3 ``make rtl-check`` printed
 Icarus 12. The tests also show that one flipped expectation, a garbled or empty vector file, and
 each of six faults planted in a copy of the logic (tests/faults) make it fail.
 
-Note that the preset of cycle 0 makes the flag lopsided. Cycle 0 always applies a 1, so the HG
-count never falls below 1, and a pixel at the low end of the range (or past it, with HG clipped)
-gives D_F = 1, which sat_hg does not flag. For v_r = V_cm - 0.45 V and v_s = V_cm + 0.35 V the
-clipped HG result is -0.605 V against -0.800 V from LG, so only the disagreement test of the
-reconstruction rejects it. The zero term of sat_hg is therefore never exercised by the vectors.
-Both are listed misses below.
+Note that the preset of cycle 0 makes the flag one-sided. Cycle 0 always applies a 1 and is
+counted, so the HG count never falls below 1, and D_F = 1 is also the count of inputs well inside
+the HG range (about -0.4 V of v_r - v_s). The count can only show the top end, so sat_hg flags
+D_F = 8 alone, and a clip at the low end shows in the residue. For v_r = V_cm - 0.45 V and
+v_s = V_cm + 0.35 V the clipped HG result is -0.605 V against -0.800 V from LG, and its residue
+lies 0.82 V below V_cm, so both the residue test and the disagreement test of the reconstruction
+take LG. A first version flagged D_F = 0 as well, a term that no input can reach. The test that
+expected the logic to flag a low clip stays in as a listed miss.
 
 The comparator
 --------------
@@ -338,6 +348,171 @@ extracted netlist of that run outn carries about 2 fF more than outp and dn abou
 dp. The loop absorbs this offset, whose worst sample is a fifth of the allowance,
 but the next layout should route the two halves alike.
 
+The channel
+-----------
+
+cells/channel.spice holds one channel: the HG and LG modulators, each with its OTA, capacitors,
+switches, hold capacitor and comparator, the clock inverters they share and the bias branch.
+menos.netlist renders it from menos/templates/channel.spice.j2 with the switch and bias sizes of
+cells/channel_sizes.toml, the LG OTA of cells/ota_lg_sizes.toml and the capacitor units of
+specs/channel.toml (``make netlist``). The HG OTA and the comparators are the cells ota and
+comparator. Until the channel sizer exists the switch and bias sizes are chosen by hand.
+
+The pins are those of the plan, in this order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - meaning
+   * - vdd, vss
+     - 3.3 V and ground
+   * - vin
+     - CSA output, v_r then v_s
+   * - vcm
+     - bottom-plate and comparator reference, 1.65 V
+   * - vcmo
+     - OTA non-inverting inputs, tied to vcm by the bench
+   * - vrefp, vrefn
+     - DAC references, V_cm +/- Delta V_ref
+   * - ibias
+     - 5 uA reference current into an NMOS diode
+   * - phi1e, phi2e
+     - unswapped early phases of the top-plate switches
+   * - phia, phib
+     - delayed phases after the INV swap, for the input and DAC switches
+   * - rst
+     - integrator reset
+   * - hold
+     - closes the hold switches in cycle 7
+   * - latch
+     - comparator clock
+   * - dac_hg, dac_lg
+     - DAC select, high for vrefn
+   * - cmp_hg, cmp_lg
+     - comparator decisions
+   * - vo_hg, vo_lg
+     - residues on their hold capacitors
+   * - trim0 to trim3
+     - G trim code, not connected until the trim bank is built
+
+Each modulator is a bottom-plate sampled integrator. The sampling and DAC capacitors share their
+top plate, which phi1e ties to vcm and phi2e connects to the summing node, so both switches see a
+node near vcm and are single NMOS devices. On the bottom plates phia connects vin (sampling) and
+the selected reference (DAC), and phib connects vcm. With INV low, v_r is sampled in phase 1 and
+integrated non-inverting in phase 2. With INV high, phia and phib swap, vin reaches the bottom
+plate while the top plate is on the summing node, and v_s is integrated inverting. The DAC select
+inverts with INV (dac = code XOR inv), so the loop stays negative in both halves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - switch
+     - device
+     - why
+   * - vin to the C_s bottom plate
+     - transmission gate
+     - vin spans vcm +/- 0.5 V
+   * - vrefp to the DAC mux, mux to the C_dac bottom plate
+     - transmission gates
+     - up to vcm + 0.4 V
+   * - vrefn to the DAC mux, vcm to either bottom plate, both top-plate switches
+     - NMOS
+     - the node stays at or below vcm
+   * - integrator reset across C_f
+     - NMOS
+     - closed only with the OTA in unity gain, both ends near vcm
+   * - hold
+     - small transmission gate
+     - the residue swings, see below
+
+Each capacitor is a number of separate 150 fF cap_cmim units (9.945 um square), so that mismatch
+is drawn per unit, with the top plate toward the summing node. The hold capacitor is one 200 fF
+unit (11.495 um square). The only clock inverters are one for phia and one for hold, shared by both
+modulators, and one for each DAC select. The bias branch mirrors ibias through a PMOS diode into the
+ibias input of each OTA, 5 uA each. Every element is a kit device, and the netlist counts, with the
+cells it instantiates, one transistor for each finger. menos.netlist refuses a channel over the
+plan's budget of 160 (design review T2).
+
+The hold switch sets a gain error of the residue. When it opens, the channel charge of its two
+devices goes partly onto the hold capacitor, and that charge follows the residue, because the
+NMOS channel shrinks and the PMOS channel grows as the residue rises. With the 2 um and 4 um
+devices of the other transmission gates the residue read about 3% large at tt in a first run of
+the conversion bench (a fit over the ramp of its error against the input and the DAC terms, in
+both modulators alike), so the hold switch was cut to 0.5 um and 1 um.
+
+Conversion bench
+~~~~~~~~~~~~~~~~
+
+benches/conversion.sp converts 16 pixels of 1 us, (v_r - v_s) = -0.98 + 1.96 i/15 V in pixel i,
+split evenly about vcm, which spans 92% of the LG full scale and puts v_r outside the HG range
+(|v_r - vcm| > 0.267 V) in the outer pixels. Its step is no multiple of a DAC step, so the residues
+differ from pixel to pixel. The deck drives the clocks of the plan:
+
+.. list-table::
+   :header-rows: 1
+
+   * - signal
+     - high, from the start t0 of a cycle or of a pixel
+   * - phi1e, phi1d
+     - t0 + 2.5 ns to t0 + 59.5 ns and t0 + 60.5 ns
+   * - phi2e, phi2d
+     - t0 + 65 ns to t0 + 121.5 ns and t0 + 122.5 ns
+   * - latch
+     - t0 + 123.5 ns to t0 + 163.5 ns
+   * - capture
+     - t0 + 135 ns to t0 + 155 ns
+   * - rst
+     - 2.5 ns to 59.5 ns of the pixel (and from time zero)
+   * - inv
+     - 499.5 ns to 999.5 ns of the pixel
+   * - hold
+     - 875.5 ns to 997.5 ns of the pixel, so it closes with cycle 7's sampling phase and opens
+       after phi2e and before the latch edge
+
+vin changes to v_s at 490 ns and to the next v_r at 998 ns, while the input switches are open. The
+XSPICE part (benches/channel_logic.spice) is the logic of the previous section. The deck writes
+conversion.dat in its run folder: the average current of vdd, vcm, vcmo, vrefp and vrefn, and for
+each pixel the sampled v_r and v_s, both residues at 999 ns, the counts, the HG flag and the code of
+every cycle. benches/conversion.py then checks the counts against the codes (a disagreement voids
+the run), reconstructs (v_r - v_s) of each modulator with equation (3) and the nominal G, Delta
+V_ref and V_cm, selects as described under The modulator, and prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - idd_ua
+     - sum of the magnitudes of the average currents of vdd (ibias included, its source hangs
+       from vdd), vcm, vcmo, vrefp and vrefn
+   * - error_nominal_pct_fs
+     - largest error of the kept (v_r - v_s) over the ramp, nominal reconstruction, in % of 2.133 V
+   * - error_pct_fs, cal_ok
+     - 100 and 0 until calibration is built, with the reason on a line of its own
+   * - worst_pixel, lg_pixels
+     - where the largest error is, and how many pixels kept LG
+
+CHANNEL_FIGURES
+
+The INV fault
+~~~~~~~~~~~~~
+
+``make logic-check`` (python3 -m menos.logic_check) is the own test that catches the fault
+inv_polarity_inverted, a patch in tests/faults that inverts INV in the clock swap of
+benches/channel_logic.spice. It runs the conversion deck on the schematic channel at tt with six
+pixels in place of the ramp, all inside the HG range: v_r - v_s of 0.3, 0, -0.3, 0.45, -0.25 and
+0 V, with v_r = v_s at two levels and pixels whose last decisions differ (design review R1 and R2).
+For each pixel and modulator it runs the cycle model on the sampled v_r and v_s and holds the
+channel's codes to it cycle by cycle. Where the model's state ends a cycle within 50 mV of the
+threshold, either decision is taken and the model goes on from the code the channel applied. It
+also checks the counts against the codes and the reconstructed (v_r - v_s) of each modulator
+within 1% of full scale, and prints "logic check: N pixels, M mismatches". It tests the logic
+against its reference and judges no row of the specification. A fault on the reconstruction row
+would rerun its 33 conversions twice (MENOS architecture, section CI budget).
+
+LOGIC_FIGURES
+
 Against the VASE paper
 ----------------------
 
@@ -387,6 +562,5 @@ goes away:
    * - tests/test_modulator.py::test_printed_1_against_the_model
      - printed equation (1) of the VASE paper does not match the model (see above)
    * - tests/test_rtl.py::test_hg_clipped_low_is_flagged
-     - the low end of HG gives D_F = 1, which sat_hg does not flag (see Digital logic)
-   * - tests/test_rtl.py::test_planted_fault_in_the_zero_term_is_caught
-     - D_F = 0 never occurs, so no vector reaches the zero term of sat_hg (see Digital logic)
+     - the low end of HG gives D_F = 1, which the count cannot tell from an input inside the range,
+       so the logic does not flag it and the reconstruction takes LG (see Digital logic)

@@ -107,7 +107,8 @@ def render_channel(sizes_path, ota_lg_sizes, spec_path, out_path=None, cells=ROO
         hold_cap=cmim_card(spec.load["residue_hold_ff"]),
         dev=lambda name: device_card(devices[name]))
     check_ports(text, "channel", CHANNEL_PORTS)
-    count = transistor_count("channel", text, *(Path(cells) / f"{name}.spice" for name in ("ota", "comparator")))
+    used = [Path(cells) / f"{name}.spice" for name in ("ota", "comparator")]
+    count = transistor_count("channel", text, *used)
     if count > DEVICE_BUDGET:
         raise NetlistError(f"the channel holds {count} transistors, over the budget of {DEVICE_BUDGET}")
     if out_path is not None:

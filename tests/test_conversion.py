@@ -143,7 +143,8 @@ def test_a_small_clip_keeps_hg_and_a_larger_one_takes_lg(tmp_path):
 @pytest.mark.parametrize("sign", [1, -1])
 def test_select_at_the_threshold_and_just_past_it(sign):
     threshold = nominal().threshold
-    assert rec.select(0.1 + sign * threshold, 0.1, False, 0.2, threshold, 0.7) == ("hg", 0.1 + sign * threshold)
+    kept = 0.1 + sign * threshold
+    assert rec.select(kept, 0.1, False, 0.2, threshold, 0.7) == ("hg", kept)
     assert rec.select(0.1 + sign * (threshold + 1e-6), 0.1, False, 0.2, threshold, 0.7)[0] == "lg"
 
 
@@ -289,3 +290,23 @@ def test_post_script_fails_without_data(tmp_path):
     assert result.returncode == 1
     assert "is missing" in result.stderr
     assert "error_pct_fs" not in result.stdout
+
+
+# the XSPICE logic on the schematic channel, against the model, on the whole ramp at tt
+
+def test_ramp_codes_follow_the_model_at_tt(tmp_path, needs_ngspice):
+    """One 16 us conversion of the bench's ramp (a few CPU minutes)."""
+    values = nominal()
+    data, _ = logic_check.run(tmp_path, "tt", points=conversion.RAMP)
+    assert len(data.pixels) == 16
+    mismatches = []
+    for pixel in data.pixels:
+        mismatches += conversion.check_counts(pixel)
+        for mod in ("hg", "lg"):
+            faults, _ = conversion.follow_model(pixel, conversion.model_for(values, mod), mod,
+                                                logic_check.BAND_V)
+            mismatches += faults
+    assert mismatches == []
+    # the kept results, nominal reconstruction
+    error, _ = conversion.error_pct_fs(data, values)
+    assert error < 0.5

@@ -61,7 +61,7 @@ def test_kit_cmim_constants_are_the_kit_values():
     core = (models / "capacitors_mod.lib").read_text()
     assert "CJSW=40E-18" in core
     typical = (models / "cornerCAP.lib").read_text()
-    assert re.search(r"\.lib cap_typ\s+\.param cap_carea = 1\.5E-15", typical)
+    assert re.search(r"\.lib cap_typ\s+\.param cap_carea = 1\.5E-15", typical, re.IGNORECASE)
     assert netlist.CMIM_AREA_FF == 1.5 and netlist.CMIM_PERIMETER_FF == 0.04
 
 

@@ -9,8 +9,10 @@ and signs them off.
 
 This release holds two cells of the modulator, each sized from gm/ID tables with its netlist,
 layout and bench: the integrator OTA (a folded cascode with an NMOS input pair) and the latched
-comparator (a double-tail comparator of 14 single-finger devices). It also holds the cycle model
-and reconstruction of the two modulators and their digital logic in Verilog (doc/design.rst).
+comparator (a double-tail comparator of 14 single-finger devices). It also holds the netlist of a
+whole channel (schematic only), its conversion bench with the digital part as XSPICE models, the
+same logic in Verilog, and the cycle model and reconstruction of the two modulators
+(doc/design.rst).
 
 ## Getting started
 
@@ -29,7 +31,9 @@ Monte Carlo of the comparator's offset, and rewrites doc/sizing_check.inc.
 
 `make rtl-check` runs the channel's digital logic (rtl/) in Icarus Verilog against vectors from the
 cycle model, and `make vectors` rewrites those vectors (tests/cases/logic_vectors.txt). `make test`
-runs the check as well, through tests/test_rtl.py.
+runs the check as well, through tests/test_rtl.py. `make logic-check` converts six pixels through
+the schematic channel at tt with the XSPICE logic and holds its codes, counts and results to the
+cycle model (about a minute).
 
 ## Tools
 
@@ -54,8 +58,8 @@ not built yet.
 |---|---|
 | menos/ | the Python package |
 | specs/ | channel specifications, the default one included |
-| cells/ | the sizes file and the sized netlists generated from it |
-| benches/ | ngspice decks for signoff and the device probe |
+| cells/ | the sizes files and the sized netlists generated from them |
+| benches/ | ngspice decks for signoff with their post scripts, the XSPICE logic, and the CI cost probe |
 | rtl/ | the channel logic in Verilog and its Icarus testbench |
 | signoff/ | channel.toml, the locked limits copy, pending |
 | doc/ | design review, sizing, CI budget |
