@@ -177,10 +177,10 @@ V_ref and V_cm of specs/channel.toml and an output swing of 0.82 V. It holds 111
 The testbench drives each decision from 5 ns after the latch edge until 31 ns into the next cycle,
 and x otherwise, so a flop that samples at the wrong time reads x. It checks code and dac of both
 modulators in every cycle, phia and phib in both phases, and the four counts and sat_hg of every
-pixel, and it prints one line. At commit cb409b3 ``make rtl-check`` printed
-"logic check: 111 pixels, 0 mismatches" with Icarus 13, and tests/test_rtl.py also passed with
-Icarus 12. The tests also show that one flipped expectation, a garbled or empty vector file, and
-each of six faults planted in a copy of the logic (tests/faults) make it fail.
+pixel, and it prints one line. At commit 5a63cc9 ``make rtl-check`` printed
+"logic check: 111 pixels, 0 mismatches" with Icarus 13 and with the Icarus 12 of /usr/bin.
+The tests also show that one flipped expectation, a garbled or empty vector file, and each of six
+faults planted in a copy of the logic (tests/faults) make it fail.
 
 Note that the preset of cycle 0 makes the flag one-sided. Cycle 0 always applies a 1 and is
 counted, so the HG count never falls below 1, and D_F = 1 is also the count of inputs well inside
