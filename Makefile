@@ -8,7 +8,7 @@ COMPARATOR_SIZES := cells/comparator_sizes.toml
 
 all: netlist layout
 
-# Resizing rewrites the committed sizes file, so it is not part of the main job
+# Resizing rewrites the committed sizes files, so it is not part of the main job
 sizes:
 	$(PYTHON) -m menos sizes
 

@@ -14,7 +14,7 @@ def main(argv=None):
     sizes = commands.add_parser("sizes", help="OTA and comparator sizes from the channel specification "
                                               "and the gm/ID tables")
     sizes.add_argument("--spec", default=str(ROOT / "specs" / "channel.toml"))
-    sizes.add_argument("--out", default=str(ROOT / "cells"), help="folder for CELL_sizes.toml")
+    sizes.add_argument("--out", default=str(ROOT / "cells"), help="folder for the sizes files")
     netlist = commands.add_parser("netlist", help="render cells/CELL.spice from cells/CELL_sizes.toml")
     netlist.add_argument("--cell", choices=CELLS, action="append",
                          help="one cell (repeatable); every cell when left out")
@@ -27,7 +27,7 @@ def main(argv=None):
 
         from .sizing import comparator, ota
 
-        ota.main(args.spec, Path(args.out) / "ota_sizes.toml")
+        ota.main(args.spec, Path(args.out))
         comparator.main(args.spec, Path(args.out) / "comparator_sizes.toml")
     elif args.command == "netlist":
         from . import netlist as render

@@ -4,14 +4,17 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+OTA_KEYS = ["max_current_ua", "dc_gain_goal_db", "max_tau_ns", "gm_margin", "step_v", "settle_error",
+            "slew_budget_ns"]
+MODULATORS = ("hg", "lg")
 SECTIONS = {
     "clock": ["f_clk_mhz", "osr", "cms_cycles", "gap_ns"],
     "supply": ["vdd", "vcm", "delta_vref"],
     "capacitors": ["unit_ff", "feedback_units", "sample_units_hg", "sample_units_lg", "dac_units",
                    "summing_parasitic_ff"],
     "load": ["residue_hold_ff", "comparator_ff", "output_wiring_ff"],
-    "ota_hg": ["max_current_ua", "dc_gain_goal_db", "max_tau_ns", "gm_margin", "step_v",
-               "settle_error", "slew_budget_ns"],
+    "ota_hg": OTA_KEYS,
+    "ota_lg": OTA_KEYS,
     "comparator": ["max_decision_ns", "decision_margin", "overdrive_mv", "large_overdrive_v",
                    "max_current_ua", "output_load_ff", "latch_edge_ns", "offset_sigmas"],
 }
@@ -28,6 +31,7 @@ class Spec:
     capacitors: dict
     load: dict
     ota_hg: dict
+    ota_lg: dict
     comparator: dict
 
     @classmethod
@@ -65,6 +69,17 @@ class Spec:
         return self.farads(self.capacitors["sample_units_hg"])
 
     @property
+    def c_sample_lg(self):
+        return self.farads(self.capacitors["sample_units_lg"])
+
+    def ota(self, modulator):
+        """The OTA section of one modulator, "hg" or "lg"."""
+        return getattr(self, f"ota_{_modulator(modulator)}")
+
+    def c_sample(self, modulator):
+        return self.farads(self.capacitors[f"sample_units_{_modulator(modulator)}"])
+
+    @property
     def c_dac(self):
         return self.farads(self.capacitors["dac_units"])
 
@@ -73,9 +88,15 @@ class Spec:
         load = self.load
         return (load["residue_hold_ff"] + load["comparator_ff"] + load["output_wiring_ff"]) * 1e-15
 
-    def beta_and_load(self, c_in):
-        """Feedback factor and effective load of the HG integrator in its integration phase."""
+    def beta_and_load(self, c_in, modulator="hg"):
+        """Feedback factor and effective load of one integrator in its integration phase."""
         c_f = self.c_feedback
-        c_sum = self.c_sample_hg + self.c_dac + c_in + self.capacitors["summing_parasitic_ff"] * 1e-15
+        c_sum = self.c_sample(modulator) + self.c_dac + c_in + self.capacitors["summing_parasitic_ff"] * 1e-15
         beta = c_f / (c_f + c_sum)
         return beta, self.c_output + c_f * (1.0 - beta)
+
+
+def _modulator(modulator):
+    if modulator not in MODULATORS:
+        raise SpecError(f"modulator must be one of {', '.join(MODULATORS)}, got {modulator!r}")
+    return modulator

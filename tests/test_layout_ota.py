@@ -1,9 +1,12 @@
+import re
+
 import klayout.db as db
 import pytest
 
 from menos import ROOT, sizes
 from menos.layout import ota
-from menos.layout.pcells import LayoutError
+from menos.layout.pcells import Canvas, LayoutError
+from menos.netlist import render_ota
 
 PORTS = {"vdd", "vss", "inp", "inn", "out", "ibias"}
 PAIRS = {"min", "mps", "mpc", "mnc", "mnm"}
@@ -16,11 +19,30 @@ def draw(sizes_path, out):
     return layout
 
 
-def gate_area(layout):
+def gates(layout):
     top = layout.top_cell()
     poly = db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
     activ = db.Region(top.begin_shapes_rec(layout.layer(1, 0)))
-    return (poly & activ).area() * layout.dbu ** 2
+    return poly & activ
+
+
+def gate_area(layout):
+    return gates(layout).area() * layout.dbu ** 2
+
+
+def netlist_fingers(sizes_path):
+    text = render_ota(sizes_path)
+    return sum(int(re.search(r"\bng=(\d+)", line).group(1)) for line in text.splitlines() if line.startswith("X"))
+
+
+def parts(sizes_path):
+    devices, _ = sizes.read(sizes_path, required=ota.OTA_DEVICES)
+    return ota.elements(Canvas("ota"), devices)
+
+
+def fingers_of(row, source):
+    """Drain strip of each finger of a pair row, left to right."""
+    return [left if left != source else right for left, right in zip(row.strips, row.strips[1:])]
 
 
 def sized_area(sizes_path):
@@ -52,6 +74,51 @@ def test_gate_area_follows_sizes(cases, tmp_path, case):
     layout = draw(cases / case, tmp_path / "ota.gds")
     assert gate_area(layout) == pytest.approx(sized_area(cases / case), rel=1e-3)
     assert layout.top_cell().dbbox().width() <= ota.WIDTH + 1e-9
+
+
+@pytest.mark.parametrize("case", ["committed", "sizes/good.toml", "sizes/finger_at_limit.toml",
+                                  "layout/bias_longest.toml"])
+def test_one_drawn_transistor_per_finger(cases, tmp_path, case):
+    path = ota.SIZES if case == "committed" else cases / case
+    layout = draw(path, tmp_path / "ota.gds")
+    assert gates(layout).count() == netlist_fingers(path)
+
+
+def test_input_pair_alone_in_its_ring():
+    [ring] = [part for part in parts(ota.SIZES) if getattr(part, "ring", None)]
+    assert ring.ring == "vss"
+    assert {row.name.split("_")[0] for row in ring.devices} == {"min"}
+    assert {device.name for device in ring.beside} == {"mnb2", "mnb3"}
+
+
+def test_bias_beside_the_ring_moves_out_when_too_long(cases):
+    [ring] = [part for part in parts(cases / "layout/bias_longest.toml") if getattr(part, "ring", None)]
+    assert ring.beside == []
+    assert {row.name.split("_")[0] for row in ring.devices} == {"min"}
+
+
+@pytest.mark.parametrize("count", [2, 4, 6, 8])
+def test_pair_rows_keep_a_common_centroid(count):
+    [row] = ota.unit_rows({"ng": count, "l": 1.0}, 46.0)
+    places = {"A": [], "B": []}
+    position = 0
+    for letter, fingers in row:
+        places[letter] += range(position, position + fingers)
+        position += fingers
+    assert len(places["A"]) == len(places["B"]) == count
+    assert sum(places["A"]) == sum(places["B"])
+
+
+@pytest.mark.parametrize("name,drains,source", [("min", ("f1", "f2"), "tail"), ("mps", ("f1", "f2"), "vdd"),
+                                                ("mnm", ("y1", "y2"), "vss")])
+def test_committed_pairs_drawn_common_centroid(name, drains, source):
+    rows = [row for part in parts(ota.SIZES) for row in getattr(part, "devices", [])
+            if row.name.startswith(name + "_")]
+    assert len(rows) == 1
+    order = fingers_of(rows[0], source)
+    centre = {net: sum(k for k, drain in enumerate(order) if drain == net) / order.count(net) for net in drains}
+    assert order.count(drains[0]) == order.count(drains[1])
+    assert centre[drains[0]] == centre[drains[1]]
 
 
 def test_missing_device_refused(cases, tmp_path):

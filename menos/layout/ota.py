@@ -48,14 +48,18 @@ def swapped(units):
 def unit_rows(device, room):
     """Rows of (transistor, fingers) units for a pair sharing its source.
 
-    Units are two fingers around one drain. One row is ABBA-ordered; pairs of rows are
-    alternating and mirrored A for B, which keeps a common centroid. An odd finger count
-    puts one single finger of each transistor at the ends of the first row (or row pair).
+    Units are two fingers around one drain. One row is ABBA-ordered, or for an odd number of
+    units alternates them between single A fingers at its ends (A BB AA BB A); pairs of rows are
+    alternating and mirrored A for B, which keeps a common centroid. An odd finger count puts one single finger of each
+    transistor at the ends of the first row (or row pair).
     """
     count = device["ng"]
     most = fit(device, room)
     units, odd = divmod(count, 2)
     if 2 * count <= most:
+        if units % 2 and not odd:
+            # an odd number of units a side: A's outer units are split to the two ends
+            return [[("A", 1)] + [(letter, 2) for letter in alternate(2 * units - 1, "B")] + [("A", 1)]]
         order = [("ABBA"[index % 4], 2) for index in range(2 * units)]
         if odd:
             order = [("A", 1)] + order + [("B", 1)]
@@ -119,32 +123,33 @@ def elements(canvas, d):
     """Taps, bands and rails from the top of the column down."""
     room = WIDTH - 2 * MARGIN
 
-    # p-channel half: folding sources, cascodes and the p bias
+    # p-channel half: folding sources between the cascodes, then the p bias
     mps = pair(canvas, "mps", d["mps"], ("f1", "f2"), ("vbp", "vbp"), "vdd", room)
     mpc = [*single(canvas, "mpc1", d["mpc"], "x1", "vbpc", "f1", room),
            *single(canvas, "mpc2", d["mpc"], "out", "vbpc", "f2", room)]
     pbias = [*single(canvas, "mpb2", d["mpb2"], "vbpc", "vbpc", "vdd", room),
              *single(canvas, "mpb1", d["mpb1"], "vbp", "vbp", "vdd", room),
              *single(canvas, "mpb3", d["mpb3"], "vbnc", "vbp", "vdd", room)]
-    upper = [Band([row], well="n") for row in mps]
-    upper += [Band(band, well="n") for band in flow(pbias[:1] + mpc + pbias[1:], room)]
+    upper = [Band(band, well="n") for band in flow(mpc[:1] + mps + mpc[1:] + pbias, room)]
 
-    # n-channel half: cascode mirror, input pair in its ring, tail and n bias
-    load = [*single(canvas, "mnb3", d["mnb3"], "vbnc", "vbnc", "vss", room),
+    # n-channel half: n bias, tail and cascode mirror, then the input pair in its ring
+    load = [*single(canvas, "mnb1", d["mnb1"], "vbp", "ibias", "vss", room),
+            *single(canvas, "mnb0", d["mnb0"], "ibias", "ibias", "vss", room),
+            *single(canvas, "mtail", d["mtail"], "tail", "ibias", "vss", room),
             *single(canvas, "mnc1", d["mnc"], "x1", "vbnc", "y1", room),
-            *single(canvas, "mnc2", d["mnc"], "out", "vbnc", "y2", room),
-            *pair(canvas, "mnm", d["mnm"], ("y1", "y2"), ("x1", "x1"), "vss", room)]
+            *pair(canvas, "mnm", d["mnm"], ("y1", "y2"), ("x1", "x1"), "vss", room),
+            *single(canvas, "mnc2", d["mnc"], "out", "vbnc", "y2", room)]
     ring_room = room - 2 * (RING + RING_CLEAR)
     inputs = pair(canvas, "min", d["min"], ("f1", "f2"), ("inp", "inn"), "tail", ring_room, bottom=True)
     if len(inputs) != 1:
         raise LayoutError(f"the input pair needs {len(inputs)} rows; its ring holds one")
-    tail = [*single(canvas, "mnb2", d["mnb2"], "vbpc", "ibias", "vss", room),
-            *single(canvas, "mnb0", d["mnb0"], "ibias", "ibias", "vss", room),
-            *single(canvas, "mtail", d["mtail"], "tail", "ibias", "vss", room),
-            *single(canvas, "mnb1", d["mnb1"], "vbp", "ibias", "vss", room)]
-    lower = [Band(band) for band in flow(load, room)]
-    lower.append(Band(inputs, ring="vss"))
-    lower += [Band(band) for band in flow(tail, room)]
+    cascode_bias = [*single(canvas, "mnb2", d["mnb2"], "vbpc", "ibias", "vss", room),
+                    *single(canvas, "mnb3", d["mnb3"], "vbnc", "vbnc", "vss", room)]
+    ring = Band(inputs, ring="vss", beside=cascode_bias)
+    if ring.width <= room:
+        lower = [Band(band) for band in flow(load, room)] + [ring]
+    else:
+        lower = [Band(band) for band in flow(load + cascode_bias, room)] + [Band(inputs, ring="vss")]
 
     return [TapRow("ntap1", "vdd", rail=True), *upper, TapRow("ntap1", "vdd"), *lower,
             TapRow("ptap1", "vss", rail=True)]

@@ -286,25 +286,35 @@ class Mos:
 
 
 class Band:
-    """Devices side by side on one Activ baseline, optionally inside a ptap guard ring."""
+    """Devices side by side on one Activ baseline, optionally inside a ptap guard ring.
 
-    def __init__(self, devices, well="p", ring=None, gap=1.0):
+    Devices given as beside stand outside the ring, to its right.
+    """
+
+    def __init__(self, devices, well="p", ring=None, gap=1.0, beside=()):
         self.devices = list(devices)
+        self.beside = list(beside)
         self.well = well
         self.ring = ring
         self.gap = gap
         self.rail = None
 
     @property
-    def width(self):
+    def ring_width(self):
         width = sum(device.width for device in self.devices) + self.gap * (len(self.devices) - 1)
         return width + (2 * (RING_CLEAR + RING) if self.ring else 0)
+
+    @property
+    def width(self):
+        return self.ring_width + sum(device.width + self.gap for device in self.beside)
 
     def extent(self):
         lows, highs = zip(*(device.extent() for device in self.devices))
         low, high = min(lows), max(highs)
         if self.ring:
             low, high = low - RING_CLEAR - RING, high + RING_CLEAR + RING
+        for device in self.beside:
+            low, high = min(low, device.extent()[0]), max(high, device.extent()[1])
         return low, high
 
     def draw(self, canvas, left, right, y):
@@ -317,8 +327,13 @@ class Band:
             pins += device.draw(x, y)
             x += device.width + self.gap
         if self.ring:
-            low, high = self.extent()
-            pins.append(guard_ring(canvas, start, y + low, start + self.width, y + high, self.ring))
+            lows, highs = zip(*(device.extent() for device in self.devices))
+            low, high = min(lows) - RING_CLEAR - RING, max(highs) + RING_CLEAR + RING
+            pins.append(guard_ring(canvas, start, y + low, start + self.ring_width, y + high, self.ring))
+        x = start + self.ring_width + self.gap
+        for device in self.beside:
+            pins += device.draw(x, y)
+            x += device.width + self.gap
         return pins
 
 

@@ -3,14 +3,15 @@
 import argparse
 import csv
 import math
+import re
 import statistics
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import ROOT, gmid, opcheck, spice
-from ..spec import Spec
+from .. import ROOT, gmid, netlist, opcheck, spice
+from ..spec import MODULATORS, Spec
 from . import comparator, ota
 
 BENCHES = {"ac": ROOT / "benches/ota_ac.sp", "step": ROOT / "benches/ota_step.sp",
@@ -62,22 +63,89 @@ def within(predicted, simulated, kind, tolerance):
     raise ValueError(f"unknown tolerance kind {kind!r}")
 
 
+def parameters(deck_path):
+    """Index and {name: text} of the .param line of a bench deck."""
+    lines = Path(deck_path).read_text().splitlines()
+    for index, line in enumerate(lines):
+        if line.lower().startswith(".param "):
+            return index, dict(re.findall(r"(\w+)=(\S+)", line))
+    raise spice.SpiceError(f"{deck_path} has no .param line")
+
+
+def with_parameters(deck_path, values, out_path):
+    """A copy of a bench deck whose .param line takes the values given, each of which it must hold."""
+    lines = Path(deck_path).read_text().splitlines()
+    index, held = parameters(deck_path)
+    missing = [key for key in values if key not in held]
+    if missing:
+        raise spice.SpiceError(f"{deck_path} sets no parameter {', '.join(missing)}")
+    held.update({key: f"{value:.6g}" for key, value in values.items()})
+    lines[index] = ".param " + " ".join(f"{key}={value}" for key, value in held.items())
+    lines.insert(1, f"* copy of {Path(deck_path).name} with {', '.join(values) or 'no parameter'} changed")
+    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
+    Path(out_path).write_text("\n".join(lines) + "\n")
+    return Path(out_path)
+
+
+def integrator_parameters(spec, modulator):
+    """The capacitors of the benches' integration phase for one modulator, in farads."""
+    c_s = spec.c_sample(modulator)
+    c_p = spec.capacitors["summing_parasitic_ff"] * 1e-15
+    return {"cf": spec.c_feedback, "cs": c_s, "cdac": spec.c_dac, "cp": c_p, "csum": c_s + spec.c_dac + c_p,
+            "cload": spec.c_output}
+
+
+def drive_level(spec, modulator):
+    """Level the ota_step drive falls to from vcm, so that the output steps by step_v."""
+    return spec.supply["vcm"] - spec.ota(modulator)["step_v"] * spec.c_feedback / spec.c_sample(modulator)
+
+
+DRIVE = re.compile(r"^(vdrv drv 0 pwl\(0 \S+ \S+ \S+ \S+ )(\S+)\)$", re.MULTILINE)
+
+
+def with_drive(deck_path, level):
+    """Set the level the drive of a copied ota_step deck falls to."""
+    text = Path(deck_path).read_text()
+    if len(DRIVE.findall(text)) != 1:
+        raise spice.SpiceError(f"{deck_path} has no single vdrv pwl line to set")
+    Path(deck_path).write_text(DRIVE.sub(lambda match: f"{match.group(1)}{level:.6g})", text))
+    return Path(deck_path)
+
+
+def benches(spec, modulator, workdir):
+    """The OTA benches as signoff runs them (HG), or copies with the modulator's capacitors.
+
+    In the LG copy of ota_step the drive falls by C_f/C_s times the output step, 2 V for a 1 V step.
+    """
+    if modulator == "hg":
+        return dict(BENCHES)
+    values = integrator_parameters(spec, modulator)
+    decks = {}
+    for name, deck in BENCHES.items():
+        held = {key: value for key, value in values.items() if key in parameters(deck)[1]}
+        decks[name] = with_parameters(deck, held, Path(workdir) / f"{modulator}_{deck.name}")
+    with_drive(decks["step"], drive_level(spec, modulator))
+    return decks
+
+
 def compare(design, corners_list, workdir, cells):
-    """Rows of (figure, corner, predicted, simulated, kind, tolerance, met)."""
+    """Rows of (figure, where, predicted, simulated, kind, tolerance, met) for the design's modulator."""
     gap = design.spec.clock["gap_ns"]
+    modulator = design.modulator
+    decks = benches(design.spec, modulator, workdir)
     rows = []
     for corner in corners_list:
         predicted = design.figures(corner)
         simulated = {}
-        for name, deck in BENCHES.items():
-            figures = opcheck.run_bench(deck, corner, Path(workdir) / f"{name}_{corner}", cells)
+        for name, deck in decks.items():
+            figures = opcheck.run_bench(deck, corner, Path(workdir) / f"{modulator}_{name}_{corner}", cells)
             simulated[name] = figures
         for figure, bench, printed, kind, tolerance in COMPARISONS:
             if printed not in simulated[bench]:
                 raise spice.SpiceError(f"bench {bench} printed no {printed} at {corner}")
             value = predicted[figure] - (gap if figure == "settle_ns" else 0.0)
             measured = simulated[bench][printed]
-            rows.append((figure, corner, value, measured, kind, tolerance,
+            rows.append((figure, f"{modulator.upper()} {corner}", value, measured, kind, tolerance,
                          within(value, measured, kind, tolerance)))
     return rows
 
@@ -144,21 +212,23 @@ def commit():
         return "unknown"
 
 
-def write(rows, csv_path, inc_path, report="", comparator_report=""):
+def write(rows, csv_path, inc_path, reports=()):
+    """The comparison as CSV and as the reStructuredText block of doc/sizing.rst.
+
+    reports holds (title, text) of each sizer's figures, printed ahead of the table.
+    """
     csv_path.parent.mkdir(parents=True, exist_ok=True)
     with open(csv_path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["figure", "where", "predicted", "simulated", "kind", "tolerance", "met"])
         writer.writerows(rows)
     lines = [f".. Generated by python3 -m menos.sizing.check at commit {commit()}; do not edit.", ""]
-    if report:
-        lines += ["The OTA sizer's figures (``make sizes``) at that commit::", ""]
-        lines += ["    " + line if line else "" for line in report.splitlines()]
-    if comparator_report:
-        lines += ["", "The comparator sizer's figures at that commit::", ""]
-        lines += ["    " + line if line else "" for line in comparator_report.splitlines()]
-    if report or comparator_report:
-        lines += ["", "The predictions against simulations of the sized schematics:", ""]
+    for title, text in reports:
+        lines += [f"{title} at that commit::", ""]
+        lines += ["    " + line if line else "" for line in text.splitlines()]
+        lines.append("")
+    if reports:
+        lines += ["The predictions against simulations of the sized schematics:", ""]
     lines += [".. list-table::", "   :header-rows: 1", "",
              "   * - figure", "     - where", "     - predicted", "     - simulated",
              "     - difference", "     - tolerance", "     - within"]
@@ -243,16 +313,24 @@ def main(argv=None):
                                                         ROOT / "build" / "sizing" / "ratios"):
             print(f"{aim:4.2f} {ratio:12.3f} {current:12.1f} {settle:12.1f}")
         return 0
-    design = ota.OtaSizer(spec, tables).size()
-    latch = comparator.ComparatorSizer(spec, tables, design).size()
+    designs = {modulator: ota.OtaSizer(spec, tables, modulator=modulator).size() for modulator in MODULATORS}
+    latch = comparator.ComparatorSizer(spec, tables, designs["hg"]).size()
     work = ROOT / "build" / "sizing" / "check"
-    cells = ROOT / "cells" / "ota.spice"
+    # the LG OTA is rendered under the name the benches instantiate
+    lg_cells = work / "lg" / "ota.spice"
+    lg_cells.parent.mkdir(parents=True, exist_ok=True)
+    netlist.render_ota(ROOT / "cells" / ota.SIZES_FILES["lg"], lg_cells)
+    cells = {"hg": ROOT / "cells" / "ota.spice", "lg": lg_cells}
     latch_cells = ROOT / "cells" / "comparator.spice"
-    rows = compare_table(tables["tt"], work) + compare(design, ota.CORNERS, work, cells)
+    rows = compare_table(tables["tt"], work)
+    for modulator, design in designs.items():
+        rows += compare(design, ota.CORNERS, work, cells[modulator])
     rows += compare_comparator(latch, ota.CORNERS, work, latch_cells)
     rows += compare_offset(latch, offset_spread(work, latch_cells))
     write(rows, ROOT / "build" / "sizing" / "check.csv", ROOT / "doc" / "sizing_check.inc",
-          design.report(), latch.report())
+          [("The HG OTA sizer's figures (``make sizes``)", designs["hg"].report()),
+           ("The LG OTA sizer's figures", designs["lg"].report()),
+           ("The comparator sizer's figures", latch.report())])
     misses = [row for row in rows if not row[6]]
     for row in rows:
         print(f"{row[0]:20s} {row[1]:34s} {row[2]:10.4g} {row[3]:10.4g} {'' if row[6] else 'OUTSIDE'}")

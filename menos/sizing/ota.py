@@ -1,7 +1,8 @@
-"""Sizing of the HG integrator OTA from the gm/ID tables."""
+"""Sizing of the integrator OTAs (HG and LG) from the gm/ID tables."""
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 from scipy.optimize import brentq
 
@@ -21,8 +22,14 @@ CHOICES = {
 }
 IBIAS_UA = 5.0
 UNIT_UA = 2.5
-FINGER_MAX_UM = 6.0
+FINGER_MAX_UM = 20.0
 FINGER_STEP_UM = 0.05
+FINGER_BUDGET = 44
+
+# Devices drawn twice in the netlist, and those of them interdigitated as pairs, which take an
+# even finger count a side to keep a common centroid
+HALVES = ("min", "mps", "mpc", "mnc", "mnm")
+PAIRED = ("min", "mps", "mnm")
 
 # Cascode gate diodes; their width and length come from the tables
 BIAS_DIODES = {"mpb2": "pmos", "mnb3": "nmos"}
@@ -36,6 +43,11 @@ BODY_ALLOWANCE = {"pmos": 0.18, "nmos": 0.12}
 # The folding node collapses during slewing when the tail takes much more than a source gives,
 # and its recovery then dominates settling (ota_step bench: 66 ns at a ratio of 0.78, 52 ns at 0.92).
 SOURCE_TO_TAIL = 0.9
+
+# A sg13_hv_pmos finger at L = 1 um carries 1 + a/w times the current per um of a wide one at the
+# same bias (a in um, fitted to .op of single fingers 2 to 20 um wide within 0.1%). The sources copy
+# the narrow mpb1 by width, so their current is scaled by that ratio.
+PMOS_NARROW_UM = {"tt": 0.121, "ss_hot": 0.083, "ff_cold": 0.174}
 
 # drain-source voltages of the bias that those diodes set, at the output's mid point
 V_SOURCE = 0.5
@@ -55,11 +67,29 @@ class Device:
         return KINDS[self.kind]
 
 
-def fingers(width):
-    count = max(2, math.ceil(width / FINGER_MAX_UM))
-    count += count % 2
+class FingerBudgetError(ValueError):
+    pass
+
+
+def fingers(width, paired=False):
+    """Fewest fingers of at most FINGER_MAX_UM, and the width they round to."""
+    count = max(1, math.ceil(width / FINGER_MAX_UM - 1e-9))
+    if paired:
+        count += count % 2
     finger = max(FINGER_STEP_UM * round(width / count / FINGER_STEP_UM), 0.5)
     return count, round(finger * count, 4)
+
+
+def finger_count(devices):
+    """Fingers of the whole OTA, both halves of each differential device counted."""
+    return sum(dev.ng * (2 if name in HALVES else 1) for name, dev in devices.items())
+
+
+def check_finger_budget(devices, budget=FINGER_BUDGET):
+    count = finger_count(devices)
+    if count > budget:
+        raise FingerBudgetError(f"the OTA has {count} fingers, more than its budget of {budget}")
+    return count
 
 
 def worst(values, sense):
@@ -77,20 +107,23 @@ def worst(values, sense):
 
 
 class OtaSizer:
-    def __init__(self, spec: Spec, tables, source_to_tail=SOURCE_TO_TAIL):
+    def __init__(self, spec: Spec, tables, source_to_tail=SOURCE_TO_TAIL, modulator="hg"):
+        spec.ota(modulator)
         if isinstance(source_to_tail, bool) or not isinstance(source_to_tail, (int, float)) \
                 or not 0.5 < source_to_tail <= 2.0:
             raise ValueError(f"source_to_tail must lie above 0.5 and at most 2, got {source_to_tail!r}")
         self.spec = spec
         self.tables = tables
         self.source_to_tail = source_to_tail
+        self.modulator = modulator
         missing = [c for c in CORNERS if c not in tables]
         if missing:
             raise KeyError(f"no gm/ID table for the corners {', '.join(missing)}")
 
     def size(self, most_units=60):
         """The least tail current whose worst-corner tau meets the goal with the gm margin."""
-        goal = self.spec.ota_hg["max_tau_ns"] / self.spec.ota_hg["gm_margin"]
+        section = self.spec.ota(self.modulator)
+        goal = section["max_tau_ns"] / section["gm_margin"]
         for units in range(2, most_units + 1):
             design = self._design(units)
             corner, tau = worst({c: design.figures(c)["tau_ns"] for c in CORNERS}, "max")
@@ -109,31 +142,48 @@ class OtaSizer:
             kind, length, gm_id = CHOICES[name]
             corner_table = self.tables["ss_hot"] if name == "min" else table
             density = corner_table.lookup(kind, "ID_W", l=length, vds=vds[name], gm_id=gm_id)
-            count, width = fingers(current / density)
+            count, width = fingers(current / density, paired=name in PAIRED)
             devices[name] = Device(kind, width, length, count)
-        for family, members in (("mtail", {"mnb0": IBIAS_UA / UNIT_UA, "mnb1": 1, "mnb2": 1,
-                                           "mtail": units}),
-                                ("mps", {"mpb1": 1, "mpb3": 1, "mps": 1})):
+
+        # bias mirrors from unit fingers of UNIT_UA; the cascode bias branches run at half a unit,
+        # from devices twice as long
+        unit = {}
+        for family in ("mtail", "mps"):
             kind, length, gm_id = CHOICES[family]
             density = table.lookup(kind, "ID_W", l=length, vds=vds[family], gm_id=gm_id)
-            finger = FINGER_STEP_UM * round(UNIT_UA * 1e-6 / density / FINGER_STEP_UM)
-            for name, count in members.items():
-                count = int(round(count))
-                devices[name] = Device(kind, round(finger * count, 4), length, count)
-        # cascode bias branches run at half a unit, from devices twice as long
-        for name in ("mnb2", "mpb3"):
-            dev = devices[name]
-            devices[name] = Device(dev.kind, dev.w, 2 * dev.l, 1)
-        # the sources take as many fingers as keep them above source_to_tail of the tail
-        design = Design(devices, IBIAS_UA, self.spec, self.tables)
-        for _ in range(4 * units + 4):
+            unit[family] = FINGER_STEP_UM * round(UNIT_UA * 1e-6 / density / FINGER_STEP_UM)
+        nmos, pmos = CHOICES["mtail"][1], CHOICES["mps"][1]
+        reference = int(round(IBIAS_UA / UNIT_UA))
+        devices["mnb0"] = Device("nmos", round(unit["mtail"] * reference, 4), nmos, reference)
+        devices["mnb1"] = Device("nmos", unit["mtail"], nmos, 1)
+        devices["mnb2"] = Device("nmos", unit["mtail"], 2 * nmos, 1)
+
+        # The tail and the sources copy their unit by width, in fingers several times wider. The
+        # NMOS at L = 2 um changes its ID/W by under 1% between fingers of 3.7 and 20 um; the PMOS
+        # changes by 3%, which Design.currents takes into account (PMOS_NARROW_UM).
+        count, width = fingers(units * unit["mtail"])
+        devices["mtail"] = Device("nmos", width, nmos, count)
+        devices["mpb1"] = Device("pmos", unit["mps"], pmos, 1)
+        devices["mpb3"] = Device("pmos", unit["mps"], 2 * pmos, 1)
+        count, width = fingers(self.source_to_tail * units * unit["mps"], paired=True)
+        devices["mps"] = Device("pmos", width, pmos, count)
+
+        # The sources' current is their width times a density that their gate sets, so the width
+        # that carries source_to_tail of the tail follows by scaling, rounded up to the grid.
+        design = Design(devices, IBIAS_UA, self.spec, self.tables, self.modulator)
+        for _ in range(20):
             current = design.currents("tt", diodes=False)
-            if current["mps"] >= self.source_to_tail * current["mtail"]:
-                break
             mps = devices["mps"]
-            finger = mps.w / mps.ng
-            devices["mps"] = Device(mps.kind, round(finger * (mps.ng + 1), 4), mps.l, mps.ng + 1)
+            need = mps.w * self.source_to_tail * current["mtail"] / current["mps"]
+            count, _ = fingers(need, paired=True)
+            finger = FINGER_STEP_UM * math.ceil(need / count / FINGER_STEP_UM - 1e-6)
+            if count == mps.ng and abs(finger * count - mps.w) < 1e-6:
+                break
+            devices["mps"] = Device(mps.kind, round(finger * count, 4), mps.l, count)
+        else:
+            raise RuntimeError("the folding sources do not settle on a width")
         self._bias_diodes(design)
+        check_finger_budget(devices)
         return design
 
     def _bias_diodes(self, design):
@@ -174,11 +224,14 @@ def diode_for(table, kind, vgs, current):
 class Design:
     """Sized OTA with its figures predicted from the tables at each corner."""
 
-    def __init__(self, devices, ibias_ua, spec, tables):
+    def __init__(self, devices, ibias_ua, spec, tables, modulator="hg"):
         self.devices = devices
         self.ibias_ua = ibias_ua
         self.spec = spec
         self.tables = tables
+        self.modulator = modulator
+        self.section = spec.ota(modulator)
+        self.c_sample = spec.c_sample(modulator)
 
     @staticmethod
     def drain_voltages(vdd, vcm, vgs_in=0.75):
@@ -225,11 +278,17 @@ class Design:
             i_vbpc = copy(d["mnb2"], vgs_n, 1.5)
             i_vbnc = copy(d["mpb3"], vsg_p, vdd - 1.3)
         i_tail = copy(d["mtail"], vgs_n, vds["mtail"], tail_scale)
-        i_source = copy(d["mps"], vsg_p, vds["mps"])
+        i_source = copy(d["mps"], vsg_p, vds["mps"]) * self.narrow_gain(corner)
         cascode = i_source - i_tail / 2.0
         return {"mtail": i_tail, "min": i_tail / 2.0, "mps": i_source, "mpc": cascode,
                 "mnc": cascode, "mnm": cascode, "vbp": i_vbp, "vbpc": i_vbpc, "vbnc": i_vbnc,
                 "bias": i_vbp + i_vbpc + i_vbnc}
+
+    def narrow_gain(self, corner):
+        """Current per um of a source finger over that of the mpb1 finger at the same bias."""
+        a = PMOS_NARROW_UM[corner]
+        source, reference = self.devices["mps"], self.devices["mpb1"]
+        return (1 + a * source.ng / source.w) / (1 + a * reference.ng / reference.w)
 
     def operating_point(self, corner, tail_scale=1.0):
         """gm, gds, capacitances and noise of each signal-path role at one corner."""
@@ -267,7 +326,7 @@ class Design:
             op["mnc"]["gm"], op["mnc"]["gds"], op["mnm"]["gds"])
         c_in = 2.0 / 3.0 * op["min"]["cgg"]
         c_sum_parasitic = c_in + spec.capacitors["summing_parasitic_ff"] * 1e-15
-        beta = equations.feedback_factor(spec.c_feedback, spec.c_sample_hg, spec.c_dac, c_in,
+        beta = equations.feedback_factor(spec.c_feedback, self.c_sample, spec.c_dac, c_in,
                                          spec.capacitors["summing_parasitic_ff"] * 1e-15)
         load = equations.effective_load(spec.c_output, spec.c_feedback, beta)
         tau = equations.closed_loop_tau(load, beta, gm_in)
@@ -278,10 +337,10 @@ class Design:
         phase = equations.phase_margin_deg(beta * gbw, fold, mirror)
         i = self.currents(corner, tail_scale)
         slew = equations.slew_rate(min(i["min"] + i["mpc"], i["mtail"]), load)
-        step = spec.ota_hg["step_v"]
-        kick = equations.feedthrough_kick(step, spec.c_feedback, spec.c_sample_hg,
+        step = self.section["step_v"]
+        kick = equations.feedthrough_kick(step, spec.c_feedback, self.c_sample,
                                           spec.c_dac + c_sum_parasitic, spec.c_output)
-        settle = equations.settling_time(step, spec.ota_hg["settle_error"], tau, slew,
+        settle = equations.settling_time(step, self.section["settle_error"], tau, slew,
                                          2.0 * i["min"] / gm_in, beta,
                                          dead_time=spec.clock["gap_ns"] * 1e-9, kick=kick)
         # the cascode diodes hold the mirror drains at V_MIRROR and the folding nodes V_SOURCE below vdd
@@ -291,13 +350,13 @@ class Design:
             op["min"]["sid"], gm_in, extra=[(op["mps"]["sid"], None), (op["mnm"]["sid"], None)])
         flicker_1hz = equations.flicker_noise_density(
             op["min"]["sfl"], gm_in, 1.0, extra=[(op["mps"]["sfl"], None), (op["mnm"]["sfl"], None)])
-        ktc = equations.ktc_sample_variance(temperature, spec.c_sample_hg, spec.c_dac)
+        ktc = equations.ktc_sample_variance(temperature, self.c_sample, spec.c_dac)
         c_sum = c_in + spec.capacitors["summing_parasitic_ff"] * 1e-15
-        ota = equations.ota_sample_variance(white, tau, spec.c_sample_hg, spec.c_dac, c_sum)
+        ota = equations.ota_sample_variance(white, tau, self.c_sample, spec.c_dac, c_sum)
         cycles = spec.clock["cms_cycles"]
         f_clk = spec.clock["f_clk_mhz"] * 1e6
         # flicker below the clock adds like the offset: 2M(Cs + Cdac)/Cf at v_o over M Cs/Cf
-        offset_gain = 2 * cycles * (spec.c_sample_hg + spec.c_dac) / spec.c_sample_hg / cycles
+        offset_gain = 2 * cycles * (self.c_sample + spec.c_dac) / self.c_sample / cycles
         flicker = offset_gain * equations.flicker_rms(flicker_1hz, 1.0 / (32 * 1e-6), f_clk / 2)
         return {
             "gm_us": gm_in * 1e6,
@@ -327,7 +386,7 @@ class Design:
 
     def goals(self):
         """Each goal of the specification against its worst corner: (figure, corner, value, goal, met)."""
-        spec = self.spec.ota_hg
+        spec = self.section
         table = {c: self.figures(c) for c in CORNERS}
         rows = []
         for figure, sense, goal in (("tau_ns", "max", spec["max_tau_ns"]),
@@ -340,6 +399,7 @@ class Design:
 
     def report(self):
         lines = report_lines(self.devices, {c: self.figures(c) for c in CORNERS}, self.goals(), 16)
+        lines.insert(len(self.devices) + 1, f"fingers {finger_count(self.devices):38d} of {FINGER_BUDGET}")
         halved = {c: self.figures(c, tail_scale=0.5) for c in CORNERS}
         limit = corners.row_limit("integrator_settling")
         lines += ["", "halved tail      " + "".join(f"{c:>10s}" for c in CORNERS)]
@@ -371,20 +431,28 @@ def settling_verdict(settle_ns, limit_ns):
     return "fails" if settle_ns > limit_ns else "passes"
 
 
-def main(spec_path=None, out=None, rebuild=False):
+SIZES_FILES = {"hg": "ota_sizes.toml", "lg": "ota_lg_sizes.toml"}
+
+
+def main(spec_path=None, folder=None, rebuild=False):
+    """Size the HG and the LG OTA into ota_sizes.toml and ota_lg_sizes.toml of cells/ or folder."""
     from .. import ROOT, gmid, sizes
 
     spec = Spec.read(spec_path or ROOT / "specs" / "channel.toml")
     tables = {corner: gmid.load(corner, rebuild=rebuild) for corner in CORNERS}
-    design = OtaSizer(spec, tables).size()
-    text = design.report()
-    print(text)
-    report = ROOT / "build" / "sizing" / "ota.txt"
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(text + "\n")
-    sizes.write(out or ROOT / "cells" / "ota_sizes.toml", design.devices, design.ibias_ua,
-                generator="menos.sizing.ota (make sizes)")
-    unmet = [row for row in design.goals() if not row[4]]
+    designs = {}
+    unmet = []
+    for modulator, name in SIZES_FILES.items():
+        design = OtaSizer(spec, tables, modulator=modulator).size()
+        text = design.report()
+        print(f"{modulator.upper()} OTA\n{text}\n")
+        report = ROOT / "build" / "sizing" / name.replace("_sizes.toml", ".txt")
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text(text + "\n")
+        sizes.write(Path(folder or ROOT / "cells") / name, design.devices, design.ibias_ua,
+                    generator="menos.sizing.ota (make sizes)")
+        unmet += [f"{modulator.upper()} {r[0]} at {r[1]}" for r in design.goals() if not r[4]]
+        designs[modulator] = design
     if unmet:
-        raise SystemExit("sizing leaves goals unmet: " + ", ".join(f"{r[0]} at {r[1]}" for r in unmet))
-    return design
+        raise SystemExit("sizing leaves goals unmet: " + ", ".join(unmet))
+    return designs

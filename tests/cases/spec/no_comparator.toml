@@ -34,3 +34,11 @@ step_v = 1.0
 settle_error = 1e-3
 slew_budget_ns = 15.0
 
+[ota_lg]
+max_current_ua = 90.0
+dc_gain_goal_db = 70.0
+max_tau_ns = 5.8
+gm_margin = 1.10
+step_v = 1.0
+settle_error = 1e-3
+slew_budget_ns = 15.0
