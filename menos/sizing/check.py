@@ -297,7 +297,10 @@ def main(argv=None):
                         help="only size for these ratios and print their settling at ss_hot")
     parser.add_argument("--tail-length", type=float, nargs="+", metavar="UM",
                         help="only size the comparator with these tail lengths and run its bench")
+    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once for the offset spread")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
     spec = Spec.read(ROOT / "specs" / "channel.toml")
     tables = {corner: gmid.load(corner) for corner in ota.CORNERS}
     if args.tail_length:
@@ -326,7 +329,7 @@ def main(argv=None):
     for modulator, design in designs.items():
         rows += compare(design, ota.CORNERS, work, cells[modulator])
     rows += compare_comparator(latch, ota.CORNERS, work, latch_cells)
-    rows += compare_offset(latch, offset_spread(work, latch_cells))
+    rows += compare_offset(latch, offset_spread(work, latch_cells, jobs=args.jobs))
     write(rows, ROOT / "build" / "sizing" / "check.csv", ROOT / "doc" / "sizing_check.inc",
           [("The HG OTA sizer's figures (``make sizes``)", designs["hg"].report()),
            ("The LG OTA sizer's figures", designs["lg"].report()),
