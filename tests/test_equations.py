@@ -23,6 +23,17 @@ def test_gain_gbw_and_poles_by_hand():
     assert eq.phase_margin_deg(1e6, 1e12, 1e6) == pytest.approx(67.5, abs=1e-3)
 
 
+def test_unity_gain_with_the_mirror_doublet_by_hand():
+    # with the mirror pole at gm/(2 pi C), x = f/f_m solves 4y^3 + 7y^2 - y - 4 = 0 for y = x^2
+    gbw = eq.gbw_hz(500e-6, 0.8e-12)
+    y = 0.693000
+    assert 4 * y ** 3 + 7 * y ** 2 - y - 4 == pytest.approx(0.0, abs=1e-5)
+    assert eq.unity_gain_hz(500e-6, 0.8e-12, gbw) == pytest.approx(math.sqrt(y) * gbw, rel=1e-4)
+    assert eq.unity_gain_hz(500e-6, 0.8e-12, 1e15) == pytest.approx(gbw, rel=1e-6)
+    with pytest.raises(ValueError):
+        eq.unity_gain_hz(500e-6, 0.8e-12, 0.0)
+
+
 def test_swing_and_its_end():
     assert eq.output_swing(3.3, 0.45, 0.2, 0.5, 0.25) == pytest.approx((0.65, 2.55))
     with pytest.raises(ValueError, match="no swing"):

@@ -40,6 +40,25 @@ def gbw_hz(gm_in, c_load):
     return gm_in / (2 * math.pi * c_load)
 
 
+def unity_gain_hz(gm_in, c_load, mirror_pole_hz):
+    """Open-loop unity-gain frequency with the mirror doublet.
+
+    Half of the signal current passes the mirror, so the gain is gm/(2 pi f C) times
+    |(1 + 1/(1 + j f/f_m))/2|, which falls to 0.83 of gm/(2 pi C) when the mirror pole lies there.
+    """
+    _positive(gm_in=gm_in, c_load=c_load, mirror_pole_hz=mirror_pole_hz)
+
+    def excess(frequency):
+        doublet = abs((1 + 1 / complex(1, frequency / mirror_pole_hz)) / 2)
+        return gm_in / (2 * math.pi * frequency * c_load) * doublet - 1
+
+    low, high = gbw_hz(gm_in, c_load) / 2, gbw_hz(gm_in, c_load)
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if excess(middle) > 0 else (low, middle)
+    return low
+
+
 def pole_hz(gm, capacitance):
     _positive(gm=gm, capacitance=capacitance)
     return gm / (2 * math.pi * capacitance)

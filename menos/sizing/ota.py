@@ -330,7 +330,8 @@ class Design:
                                          spec.capacitors["summing_parasitic_ff"] * 1e-15)
         load = equations.effective_load(spec.c_output, spec.c_feedback, beta)
         tau = equations.closed_loop_tau(load, beta, gm_in)
-        gbw = equations.gbw_hz(gm_in, spec.c_output + spec.c_feedback * (1 - beta))
+        c_gbw = spec.c_output + spec.c_feedback * (1 - beta)
+        gbw = equations.gbw_hz(gm_in, c_gbw)
         c_fold = 2.0 / 3.0 * op["mpc"]["cgg"] + 0.5 * (op["min"]["cgg"] + op["mps"]["cgg"]) / 3.0
         fold = equations.pole_hz(op["mpc"]["gm"], c_fold)
         mirror = equations.pole_hz(op["mnm"]["gm"], 2 * op["mnm"]["cgg"])
@@ -365,7 +366,7 @@ class Design:
             "beta": beta,
             "load_pf": load * 1e12,
             "tau_ns": tau * 1e9,
-            "gbw_mhz": gbw / 1e6,
+            "gbw_mhz": equations.unity_gain_hz(gm_in, c_gbw, mirror) / 1e6,
             "fold_pole_mhz": fold / 1e6,
             "mirror_pole_mhz": mirror / 1e6,
             "pm_deg": phase,
