@@ -46,6 +46,22 @@ def test_goals_met_at_their_worst_corners(designs, modulator):
     assert rows["dc_gain_db"][4] and rows["current_ua"][4]
 
 
+def test_lg_tail_set_by_settling(designs, tables):
+    # one unit less still meets tau with the margin but settles too slowly for it
+    limit = 62.5 / 1.1
+    sizer = ota.OtaSizer(Spec.read(SPEC), tables, modulator="lg")
+    lower = sizer._design(designs["lg"].units - 1)
+    assert max(lower.figures(c)["tau_ns"] for c in ota.CORNERS) <= 5.8 / 1.1
+    assert max(lower.figures(c)["settle_ns"] for c in ota.CORNERS) > limit
+    assert max(designs["lg"].figures(c)["settle_ns"] for c in ota.CORNERS) <= limit
+
+
+@pytest.mark.parametrize("modulator", ["hg", "lg"])
+def test_settling_goal_met(designs, modulator):
+    rows = {row[0]: row for row in designs[modulator].goals()}
+    assert rows["settle_ns"][3] == 62.5 and rows["settle_ns"][4]
+
+
 def test_each_modulator_within_its_own_current(designs):
     hg, lg = ({row[0]: row for row in designs[m].goals()}["current_ua"] for m in ("hg", "lg"))
     assert hg[3] == 110 and lg[3] == 90

@@ -121,15 +121,22 @@ class OtaSizer:
             raise KeyError(f"no gm/ID table for the corners {', '.join(missing)}")
 
     def size(self, most_units=60):
-        """The least tail current whose worst-corner tau meets the goal with the gm margin."""
+        """The least tail current whose worst-corner tau and settling meet their goals with the gm margin.
+
+        The integrator_settling row judges the slower modulator, so each OTA settles with that margin.
+        """
         section = self.spec.ota(self.modulator)
-        goal = section["max_tau_ns"] / section["gm_margin"]
+        margin = section["gm_margin"]
+        goals = {"tau_ns": section["max_tau_ns"] / margin,
+                 "settle_ns": corners.row_limit("integrator_settling") / margin}
         for units in range(2, most_units + 1):
             design = self._design(units)
-            corner, tau = worst({c: design.figures(c)["tau_ns"] for c in CORNERS}, "max")
-            if tau <= goal:
+            table = {c: design.figures(c) for c in CORNERS}
+            misses = [figure for figure, goal in goals.items()
+                      if worst({c: table[c][figure] for c in CORNERS}, "max")[1] > goal]
+            if not misses:
                 return design
-        raise RuntimeError(f"no tail current up to {most_units * UNIT_UA} uA meets tau at {corner}")
+        raise RuntimeError(f"no tail current up to {most_units * UNIT_UA} uA meets {' and '.join(misses)}")
 
     def _design(self, units):
         table = self.tables["tt"]
@@ -184,6 +191,7 @@ class OtaSizer:
             raise RuntimeError("the folding sources do not settle on a width")
         self._bias_diodes(design)
         check_finger_budget(devices)
+        design.units = units
         return design
 
     def _bias_diodes(self, design):
@@ -230,6 +238,7 @@ class Design:
         self.spec = spec
         self.tables = tables
         self.modulator = modulator
+        self.units = None
         self.section = spec.ota(modulator)
         self.c_sample = spec.c_sample(modulator)
 
@@ -391,6 +400,7 @@ class Design:
         table = {c: self.figures(c) for c in CORNERS}
         rows = []
         for figure, sense, goal in (("tau_ns", "max", spec["max_tau_ns"]),
+                                    ("settle_ns", "max", corners.row_limit("integrator_settling")),
                                     ("dc_gain_db", "min", spec["dc_gain_goal_db"]),
                                     ("current_ua", "max", spec["max_current_ua"])):
             corner, value = worst({c: table[c][figure] for c in CORNERS}, sense)
