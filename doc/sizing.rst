@@ -1,10 +1,15 @@
 Sizing of the OTA and the comparator
 ====================================
 
-The HG integrator OTA is a folded cascode with an NMOS input pair, PMOS folding sources and
+The integrator OTA is a folded cascode with an NMOS input pair, PMOS folding sources and
 cascodes, and a wide-swing NMOS cascode mirror as its load. One reference current of 5 uA enters
-the pin ibias and sets every bias. ``make sizes`` sizes it from the gm/ID tables and writes
-cells/ota_sizes.toml, the one file that the netlist template and the layout generator both read.
+the pin ibias and sets every bias. Each modulator has its own OTA of this design, sized for its own
+integrator and current budget (110 uA in HG, 90 uA in LG, from the sections [ota_hg] and [ota_lg]
+of specs/channel.toml). ``make sizes`` sizes both from the gm/ID tables. It writes the HG OTA to
+cells/ota_sizes.toml, the one file that the netlist template and the layout generator both read,
+and the LG OTA to cells/ota_lg_sizes.toml. The LG OTA goes into the channel netlist as the
+subcircuit ota_lg (``menos.netlist.render_ota(path, name="ota_lg")``), and has no cell or layout
+of its own yet.
 
 The gm/ID tables
 ----------------
@@ -81,19 +86,89 @@ Each device gets a length and a gm/ID, chosen once:
      - 12 and 10 at tt
      - the NMOS has an Early voltage of 10 V at 1 um, so the mirror takes 2 um
 
-The mirrors are built from unit fingers of 2.5 uA, so their ratios are whole numbers of fingers
-and do not depend on how a finger's width behaves. The sizer then raises the tail by one unit at a
-time until the worst-corner tau is below 5.8 ns divided by the gm margin of 1.1. The feedback
-factor and the load are those of the HG integration phase, with C_f = C_s = 0.9 pF,
-C_dac = 0.6 pF, 50 fF on the summing node and 0.26 pF on the output (the 0.2 pF residue hold
-capacitor of the second review, the comparator and the wiring).
+The bias branches are built from unit fingers of 2.5 uA, 3.7 um wide for the NMOS at L = 2 um and
+3.3 um for the PMOS at L = 1 um. The reference diode XMnb0 is two of them and XMnb1 one, so that
+ratio is a whole number of fingers. The sizer raises the tail by one unit of current at a time
+until the worst-corner tau is below 5.8 ns divided by the gm margin of 1.1, and the worst-corner
+settling time, gaps included, is below the 62.5 ns of the integrator_settling row divided by the
+same margin (56.8 ns). The feedback factor and the load are those of the modulator's integration
+phase, with C_f = 0.9 pF, C_s = 0.9 pF in HG and 0.45 pF in LG, C_dac = 0.6 pF, 50 fF on the
+summing node and 0.26 pF on the output (the 0.2 pF residue hold capacitor of the second review,
+the comparator and the wiring).
+
+Tau sets the HG tail at 22 units (55 uA). The LG integrator has the larger feedback factor (0.44
+against 0.36), so its tau is met at 17 units, but its settling, mostly slewing, then takes 57.0 ns
+at ss_hot. The settling row judges the slower modulator, so the settling goal takes the LG tail to
+18 units (45 uA, 88.2 uA in all at ff_cold against its 90 uA).
+
+Fingers
+~~~~~~~
+
+Magic extracts one transistor per finger, and every extracted transistor costs CI time, so the
+plan (Architecture, section CI budget) allows the whole channel about 160 of them. The sizer gives
+each device the fewest fingers of at most 20 um and refuses a design with more than 44 fingers in
+all, both halves of each differential device counted. The refusal (FingerBudgetError) names the
+count. The input pair, the folding sources and the mirror are drawn as interdigitated pairs, so
+they take an even finger count a side, which keeps their common centroid. The two halves of every
+differential branch are one entry of the sizes file and so identical.
+
+The tail and the folding sources copy their unit finger by width, in 4 or 5 fingers of 13 to
+17 um, because whole-number ratios would take 22 and 19 fingers a device in HG. The current per um
+of the NMOS at L = 2 um changes by less than 1% between fingers of 3.7 and 20 um. The PMOS at
+L = 1 um carries more per um in a narrow finger, 1 + a/w times as much as a wide one, with
+a = 0.083, 0.121 and 0.174 um at ss_hot, tt and ff_cold (fitted to .op of single fingers 2 to
+20 um wide, within 0.1%). A source finger of 13 to 16 um thus carries 2 to 4% less per um than the
+3.3 um mpb1 finger it copies, and the sizer scales the source current by that ratio
+(Design.narrow_gain). tests/test_sizing_ota.py holds the ratio within 0.3% of an .op of the two
+fingers at each corner. Without it the sources carried 3% less on the schematic than predicted,
+the ratio of source to tail current fell from 0.90 to 0.88, and the ota_step bench settled 2 ns
+later at ss_hot.
+
+The finger counts of the sized OTAs (the generated block below has their widths):
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - HG fingers
+     - LG fingers
+   * - input pair XMin1, XMin2
+     - 4 + 4
+     - 4 + 4
+   * - folding sources XMps1, XMps2
+     - 4 + 4
+     - 4 + 4
+   * - PMOS cascodes XMpc1, XMpc2
+     - 3 + 3
+     - 2 + 2
+   * - NMOS cascodes XMnc1, XMnc2
+     - 2 + 2
+     - 1 + 1
+   * - mirror XMnm1, XMnm2
+     - 2 + 2
+     - 2 + 2
+   * - tail XMtail
+     - 5
+     - 4
+   * - bias, XMnb0 two and the six others one each
+     - 8
+     - 8
+   * - in all
+     - 43
+     - 38
+
+The layout generator draws the HG OTA 48 um wide and 64.6 um tall. The folding sources sit between
+the PMOS cascodes, the tail and the mirror share one row, and the input pair stands alone in its
+ptap guard ring with the two cascode bias devices beside the ring. Magic extracts 43 transistors
+from it, one per finger, in the sign-off run ``signoff run signoff/channel.toml`` of commit 2333858
+(build/signoff/channel/netlists/ota.spice), where the ota cell passes DRC, LVS and extraction.
 
 Two rules come from simulation of the sized schematic rather than from the equations.
 
 - The folding sources carry at least 0.9 times the tail current. With less, the folding node on
   the mirror side collapses by almost 2 V while the pair slews, and its recovery sets the settling
-  time. ``python3 -m menos.sizing.check --source-to-tail 0.75 0.8 0.85 0.9`` at commit 4cb9fae
-  sizes the OTA for each ratio and runs the ota_step bench at ss_hot:
+  time. ``python3 -m menos.sizing.check --source-to-tail 0.75 0.8 0.85 0.9`` at commit 2333858
+  sizes the HG OTA for each ratio and runs the ota_step bench at ss_hot:
 
   .. list-table::
      :header-rows: 1
@@ -103,21 +178,21 @@ Two rules come from simulation of the sized schematic rather than from the equat
        - OTA current (uA)
        - settling with the 4 ns of gaps (ns)
      * - 0.75
-       - 0.768
-       - 89.5
-       - 65.5
+       - 0.752
+       - 88.5
+       - 66.5
      * - 0.80
-       - 0.816
-       - 94.8
-       - 60.6
+       - 0.802
+       - 94.1
+       - 61.4
      * - 0.85
-       - 0.864
-       - 100.0
-       - 56.4
+       - 0.853
+       - 99.7
+       - 56.7
      * - 0.90
-       - 0.911
-       - 105.3
-       - 53.2
+       - 0.900
+       - 105.0
+       - 53.4
 
   0.9 leaves 9 ns below the 62.5 ns of the settling row within the 110 uA budget.
 - The cascode gate diodes (XMpb2, XMnb3) are sized from the tables so that the folding sources
@@ -132,28 +207,37 @@ carries the mirror errors too. The predicted OTA current agrees with the simulat
 Predicted figures
 -----------------
 
-The generated block below holds the sizes, the figures at each corner, the goals at their worst
-corners and the prediction for the halved tail. It is written by ``make sizing-check`` (which runs
-``python3 -m menos.sizing.check``) at the commit it names.
+The generated block below holds the sizes of the HG and the LG OTA, their figures at each corner,
+the goals at their worst corners and the prediction for the halved tail. It is written by
+``make sizing-check`` (which runs ``python3 -m menos.sizing.check``) at the commit it names. The
+block of commit 2333858 was written with ``--jobs 2``, which runs two of the comparator's offset
+samples at a time instead of four.
 
 .. include:: sizing_check.inc
 
 Notes on the comparison
 -----------------------
 
-Every figure lies within its tolerance, and every tolerance is well inside a factor of 2, so a
-halved gm or a doubled load would show. The tolerances follow from what each equation leaves out.
+Every figure of both OTAs lies within its tolerance, and every tolerance is well inside a factor
+of 2, so a halved gm or a doubled load would show. The tolerances follow from what each equation
+leaves out. The LG OTA runs on copies of the benches with its own sampling capacitor (0.45 pF,
+1.1 pF on the summing node of ota_ac), and its ota_step drive falls by 2 V, C_f/C_s times the
+1 V output step.
 
-- The open-loop unity-gain frequency is predicted 20 to 27% high, because the sizer's GBW leaves
-  out the pole of the mirror at about 100 MHz, through which half of the signal passes. The hand
-  calculation of menos.opcheck includes it, and tests/test_opcheck.py holds it within 25% of the
-  bench.
-- The 1/f density at 1 kHz is predicted about 19% high. The sizer adds the flicker of the sources
+- The open-loop unity-gain frequency is predicted 5 to 9% high. Half of the signal passes the
+  mirror, whose pole lies near 100 MHz, so the sizer solves the crossing with that doublet
+  (menos.equations.unity_gain_hz), as the hand calculation of menos.opcheck does. Without it the
+  prediction read 20 to 33% high.
+- tau is predicted 5 to 8% short. The input pair of 4 fingers of 14 um has 2% less gm on the
+  schematic at tt than the earlier 10 fingers of 5.6 um at the same current, which the tables
+  (single fingers of 10 um) do not show. The rest of the difference was not traced.
+- The 1/f density at 1 kHz is predicted 17 to 20% high. The sizer adds the flicker of the sources
   and the mirror devices with the same weight as the input pair's.
 - The settling time is the prediction without the 4 ns of non-overlap gaps against the ota_step
   bench, which steps the output by 1 V from vcm - 0.5 V. The equation slews over the step plus
-  the output's first move the wrong way (0.4 V for these capacitors, a hand figure held in
-  tests/test_equations.py) and then settles linearly.
+  the output's first move the wrong way (0.4 V for the HG capacitors, a hand figure held in
+  tests/test_equations.py) and then settles linearly. It is 2 to 3% short in HG and 4 to 5% short
+  in LG.
 - The slew rate is the tail-starved output current over the effective load, against the rise of
   the ota_step output through its first 0.5 V. The output swing is where the cascodes leave
   saturation, against the ota_swing bench, which moves the output with the loop closed at DC and
@@ -170,13 +254,14 @@ The noise budget of the plan is met in total but not line by line. At ss_hot the
 sampled OTA thermal noise and 57 uV of flicker after CMS, 158 uV in all against the target of
 160 uV. The OTA lines exceed their 90 uV and 40 uV budgets. In closed form, the residue hold capacitor
 adds sqrt(kT/0.2 pF)/4, 36 uV at 27 C and 39 uV at ss_hot, which brings the total there to about
-163 uV.
+163 uV. The LG lines are larger (160 uV of kT/C at ss_hot with its 0.45 pF C_s), and no row judges
+them, since the noise row is on the HG path.
 
 On the extracted layout
 -----------------------
 
-``signoff sim signoff/channel.toml ota_ac --corner CORNER`` on the extracted netlist of commit
-3a967ac, 30 mismatch samples at each corner, gave:
+``signoff sim signoff/channel.toml ota_ac --corner tt,ss_hot,ff_cold`` on the extracted HG OTA of
+commit 2333858 (43 transistors), 30 mismatch samples at each corner, gave:
 
 .. list-table::
    :header-rows: 1
@@ -187,30 +272,33 @@ On the extracted layout
      - phase margin (deg)
      - OTA current (uA)
    * - tt
-     - 81.7 to 83.0
-     - 4.56 to 4.82
-     - 73.5 to 76.4
-     - 97.1 to 113.4
+     - 82.0 to 83.1
+     - 4.69 to 4.94
+     - 73.9 to 76.7
+     - 99.5 to 113.6
    * - ss_hot
-     - 81.5 to 82.6
-     - 5.32 to 5.60
-     - 74.3 to 76.8
-     - 96.9 to 111.0
+     - 81.8 to 82.8
+     - 5.39 to 5.66
+     - 74.7 to 77.0
+     - 99.6 to 111.9
    * - ff_cold
-     - 81.7 to 83.1
-     - 3.82 to 4.07
-     - 72.2 to 75.6
-     - 97.6 to 116.6
+     - 81.8 to 83.2
+     - 4.02 to 4.27
+     - 72.8 to 76.0
+     - 99.4 to 115.9
 
 The OTA current exceeds its 110 uA budget in a few samples, because the mismatch of the 5 uA
-reference diode scales every mirror. The channel's supply row has 120 uA of margin for this.
+reference diode scales every mirror. The channel's supply row has 120 uA of margin for this. tau
+stays below its 5.8 ns goal at ss_hot in every sample, with 2.4% to spare in the slowest. The LG
+OTA has no layout yet, so it has no extracted figures.
 
 The halved tail
 ---------------
 
 The fault ota_tail_halved halves the tail width in cells/ota_sizes.toml. The sizer predicts (in
-the generated block above) that the settling of a 1 V step then takes 80, 88 and 73 ns at tt, ss_hot and ff_cold, against the
-62.5 ns of the integrator_settling row, so the row should catch it at every corner. The settling
+the generated block above) that the settling of a 1 V step then takes 80, 88 and 73 ns at tt,
+ss_hot and ff_cold, against the 62.5 ns of the integrator_settling row, so the row should catch it
+at every corner. For the LG OTA with its tail halved it predicts 85, 92 and 78 ns. The settling
 bench that will check this comes with the channel.
 
 Sizing of the comparator
