@@ -152,8 +152,8 @@ class OtaSizer:
             count, width = fingers(current / density, paired=name in PAIRED)
             devices[name] = Device(kind, width, length, count)
 
-        # bias mirrors from unit fingers of UNIT_UA; the cascode bias branches run at half a unit,
-        # from devices twice as long
+        # Bias mirrors from unit fingers of UNIT_UA. The cascode bias branches run at half a unit,
+        # from devices twice as long.
         unit = {}
         for family in ("mtail", "mps"):
             kind, length, gm_id = CHOICES[family]
@@ -166,7 +166,7 @@ class OtaSizer:
         devices["mnb2"] = Device("nmos", unit["mtail"], 2 * nmos, 1)
 
         # The tail and the sources copy their unit by width, in fingers several times wider. The
-        # NMOS at L = 2 um changes its ID/W by under 1% between fingers of 3.7 and 20 um; the PMOS
+        # NMOS at L = 2 um changes its ID/W by under 1% between fingers of 3.7 and 20 um. The PMOS
         # changes by 3%, which Design.currents takes into account (PMOS_NARROW_UM).
         count, width = fingers(units * unit["mtail"])
         devices["mtail"] = Device("nmos", width, nmos, count)

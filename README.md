@@ -21,9 +21,11 @@ make          # netlists and layouts from the committed sizes file
 make test     # installs the Python dependencies and runs pytest
 ```
 
-`make sizes` sweeps the gm/ID tables of every corner into build/gmid (once), sizes the OTA and the
-comparator from specs/channel.toml and rewrites cells/ota_sizes.toml and cells/comparator_sizes.toml.
-Each cell's netlist template and layout generator read its one sizes file. `make sizing-check`
+`make sizes` sweeps the gm/ID tables of every corner into build/gmid (once), sizes the HG and LG
+OTAs and the comparator from specs/channel.toml and rewrites cells/ota_sizes.toml,
+cells/ota_lg_sizes.toml and cells/comparator_sizes.toml. Each cell's netlist template and layout
+generator read its one sizes file. The channel netlist renders the LG OTA from its sizes file as
+the subcircuit ota_lg, since it has no cell of its own. `make sizing-check`
 compares the sizers' predictions with simulations of the sized schematics, including a 30-sample
 Monte Carlo of the comparator's offset, and rewrites doc/sizing_check.inc.
 
