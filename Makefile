@@ -12,7 +12,7 @@ RTL_BUILD ?= build/rtl
 
 all: netlist layout
 
-# Resizing rewrites the committed sizes file, so it is not part of the main job
+# Resizing rewrites the committed sizes files, so it is not part of the main job
 sizes:
 	$(PYTHON) -m menos sizes
 

@@ -1,6 +1,7 @@
 """Sized netlists rendered from Jinja2 templates."""
 
 import math
+import re
 from pathlib import Path
 
 from . import ROOT, sizes
@@ -57,6 +58,8 @@ def _render(template, sizes_path, out_path, required, bias, **values):
 
 
 def render_ota(sizes_path, out_path=None, name="ota"):
+    if not isinstance(name, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+        raise ValueError(f"subcircuit name must be lower-case letters, digits and underscores, got {name!r}")
     return _render("ota.spice.j2", sizes_path, out_path, OTA_DEVICES, bias=True, name=name)
 
 

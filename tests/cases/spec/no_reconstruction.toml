@@ -1,4 +1,4 @@
-# Test case: the default specification
+# Test case: the default specification without its [reconstruction] section
 [clock]
 f_clk_mhz = 8.0
 osr = 8
@@ -27,6 +27,15 @@ output_wiring_ff = 30.0
 
 [ota_hg]
 max_current_ua = 110.0
+dc_gain_goal_db = 70.0
+max_tau_ns = 5.8
+gm_margin = 1.10
+step_v = 1.0
+settle_error = 1e-3
+slew_budget_ns = 15.0
+
+[ota_lg]
+max_current_ua = 90.0
 dc_gain_goal_db = 70.0
 max_tau_ns = 5.8
 gm_margin = 1.10
