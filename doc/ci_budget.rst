@@ -225,6 +225,110 @@ comparator run costs about 0.7 of that deck, about 2.9 us of it, and the 90 runs
 it, some 15 CPU minutes here. The transients take steps of 0.1 ns in the bisection, where only the
 final decision counts, and 0.02 ns where a time is measured.
 
+The schematic channel
+---------------------
+
+benches/conversion.sp converts a ramp of 16 pixels, 1 us each, through the whole channel
+(cells/channel.spice with the ota and comparator cells, and the XSPICE logic of
+benches/channel_logic.spice). With ``--channel``, benches/ci_cost.py runs it at tt with one ngspice
+thread in build/ci_cost/conversion_tt/, after each round of the integrator deck, so that both rates
+come from the same minutes on the same machine. The model and cell lines are put after the title
+line as menos.opcheck.header writes them, and four lines before ``.endc`` print the simulated time
+and the number of time points. The deck selects KLU itself, and the log must name it. The CPU time is
+that of ngspice alone, because the post script runs after it is taken. A run is counted only if
+the log shows no ngspice error, the run stopped at 16 us, the data file holds all 16 pixels with
+every code, and the post script prints a positive ``idd_ua`` and a number of zero or more for
+``error_nominal_pct_fs``. Otherwise the command ends with an error and writes neither rates.csv nor
+build/ci_cost/channel.csv. The latter holds the channel's median rate, its spread and its ratio to
+each schematic integrator row of the same command.
+
+The run below was made on 2026-12-20 from 05:58 to 06:12 UTC on commit 2d9b560, with ngspice-45::
+
+    PDK_ROOT=/opt/pdk python3 benches/ci_cost.py --channel
+
+The command runs three rounds by default, each with the integrator deck for 4 us (Sparse, then
+KLU) and one conversion. The machine has 8 cores and was shared with other jobs, with one-minute
+load averages between 2.2 and 5.2 (uptime, sampled every minute). The LG OTA of cells/channel.spice
+still has the provisional sizes, a copy of the HG OTA's, so the rate will be measured again once
+the LG sizer has written its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 14 14 18 16
+
+   * - deck
+     - solver
+     - time points
+     - CPU s a run (median)
+     - CPU s per us (median)
+     - least to greatest
+   * - integrator, schematic OTA, 4 us
+     - Sparse
+     - 5790
+     - 11.82
+     - 2.954
+     - 2.278 to 3.008
+   * - integrator, schematic OTA, 4 us
+     - KLU
+     - 5790
+     - 11.39
+     - 2.848
+     - 2.676 to 3.339
+   * - conversion, schematic channel at tt, 16 us
+     - KLU
+     - 47841
+     - 244.87
+     - 15.30
+     - 14.53 to 15.31
+
+The schematic channel runs at 5.37 times the integrator deck with KLU and 5.18 times it with
+Sparse. The integrator runs spread by up to 30% in this run, and taken against the fastest and the
+slowest of them the ratio would lie between 4.6 and 6.7. The first and the last conversion run
+gave an error before calibration of 0.26% of full scale and a supply current of 262 uA. The channel holds 105 MOS devices in its schematic (multi-finger devices counted once)
+against 58 in the integrator deck. It also takes about 2990 time points per us against 1450, and
+ngspice notes in its log that it reduces trtol to 1 for the XSPICE devices. The operating point
+of the conversion deck fails gmin and source stepping (singular matrix at xdut.xmod_hg.sum), and
+ngspice then starts the transient from its transient operating point. That time is in the rate,
+as is reading the models.
+
+The extracted channel does not exist yet, so its rate has not been measured. Extraction will add
+a device per finger and the parasitics. The plan's budget of 3 times the integrator deck for the
+extracted channel assumed a maximum step of 5 ns, and the conversion deck takes 1.25 ns, but the
+schematic channel at 5.4 times is already past that budget.
+
+What one CI run then costs for the conversion bench, at this rate and at tt only (signoff runs
+it at three corners and 30 samples, 33 runs in all), next to the comparator rows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 18 14 20
+
+   * - bench
+     - simulated us
+     - us of the integrator deck (KLU)
+     - CPU minutes
+     - minutes on 8 cores
+   * - conversion, 33 runs of 16 us
+     - 528
+     - 2837
+     - 135
+     - 17 (20 alone)
+   * - conversion, 33 runs of 24 us, with the calibration pixels
+     - 792
+     - 4256
+     - 202
+     - 25 (31 alone)
+   * - comparator rows, 90 runs
+     -
+     - about 260 (Sparse)
+     - 13
+     - 1.6
+
+The minutes on 8 cores are the CPU minutes over 8, which holds while other benches fill the cores.
+The conversion bench alone needs 5 rounds of runs on 8 cores, which gives the figure in
+parentheses. The comparator rows are the ones measured on commit 3867a02, scaled with the Sparse
+integrator rate of this run.
+
 Wall time of the whole run
 --------------------------
 
