@@ -38,7 +38,9 @@ def ngspice(deck_text, workdir, name="run", timeout=600, kit=KIT):
     kit_path = kit_dir(kit)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_path / "libs.tech/ngspice/.spiceinit", workdir / ".spiceinit")
+    # one thread, as signoff runs it
+    kit_init = (kit_path / "libs.tech/ngspice/.spiceinit").read_text()
+    (workdir / ".spiceinit").write_text("set num_threads=1\n" + kit_init)
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
     env = dict(os.environ, PDK=kit, OMP_NUM_THREADS="1")
