@@ -40,10 +40,12 @@ vlatch latch 0 pulse(0 {vdd} 123.5n 0.5n 0.5n 40n 125n)
 vcapture capture 0 pulse(0 {vdd} 135n 0.5n 0.5n 20n 125n)
 
 * pixel timing: rst in the first phase of cycle 0, INV in cycles 4 to 7, and hold from the
-* start of cycle 7 until integration has ended, before the latch edge
+* start of cycle 7 until integration has ended, before the latch edge. hold also starts closed
+* until 60 ns, so that the hold capacitors have a DC path in the operating point.
 vrst rst 0 pulse({vdd} 0 59.5n 0.5n 0.5n 942n 1u)
 vinv inv 0 pulse(0 {vdd} 499.5n 0.5n 0.5n 499.5n 1u)
-vhold hold 0 pulse(0 {vdd} 875.5n 0.5n 0.5n 121.5n 1u)
+vhold hold 0 pwl(0 {vdd} 59.5n {vdd} 60n 0 875.5n 0 876n {vdd} 997.5n {vdd} 998n 0 1875.5n 0
++ 1876n {vdd} 1997.5n {vdd} 1998n 0) r=998n
 
 * trim code of the G trim bank (the bank comes with calibration)
 vtrim0 trim0 0 0

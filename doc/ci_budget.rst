@@ -1,11 +1,14 @@
 CI budget
 =========
 
-CI must end within 60 minutes, and we plan it for 2 cores. Nearly all of its CPU time goes into the
-transient benches of the channel, so every bench and fault gets its allowance from one number, the
-CPU time that ngspice needs per simulated microsecond. The plan (MENOS architecture, section CI
-budget) assumed 2.5 s per microsecond for the extracted channel. This page holds the measured rate
-on one switched-capacitor integrator of the HG modulator and what it does to the budget.
+CI must end within 60 minutes. Nearly all of its CPU time goes into the transient benches of the
+channel, so every bench and fault gets its allowance from one number, the CPU time that ngspice
+needs per simulated microsecond. The plan (MENOS architecture, section CI budget) first assumed
+2.5 s per microsecond for the extracted channel on 2 cores. It now plans for 8 cores, holds rates as
+a ratio to the schematic integrator deck, and records that CI does not fit on 2 cores. This page
+holds the measured rate of one switched-capacitor integrator of the HG modulator, the first budget
+made from it (for 2 cores, kept as it was), the comparator's cost, and the rate of the schematic
+channel.
 
 The integrator bench
 --------------------

@@ -468,7 +468,8 @@ differ from pixel to pixel. The deck drives the clocks of the plan:
      - 499.5 ns to 999.5 ns of the pixel
    * - hold
      - 875.5 ns to 997.5 ns of the pixel, so it closes with cycle 7's sampling phase and opens
-       after phi2e and before the latch edge
+       after phi2e and before the latch edge. It is also closed from time zero to 60 ns, because
+       the hold capacitors have no DC path otherwise and the operating point fails.
 
 vin changes to v_s at 490 ns and to the next v_r at 998 ns, while the input switches are open. The
 XSPICE part (benches/channel_logic.spice) is the logic of the previous section. The deck writes

@@ -29,7 +29,9 @@ written.
      - rst presets the decision flops to a fixed code, and D_R and D_S count the DAC codes applied
        in cycles 0 to 3 and 4 to 7. The model, the Verilog and the XSPICE logic share this rule.
      - cycle model: tests/test_modulator.py (latched count one step off, pixels after different
-       last decisions, ramp both ways); the Icarus test is not yet written
+       last decisions, ramp both ways); Icarus: tests/test_rtl.py (pixels after different last
+       decisions, a planted carried decision caught); XSPICE: make logic-check and
+       tests/test_conversion.py::test_ramp_codes_follow_the_model_at_tt
    * - R2
      - With only the swapped phia and phib at the block, the summing-node switches would swap too.
        The integrator then stays non-inverting, and with v_r = v_s = V_cm + 0.2 V the HG state
@@ -38,7 +40,9 @@ written.
      - The block gets unswapped early phases phi1e and phi2e for the summing-node switches, and
        phia and phib for the input and DAC switches only.
      - cycle model: tests/test_modulator.py (v_r = v_s gives zero, v_s = v_r - 0.3 V gives
-       +0.3 V); LVS with the new pins and the channel bench are not yet written
+       +0.3 V); the channel netlist has the pins (tests/test_netlist_channel.py), and make
+       logic-check converts v_r = v_s at two levels and the sign case on the schematic channel;
+       LVS waits for the channel layout
    * - R3
      - The summing-node switches do not swap, so the OTA offset integrates with one sign in all
        8 cycles, about 13 V_os in HG and 9 V_os in LG. A shared V_cm fit leaves 0.89% of full scale
@@ -54,7 +58,11 @@ written.
      - high
      - The bench post-processing always prints error_pct_fs, using the nominal values when the
        calibration fails, and prints cal_ok = 0 with the reason. S3 sharpens this.
-     - not yet written (unit test on sign-inverted residues, inv_polarity_inverted fault)
+     - benches/conversion.py prints error_pct_fs = 100 with cal_ok = 0 and the reason while the
+       calibration is not built, and the nominal error apart (tests/test_conversion.py). The
+       inv_polarity_inverted fault is caught by make logic-check, an own test, in place of the
+       reconstruction row (MENOS architecture, section Faults); tests/test_conversion.py holds
+       sign-inverted pixels to fail that check. The calibration's bounds come with its issue.
    * - R5
      - The per-sample noise is 2kT(C_s + C_dac)/C_s^2, not kT/C_s, and a source in series with vcm
        also feeds the bottom plates, so OTA noise reads sqrt(2) high while its flicker cancels.
@@ -95,7 +103,8 @@ written.
        combined error limits. The model vectors and the conversion ramp get points with v_r outside
        the HG range.
      - cycle model and select: tests/test_modulator.py (the case's numbers, HG wrong without an
-       extreme count, LG chosen); XSPICE logic and ramp bench are not built
+       extreme count, LG chosen), replaced by the threshold of T4; the conversion ramp holds 8
+       pixels with v_r outside the HG range, and the Icarus vectors hold the case itself
    * - S2
      - A white trnoise source at vcmo with the rms of the OTA flicker adds like independent samples
        (about 4.7 times at v_o) where real flicker adds like the offset (13 times). The row can read
@@ -151,9 +160,10 @@ written.
        transistors, and the layout generator counts them and refuses a channel over the budget.
        The conversion run is 24 us. The rate of the extracted channel is measured as soon as it
        exists, as a ratio to the schematic integrator deck.
-     - not yet written (the layout generator's count for the channel, and the measured channel
-       rate and CI wall time in the CI budget page). That page holds the rate of the integrator
-       deck only, since the channel does not exist.
+     - menos.netlist counts one transistor per finger in the channel and refuses more than 160
+       (tests/test_netlist_channel.py); the schematic channel holds 150. The schematic channel's
+       rate and its ratio to the integrator deck are in the CI budget page. The layout generator's
+       count and the extracted channel's rate wait for the channel layout.
    * - T3
      - If the hold switch closes at the start of the integration phase of cycle 7, the OTA first
        pulls the hold capacitor from the previous pixel's residue, up to 1.2 V away, and then
@@ -177,13 +187,12 @@ written.
      - The logic flags saturation from extreme counts only. The reconstruction makes the final
        choice, with a threshold no greater than the row's limit less the worst LG error. This
        replaces the combined error limits of S1.
-     - not yet done. select in menos/modulator/reconstruction.py takes LG when HG is flagged or
-       when the two results differ by more than a positive threshold that the caller passes, and
-       it derives no threshold from the row's limit or the LG error. Its tests in
-       tests/test_modulator.py (test_clipped_hg_is_caught_by_the_disagreement and
-       test_select_in_both_orders_and_at_the_limit) pass a fixed 0.02 V and follow S1. The tests
-       at the threshold and just past it, with HG clipped by a few millivolts, are not yet
-       written.
+     - reconstruction.agreement_threshold gives the row's limit less the worst LG error (0.25% of
+       full scale in specs/channel.toml), 5.3 mV, and select also takes LG for an HG residue
+       beyond 0.7 V. tests/test_conversion.py holds the select at the threshold and just past it
+       in both orders, and with HG clipped by a few millivolts less and more than the threshold
+       allows. The logic flags D_F = 8 only, since with the preset counted the low end gives no
+       count of its own (Design, section Digital logic).
    * - T5
      - With four bits over six sigma, a Monte Carlo sample at 3.3 sigma is left 0.3 sigma from
        nominal after the last code. That failed the check of "within half a trim step", so the bench

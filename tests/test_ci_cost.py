@@ -277,7 +277,7 @@ def edited(text, old, new):
 
 
 def conversion_log(old="", new=""):
-    return edited((CASES / "conversion.log").read_text(), old, new)
+    return edited((CASES / "conversion_log.txt").read_text(), old, new)
 
 
 def data_file(tmp_path, drop=(), old="", new=""):
