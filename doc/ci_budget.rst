@@ -299,6 +299,51 @@ a device per finger and the parasitics. The plan's budget of 3 times the integra
 extracted channel assumed a maximum step of 5 ns, and the conversion deck takes 1.25 ns, but the
 schematic channel at 5.4 times is already past that budget.
 
+The rate was measured again once the LG OTA had its own sizes, on 2026-12-20 from 07:01 to 07:09
+UTC on commit 550c2a1, with two rounds (``PDK_ROOT=/opt/pdk python3 benches/ci_cost.py --channel
+--repeat 2``). One ``signoff sim`` of the conversion bench ran beside it, and nothing else:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 14 14 18 16
+
+   * - deck
+     - solver
+     - time points
+     - CPU s a run (median)
+     - CPU s per us (median)
+     - least to greatest
+   * - integrator, schematic OTA, 4 us
+     - Sparse
+     - 5807
+     - 9.98
+     - 2.494
+     - 2.138 to 2.851
+   * - integrator, schematic OTA, 4 us
+     - KLU
+     - 5807
+     - 9.16
+     - 2.291
+     - 1.976 to 2.605
+   * - conversion, schematic channel at tt, 16 us
+     - KLU
+     - 48115
+     - 177.86
+     - 11.12
+     - 10.83 to 11.40
+
+So the schematic channel runs at 4.85 times the integrator deck with KLU and 4.46 times it with
+Sparse, the LG OTA now being the smaller one. In the same runs the post script printed
+idd_ua = 239.9 and error_nominal_pct_fs = 0.284. A run with a maximum step of 2.5 ns or 5 ns in
+place of 1.25 ns (the deck otherwise the same, outside this tool, on commit 8ccf0d8) took 4% and
+10% less CPU time and moved error_nominal_pct_fs by less than 0.003, so the step is not what the
+channel's time goes into. The edges of the clocks and of the XSPICE bridges are.
+
+The sign-off run of commit 8ccf0d8 ran the conversion bench 30 times, the 30 mismatch samples at
+tt, because its two rows name no corners and so hold their samples at tt alone. At the rate above
+that is 30 x 16 us x 11.1 s/us, 89 CPU minutes, and 133 CPU minutes once the run is 24 us. The
+table below was made from the first measurement and for 33 runs, so it is high by about a third.
+
 What one CI run then costs for the conversion bench, at this rate and at tt only (signoff runs
 it at three corners and 30 samples, 33 runs in all), next to the comparator rows:
 

@@ -437,9 +437,8 @@ plan's budget of 160 (design review T2).
 The hold switch sets a gain error of the residue. When it opens, the channel charge of its two
 devices goes partly onto the hold capacitor, and that charge follows the residue, because the
 NMOS channel shrinks and the PMOS channel grows as the residue rises. With the 2 um and 4 um
-devices of the other transmission gates the residue read about 3% large at tt in a first run of
-the conversion bench (a fit over the ramp of its error against the input and the DAC terms, in
-both modulators alike), so the hold switch was cut to 0.5 um and 1 um.
+devices of the other transmission gates the LG residue read 3% large at tt (figures below), so the
+hold switch was cut to 0.5 um and 1 um, which leaves 0.5% to 0.8%.
 
 Conversion bench
 ~~~~~~~~~~~~~~~~
@@ -494,7 +493,26 @@ V_ref and V_cm, selects as described under The modulator, and prints:
    * - worst_pixel, lg_pixels
      - where the largest error is, and how many pixels kept LG
 
-CHANNEL_FIGURES
+``signoff sim signoff/channel.toml conversion --schematic --corner tt --samples 0`` at commit
+550c2a1 printed idd_ua = 239.93 and error_nominal_pct_fs = 0.2844, the largest error in pixel 2
+(v_r - v_s = -0.719 V, LG kept), with LG kept in the 8 outer pixels. The HG offset of about -9 mV
+on the residue (the top-plate switches and the OTA) is most of what is left, and calibration will
+take it out. Over the whole ramp the XSPICE codes of both modulators are those of the cycle model
+in every cycle (tests/test_conversion.py::test_ramp_codes_follow_the_model_at_tt).
+
+The sign-off run of commit 8ccf0d8 (``signoff run signoff/channel.toml``, before the hold switch
+started closed) ran the bench on 30 mismatch samples at tt. The supply current was 225.6 to 259.0
+uA. The nominal error, printed by each run's post script, was 0.06% to 1.31% of full scale, because
+the offsets of the OTAs and comparators are integrated about 13 and 9 times and are not calibrated
+out yet. In 24 of the 30 samples HG and LG disagree by more than the 5.3 mV threshold in every
+pixel, so LG is kept throughout until calibration fits V_cm per modulator.
+
+The fit of the hold switch's gain error above was made on runs of the deck outside signoff (with
+the header of menos.opcheck, as menos.logic_check runs it) on the netlists of commits e1cdec1
+(large switch) and 5a63cc9 (small switch), where the LG OTA still had the HG sizes. A least-squares
+fit of the residue error against an offset, the input term and the DAC term gave input and DAC
+gains of 1.030 and 1.030 for LG and 1.016 and 1.014 for HG with the large switch, and 1.008 and
+1.008 for LG and 1.005 and 1.005 for HG with the small one.
 
 The INV fault
 ~~~~~~~~~~~~~
@@ -512,7 +530,11 @@ within 1% of full scale, and prints "logic check: N pixels, M mismatches". It te
 against its reference and judges no row of the specification. A fault on the reconstruction row
 would rerun its 33 conversions twice (MENOS architecture, section CI budget).
 
-LOGIC_FIGURES
+In the sign-off run of commit 8ccf0d8 the fault passed: the clean copy printed "logic check: 6
+pixels, 0 mismatches", and the patched copy "logic check: 6 pixels, 93 mismatches" with the line
+that the fault entry expects. Every pixel of the patched copy disagrees from cycle 1 on, since its
+loop integrates with the wrong sign in the reset half and then runs away. One run of the check
+takes about a minute on this machine.
 
 Against the VASE paper
 ----------------------
