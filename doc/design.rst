@@ -356,7 +356,7 @@ switches, hold capacitor and comparator, the clock inverters they share and the 
 menos.netlist renders it from menos/templates/channel.spice.j2 with the switch and bias sizes of
 cells/channel_sizes.toml, the LG OTA of cells/ota_lg_sizes.toml and the capacitor units of
 specs/channel.toml (``make netlist``). The HG OTA and the comparators are the cells ota and
-comparator. Until the channel sizer exists the switch and bias sizes are chosen by hand.
+comparator. Until the channel sizer exists the switch and bias sizes are set in the sizes file itself.
 
 The pins are those of the plan, in this order:
 

@@ -1,7 +1,4 @@
-"""A few pixels through the schematic channel at tt, their codes, counts and reconstruction held
-to the cycle model fed the same v_r and v_s. It tests the XSPICE logic against its reference and
-judges no row of the specification.
-"""
+"""Own test of the channel's XSPICE logic: a few pixels at tt held to the cycle model."""
 
 import argparse
 import sys
