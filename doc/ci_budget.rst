@@ -408,3 +408,11 @@ were made on 2026-12-20 on the same kind of machine, on the commits they name.
      - 393 s
      - 1210 s
      - 8
+   * - ``bash .ci/run`` in a clean clone of commit 06f636b, with the channel's conversion bench
+       (30 runs) and the INV fault, CI=true and an empty HOME
+     - 1587 s
+     - not taken
+     - 8
+
+In that last run pytest took 447 s (it now converts the ramp once, for the test that holds the
+XSPICE codes to the model), the spec check of signoff 964 s and its fault check 148 s.

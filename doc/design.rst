@@ -504,8 +504,9 @@ The sign-off run of commit 8ccf0d8 (``signoff run signoff/channel.toml``, before
 started closed) ran the bench on 30 mismatch samples at tt. The supply current was 225.6 to 259.0
 uA. The nominal error, printed by each run's post script, was 0.06% to 1.31% of full scale, because
 the offsets of the OTAs and comparators are integrated about 13 and 9 times and are not calibrated
-out yet. In 24 of the 30 samples HG and LG disagree by more than the 5.3 mV threshold in every
-pixel, so LG is kept throughout until calibration fits V_cm per modulator.
+out yet. In 21 of the 30 samples HG and LG disagree by more than the 5.3 mV threshold in every
+pixel, so LG is kept throughout until calibration fits V_cm per modulator. The CI run of commit
+06f636b gave the same figures (225.65 to 259.03 uA, 0.056% to 1.309%).
 
 The fit of the hold switch's gain error above was made on runs of the deck outside signoff (with
 the header of menos.opcheck, as menos.logic_check runs it) on the netlists of commits e1cdec1
