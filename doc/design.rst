@@ -498,7 +498,11 @@ V_ref and V_cm, selects as described under The modulator, and prints:
 (v_r - v_s = -0.719 V, LG kept), with LG kept in the 8 outer pixels. The HG offset of about -9 mV
 on the residue (the top-plate switches and the OTA) is most of what is left, and calibration will
 take it out. Over the whole ramp the XSPICE codes of both modulators are those of the cycle model
-in every cycle (tests/test_conversion.py::test_ramp_codes_follow_the_model_at_tt).
+in every cycle (tests/test_conversion.py::test_ramp_codes_follow_the_model_at_tt). At the other
+corners (``--corner ss_hot,ff_cold --samples 0``, commit 327de90, the same netlists) it printed
+234.57 uA and 0.2134% at ss_hot, and 246.96 uA and 0.4019% at ff_cold, LG kept in 8 pixels at both.
+signoff itself runs the bench at tt only, on 30 mismatch samples, because the two rows name no
+corners.
 
 The sign-off run of commit 8ccf0d8 (``signoff run signoff/channel.toml``, before the hold switch
 started closed) ran the bench on 30 mismatch samples at tt. The supply current was 225.6 to 259.0
