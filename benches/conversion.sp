@@ -1,4 +1,4 @@
-conversion of a 16-pixel ramp of (v_r - v_s) through one channel, 1 us a pixel
+conversion of two calibration pixels and a 16-pixel ramp of (v_r - v_s) through one channel, 1 us a pixel
 .include $ROOT/benches/channel_logic.spice
 .param vcm=1.65 dvref=0.4 iref=5u
 .option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 klu
@@ -12,20 +12,22 @@ vrefp vrefp 0 {vcm+dvref}
 vrefn vrefn 0 {vcm-dvref}
 iref vdd ibias {iref}
 
-* CSA output: (v_r - v_s) = -0.98 + 1.96i/15 V in pixel i, split evenly about vcm. v_s follows
-* in cycle 4 and the next v_r right after cycle 7, while the input switches are open.
+* CSA output: (v_r - v_s) = -0.30 and +0.31 V in the calibration pixels 0 and 1, then
+* -0.98 + 1.96i/15 V in pixel 2 + i, each split evenly about vcm. v_s follows in cycle 4 and the
+* next v_r right after cycle 7, while the input switches are open.
 vin vin 0 pwl(
-+ 0n 1.16 490n 1.16 500n 2.14 998n 2.14 1008n 1.22533 1490n 1.22533
-+ 1500n 2.07467 1998n 2.07467 2008n 1.29067 2490n 1.29067 2500n 2.00933 2998n 2.00933
-+ 3008n 1.356 3490n 1.356 3500n 1.944 3998n 1.944 4008n 1.42133 4490n 1.42133
-+ 4500n 1.87867 4998n 1.87867 5008n 1.48667 5490n 1.48667 5500n 1.81333 5998n 1.81333
-+ 6008n 1.552 6490n 1.552 6500n 1.748 6998n 1.748 7008n 1.61733 7490n 1.61733
-+ 7500n 1.68267 7998n 1.68267 8008n 1.68267 8490n 1.68267 8500n 1.61733 8998n 1.61733
-+ 9008n 1.748 9490n 1.748 9500n 1.552 9998n 1.552 10008n 1.81333 10490n 1.81333
-+ 10500n 1.48667 10998n 1.48667 11008n 1.87867 11490n 1.87867 11500n 1.42133 11998n 1.42133
-+ 12008n 1.944 12490n 1.944 12500n 1.356 12998n 1.356 13008n 2.00933 13490n 2.00933
-+ 13500n 1.29067 13998n 1.29067 14008n 2.07467 14490n 2.07467 14500n 1.22533 14998n 1.22533
-+ 15008n 2.14 15490n 2.14 15500n 1.16)
++ 0n 1.5 490n 1.5 500n 1.8 998n 1.8 1008n 1.805 1490n 1.805
++ 1500n 1.495 1998n 1.495 2008n 1.16 2490n 1.16 2500n 2.14 2998n 2.14
++ 3008n 1.22533 3490n 1.22533 3500n 2.07467 3998n 2.07467 4008n 1.29067 4490n 1.29067
++ 4500n 2.00933 4998n 2.00933 5008n 1.356 5490n 1.356 5500n 1.944 5998n 1.944
++ 6008n 1.42133 6490n 1.42133 6500n 1.87867 6998n 1.87867 7008n 1.48667 7490n 1.48667
++ 7500n 1.81333 7998n 1.81333 8008n 1.552 8490n 1.552 8500n 1.748 8998n 1.748
++ 9008n 1.61733 9490n 1.61733 9500n 1.68267 9998n 1.68267 10008n 1.68267 10490n 1.68267
++ 10500n 1.61733 10998n 1.61733 11008n 1.748 11490n 1.748 11500n 1.552 11998n 1.552
++ 12008n 1.81333 12490n 1.81333 12500n 1.48667 12998n 1.48667 13008n 1.87867 13490n 1.87867
++ 13500n 1.42133 13998n 1.42133 14008n 1.944 14490n 1.944 14500n 1.356 14998n 1.356
++ 15008n 2.00933 15490n 2.00933 15500n 1.29067 15998n 1.29067 16008n 2.07467 16490n 2.07467
++ 16500n 1.22533 16998n 1.22533 17008n 2.14 17490n 2.14 17500n 1.16)
 
 * Clock phases of 125 ns. Phase 1 runs from 2.5 to 60.5 ns, its early version falls 1 ns before;
 * phase 2 runs from 65 to 122.5 ns, its early version falls 1 ns before. Phase 1 and rst start
@@ -60,7 +62,7 @@ xlogic rst inv phi1d phi2d capture cmp_hg cmp_lg phia phib dac_hg dac_lg code_hg
 + channel_logic
 
 .control
-let pixels = 16
+let pixels = 18
 let stop = pixels*1u
 tran 0.1n $&stop 0 1.25n
 

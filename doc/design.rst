@@ -443,10 +443,11 @@ hold switch was cut to 0.5 um and 1 um, which leaves 0.5% to 0.8%.
 Conversion bench
 ~~~~~~~~~~~~~~~~
 
-benches/conversion.sp converts 16 pixels of 1 us, (v_r - v_s) = -0.98 + 1.96 i/15 V in pixel i,
-split evenly about vcm, which spans 92% of the LG full scale and puts v_r outside the HG range
-(|v_r - vcm| > 0.267 V) in the outer pixels. Its step is no multiple of a DAC step, so the residues
-differ from pixel to pixel. The deck drives the clocks of the plan:
+benches/conversion.sp converts 18 pixels of 1 us. The first two are the calibration pixels, with
+(v_r - v_s) = -0.30 V and +0.31 V, and the other 16 are a ramp of (v_r - v_s) = -0.98 + 1.96 i/15 V
+in pixel 2 + i, each split evenly about vcm. The ramp spans 92% of the LG full scale and puts v_r
+outside the HG range (|v_r - vcm| > 0.267 V) in its outer pixels. Its step is no multiple of a DAC
+step, so the residues differ from pixel to pixel. The deck drives the clocks of the plan:
 
 .. list-table::
    :header-rows: 1
@@ -475,8 +476,10 @@ XSPICE part (benches/channel_logic.spice) is the logic of the previous section. 
 conversion.dat in its run folder: the average current of vdd, vcm, vcmo, vrefp and vrefn, and for
 each pixel the sampled v_r and v_s, both residues at 999 ns, the counts, the HG flag and the code of
 every cycle. benches/conversion.py then checks the counts against the codes (a disagreement voids
-the run), reconstructs (v_r - v_s) of each modulator with equation (3) and the nominal G, Delta
-V_ref and V_cm, selects as described under The modulator, and prints:
+the run), fits G, Delta V_ref and both V_cm from the calibration pixels (see Calibration below),
+reconstructs (v_r - v_s) of each modulator in every ramp pixel with equation (3), once with the
+nominal values and once with the fitted ones, selects as described under The modulator, and
+prints:
 
 .. list-table::
    :header-rows: 1
@@ -489,10 +492,12 @@ V_ref and V_cm, selects as described under The modulator, and prints:
    * - error_nominal_pct_fs
      - largest error of the kept (v_r - v_s) over the ramp, nominal reconstruction, in % of 2.133 V
    * - error_pct_fs, cal_ok
-     - 100 and 0 until calibration is built, with the reason on a line of its own
-   * - worst_pixel, lg_pixels
-     - where the largest error is, and how many pixels kept LG
+     - the same with the fitted values and 1, or 100 and 0 when the calibration fails, with the
+       reason on a line of its own
+   * - gain_ratio, worst_pixel, lg_pixels
+     - the fitted G, where the largest calibrated error is, and how many ramp pixels kept LG
 
+Before the calibration pixels were added, the bench held the ramp alone.
 ``signoff sim signoff/channel.toml conversion --schematic --corner tt --samples 0`` at commit
 550c2a1 printed idd_ua = 239.93 and error_nominal_pct_fs = 0.2844, the largest error in pixel 2
 (v_r - v_s = -0.719 V, LG kept), with LG kept in the 8 outer pixels. The HG offset of about -9 mV
@@ -518,6 +523,33 @@ the header of menos.opcheck, as menos.logic_check runs it) on the netlists of co
 fit of the residue error against an offset, the input term and the DAC term gave input and DAC
 gains of 1.030 and 1.030 for LG and 1.016 and 1.014 for HG with the large switch, and 1.008 and
 1.008 for LG and 1.005 and 1.005 for HG with the small one.
+
+Calibration
+~~~~~~~~~~~
+
+Each modulator's residue, measured from the vcm pin, is
+
+    v_o = V_cm,m + g_m M (v_r - v_s) + A (M - D_F)
+
+where A = 2k Delta V_ref is the residue that one count moves, and V_cm,m holds that modulator's
+integrated offsets (about 13 V_os in HG and 9 V_os in LG, design review R3). menos.calibration
+takes g_LG at its nominal 0.5, writes g_HG = G g_LG, and solves G, A, V_cm,HG and V_cm,LG from the
+two calibration pixels, four linear equations. LG fixes A only if its count changes between the
+two pixels, and HG fixes G only if the inputs differ, so the points -0.30 V and +0.31 V were chosen
+inside the HG range with counts two (LG) and four (HG) apart. The fit is refused with its reason
+when a modulator's count does not change (singular), or when it lands outside physical bounds: G
+outside 1.5 to 2.5, A more than 20% from its nominal 0.533 V, or an offset beyond 0.3 V. The ramp
+is then reconstructed with the fitted values, and the select compares the HG residue less
+V_cm,HG with its 0.7 V range. tests/test_calibration.py holds offsets of +2 and -2 mV (and the
+reverse) to within 0.05% of full scale on the cycle model, shows that one shared V_cm would leave
+more than 0.5%, compares the fitted G with the capacitor units of cells/channel.spice (a factor of
+2 or a swapped HG and LG is refused), and refuses singular, out-of-bound and garbled points.
+
+The G trim bank is not built yet, so the calibration neither chooses a trim code nor checks the
+steps of the bank, and it does not yet check the G error left after trimming (design review T5).
+The fitted G carries the capacitor mismatch instead.
+
+CALIBRATION_FIGURES
 
 The INV fault
 ~~~~~~~~~~~~~

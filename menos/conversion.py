@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import calibration
 from .modulator import reconstruction
 from .modulator.model import ModelError, Modulator
 from .spec import Spec
@@ -15,6 +16,11 @@ PIXEL_CYCLES = 2 * CYCLES
 # 92% of the LG full scale of +/-1.067 V, its ends put v_r outside the HG range, and its step is no
 # multiple of a DAC step, so the residues differ from pixel to pixel.
 RAMP = [(x / 2, -x / 2) for x in (-0.98 + 1.96 * i / 15 for i in range(16))]
+
+# Two calibration pixels ahead of the ramp, (v_r - v_s) = -0.30 and +0.31 V inside the HG range,
+# two and four counts apart in LG and HG, so that both modulators change D_F between them
+CALIBRATION = [(-0.15, 0.15), (0.155, -0.155)]
+PIXELS = CALIBRATION + RAMP
 
 
 class ConversionError(ValueError):
@@ -173,15 +179,39 @@ def reconstruct(pixel, nominal):
     return values, choice, value
 
 
-def error_pct_fs(data, nominal):
-    """Largest error of the kept (v_r - v_s) in % of full scale, and the pixel where it is."""
-    worst, where = -1.0, None
-    for pixel in data.pixels:
-        _, _, value = reconstruct(pixel, nominal)
+def error_pct_fs(pixels, nominal, fit=None):
+    """Largest error of the kept (v_r - v_s) in % of full scale, the pixel where it is, and how many
+    pixels kept LG; with the nominal values, or with a calibration's fit."""
+    if not pixels:
+        raise ConversionError("no pixel to judge")
+    worst, where, kept_lg = -1.0, None, 0
+    for pixel in pixels:
+        choice, value = (reconstruct(pixel, nominal) if fit is None else calibrated(pixel, nominal, fit))[1:]
+        kept_lg += choice == "lg"
         error = abs(value - pixel.difference) / nominal.full_scale * 100
         if error > worst:
             worst, where = error, pixel.index
-    return worst, where
+    return worst, where, kept_lg
+
+
+def calibrate(pixels, nominal):
+    """The fit of G, the DAC step and both V_cm from the two calibration pixels."""
+    points = [calibration.Point(pixel.difference, dict(pixel.residue),
+                                {mod: pixel.d_r[mod] + pixel.d_s[mod] for mod in ("hg", "lg")})
+              for pixel in pixels]
+    return calibration.fit(points, nominal.gain["lg"], 2 * nominal.dac * nominal.delta_vref,
+                           nominal.gain["hg"] / nominal.gain["lg"], CYCLES)
+
+
+def calibrated(pixel, nominal, fit):
+    """(v_r - v_s) of each modulator with the fitted values, and the one the select keeps."""
+    values = {mod: calibration.reconstruct(mod, pixel.residue[mod], pixel.d_r[mod] + pixel.d_s[mod], fit,
+                                           nominal.gain["lg"], CYCLES)
+              for mod in ("hg", "lg")}
+    choice, value = reconstruction.select(values["hg"], values["lg"], pixel.saturated,
+                                          pixel.residue["hg"] - fit.vcm["hg"], nominal.threshold,
+                                          nominal.residue_range)
+    return values, choice, value
 
 
 def follow_model(pixel, modulator: Modulator, mod, band):

@@ -1,6 +1,7 @@
 """Own test of the channel's XSPICE logic: a few pixels at tt held to the cycle model."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -48,9 +49,12 @@ def deck(points, vcm, text=None):
     lines = text.splitlines()
     try:
         first = lines.index("vin vin 0 pwl(")
-        count = lines.index("let pixels = 16")
     except ValueError as err:
-        raise ValueError(f"the conversion deck has no line {str(err).split(' is')[0]}") from err
+        raise ValueError("the conversion deck has no line 'vin vin 0 pwl('") from err
+    counts = [number for number, line in enumerate(lines) if re.fullmatch(r"let pixels = \d+", line)]
+    if len(counts) != 1:
+        raise ValueError("the conversion deck needs exactly one line 'let pixels = N'")
+    count = counts[0]
     last = first + 1
     while last < len(lines) and lines[last].startswith("+"):
         last += 1

@@ -297,7 +297,7 @@ def test_conversion_deck_gets_models_cells_and_its_length_printed():
     assert f".include {ROOT}/benches/channel_logic.spice" in lines
     assert "$ROOT" not in text
     assert text.index("print timepoints") < text.index(".endc") < text.index(".end\n")
-    assert (pixels, solver) == (16, "klu")
+    assert (pixels, solver) == (18, "klu")
 
 
 def test_conversion_deck_without_klu_option_is_sparse():
@@ -305,8 +305,8 @@ def test_conversion_deck_without_klu_option_is_sparse():
     assert ci_cost.conversion_deck(text, "")[2] == "sparse"
 
 
-@pytest.mark.parametrize("old, new, match", [("let pixels = 16\n", "", "pixels"),
-                                             ("let pixels = 16\n", "let pixels = 16\nlet pixels = 16\n", "pixels"),
+@pytest.mark.parametrize("old, new, match", [("let pixels = 18\n", "", "pixels"),
+                                             ("let pixels = 18\n", "let pixels = 18\nlet pixels = 18\n", "pixels"),
                                              (".endc\n", "", "endc")])
 def test_conversion_deck_refuses_a_changed_layout(old, new, match):
     with pytest.raises(ci_cost.CostError, match=match):
@@ -538,12 +538,12 @@ def test_conversion_deck_that_ngspice_rejects_reports_no_rate(tmp_path, needs_ng
     assert "conversion tt" in result.stderr
 
 
-# One pixel through the channel, which the post script refuses, since it wants 16; the run still
+# One pixel through the channel, which the post script refuses, since it wants 18; the run still
 # shows that the models, cells and logic load and that the log and data file are judged.
 @pytest.mark.slow
 def test_one_pixel_conversion_is_refused_by_the_post_script(tmp_path, needs_ngspice):
     deck = tmp_path / "conversion.sp"
-    deck.write_text(edited(CONVERSION.read_text(), "let pixels = 16", "let pixels = 1"))
+    deck.write_text(edited(CONVERSION.read_text(), "let pixels = 18", "let pixels = 1"))
     out = tmp_path / "out"
     result = run("--channel", "--conversion-deck", deck, "--solver", "klu", "--tstop-us", 1, "--repeat", 1,
                  "--out", out)

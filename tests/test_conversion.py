@@ -185,9 +185,12 @@ def test_error_picks_the_worst_pixel_in_both_orders(tmp_path):
     off[0] += 0.004                        # v_r read 4 mV high, so both results are 4 mV low
     for order, worst in (([good, off], 1), ([off, good], 0)):
         data = conversion.read(write(tmp_path / f"e{worst}.dat", order), pixels=2)
-        error, where = conversion.error_pct_fs(data, values)
+        error, where, kept_lg = conversion.error_pct_fs(data.pixels, values)
         assert where == worst
         assert error == pytest.approx(0.004 / values.full_scale * 100, rel=1e-3)
+        assert kept_lg == 0
+    with pytest.raises(conversion.ConversionError, match="no pixel"):
+        conversion.error_pct_fs([], values)
 
 
 # the logic's own consistency
@@ -256,7 +259,8 @@ def test_band_must_be_positive(tmp_path):
 
 def test_committed_ramp_is_the_one_the_tools_use():
     text = (ROOT / "benches/conversion.sp").read_text()
-    assert logic_check.deck(conversion.RAMP, 1.65, text) == text.rstrip("\n") + "\n"
+    assert logic_check.deck(conversion.PIXELS, 1.65, text) == text.rstrip("\n") + "\n"
+    assert "let pixels = 18" in text
     xs = [v_r - v_s for v_r, v_s in conversion.RAMP]
     assert min(xs) == pytest.approx(-0.98) and max(xs) == pytest.approx(0.98)
     assert any(abs(v_r) > 0.267 for v_r, _ in conversion.RAMP)
@@ -267,21 +271,51 @@ def test_deck_for_a_few_points():
     assert "let pixels = 6" in text
     assert "5500n 1.85" in text
     with pytest.raises(ValueError, match="let pixels"):
-        logic_check.deck(logic_check.POINTS, 1.65, text)
+        logic_check.deck(logic_check.POINTS, 1.65, text.replace("let pixels = 6", "let count = 6"))
+    with pytest.raises(ValueError, match="let pixels"):
+        logic_check.deck(logic_check.POINTS, 1.65, text + "let pixels = 6\n")
+
+
+def post(folder):
+    result = subprocess.run([sys.executable, str(ROOT / "benches/conversion.py"), str(folder)],
+                            capture_output=True, text=True, cwd=ROOT)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    return result, figures
 
 
 def test_post_script_prints_every_figure(tmp_path):
-    points = conversion.RAMP
-    write(tmp_path / "conversion.dat", model_pixels(points, hg_swing=0.8, lg_swing=0.8))
-    result = subprocess.run([sys.executable, str(ROOT / "benches/conversion.py"), str(tmp_path)],
-                            capture_output=True, text=True, cwd=ROOT)
+    write(tmp_path / "conversion.dat", model_pixels(conversion.PIXELS, hg_swing=0.8, lg_swing=0.8))
+    result, figures = post(tmp_path)
     assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    assert float(figures["error_pct_fs"]) == 100
-    assert float(figures["cal_ok"]) == 0
+    assert float(figures["error_pct_fs"]) < 1e-3
+    assert float(figures["cal_ok"]) == 1
+    assert float(figures["gain_ratio"]) == pytest.approx(2.0, abs=1e-4)
     assert float(figures["error_nominal_pct_fs"]) < 1e-3
     assert float(figures["idd_ua"]) == pytest.approx(257)
-    assert "not built yet" in result.stdout
+    assert int(figures["lg_pixels"]) >= 4
+
+
+def test_post_script_calibrates_offsets_out(tmp_path):
+    pixels = model_pixels(conversion.PIXELS, hg_swing=0.8, lg_swing=0.8, hg_ota_offset=0.002,
+                          lg_ota_offset=-0.002)
+    write(tmp_path / "conversion.dat", pixels)
+    result, figures = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert float(figures["error_nominal_pct_fs"]) > 0.25
+    assert float(figures["error_pct_fs"]) < 0.05
+    assert float(figures["cal_ok"]) == 1
+
+
+def test_a_failed_calibration_prints_100_with_its_reason(tmp_path):
+    # both calibration pixels at the same input: no count changes between them
+    points = [conversion.CALIBRATION[0]] * 2 + conversion.RAMP
+    write(tmp_path / "conversion.dat", model_pixels(points, hg_swing=0.8, lg_swing=0.8))
+    result, figures = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert float(figures["error_pct_fs"]) == 100
+    assert float(figures["cal_ok"]) == 0
+    assert "calibration failed" in result.stdout and "singular" in result.stdout
+    assert "error_nominal_pct_fs" in figures
 
 
 def test_post_script_fails_without_data(tmp_path):
@@ -308,5 +342,5 @@ def test_ramp_codes_follow_the_model_at_tt(tmp_path, needs_ngspice):
             mismatches += faults
     assert mismatches == []
     # the kept results, nominal reconstruction
-    error, _ = conversion.error_pct_fs(data, values)
+    error, _, _ = conversion.error_pct_fs(data.pixels, values)
     assert error < 0.5
