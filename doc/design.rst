@@ -549,7 +549,41 @@ The G trim bank is not built yet, so the calibration neither chooses a trim code
 steps of the bank, and it does not yet check the G error left after trimming (design review T5).
 The fitted G carries the capacitor mismatch instead.
 
-CALIBRATION_FIGURES
+``signoff sim signoff/channel.toml conversion --schematic --corner tt,ss_hot,ff_cold --samples 0``,
+run on the tree that became commit 420042c, printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - idd_ua
+     - error_nominal_pct_fs
+     - gain_ratio
+     - error_pct_fs
+     - cal_ok
+   * - tt
+     - 240.02
+     - 0.2847
+     - 1.99991
+     - 0.0417
+     - 1
+   * - ss_hot
+     - 234.69
+     - 0.2135
+     - 1.99708
+     - 0.0466
+     - 1
+   * - ff_cold
+     - 247.04
+     - 0.4030
+     - 2.00004
+     - 0.0509
+     - 1
+
+The largest calibrated error lies in ramp pixel 13 or 14 (worst_pixel 15 or 16 counts the
+calibration pixels), with LG kept in the 8 outer pixels at every corner. The residue gain error of
+the hold switch (0.5% to 0.8%, see above) is not one of the four fitted terms; how much of what is
+left it accounts for was not measured.
 
 The INV fault
 ~~~~~~~~~~~~~
