@@ -51,18 +51,21 @@ written.
      - The calibration fits V_cm per modulator with G and Delta V_ref, at points where both
        modulators change D_F, and refuses symmetric points that make the fit singular.
      - cycle model: tests/test_modulator.py (offset gains of 13.3 and 9.3 for +2 and -2 mV);
-       the calibration tests and the conversion Monte Carlo are not yet written
+       tests/test_calibration.py (+2 and -2 mV both ways within 0.05% of full scale, a shared
+       V_cm past 0.5%, points that leave a count unchanged refused as singular); the conversion
+       bench's calibration pixels and its 30 samples at tt in signoff
    * - R4
      - With INV inverted the fit stops at its bounds check and error_pct_fs is never printed, so
        the fault shows as a missing figure and is never caught.
      - high
      - The bench post-processing always prints error_pct_fs, using the nominal values when the
        calibration fails, and prints cal_ok = 0 with the reason. S3 sharpens this.
-     - benches/conversion.py prints error_pct_fs = 100 with cal_ok = 0 and the reason while the
-       calibration is not built, and the nominal error apart (tests/test_conversion.py). The
+     - benches/conversion.py prints error_pct_fs = 100 with cal_ok = 0 and the reason when the
+       calibration fails (singular points, or G, the DAC step or an offset out of bounds), and
+       the nominal error apart (tests/test_conversion.py, tests/test_calibration.py). The
        inv_polarity_inverted fault is caught by make logic-check, an own test, in place of the
        reconstruction row (MENOS architecture, section Faults); tests/test_conversion.py holds
-       sign-inverted pixels to fail that check. The calibration's bounds come with its issue.
+       sign-inverted pixels to fail that check.
    * - R5
      - The per-sample noise is 2kT(C_s + C_dac)/C_s^2, not kT/C_s, and a source in series with vcm
        also feeds the bottom plates, so OTA noise reads sqrt(2) high while its flicker cancels.
