@@ -97,9 +97,9 @@ summing node and 0.26 pF on the output (the 0.2 pF residue hold capacitor of the
 the comparator and the wiring).
 
 Tau sets the HG tail at 22 units (55 uA). The LG integrator has the larger feedback factor (0.44
-against 0.36), so its tau is met at 17 units, but its settling, mostly slewing, then takes 57.0 ns
-at ss_hot. The settling row judges the slower modulator, so the settling goal takes the LG tail to
-18 units (45 uA, 88.2 uA in all at ff_cold against its 90 uA).
+against 0.36), so its tau is met at 17 units, but the sizer then predicts a settling time, mostly
+slewing, within 10% of the row's 62.5 ns at ss_hot. The settling row judges the slower modulator,
+so the settling goal takes the LG tail to 18 units (45 uA, 88.2 uA in all at ff_cold against its 90 uA).
 
 Fingers
 ~~~~~~~
@@ -120,9 +120,8 @@ a = 0.083, 0.121 and 0.174 um at ss_hot, tt and ff_cold (fitted to .op of single
 20 um wide, within 0.1%). A source finger of 13 to 16 um thus carries 2 to 4% less per um than the
 3.3 um mpb1 finger it copies, and the sizer scales the source current by that ratio
 (Design.narrow_gain). tests/test_sizing_ota.py holds the ratio within 0.3% of an .op of the two
-fingers at each corner. Without it the sources carried 3% less on the schematic than predicted,
-the ratio of source to tail current fell from 0.90 to 0.88, and the ota_step bench settled 2 ns
-later at ss_hot.
+fingers at each corner. Without it the sources carried less on the schematic than predicted and
+the ota_step bench settled later at ss_hot, in exploratory runs that were not recorded.
 
 The finger counts of the sized OTAs (the generated block below has their widths):
 
