@@ -8,13 +8,17 @@ VECTORS ?= tests/cases/logic_vectors.txt
 RTL ?= rtl
 RTL_BUILD ?= build/rtl
 
-.PHONY: all sizes sizing-check netlist layout vectors rtl-check logic-check test signoff clean
+.PHONY: all sizes trim-sizes sizing-check netlist layout vectors rtl-check logic-check trim-check test signoff clean
 
 all: netlist layout
 
 # Resizing rewrites the committed sizes files, so it is not part of the main job
 sizes:
 	$(PYTHON) -m menos sizes
+
+# The [trim] table of the channel's sizes file, from the specification and the kit
+trim-sizes:
+	$(PYTHON) -m menos.sizing.trim
 
 sizing-check: netlist
 	$(PYTHON) -m menos.sizing.check
@@ -33,6 +37,10 @@ cells/channel.spice: $(CHANNEL_SIZES) menos/templates/channel.spice.j2 menos/tem
 # A few pixels through the schematic channel at tt, held to the cycle model (the INV fault's test)
 logic-check:
 	$(PYTHON) -m menos.logic_check
+
+# The trim search of the conversion bench on the schematic channel at tt, and the checks of the bank
+trim-check:
+	$(PYTHON) -m menos.trim_check
 
 layout: build/gds/ota.gds build/gds/comparator.gds
 

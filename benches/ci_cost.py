@@ -55,6 +55,7 @@ INCLUDE = re.compile(r"^\.include\s+\S*ota\.spice\s*$", re.IGNORECASE | re.MULTI
 TRAN = re.compile(r"^(\s*tran\s+\S+\s+)(\S+)(.*)$", re.IGNORECASE | re.MULTILINE)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 PIXELS = re.compile(r"^let pixels = (\d+)\s*$", re.MULTILINE)
+SEARCH = re.compile(r"^let search_pixels = \d+\s*$", re.MULTILINE)
 ENDC = re.compile(r"^\.endc\s*$", re.IGNORECASE | re.MULTILINE)
 KLU_OPTION = re.compile(r"^\.option\b.*\bklu\b", re.IGNORECASE | re.MULTILINE)
 
@@ -107,11 +108,15 @@ def run_deck(text, netlist, solver, tstop_us):
 
 
 def conversion_deck(text, header):
-    """The conversion deck with its models and cells, and the length of the run printed at its end."""
+    """The conversion deck with its models and cells, and the length of the run printed at its end.
+    The trim search is left out, since it runs the same channel at the same rate."""
     title, _, body = text.replace("$ROOT", str(ROOT)).partition("\n")
     pixels = PIXELS.findall(body)
     if len(pixels) != 1:
         raise CostError("the conversion deck needs exactly one 'let pixels = N' line")
+    if len(SEARCH.findall(body)) != 1:
+        raise CostError("the conversion deck needs exactly one 'let search_pixels = N' line")
+    body = SEARCH.sub("let search_pixels = 0", body)
     if len(ENDC.findall(body)) != 1:
         raise CostError("the conversion deck needs exactly one '.endc' line")
     body = ENDC.sub(lambda match: RUN_LENGTH + match.group(0), body)

@@ -1,7 +1,10 @@
-conversion of two calibration pixels and a 16-pixel ramp of (v_r - v_s) through one channel, 1 us a pixel
+conversion of two calibration pixels and a 16-pixel ramp of (v_r - v_s) through one channel, after a search of the G trim code
 .include $ROOT/benches/channel_logic.spice
 .param vcm=1.65 dvref=0.4 iref=5u
 .option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 klu
+
+* search = 1 in the trim search, 0 in the conversion at trim code code3..code0
+.param search=1 code0=0 code1=0 code2=0 code3=1
 
 * supplies and references, each on its own source so that its current can be averaged
 vdd vdd 0 {vdd}
@@ -13,13 +16,14 @@ vrefn vrefn 0 {vcm-dvref}
 iref vdd ibias {iref}
 
 * CSA output: (v_r - v_s) = -0.30 and +0.31 V in the calibration pixels 0 and 1, then
-* -0.98 + 1.96i/15 V in pixel 2 + i, each split evenly about vcm. v_s follows in cycle 4 and the
-* next v_r right after cycle 7, while the input switches are open.
+* -0.98 + 1.96i/15 V in pixel 2 + i, each split evenly about vcm. The search converts -0.30 V and
+* then +0.415 V in pixels 1 to 5. v_s follows in cycle 4 and the next v_r right after cycle 7,
+* while the input switches are open.
 vin vin 0 pwl(
-+ 0n 1.5 490n 1.5 500n 1.8 998n 1.8 1008n 1.805 1490n 1.805
-+ 1500n 1.495 1998n 1.495 2008n 1.16 2490n 1.16 2500n 2.14 2998n 2.14
-+ 3008n 1.22533 3490n 1.22533 3500n 2.07467 3998n 2.07467 4008n 1.29067 4490n 1.29067
-+ 4500n 2.00933 4998n 2.00933 5008n 1.356 5490n 1.356 5500n 1.944 5998n 1.944
++ 0n 1.5 490n 1.5 500n 1.8 998n 1.8 1008n {1.805+search*0.0525} 1490n {1.805+search*0.0525}
++ 1500n {1.495-search*0.0525} 1998n {1.495-search*0.0525} 2008n {1.16+search*0.6975} 2490n {1.16+search*0.6975} 2500n {2.14-search*0.6975} 2998n {2.14-search*0.6975}
++ 3008n {1.22533+search*0.63217} 3490n {1.22533+search*0.63217} 3500n {2.07467-search*0.63217} 3998n {2.07467-search*0.63217} 4008n {1.29067+search*0.56683} 4490n {1.29067+search*0.56683}
++ 4500n {2.00933-search*0.56683} 4998n {2.00933-search*0.56683} 5008n {1.356+search*0.5015} 5490n {1.356+search*0.5015} 5500n {1.944-search*0.5015} 5998n {1.944-search*0.5015}
 + 6008n 1.42133 6490n 1.42133 6500n 1.87867 6998n 1.87867 7008n 1.48667 7490n 1.48667
 + 7500n 1.81333 7998n 1.81333 8008n 1.552 8490n 1.552 8500n 1.748 8998n 1.748
 + 9008n 1.61733 9490n 1.61733 9500n 1.68267 9998n 1.68267 10008n 1.68267 10490n 1.68267
@@ -49,11 +53,16 @@ vinv inv 0 pulse(0 {vdd} 499.5n 0.5n 0.5n 499.5n 1u)
 vhold hold 0 pwl(0 {vdd} 59.5n {vdd} 60n 0 875.5n 0 876n {vdd} 997.5n {vdd} 998n 0 1875.5n 0
 + 1876n {vdd} 1997.5n {vdd} 1998n 0) r=998n
 
-* trim code of the G trim bank (the bank comes with calibration)
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
+* G trim code. The search sets codes 0, 0, 1, 2, 4 and 8 in pixels 0 to 5, each change early in
+* the pixel while rst and phase 1 hold the top plates at vcm. The conversion holds code3..code0.
+vtrim0 trim0 0 pwl(0 {vdd*(1-search)*code0} 2010n {vdd*(1-search)*code0}
++ 2012n {vdd*(search+(1-search)*code0)} 3010n {vdd*(search+(1-search)*code0)} 3012n {vdd*(1-search)*code0})
+vtrim1 trim1 0 pwl(0 {vdd*(1-search)*code1} 3010n {vdd*(1-search)*code1}
++ 3012n {vdd*(search+(1-search)*code1)} 4010n {vdd*(search+(1-search)*code1)} 4012n {vdd*(1-search)*code1})
+vtrim2 trim2 0 pwl(0 {vdd*(1-search)*code2} 4010n {vdd*(1-search)*code2}
++ 4012n {vdd*(search+(1-search)*code2)} 5010n {vdd*(search+(1-search)*code2)} 5012n {vdd*(1-search)*code2})
+vtrim3 trim3 0 pwl(0 {vdd*(1-search)*code3} 5010n {vdd*(1-search)*code3}
++ 5012n {vdd*(search+(1-search)*code3)} 6010n {vdd*(search+(1-search)*code3)} 6012n {vdd*(1-search)*code3})
 
 xdut vdd vss vin vcm vcmo vrefp vrefn ibias phi1e phi2e phia phib rst hold latch dac_hg dac_lg
 + cmp_hg cmp_lg vo_hg vo_lg trim0 trim1 trim2 trim3 channel
@@ -62,7 +71,122 @@ xlogic rst inv phi1d phi2d capture cmp_hg cmp_lg phia phib dac_hg dac_lg code_hg
 + channel_logic
 
 .control
+let search_pixels = 6
 let pixels = 18
+echo "# data of benches/conversion.sp" > conversion.dat
+
+* Trim search. Pixels 0 and 1 at code 0 give the DAC step from LG and G from HG; pixels 2 to 5
+* give G at codes 1, 2, 4 and 8, at the input of pixel 1. The code whose G lies nearest 2 is kept for the conversion.
+* menos.calibration makes the same choice from the data and checks the steps of the bank.
+let best = 8
+if search_pixels > 0
+  let stop = search_pixels*1u
+  tran 0.1n $&stop 0 1.25n
+  meas tran vdd_now find v(vdd) at=1u
+  let bit = 0.5*vdd_now
+  let gain_lg = 0.5
+  let weights = vector(4)
+  let usable = 1
+  let pixel = 0
+  while pixel < search_pixels
+    let start = pixel*1u
+    let at_r = start + 59n
+    let at_s = start + 997n
+    let at_end = start + 999n
+    meas tran vin_r find v(vin) at=$&at_r
+    meas tran vin_s find v(vin) at=$&at_s
+    meas tran res_hg find v(vo_hg) at=$&at_end
+    meas tran res_lg find v(vo_lg) at=$&at_end
+    meas tran cm_end find v(vcm) at=$&at_end
+    let x = vin_r - vin_s
+    let hg_v = res_hg - cm_end
+    let lg_v = res_lg - cm_end
+    let r_mv = (vin_r - cm_end)*1000
+    let s_mv = (vin_s - cm_end)*1000
+    let hg_mv = hg_v*1000
+    let lg_mv = lg_v*1000
+    meas tran q_dr_hg0 find v(dr_hg0) at=$&at_end
+    meas tran q_dr_hg1 find v(dr_hg1) at=$&at_end
+    meas tran q_dr_hg2 find v(dr_hg2) at=$&at_end
+    meas tran q_ds_hg0 find v(ds_hg0) at=$&at_end
+    meas tran q_ds_hg1 find v(ds_hg1) at=$&at_end
+    meas tran q_ds_hg2 find v(ds_hg2) at=$&at_end
+    meas tran q_dr_lg0 find v(dr_lg0) at=$&at_end
+    meas tran q_dr_lg1 find v(dr_lg1) at=$&at_end
+    meas tran q_dr_lg2 find v(dr_lg2) at=$&at_end
+    meas tran q_ds_lg0 find v(ds_lg0) at=$&at_end
+    meas tran q_ds_lg1 find v(ds_lg1) at=$&at_end
+    meas tran q_ds_lg2 find v(ds_lg2) at=$&at_end
+    meas tran q_sat find v(sat_hg) at=$&at_end
+    let dr_hg = (q_dr_hg0 gt bit) + 2*(q_dr_hg1 gt bit) + 4*(q_dr_hg2 gt bit)
+    let ds_hg = (q_ds_hg0 gt bit) + 2*(q_ds_hg1 gt bit) + 4*(q_ds_hg2 gt bit)
+    let dr_lg = (q_dr_lg0 gt bit) + 2*(q_dr_lg1 gt bit) + 4*(q_dr_lg2 gt bit)
+    let ds_lg = (q_ds_lg0 gt bit) + 2*(q_ds_lg1 gt bit) + 4*(q_ds_lg2 gt bit)
+    let sat = q_sat gt bit
+    let code = 0
+    if pixel > 1
+      let code = 2^(pixel - 2)
+    end
+    echo "search $&pixel $&code $&r_mv $&s_mv $&hg_mv $&lg_mv $&dr_hg $&ds_hg $&dr_lg $&ds_lg $&sat" >> conversion.dat
+    let d_hg = dr_hg + ds_hg
+    let d_lg = dr_lg + ds_lg
+    if pixel = 0
+      let x_first = x
+      let hg_first = hg_v
+      let lg_first = lg_v
+      let d_hg_first = d_hg
+      let d_lg_first = d_lg
+    end
+    if pixel = 1
+      if d_lg = d_lg_first
+        let usable = 0
+      end
+      if x = x_first
+        let usable = 0
+      end
+      if usable
+        let dac_step = ((lg_v - lg_first) - gain_lg*4*(x - x_first)) / (d_lg_first - d_lg)
+        let g_zero = ((hg_v - hg_first) - dac_step*(d_hg_first - d_hg)) / (gain_lg*4*(x - x_first))
+        let vcm_hg = hg_v - g_zero*gain_lg*4*x - dac_step*(4 - d_hg)
+      end
+    end
+    if pixel > 1
+      if usable
+        let weights[pixel - 2] = (hg_v - vcm_hg - dac_step*(4 - d_hg))/(gain_lg*4*x) - g_zero
+      end
+    end
+    let pixel = pixel + 1
+  end
+  if usable
+    let best_error = 1e9
+    let candidate = 0
+    while candidate < 16
+      let b3 = floor(candidate/8)
+      let b2 = floor(candidate/4) - 2*b3
+      let b1 = floor(candidate/2) - 2*floor(candidate/4)
+      let b0 = candidate - 2*floor(candidate/2)
+      let g_code = g_zero + b0*weights[0] + b1*weights[1] + b2*weights[2] + b3*weights[3]
+      if abs(g_code - 2) < best_error
+        let best = candidate
+        let best_error = abs(g_code - 2)
+      end
+      let candidate = candidate + 1
+    end
+  end
+end
+echo "trim $&best" >> conversion.dat
+let k3 = floor(best/8)
+let k2 = floor(best/4) - 2*k3
+let k1 = floor(best/2) - 2*floor(best/4)
+let k0 = best - 2*floor(best/2)
+alterparam search = 0
+alterparam code0 = $&k0
+alterparam code1 = $&k1
+alterparam code2 = $&k2
+alterparam code3 = $&k3
+reset
+
+* conversion at the chosen code
 let stop = pixels*1u
 tran 0.1n $&stop 0 1.25n
 
@@ -72,7 +196,7 @@ meas tran avg_vcm avg i(vcm) from=0 to=$&stop
 meas tran avg_vcmo avg i(vcmo) from=0 to=$&stop
 meas tran avg_vrefp avg i(vrefp) from=0 to=$&stop
 meas tran avg_vrefn avg i(vrefn) from=0 to=$&stop
-echo "supply $&avg_vdd $&avg_vcm $&avg_vcmo $&avg_vrefp $&avg_vrefn" > conversion.dat
+echo "supply $&avg_vdd $&avg_vcm $&avg_vcmo $&avg_vrefp $&avg_vrefn" >> conversion.dat
 
 * per pixel: v_r and v_s as sampled, residues, counts and the HG flag (read before the next
 * rst), and the code applied in each cycle; voltages in mV from vcm

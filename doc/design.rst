@@ -394,7 +394,7 @@ The pins are those of the plan, in this order:
    * - vo_hg, vo_lg
      - residues on their hold capacitors
    * - trim0 to trim3
-     - G trim code, not connected until the trim bank is built
+     - G trim code, static; a high bit joins its units to the HG C_s
 
 Each modulator is a bottom-plate sampled integrator. The sampling and DAC capacitors share their
 top plate, which phi1e ties to vcm and phi2e connects to the summing node, so both switches see a
@@ -439,6 +439,59 @@ devices goes partly onto the hold capacitor, and that charge follows the residue
 NMOS channel shrinks and the PMOS channel grows as the residue rises. With the 2 um and 4 um
 devices of the other transmission gates the LG residue read 3% large at tt (figures below), so the
 hold switch was cut to 0.5 um and 1 um, which leaves 0.5% to 0.8%.
+
+G trim bank
+~~~~~~~~~~~
+
+The gain ratio G = g_HG / g_LG joins the two results, so the channel trims it with a bank of
+cap_cmim units beside the HG C_s. Bit k of trim[3:0] holds 2^k equal LSB units whose bottom plates
+sit on the bottom plate of C_s, and one NMOS switch joins their top plates to the top plate of C_s.
+The six HG C_s units are drawn smaller by the eight LSBs of the nominal code 8, so G is nominal
+with the MSB alone set. The switch sees a node near vcm, and its gate is static, so it injects no
+charge during a conversion. With its bit low, the units' top plates float and follow the bottom
+plate, and they move no charge to the summing node. The bank adds 4 transistors, so the channel
+holds 154 of its 160.
+
+The kit scales every MIM together at its corners, so G moves only with mismatch and with the
+systematic error of the OTAs' finite gain. menos.sizing.trim (``make trim-sizes``, also run by
+``make sizes``) sizes the bank from specs/channel.toml and the kit and writes the [trim] table of
+cells/channel_sizes.toml, which menos.netlist reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+     - from
+   * - sigma of G
+     - 0.092%
+     - the kit's cap_cmim mismatch, 1% over the square root of the area in um2, on the 6 + 6 HG
+       and 3 + 6 LG units and the 8 LSB units at the nominal code
+   * - systematic G error
+     - 0.016%
+     - 1/(A beta) of each modulator at the 70 dB gain goal, beta 900/2450 in HG and 900/2000 in LG
+   * - range needed on each side
+     - 0.43%
+     - 4.5 sigma plus the systematic error (design review T5)
+   * - LSB
+     - 2.150 fF, 0.239% of G
+     - the kit's smallest MIM, 1.145 um square (MIM.a width 1.14 um, MIM.f area 1.3 um2)
+   * - HG C_s unit
+     - 147.11 fF, 9.85 um square
+     - 150 fF less 8 LSB over the six units
+   * - range reached
+     - -1.91% to +1.67%
+     - codes 0 and 15 against the nominal code 8
+   * - G left after trim, allowed
+     - 1.00%
+     - the select's 5.33 mV threshold over the 0.533 V that HG spans on each side
+
+An LSB that covered only the needed range with 15 steps would be 0.51 fF, below the smallest MIM,
+so the kit sets the LSB and four bits reach about four times the needed range. A sample beyond
+the range would leave more than half an LSB after trim, and the calibration refuses it only when
+the G error left exceeds the 1% allowance. That allowance is the G error with which an HG result,
+reconstructed with the nominal G, would just reach the select's threshold at the end of the HG
+range. The calibration fits G anyway, so within the allowance the trim costs nothing in accuracy.
 
 Conversion bench
 ~~~~~~~~~~~~~~~~

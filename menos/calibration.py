@@ -118,3 +118,115 @@ def reconstruct(modulator, residue, count, result, gain_lg, cycles=CYCLES):
     count = _count("the count", count, cycles)
     gain = gain_lg * (result.gain_ratio if modulator == "hg" else 1.0)
     return (residue - result.vcm[modulator] - result.dac_step * (cycles - count)) / (gain * cycles)
+
+
+# G trim: the search, the code choice and the checks of the bank
+
+@dataclass
+class Trim:
+    """The bank as menos.sizing.trim sized it (the [trim] table of the channel's sizes file)."""
+
+    bits: int
+    nominal_code: int
+    lsb: float              # G moved by one LSB
+    step_tolerance: float   # a code step may differ from one LSB by this share
+    budget_pct: float       # G error the reconstruction allows after trim
+
+    @classmethod
+    def from_table(cls, table):
+        if not isinstance(table, dict):
+            raise CalibrationError("the sizes file has no [trim] table")
+        values = {}
+        for key in ("bits", "nominal_code", "lsb_gain_ratio", "step_tolerance", "budget_pct"):
+            if key not in table:
+                raise CalibrationError(f"[trim] {key} is missing")
+            values[key] = _number(f"[trim] {key}", table[key])
+            if values[key] <= 0:
+                raise CalibrationError(f"[trim] {key} must be positive, got {table[key]!r}")
+        bits = values["bits"]
+        if bits != int(bits) or not 1 <= bits <= 8:
+            raise CalibrationError(f"[trim] bits must be a whole number from 1 to 8, got {table['bits']!r}")
+        code = values["nominal_code"]
+        if code != int(code) or not 0 <= code < 2 ** bits:
+            raise CalibrationError(f"[trim] nominal_code must be a code of the bank, got {table['nominal_code']!r}")
+        if values["step_tolerance"] >= 1:
+            raise CalibrationError(f"[trim] step_tolerance must be below 1, got {table['step_tolerance']!r}")
+        return cls(int(bits), int(code), values["lsb_gain_ratio"], values["step_tolerance"],
+                   values["budget_pct"])
+
+    def search_codes(self):
+        """Trim code of each search pixel: two at code 0 for the fit, then each bit alone."""
+        return [0, 0] + [2 ** bit for bit in range(self.bits)]
+
+
+@dataclass
+class Search:
+    fit: Fit            # at code 0
+    weights: list       # G added by each bit, LSB first
+
+    def gain_ratio(self, code):
+        return self.fit.gain_ratio + sum(weight for bit, weight in enumerate(self.weights) if code >> bit & 1)
+
+    def steps(self):
+        """G moved by each code step, from code c to c + 1."""
+        return [self.gain_ratio(code + 1) - self.gain_ratio(code) for code in range(2 ** len(self.weights) - 1)]
+
+
+def gain_at(point, result, gain_lg, cycles=CYCLES):
+    """G of the HG modulator in one pixel, with the DAC step and V_cm,HG of a fit."""
+    point = _checked_one(point, cycles)
+    if abs(point.difference) < 0.05:
+        raise CalibrationError(f"a search pixel of {point.difference:+.4f} V is too small to measure G")
+    count = point.count["hg"]
+    return (point.residue["hg"] - result.vcm["hg"] - result.dac_step * (cycles - count)) / (
+        gain_lg * cycles * point.difference)
+
+
+def _checked_one(point, cycles):
+    return _checked([point, point], cycles)[0]
+
+
+def search(points, codes, trim, gain_lg, dac_step_nominal, gain_ratio_nominal, cycles=CYCLES):
+    """Fit at code 0 from the first two search pixels, and the weight of each bit from the rest."""
+    expected = trim.search_codes()
+    if list(codes) != expected:
+        raise CalibrationError(f"the search pixels hold the codes {list(codes)}, not {expected}")
+    if len(points) != len(expected):
+        raise CalibrationError(f"the search needs {len(expected)} pixels, got {len(points)}")
+    result = fit(points[:2], gain_lg, dac_step_nominal, gain_ratio_nominal, cycles)
+    weights = [gain_at(point, result, gain_lg, cycles) - result.gain_ratio for point in points[2:]]
+    return Search(result, weights)
+
+
+def check_steps(found, trim):
+    """Every code step must be one LSB within the tolerance (design review R8)."""
+    for code, step in enumerate(found.steps()):
+        ratio = step / trim.lsb
+        if abs(ratio - 1) > trim.step_tolerance:
+            raise CalibrationError(f"the trim step from code {code} to {code + 1} is {ratio:.3f} LSB, more "
+                                   f"than {trim.step_tolerance:.0%} from one LSB")
+
+
+def choose(found, target):
+    """The code that brings G nearest target, the lower one of a tie."""
+    return min(range(2 ** len(found.weights)), key=lambda code: (abs(found.gain_ratio(code) - target), code))
+
+
+def check_applied(found, applied, target, trim):
+    """The bench applies the code of its own arithmetic, which must be the one chosen here."""
+    best = choose(found, target)
+    if not isinstance(applied, int) or not 0 <= applied < 2 ** len(found.weights):
+        raise CalibrationError(f"the bench applied no trim code of the bank ({applied!r})")
+    # equally near within a hundredth of an LSB is the same choice
+    if abs(found.gain_ratio(applied) - target) > abs(found.gain_ratio(best) - target) + trim.lsb / 100:
+        raise CalibrationError(f"the bench applied trim code {applied}, the calibration chooses {best}")
+    return best
+
+
+def check_residual(gain_ratio, target, trim):
+    """G after trim within what the reconstruction allows (design review T5)."""
+    error = (gain_ratio / target - 1) * 100
+    if abs(error) > trim.budget_pct:
+        raise CalibrationError(f"G is {gain_ratio:.5f} after trim, {error:+.3f}% from {target:g}, past the "
+                               f"{trim.budget_pct:.2f}% the reconstruction allows")
+    return error

@@ -11,8 +11,8 @@ CELLS = ("ota", "comparator", "channel")
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="menos")
     commands = parser.add_subparsers(dest="command", required=True)
-    sizes = commands.add_parser("sizes", help="OTA and comparator sizes from the channel specification "
-                                              "and the gm/ID tables")
+    sizes = commands.add_parser("sizes", help="OTA, comparator and trim bank sizes from the channel "
+                                              "specification, the gm/ID tables and the kit")
     sizes.add_argument("--spec", default=str(ROOT / "specs" / "channel.toml"))
     sizes.add_argument("--out", default=str(ROOT / "cells"), help="folder for the sizes files")
     netlist = commands.add_parser("netlist", help="render cells/CELL.spice from cells/CELL_sizes.toml")
@@ -25,10 +25,11 @@ def main(argv=None):
     if args.command == "sizes":
         from pathlib import Path
 
-        from .sizing import comparator, ota
+        from .sizing import comparator, ota, trim
 
         ota.main(args.spec, Path(args.out))
         comparator.main(args.spec, Path(args.out) / "comparator_sizes.toml")
+        trim.main(["--spec", args.spec, "--sizes", str(Path(args.out) / "channel_sizes.toml")])
     elif args.command == "netlist":
         from . import netlist as render
 

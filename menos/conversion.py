@@ -22,6 +22,11 @@ RAMP = [(x / 2, -x / 2) for x in (-0.98 + 1.96 * i / 15 for i in range(16))]
 CALIBRATION = [(-0.15, 0.15), (0.155, -0.155)]
 PIXELS = CALIBRATION + RAMP
 
+# The trim search converts -0.30 V and +0.415 V at code 0, then +0.415 V with each bit alone. At
+# +0.415 V every HG state stays 60 mV or more from the threshold over the whole trim range, so
+# the bits are weighed without a count changing, and the counts still change from -0.30 V.
+SEARCH = [CALIBRATION[0]] + [(0.2075, -0.2075)] * 5
+
 
 class ConversionError(ValueError):
     pass
@@ -47,6 +52,8 @@ class Pixel:
 class Data:
     supply_a: dict      # average current into each source's positive node
     pixels: list
+    search: list = field(default_factory=list)     # (trim code, pixel) of the trim search
+    trim_code: int = None                          # the code the bench converted at
 
 
 def _numbers(words, count, where):
@@ -70,12 +77,22 @@ def _whole(value, low, high, what, where):
 SOURCES = ("vdd", "vcm", "vcmo", "vrefp", "vrefn")
 
 
-def read(path, pixels=None):
-    """The bench's data file; every pixel must have its counts and all 8 codes."""
+def _pixel(values, where):
+    counts = [_whole(v, 0, CYCLES, "a count", where) for v in values[5:9]]
+    return Pixel(_whole(values[0], 0, 10_000, "the pixel", where), values[1] / 1e3, values[2] / 1e3,
+                 {"hg": values[3] / 1e3, "lg": values[4] / 1e3},
+                 {"hg": counts[0], "lg": counts[2]}, {"hg": counts[1], "lg": counts[3]},
+                 bool(_whole(values[9], 0, 1, "the HG flag", where)))
+
+
+def read(path, pixels=None, search=None, converted=True):
+    """The bench's data file; every pixel must have its counts and all 8 codes, and the search,
+    when search pixels are expected, its pixels and the code chosen. A file of the search alone
+    (converted False) holds no supply line and no pixel."""
     path = Path(path)
     if not path.is_file():
         raise ConversionError(f"data file {path} is missing")
-    supply, found, codes = None, {}, {}
+    supply, found, codes, searched, trim = None, {}, {}, {}, None
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         where = f"{path.name} line {number}"
@@ -87,15 +104,20 @@ def read(path, pixels=None):
                 raise ConversionError(f"{where}: a second supply line")
             supply = dict(zip(SOURCES, _numbers(words[1:], len(SOURCES), where)))
         elif kind == "pixel":
-            values = _numbers(words[1:], 10, where)
-            index = _whole(values[0], 0, 10_000, "the pixel", where)
-            if index in found:
-                raise ConversionError(f"{where}: pixel {index} is given twice")
-            counts = [_whole(v, 0, CYCLES, "a count", where) for v in values[5:9]]
-            found[index] = Pixel(index, values[1] / 1e3, values[2] / 1e3,
-                                 {"hg": values[3] / 1e3, "lg": values[4] / 1e3},
-                                 {"hg": counts[0], "lg": counts[2]}, {"hg": counts[1], "lg": counts[3]},
-                                 bool(_whole(values[9], 0, 1, "the HG flag", where)))
+            pixel = _pixel(_numbers(words[1:], 10, where), where)
+            if pixel.index in found:
+                raise ConversionError(f"{where}: pixel {pixel.index} is given twice")
+            found[pixel.index] = pixel
+        elif kind == "search":
+            values = _numbers(words[1:], 11, where)
+            pixel = _pixel(values[:1] + values[2:], where)
+            if pixel.index in searched:
+                raise ConversionError(f"{where}: search pixel {pixel.index} is given twice")
+            searched[pixel.index] = (_whole(values[1], 0, 255, "a trim code", where), pixel)
+        elif kind == "trim":
+            if trim is not None:
+                raise ConversionError(f"{where}: a second trim line")
+            trim = _whole(_numbers(words[1:], 1, where)[0], 0, 255, "the trim code", where)
         elif kind == "code":
             values = _numbers(words[1:], 4, where)
             index = _whole(values[0], 0, 10_000, "the pixel", where)
@@ -105,11 +127,14 @@ def read(path, pixels=None):
             codes[(index, cycle)] = [_whole(v, 0, 1, "a code", where) for v in values[2:4]]
         else:
             raise ConversionError(f"{where}: unknown line {kind!r}")
-    if supply is None:
+    if not converted:
+        if supply is not None or found or codes:
+            raise ConversionError(f"{path.name} holds a conversion after the search alone")
+    elif supply is None:
         raise ConversionError(f"{path.name} has no supply line")
-    if not found:
+    elif not found:
         raise ConversionError(f"{path.name} has no pixel")
-    expected = set(range(pixels if pixels is not None else max(found) + 1))
+    expected = set(range(pixels if pixels is not None else max(found, default=-1) + 1))
     if set(found) != expected:
         raise ConversionError(f"{path.name}: pixels {sorted(expected ^ set(found))} are missing or extra")
     for index, pixel in sorted(found.items()):
@@ -120,7 +145,12 @@ def read(path, pixels=None):
             pixel.codes["lg"].append(codes[(index, cycle)][1])
     if len(codes) != len(found) * PIXEL_CYCLES:
         raise ConversionError(f"{path.name}: codes given for pixels without a pixel line")
-    return Data(supply, [found[i] for i in sorted(found)])
+    if trim is None:
+        raise ConversionError(f"{path.name} has no trim line")
+    if search is not None and set(searched) != set(range(search)):
+        raise ConversionError(f"{path.name}: search pixels {sorted(set(range(search)) ^ set(searched))} "
+                              "are missing or extra")
+    return Data(supply, [found[i] for i in sorted(found)], [searched[i] for i in sorted(searched)], trim)
 
 
 def check_counts(pixel):
@@ -153,6 +183,10 @@ class Nominal:
     full_scale: float   # span of (v_r - v_s) that LG converts, in V
     threshold: float    # largest HG and LG disagreement that keeps HG, in V
     residue_range: float
+
+    @property
+    def gain_ratio(self):
+        return self.gain["hg"] / self.gain["lg"]
 
     @classmethod
     def from_spec(cls, spec: Spec, limit_pct):
@@ -194,13 +228,40 @@ def error_pct_fs(pixels, nominal, fit=None):
     return worst, where, kept_lg
 
 
+def _point(pixel):
+    return calibration.Point(pixel.difference, dict(pixel.residue),
+                             {mod: pixel.d_r[mod] + pixel.d_s[mod] for mod in ("hg", "lg")})
+
+
 def calibrate(pixels, nominal):
     """The fit of G, the DAC step and both V_cm from the two calibration pixels."""
-    points = [calibration.Point(pixel.difference, dict(pixel.residue),
-                                {mod: pixel.d_r[mod] + pixel.d_s[mod] for mod in ("hg", "lg")})
-              for pixel in pixels]
-    return calibration.fit(points, nominal.gain["lg"], 2 * nominal.dac * nominal.delta_vref,
-                           nominal.gain["hg"] / nominal.gain["lg"], CYCLES)
+    return calibration.fit([_point(pixel) for pixel in pixels], nominal.gain["lg"],
+                           2 * nominal.dac * nominal.delta_vref, nominal.gain_ratio, CYCLES)
+
+
+@dataclass
+class Trimmed:
+    search: calibration.Search
+    code: int               # the code chosen from the search
+    fit: calibration.Fit    # at the code the bench converted at
+    error_pct: float        # G left after trim, from nominal
+
+
+def trim_search(data, nominal, trim):
+    """The bank's weights and the code choice from the search pixels."""
+    found = calibration.search([_point(pixel) for _, pixel in data.search], [code for code, _ in data.search],
+                               trim, nominal.gain["lg"], 2 * nominal.dac * nominal.delta_vref,
+                               nominal.gain_ratio, CYCLES)
+    calibration.check_steps(found, trim)
+    return found, calibration.check_applied(found, data.trim_code, nominal.gain_ratio, trim)
+
+
+def trim_and_calibrate(data, nominal, trim):
+    """Trim search, then the fit on the calibration pixels at the code applied, and the G left."""
+    found, code = trim_search(data, nominal, trim)
+    fit = calibrate(data.pixels[:len(CALIBRATION)], nominal)
+    error = calibration.check_residual(fit.gain_ratio, nominal.gain_ratio, trim)
+    return Trimmed(found, code, fit, error)
 
 
 def calibrated(pixel, nominal, fit):

@@ -44,7 +44,8 @@ def pwl_lines(points, vcm, per_line=6):
 
 
 def deck(points, vcm, text=None):
-    """The conversion deck with its ramp replaced by points."""
+    """The conversion deck with its ramp replaced by points, and no trim search: the channel
+    converts at the code the deck holds when it does not search."""
     text = DECK.read_text() if text is None else text
     lines = text.splitlines()
     try:
@@ -55,6 +56,10 @@ def deck(points, vcm, text=None):
     if len(counts) != 1:
         raise ValueError("the conversion deck needs exactly one line 'let pixels = N'")
     count = counts[0]
+    searches = [number for number, line in enumerate(lines) if re.fullmatch(r"let search_pixels = \d+", line)]
+    if len(searches) != 1:
+        raise ValueError("the conversion deck needs exactly one line 'let search_pixels = N'")
+    lines[searches[0]] = "let search_pixels = 0"
     last = first + 1
     while last < len(lines) and lines[last].startswith("+"):
         last += 1

@@ -2,6 +2,7 @@
 
 import math
 import re
+import tomllib
 from pathlib import Path
 
 from . import ROOT, sizes
@@ -79,7 +80,10 @@ def cmim_side(capacitance_ff):
 
 
 def cmim_card(capacitance_ff):
-    side = cmim_side(capacitance_ff)
+    return _square_card(cmim_side(capacitance_ff))
+
+
+def _square_card(side):
     return f"cap_cmim w={side:g}u l={side:g}u mm_ok=1"
 
 
@@ -90,14 +94,42 @@ def _units(spec, key):
     return int(value)
 
 
+TRIM_PINS = tuple(port for port in CHANNEL_PORTS if port.startswith("trim"))
+TRIM_KEYS = ("bits", "nominal_code", "lsb_side_um", "sample_side_um")
+
+
+def trim_table(sizes_path):
+    """The [trim] table of the channel's sizes file, as menos.sizing.trim wrote it."""
+    path = Path(sizes_path)
+    if not path.is_file():
+        raise NetlistError(f"sizes file {path} is missing")
+    try:
+        table = tomllib.loads(path.read_text()).get("trim")
+    except tomllib.TOMLDecodeError as err:
+        raise NetlistError(f"{path} is not valid TOML: {err}") from err
+    if not isinstance(table, dict):
+        raise NetlistError(f"{path} has no [trim] table (make trim-sizes)")
+    for key in TRIM_KEYS:
+        value = table.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise NetlistError(f"{path}: [trim] {key} must be a positive number, got {value!r}")
+    if table["bits"] != len(TRIM_PINS):
+        raise NetlistError(f"{path}: [trim] bits is {table['bits']}, the channel has {len(TRIM_PINS)} trim pins")
+    return table
+
+
 def render_channel(sizes_path, ota_lg_sizes, spec_path, out_path=None, cells=ROOT / "cells"):
     """The channel: two modulators around the HG OTA (cell ota) and the LG OTA rendered here.
     cells holds the ota and comparator netlists it instantiates, which count in its budget."""
     spec = Spec.read(spec_path)
     devices, _ = sizes.read(sizes_path, required=CHANNEL_DEVICES, bias=True)
+    trim = trim_table(sizes_path)
+    unit_cap = cmim_card(spec.capacitors["unit_ff"])
     modulators = [
-        {"name": "hg", "ota": "ota", "sample_units": _units(spec, "sample_units_hg")},
-        {"name": "lg", "ota": "ota_lg", "sample_units": _units(spec, "sample_units_lg")},
+        {"name": "hg", "ota": "ota", "sample_units": _units(spec, "sample_units_hg"), "trim": True,
+         "sample_cap": _square_card(trim["sample_side_um"])},
+        {"name": "lg", "ota": "ota_lg", "sample_units": _units(spec, "sample_units_lg"), "trim": False,
+         "sample_cap": unit_cap},
     ]
     text = _environment().get_template("channel.spice.j2").render(
         sources=", ".join(str(_shown(p)) for p in (sizes_path, ota_lg_sizes, spec_path)),
@@ -106,7 +138,10 @@ def render_channel(sizes_path, ota_lg_sizes, spec_path, out_path=None, cells=ROO
         ports=" ".join(CHANNEL_PORTS),
         dac_units=_units(spec, "dac_units"),
         feedback_units=_units(spec, "feedback_units"),
-        unit_cap=cmim_card(spec.capacitors["unit_ff"]),
+        unit_cap=unit_cap,
+        trim_bits=int(trim["bits"]),
+        trim_pins=" ".join(TRIM_PINS),
+        lsb_cap=_square_card(trim["lsb_side_um"]),
         hold_cap=cmim_card(spec.load["residue_hold_ff"]),
         dev=lambda name: device_card(devices[name]))
     check_ports(text, "channel", CHANNEL_PORTS)

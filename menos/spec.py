@@ -18,6 +18,7 @@ SECTIONS = {
     "comparator": ["max_decision_ns", "decision_margin", "overdrive_mv", "large_overdrive_v",
                    "max_current_ua", "output_load_ff", "latch_edge_ns", "offset_sigmas"],
     "reconstruction": ["lg_error_pct_fs", "hg_residue_range_v"],
+    "trim": ["bits", "range_sigmas", "step_tolerance"],
 }
 
 
@@ -35,6 +36,7 @@ class Spec:
     ota_lg: dict
     comparator: dict
     reconstruction: dict
+    trim: dict
 
     @classmethod
     def read(cls, path):

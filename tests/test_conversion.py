@@ -4,6 +4,7 @@ import sys
 
 import pytest
 
+import trim_model
 from menos import ROOT, conversion, corners, logic_check
 from menos.modulator import model
 from menos.modulator import reconstruction as rec
@@ -32,7 +33,8 @@ def lines_for(index, v_r, v_s, hg, lg, flag=None):
 
 
 def write(path, pixels, supply="supply -2.5e-4 -1e-6 0 -3e-6 3e-6"):
-    lines = [supply]
+    """A data file with a clean trim search at code 0 and the conversion at code 8."""
+    lines = trim_model.search_lines() + ["trim 8", supply]
     for index, (v_r, v_s, hg, lg) in enumerate(pixels):
         lines += lines_for(index, v_r, v_s, hg, lg)
     path.write_text("\n".join(lines) + "\n")
@@ -257,10 +259,30 @@ def test_band_must_be_positive(tmp_path):
 
 # the deck and its post script
 
+def deck_pwl(text, search):
+    """Breakpoints of the deck's vin source, its expressions taken with search = 0 or 1."""
+    lines = text.splitlines()
+    first = lines.index("vin vin 0 pwl(")
+    words = []
+    for line in lines[first + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].replace(")", " ").split()
+    values = []
+    for word in words:
+        if word.startswith("{"):
+            word = str(eval(word.strip("{}"), {"search": search}))
+        values.append(float(word[:-1]) if word.endswith("n") else float(word))
+    return list(zip(values[0::2], values[1::2]))
+
+
 def test_committed_ramp_is_the_one_the_tools_use():
     text = (ROOT / "benches/conversion.sp").read_text()
-    assert logic_check.deck(conversion.PIXELS, 1.65, text) == text.rstrip("\n") + "\n"
-    assert "let pixels = 18" in text
+    for search, points in ((0, conversion.PIXELS), (1, conversion.SEARCH)):
+        wanted = [value for pair in logic_check.pwl(points, 1.65) for value in pair]
+        found = [value for pair in deck_pwl(text, search) for value in pair]
+        assert found[:len(wanted)] == pytest.approx(wanted, abs=2e-5)
+    assert "let pixels = 18" in text and "let search_pixels = 6" in text
     xs = [v_r - v_s for v_r, v_s in conversion.RAMP]
     assert min(xs) == pytest.approx(-0.98) and max(xs) == pytest.approx(0.98)
     assert any(abs(v_r) > 0.267 for v_r, _ in conversion.RAMP)
@@ -268,7 +290,7 @@ def test_committed_ramp_is_the_one_the_tools_use():
 
 def test_deck_for_a_few_points():
     text = logic_check.deck(logic_check.POINTS, 1.65)
-    assert "let pixels = 6" in text
+    assert "let pixels = 6" in text and "let search_pixels = 0" in text
     assert "5500n 1.85" in text
     with pytest.raises(ValueError, match="let pixels"):
         logic_check.deck(logic_check.POINTS, 1.65, text.replace("let pixels = 6", "let count = 6"))

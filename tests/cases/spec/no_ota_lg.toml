@@ -47,3 +47,8 @@ offset_sigmas = 4.5
 [reconstruction]
 lg_error_pct_fs = 0.25
 hg_residue_range_v = 0.7
+
+[trim]
+bits = 4
+range_sigmas = 4.5
+step_tolerance = 0.25
