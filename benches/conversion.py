@@ -46,9 +46,10 @@ def main(argv=None):
         print("cal_ok = 0")
         return 0
     steps = [step / trim.lsb for step in trimmed.search.steps()]
-    print(f"gain_ratio_code0 = {trimmed.search.fit.gain_ratio:.5f}")
+    print(f"gain_ratio_code0 = {trimmed.search.gain_zero:.5f}")
     print(f"trim_step_min_lsb = {min(steps):.3f}")
     print(f"trim_step_max_lsb = {max(steps):.3f}")
+    print(f"gain_ratio_search = {trimmed.search.gain_ratio(data.trim_code):.5f}")
     print(f"gain_ratio = {trimmed.fit.gain_ratio:.5f}")
     print(f"gain_error_pct = {trimmed.error_pct:.4f}")
     print(f"worst_pixel = {worst}")

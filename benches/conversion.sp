@@ -16,14 +16,16 @@ vrefn vrefn 0 {vcm-dvref}
 iref vdd ibias {iref}
 
 * CSA output: (v_r - v_s) = -0.30 and +0.31 V in the calibration pixels 0 and 1, then
-* -0.98 + 1.96i/15 V in pixel 2 + i, each split evenly about vcm. The search converts -0.30 V and
-* then +0.415 V in pixels 1 to 5. v_s follows in cycle 4 and the next v_r right after cycle 7,
-* while the input switches are open.
+* -0.98 + 1.96i/15 V in pixel 2 + i, each split evenly about vcm. The search converts +0.45 V in
+* pixel 0 and +0.60 V in pixels 1 to 5. v_s follows in cycle 4 and the next v_r right after
+* cycle 7, while the input switches are open.
 vin vin 0 pwl(
-+ 0n 1.5 490n 1.5 500n 1.8 998n 1.8 1008n {1.805+search*0.0525} 1490n {1.805+search*0.0525}
-+ 1500n {1.495-search*0.0525} 1998n {1.495-search*0.0525} 2008n {1.16+search*0.6975} 2490n {1.16+search*0.6975} 2500n {2.14-search*0.6975} 2998n {2.14-search*0.6975}
-+ 3008n {1.22533+search*0.63217} 3490n {1.22533+search*0.63217} 3500n {2.07467-search*0.63217} 3998n {2.07467-search*0.63217} 4008n {1.29067+search*0.56683} 4490n {1.29067+search*0.56683}
-+ 4500n {2.00933-search*0.56683} 4998n {2.00933-search*0.56683} 5008n {1.356+search*0.5015} 5490n {1.356+search*0.5015} 5500n {1.944-search*0.5015} 5998n {1.944-search*0.5015}
++ 0n {1.5+search*0.375} 490n {1.5+search*0.375} 500n {1.8-search*0.375} 998n {1.8-search*0.375}
++ 1008n {1.805+search*0.145} 1490n {1.805+search*0.145} 1500n {1.495-search*0.145} 1998n {1.495-search*0.145}
++ 2008n {1.16+search*0.79} 2490n {1.16+search*0.79} 2500n {2.14-search*0.79} 2998n {2.14-search*0.79}
++ 3008n {1.22533+search*0.72467} 3490n {1.22533+search*0.72467} 3500n {2.07467-search*0.72467} 3998n {2.07467-search*0.72467}
++ 4008n {1.29067+search*0.65933} 4490n {1.29067+search*0.65933} 4500n {2.00933-search*0.65933} 4998n {2.00933-search*0.65933}
++ 5008n {1.356+search*0.594} 5490n {1.356+search*0.594} 5500n {1.944-search*0.594} 5998n {1.944-search*0.594}
 + 6008n 1.42133 6490n 1.42133 6500n 1.87867 6998n 1.87867 7008n 1.48667 7490n 1.48667
 + 7500n 1.81333 7998n 1.81333 8008n 1.552 8490n 1.552 8500n 1.748 8998n 1.748
 + 9008n 1.61733 9490n 1.61733 9500n 1.68267 9998n 1.68267 10008n 1.68267 10490n 1.68267
@@ -41,9 +43,10 @@ vphi1d phi1d 0 pulse({vdd} 0 60.5n 0.5n 0.5n 66n 125n)
 vphi2e phi2e 0 pulse(0 {vdd} 64.5n 0.5n 0.5n 56.5n 125n)
 vphi2d phi2d 0 pulse(0 {vdd} 64.5n 0.5n 0.5n 57.5n 125n)
 
-* comparators latch right after phase 2, and the flops take the decision 11.5 ns later
+* comparators latch right after phase 2, and the flops take the decision 11.5 ns later; in the
+* trim search the flops are not clocked, so every cycle applies the preset code
 vlatch latch 0 pulse(0 {vdd} 123.5n 0.5n 0.5n 40n 125n)
-vcapture capture 0 pulse(0 {vdd} 135n 0.5n 0.5n 20n 125n)
+vcapture capture 0 pulse(0 {vdd*(1-search)} 135n 0.5n 0.5n 20n 125n)
 
 * pixel timing: rst in the first phase of cycle 0, INV in cycles 4 to 7, and hold from the
 * start of cycle 7 until integration has ended, before the latch edge. hold also starts closed
@@ -75,9 +78,10 @@ let search_pixels = 6
 let pixels = 18
 echo "# data of benches/conversion.sp" > conversion.dat
 
-* Trim search. Pixels 0 and 1 at code 0 give the DAC step from LG and G from HG; pixels 2 to 5
-* give G at codes 1, 2, 4 and 8, at the input of pixel 1. The code whose G lies nearest 2 is kept for the conversion.
-* menos.calibration makes the same choice from the data and checks the steps of the bank.
+* Trim search, with the decisions held. Pixels 0 and 1 at code 0 give G from the HG residues;
+* pixels 2 to 5 give G at codes 1, 2, 4 and 8, at the input of pixel 1. The code whose G lies
+* nearest 2 is kept for the conversion. menos.calibration makes the same choice from the data
+* and checks the steps of the bank.
 let best = 8
 if search_pixels > 0
   let stop = search_pixels*1u
@@ -128,31 +132,23 @@ if search_pixels > 0
       let code = 2^(pixel - 2)
     end
     echo "search $&pixel $&code $&r_mv $&s_mv $&hg_mv $&lg_mv $&dr_hg $&ds_hg $&dr_lg $&ds_lg $&sat" >> conversion.dat
-    let d_hg = dr_hg + ds_hg
-    let d_lg = dr_lg + ds_lg
     if pixel = 0
       let x_first = x
       let hg_first = hg_v
-      let lg_first = lg_v
-      let d_hg_first = d_hg
-      let d_lg_first = d_lg
     end
     if pixel = 1
-      if d_lg = d_lg_first
-        let usable = 0
-      end
       if x = x_first
         let usable = 0
       end
       if usable
-        let dac_step = ((lg_v - lg_first) - gain_lg*4*(x - x_first)) / (d_lg_first - d_lg)
-        let g_zero = ((hg_v - hg_first) - dac_step*(d_hg_first - d_hg)) / (gain_lg*4*(x - x_first))
-        let vcm_hg = hg_v - g_zero*gain_lg*4*x - dac_step*(4 - d_hg)
+        let g_zero = (hg_v - hg_first) / (gain_lg*4*(x - x_first))
+        let x_second = x
+        let hg_second = hg_v
       end
     end
     if pixel > 1
       if usable
-        let weights[pixel - 2] = (hg_v - vcm_hg - dac_step*(4 - d_hg))/(gain_lg*4*x) - g_zero
+        let weights[pixel - 2] = (hg_v - hg_second + g_zero*gain_lg*4*x_second)/(gain_lg*4*x) - g_zero
       end
     end
     let pixel = pixel + 1

@@ -343,7 +343,10 @@ The sign-off run of commit 8ccf0d8 ran the conversion bench 30 times, the 30 mis
 tt, because its two rows name no corners and so hold their samples at tt alone. At the rate above
 that is 30 x 16 us x 11.1 s/us, 89 CPU minutes, and 133 CPU minutes once the run is 24 us. The
 table below was made from the first measurement and for 33 runs, so it is high by about a third.
-The two calibration pixels added since make the run 18 us, about 100 CPU minutes at that rate.
+The two calibration pixels added since make the run 18 us, and the trim search of 6 us before
+them makes it 24 us, the plan's budget, about 133 CPU minutes at that rate. benches/ci_cost.py
+times the conversion alone (it sets ``let search_pixels = 0``), since the search runs the same
+channel with the same clocks.
 
 What one CI run then costs for the conversion bench, at this rate and at tt only (signoff runs
 it at three corners and 30 samples, 33 runs in all), next to the comparator rows:

@@ -147,7 +147,7 @@ With t0 the start of a cycle, the testbench drives the clocks as follows:
    * - latch (comparator only)
      - from t0 + 123.5 ns
    * - capture
-     - t0 + 135 ns to t0 + 155 ns, that is 10 ns into the next cycle
+     - t0 + 135 ns to t0 + 155 ns, and low throughout the trim search, that is 10 ns into the next cycle
    * - inv
      - 499.5 ns to 999.5 ns of the pixel
    * - rst
@@ -356,7 +356,8 @@ switches, hold capacitor and comparator, the clock inverters they share and the 
 menos.netlist renders it from menos/templates/channel.spice.j2 with the switch and bias sizes of
 cells/channel_sizes.toml, the LG OTA of cells/ota_lg_sizes.toml and the capacitor units of
 specs/channel.toml (``make netlist``). The HG OTA and the comparators are the cells ota and
-comparator. Until the channel sizer exists the switch and bias sizes are set in the sizes file itself.
+comparator. Until the channel sizer exists the switch and bias sizes are set in the sizes file
+itself, and only its [trim] table comes from a sizer (G trim bank below).
 
 The pins are those of the plan, in this order:
 
@@ -438,7 +439,11 @@ The hold switch sets a gain error of the residue. When it opens, the channel cha
 devices goes partly onto the hold capacitor, and that charge follows the residue, because the
 NMOS channel shrinks and the PMOS channel grows as the residue rises. With the 2 um and 4 um
 devices of the other transmission gates the LG residue read 3% large at tt (figures below), so the
-hold switch was cut to 0.5 um and 1 um, which leaves 0.5% to 0.8%.
+hold switch was cut to 0.5 um and 1 um, which left 0.5% to 0.8%. Half-width dummies on the vo side
+(0.3 um NMOS on holdb and 0.5 um PMOS on hold, drain and source both on vo), with the NMOS switch
+widened to 0.6 um so that its dummy meets the kit's smallest width, now take back most of that
+charge. They were added with the trim bank, whose search reads G from HG residues alone, where the
+hold gain error showed in full (Calibration below).
 
 G trim bank
 ~~~~~~~~~~~
@@ -449,8 +454,8 @@ sit on the bottom plate of C_s, and one NMOS switch joins their top plates to th
 The six HG C_s units are drawn smaller by the eight LSBs of the nominal code 8, so G is nominal
 with the MSB alone set. The switch sees a node near vcm, and its gate is static, so it injects no
 charge during a conversion. With its bit low, the units' top plates float and follow the bottom
-plate, and they move no charge to the summing node. The bank adds 4 transistors, so the channel
-holds 154 of its 160.
+plate, and they move no charge to the summing node. The bank adds 4 transistors and the hold
+dummies below 4 more, so the channel holds 158 of its 160.
 
 The kit scales every MIM together at its corners, so G moves only with mismatch and with the
 systematic error of the OTAs' finite gain. menos.sizing.trim (``make trim-sizes``, also run by
@@ -468,7 +473,7 @@ cells/channel_sizes.toml, which menos.netlist reads:
      - the kit's cap_cmim mismatch, 1% over the square root of the area in um2, on the 6 + 6 HG
        and 3 + 6 LG units and the 8 LSB units at the nominal code
    * - systematic G error
-     - 0.016%
+     - -0.016%
      - 1/(A beta) of each modulator at the 70 dB gain goal, beta 900/2450 in HG and 900/2000 in LG
    * - range needed on each side
      - 0.43%
@@ -487,16 +492,25 @@ cells/channel_sizes.toml, which menos.netlist reads:
      - the select's 5.33 mV threshold over the 0.533 V that HG spans on each side
 
 An LSB that covered only the needed range with 15 steps would be 0.51 fF, below the smallest MIM,
-so the kit sets the LSB and four bits reach about four times the needed range. A sample beyond
-the range would leave more than half an LSB after trim, and the calibration refuses it only when
-the G error left exceeds the 1% allowance. That allowance is the G error with which an HG result,
-reconstructed with the nominal G, would just reach the select's threshold at the end of the HG
-range. The calibration fits G anyway, so within the allowance the trim costs nothing in accuracy.
+so the kit sets the LSB and four bits reach about four times the needed range. The 1% allowance is
+the G error with which an HG result, reconstructed with the nominal G, would just reach the
+select's threshold at the end of the HG range. A G beyond the bank's reach is refused once the
+best code leaves more than that. Within the allowance the trim costs nothing in accuracy, because
+the calibration fits G at the code applied.
+
+The channel holds a systematic error that the sizer does not predict. ``signoff sim
+signoff/channel.toml conversion --schematic --corner tt,ss_hot,ff_cold --samples 0`` at commit
+2f56f27 found G = 1.95759, 1.95841 and 1.95709 at code 0, where the drawn capacitors give 1.96217,
+so G is about 0.24% low at all three corners. Its cause was not isolated here; the hold switch's
+residue gain, which differs between HG and LG, is the likely one. The bank's reach above
+nominal, +1.67%, covers it and 4.5 sigma with 1.0% to spare, and every corner chose code 9.
 
 Conversion bench
 ~~~~~~~~~~~~~~~~
 
-benches/conversion.sp converts 18 pixels of 1 us. The first two are the calibration pixels, with
+benches/conversion.sp runs two transients on one Monte Carlo sample. The first is the trim search
+of six pixels (see Calibration below). The deck then sets the trim code it chose with alterparam,
+resets, and converts 18 pixels of 1 us at that code. The first two are the calibration pixels, with
 (v_r - v_s) = -0.30 V and +0.31 V, and the other 16 are a ramp of (v_r - v_s) = -0.98 + 1.96 i/15 V
 in pixel 2 + i, each split evenly about vcm. The ramp spans 92% of the LG full scale and puts v_r
 outside the HG range (|v_r - vcm| > 0.267 V) in its outer pixels. Its step is no multiple of a DAC
@@ -514,7 +528,7 @@ step, so the residues differ from pixel to pixel. The deck drives the clocks of 
    * - latch
      - t0 + 123.5 ns to t0 + 163.5 ns
    * - capture
-     - t0 + 135 ns to t0 + 155 ns
+     - t0 + 135 ns to t0 + 155 ns, and low throughout the trim search
    * - rst
      - 2.5 ns to 59.5 ns of the pixel (and from time zero)
    * - inv
@@ -525,11 +539,14 @@ step, so the residues differ from pixel to pixel. The deck drives the clocks of 
        the hold capacitors have no DC path otherwise and the operating point fails.
 
 vin changes to v_s at 490 ns and to the next v_r at 998 ns, while the input switches are open. The
-XSPICE part (benches/channel_logic.spice) is the logic of the previous section. The deck writes
-conversion.dat in its run folder: the average current of vdd, vcm, vcmo, vrefp and vrefn, and for
-each pixel the sampled v_r and v_s, both residues at 999 ns, the counts, the HG flag and the code of
+trim inputs change 10 ns into a pixel, while rst and phase 1 hold the top plates at vcm, and
+capture stays low in the search. The XSPICE
+part (benches/channel_logic.spice) is the logic of the previous section. The deck writes
+conversion.dat in its run folder: the search pixels with their codes and the code chosen, the
+average current of vdd, vcm, vcmo, vrefp and vrefn over the conversion, and for each converted
+pixel the sampled v_r and v_s, both residues at 999 ns, the counts, the HG flag and the code of
 every cycle. benches/conversion.py then checks the counts against the codes (a disagreement voids
-the run), fits G, Delta V_ref and both V_cm from the calibration pixels (see Calibration below),
+the run), checks the trim search, fits G, Delta V_ref and both V_cm from the calibration pixels,
 reconstructs (v_r - v_s) of each modulator in every ramp pixel with equation (3), once with the
 nominal values and once with the fitted ones, selects as described under The modulator, and
 prints:
@@ -547,8 +564,16 @@ prints:
    * - error_pct_fs, cal_ok
      - the same with the fitted values and 1, or 100 and 0 when the calibration fails, with the
        reason on a line of its own
-   * - gain_ratio, worst_pixel, lg_pixels
-     - the fitted G, where the largest calibrated error is, and how many ramp pixels kept LG
+   * - trim_code
+     - the code the deck converted at
+   * - gain_ratio_code0, trim_step_min_lsb, trim_step_max_lsb
+     - G at code 0 and the smallest and largest code step of the search, in LSB
+   * - gain_ratio_search
+     - G at the code applied, by the search's measure
+   * - gain_ratio, gain_error_pct
+     - the fitted G at the code applied, and its error from 2 in %
+   * - worst_pixel, lg_pixels
+     - where the largest calibrated error is, and how many ramp pixels kept LG
 
 Before the calibration pixels were added, the bench held the ramp alone.
 ``signoff sim signoff/channel.toml conversion --schematic --corner tt --samples 0`` at commit
@@ -598,45 +623,44 @@ reverse) to within 0.05% of full scale on the cycle model, shows that one shared
 more than 0.5%, compares the fitted G with the capacitor units of cells/channel.spice (a factor of
 2 or a swapped HG and LG is refused), and refuses singular, out-of-bound and garbled points.
 
-The G trim bank is not built yet, so the calibration neither chooses a trim code nor checks the
-steps of the bank, and it does not yet check the G error left after trimming (design review T5).
-The fitted G carries the capacitor mismatch instead.
+Before this fit, the trim search chooses the code. The bench does not clock the decision flops
+in the search, so every cycle applies the preset code, each HG count is 8, and no count can
+change between codes. The residue is then V_cm,HG + G g_LG M (v_r - v_s) plus a constant DAC
+term, and G follows from residue differences alone. The search converts +0.45 V and +0.60 V at
+code 0, which gives G at code 0 from the difference of the two HG residues, then +0.60 V with
+each bit alone (codes 1, 2, 4 and 8). A bit's weight is the G of its pixel less the G of code 0,
+6 mV of residue for one LSB, and G at any code is the sum of the weights of its bits. At these
+inputs the DAC takes about what the input gives each cycle, so the HG residue stays within 0.4 V
+of V_cm and the OTA stays linear. LG clips in the search, and its residues are not used.
 
-``signoff sim signoff/channel.toml conversion --schematic --corner tt,ss_hot,ff_cold --samples 0``,
-run on the tree that became commit 420042c, printed:
+A first version weighed the bits with the decisions running, at +0.415 V where the cycle model
+keeps every state 60 mV from the threshold. In one of the first eight Monte Carlo samples the
+integrated offsets (V_cm,HG of -96 mV) moved a state onto the threshold, the HG count of code 0
+differed from that of the other codes, and the correction with the DAC step fitted from LG,
+about 1% away from the step of HG itself, put the first step at -0.77 LSB. Holding the decisions
+removes the count change, so no DAC step enters the search.
 
-.. list-table::
-   :header-rows: 1
+The deck does the search's arithmetic in its control block and applies the code whose G lies
+nearest 2. benches/conversion.py makes the choice again with menos.calibration from the search
+pixels and refuses a different code (within a hundredth of an LSB). It also refuses a search
+whose HG count changed, a bank with a code step, from code c to c + 1, more than 25% from one LSB
+(0.00478 in G, from the [trim] table), and after the fit at the code applied a G more than 1%
+from 2 (G trim bank above). The MSB doubled gives a step of 9 LSB from code 7 to 8 and the MSB
+removed one of -7, so both fail, which a check of the code chosen alone would not catch (design
+review R8). Each refusal prints error_pct_fs = 100 and cal_ok = 0 with its reason. The search
+takes 6 us, so a run is 24 us, the plan's budget.
 
-   * - corner
-     - idd_ua
-     - error_nominal_pct_fs
-     - gain_ratio
-     - error_pct_fs
-     - cal_ok
-   * - tt
-     - 240.02
-     - 0.2847
-     - 1.99991
-     - 0.0417
-     - 1
-   * - ss_hot
-     - 234.69
-     - 0.2135
-     - 1.99708
-     - 0.0466
-     - 1
-   * - ff_cold
-     - 247.04
-     - 0.4030
-     - 2.00004
-     - 0.0509
-     - 1
-
-The largest calibrated error lies in ramp pixel 13 or 14 (worst_pixel 15 or 16 counts the
-calibration pixels), with LG kept in the 8 outer pixels at every corner. The residue gain error of
-the hold switch (0.5% to 0.8%, see above) is not one of the four fitted terms; how much of what is
-left it accounts for was not measured.
+tests/test_trim.py holds the sizer to a hand calculation (LSB, sigma of G, systematic error,
+allowance) and the committed [trim] table to the sizer, weighs the bank of cells/channel.spice
+from its capacitors against that table, and runs the search and the checks on the cycle model: a
+sample at 4.5 sigma either way is trimmed to within half an LSB, a G just inside the reach of
+code 0 or code 15 is accepted and one 0.02% past it is refused, the MSB doubled and removed and
+an LSB 24%, 26% and 30% off either way are judged, and offsets of (+2, -2) mV and (-2, +2) mV are
+trimmed and calibrated to within 0.05% of full scale. A search whose count changed, whose two
+points coincide or whose bit pixel lies at another input is refused, and G at code 0 is held to a
+hand calculation. Through the post script, a step 30% off, a G past the range and a code other
+than the one chosen print error_pct_fs = 100 with cal_ok = 0, and data without the search or the
+trim line, or with a garbled search line, void the run.
 
 The INV fault
 ~~~~~~~~~~~~~

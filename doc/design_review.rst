@@ -95,8 +95,9 @@ written.
      - medium
      - The trim range covers three sigma of mismatch plus the predicted systematic error, and every
        code step must be one LSB within 25%.
-     - not yet written (calibration tests with the MSB doubled and removed, g_trim_out_of_range
-       fault)
+     - tests/test_trim.py (MSB doubled and removed, an LSB 24%, 26% and 30% off), the
+       g_trim_out_of_range fault (``make trim-check`` in ``signoff run``); the range is now that
+       of T5
    * - S1
      - HG clips in the reset half and stays clipped, so the residue and counts look normal. With
        C_s/C_f = 1, C_dac/C_f = 0.5, Delta V_ref = 0.8 V, v_r = +0.8 V and v_s = +0.1 V the HG
@@ -164,7 +165,7 @@ written.
        The conversion run is 24 us. The rate of the extracted channel is measured as soon as it
        exists, as a ratio to the schematic integrator deck.
      - menos.netlist counts one transistor per finger in the channel and refuses more than 160
-       (tests/test_netlist_channel.py); the schematic channel holds 150. The schematic channel's
+       (tests/test_netlist_channel.py); the schematic channel holds 158. The schematic channel's
        rate and its ratio to the integrator deck are in the CI budget page. The layout generator's
        count and the extracted channel's rate wait for the channel layout.
    * - T3
@@ -206,8 +207,10 @@ written.
        the three sigma of R8. Calibration fails when the G error left after trimming exceeds what
        the reconstruction budget allows, or when a step is more than 25% off one LSB. The
        g_trim_out_of_range fault resizes a capacitor past the wider range.
-     - not yet written (calibration tests at 4.5 sigma and just past the range, and the
-       g_trim_out_of_range fault), since the trim bank and the calibration are not built
+     - tests/test_trim.py (a sample at 4.5 sigma each way trimmed, G just inside and just past
+       the reach of the end codes); the kit's smallest MIM sets the LSB, so the bank reaches
+       -1.91% to +1.67% against the 0.43% needed (Design, section G trim bank); the
+       g_trim_out_of_range fault in ``signoff run``
 
 The S4 figures come from ``signoff sim signoff/channel.toml ota_ac --schematic --corner ss_hot
 --samples 0 --at cload=0.06p,0.26p,1.06p`` at commit 82d6b5e, on the schematic OTA.

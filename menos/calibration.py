@@ -161,41 +161,53 @@ class Trim:
 
 @dataclass
 class Search:
-    fit: Fit            # at code 0
+    gain_zero: float    # G at code 0
     weights: list       # G added by each bit, LSB first
 
     def gain_ratio(self, code):
-        return self.fit.gain_ratio + sum(weight for bit, weight in enumerate(self.weights) if code >> bit & 1)
+        return self.gain_zero + sum(weight for bit, weight in enumerate(self.weights) if code >> bit & 1)
 
     def steps(self):
         """G moved by each code step, from code c to c + 1."""
         return [self.gain_ratio(code + 1) - self.gain_ratio(code) for code in range(2 ** len(self.weights) - 1)]
 
 
-def gain_at(point, result, gain_lg, cycles=CYCLES):
-    """G of the HG modulator in one pixel, with the DAC step and V_cm,HG of a fit."""
-    point = _checked_one(point, cycles)
-    if abs(point.difference) < 0.05:
-        raise CalibrationError(f"a search pixel of {point.difference:+.4f} V is too small to measure G")
-    count = point.count["hg"]
-    return (point.residue["hg"] - result.vcm["hg"] - result.dac_step * (cycles - count)) / (
-        gain_lg * cycles * point.difference)
+def search(points, codes, trim, gain_lg, gain_ratio_nominal, cycles=CYCLES):
+    """G at code 0 from the first two search pixels, and the weight of each bit from the rest.
 
-
-def _checked_one(point, cycles):
-    return _checked([point, point], cycles)[0]
-
-
-def search(points, codes, trim, gain_lg, dac_step_nominal, gain_ratio_nominal, cycles=CYCLES):
-    """Fit at code 0 from the first two search pixels, and the weight of each bit from the rest."""
+    The decision flops are not clocked in the search, so every cycle applies the preset code and
+    the HG count is the same in every pixel. Each HG residue is then V_cm,HG + G g_LG M (v_r - v_s)
+    plus a constant DAC term, so G follows from residue differences alone.
+    """
     expected = trim.search_codes()
     if list(codes) != expected:
         raise CalibrationError(f"the search pixels hold the codes {list(codes)}, not {expected}")
     if len(points) != len(expected):
         raise CalibrationError(f"the search needs {len(expected)} pixels, got {len(points)}")
-    result = fit(points[:2], gain_lg, dac_step_nominal, gain_ratio_nominal, cycles)
-    weights = [gain_at(point, result, gain_lg, cycles) - result.gain_ratio for point in points[2:]]
-    return Search(result, weights)
+    if _number("gain_lg", gain_lg) <= 0:
+        raise CalibrationError(f"gain_lg must be positive, got {gain_lg!r}")
+    checked = [_checked([point, point], cycles)[0] for point in points]
+    counts = sorted({point.count["hg"] for point in checked})
+    if len(counts) != 1:
+        raise CalibrationError(f"the HG count changed during the trim search ({', '.join(map(str, counts))}), "
+                               "so its decisions were not held")
+    first, second = checked[:2]
+    span = second.difference - first.difference
+    if abs(span) < 0.05:
+        raise CalibrationError("the search points are singular: their inputs must differ by 50 mV or more")
+    gain_zero = (second.residue["hg"] - first.residue["hg"]) / (gain_lg * cycles * span)
+    low, high = (bound * gain_ratio_nominal for bound in GAIN_RATIO_BOUNDS)
+    if not low <= gain_zero <= high:
+        raise CalibrationError(f"the search puts G at code 0 at {gain_zero:.4f}, outside {low:g} to {high:g}")
+    weights = []
+    for point in checked[2:]:
+        if abs(point.difference - second.difference) > 1e-3:
+            raise CalibrationError(f"a search pixel of {point.difference:+.4f} V is not at the second "
+                                   f"point's {second.difference:+.4f} V")
+        gain = (point.residue["hg"] - second.residue["hg"]
+                + gain_zero * gain_lg * cycles * second.difference) / (gain_lg * cycles * point.difference)
+        weights.append(gain - gain_zero)
+    return Search(gain_zero, weights)
 
 
 def check_steps(found, trim):

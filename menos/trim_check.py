@@ -51,7 +51,7 @@ def main(argv=None):
         print(f"trim check: could not run: {err}")
         return 1
     steps = [step / trim.lsb for step in found.steps()]
-    print(f"trim check: G {found.fit.gain_ratio:.5f} at code 0, bit weights "
+    print(f"trim check: G {found.gain_zero:.5f} at code 0, bit weights "
           + ", ".join(f"{weight / trim.lsb:.3f}" for weight in found.weights)
           + f" LSB, steps {min(steps):.3f} to {max(steps):.3f} LSB, code {code} chosen")
     return 0

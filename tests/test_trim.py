@@ -45,9 +45,9 @@ def test_bank_against_a_hand_calculation():
     unit = 0.01 / 9.945
     sigma = 100 * unit * math.sqrt(1 / 6 + 1 / 6 + 1 / 3 + 1 / 6)
     assert bank.sigma_pct == pytest.approx(sigma, rel=0.02)
-    # 1/(A beta): beta is 900/2450 in HG and 900/2000 in LG, A is 70 dB
-    assert bank.systematic_pct == pytest.approx(100 * (2450 - 2000) / 900 / 10 ** 3.5, rel=1e-3)
-    assert bank.needed_pct == pytest.approx(4.5 * bank.sigma_pct + bank.systematic_pct)
+    # 1/(A beta): beta is 900/2450 in HG and 900/2000 in LG, A is 70 dB, and HG falls shorter
+    assert bank.systematic_pct == pytest.approx(-100 * (2450 - 2000) / 900 / 10 ** 3.5, rel=1e-3)
+    assert bank.needed_pct == pytest.approx(4.5 * bank.sigma_pct - bank.systematic_pct)
     # the select's 5.33 mV over the 0.533 V that HG spans on each side
     assert bank.budget_pct == pytest.approx(1.0, rel=1e-3)
     assert bank.lsb_gain_ratio == pytest.approx(bank.lsb_ff / 450, rel=2e-3)
@@ -154,7 +154,7 @@ def test_netlist_bank_gives_the_sized_g():
 def test_trim_switches_fit_the_device_budget():
     text = (ROOT / "cells" / "channel.spice").read_text()
     count = netlist.transistor_count("channel", text, ROOT / "cells/ota.spice", ROOT / "cells/comparator.spice")
-    assert count == 154 <= netlist.DEVICE_BUDGET
+    assert count == 158 <= netlist.DEVICE_BUDGET
 
 
 def test_netlist_refuses_a_sizes_file_without_its_bank(tmp_path):
@@ -174,14 +174,14 @@ def searched(gain_error=0.0, weights=trim_model.WEIGHTS, **options):
     values = nominal()
     return calibration.search(trim_model.search_points(gain_error, weights, **options),
                               trim_model.trim().search_codes(), trim_model.trim(), values.gain["lg"],
-                              2 * values.dac * values.delta_vref, values.gain_ratio)
+                              values.gain_ratio)
 
 
 def test_search_weighs_each_bit():
     found = searched()
     lsb = trim_model.trim().lsb
     assert [w / lsb for w in found.weights] == pytest.approx([1, 2, 4, 8], rel=1e-6)
-    assert found.fit.gain_ratio == pytest.approx(2 * (1 - 8 * trim_model.LSB_UNITS / 6), rel=1e-6)
+    assert found.gain_zero == pytest.approx(2 * (1 - 8 * trim_model.LSB_UNITS / 6), rel=1e-6)
     assert calibration.choose(found, 2.0) == 8
     calibration.check_steps(found, trim_model.trim())
 
@@ -201,13 +201,14 @@ def test_a_sample_at_4_5_sigma_is_trimmed(sign):
 
 def test_the_code_nearest_nominal_in_both_orders():
     lsb = trim_model.trim().lsb
-    below = calibration.Search(calibration.Fit(2 - 8.4 * lsb, 0.533, {"hg": 0, "lg": 0}), [lsb, 2 * lsb, 4 * lsb, 8 * lsb])
-    above = calibration.Search(calibration.Fit(2 - 7.6 * lsb, 0.533, {"hg": 0, "lg": 0}), [lsb, 2 * lsb, 4 * lsb, 8 * lsb])
+    weights = [lsb, 2 * lsb, 4 * lsb, 8 * lsb]
+    below = calibration.Search(2 - 8.4 * lsb, weights)
+    above = calibration.Search(2 - 7.6 * lsb, weights)
     assert calibration.choose(below, 2.0) == 8
     assert calibration.choose(above, 2.0) == 8
-    tie = calibration.Search(calibration.Fit(2 - 7.5 * lsb, 0.533, {"hg": 0, "lg": 0}), [lsb, 2 * lsb, 4 * lsb, 8 * lsb])
+    tie = calibration.Search(2 - 7.5 * lsb, weights)
     assert calibration.choose(tie, 2.0) == 7
-    far = calibration.Search(calibration.Fit(2 - 2.2 * lsb, 0.533, {"hg": 0, "lg": 0}), [lsb, 2 * lsb, 4 * lsb, 8 * lsb])
+    far = calibration.Search(2 - 2.2 * lsb, weights)
     assert calibration.choose(far, 2.0) == 2
 
 
@@ -260,7 +261,7 @@ def test_steps_just_inside_the_tolerance_pass():
 
 def test_a_search_with_the_wrong_codes_or_too_few_pixels_fails():
     values = nominal()
-    args = (trim_model.trim(), values.gain["lg"], 2 * values.dac * values.delta_vref, 2.0)
+    args = (trim_model.trim(), values.gain["lg"], 2.0)
     points = trim_model.search_points()
     with pytest.raises(calibration.CalibrationError, match="hold the codes"):
         calibration.search(points, [0, 0, 1, 2, 4, 4], *args)
@@ -268,13 +269,36 @@ def test_a_search_with_the_wrong_codes_or_too_few_pixels_fails():
         calibration.search(points[:5], trim_model.trim().search_codes(), *args)
 
 
-def test_symmetric_search_points_are_singular():
-    values = nominal()
+def test_equal_search_points_are_singular():
     points = trim_model.search_points()
-    points[1] = points[0]
+    points[0] = points[1]
     with pytest.raises(calibration.CalibrationError, match="singular"):
-        calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), values.gain["lg"],
-                           2 * values.dac * values.delta_vref, 2.0)
+        calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, 2.0)
+
+
+def test_a_count_that_changes_in_the_search_is_refused():
+    """Decisions that were not held: a count change would need the DAC step of HG itself."""
+    points = trim_model.search_points()
+    points[3].count["hg"] -= 1
+    with pytest.raises(calibration.CalibrationError, match="count changed during the trim search"):
+        calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, 2.0)
+
+
+def test_a_bit_pixel_at_another_input_is_refused():
+    points = trim_model.search_points()
+    points[4].difference += 0.01
+    with pytest.raises(calibration.CalibrationError, match="not at the second point"):
+        calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, 2.0)
+
+
+def test_g_at_code_0_by_hand():
+    """Two held pixels 0.15 V apart whose HG residues differ by 0.6 V: G = 0.6 / (0.5 x 4 x 0.15)."""
+    points = trim_model.search_points()
+    for point, residue in zip(points, (-0.3, 0.3, 0.3, 0.3, 0.3, 0.3)):
+        point.residue["hg"] = residue
+    found = calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, 2.0)
+    assert found.gain_zero == pytest.approx(2.0)
+    assert found.weights == pytest.approx([0, 0, 0, 0], abs=1e-12)
 
 
 def test_the_bench_must_apply_the_chosen_code():
@@ -364,6 +388,9 @@ def test_post_script_trims_and_calibrates(tmp_path):
     # a code step also moves the integrated OTA offset a little, so the steps are 1% off here
     assert float(figures["trim_step_min_lsb"]) == pytest.approx(1, abs=0.02)
     assert abs(float(figures["gain_error_pct"])) < 0.12
+    # the OTA offsets move V_cm,HG a little with the code and the input, so the two measures
+    # of G differ by a tenth of an LSB here
+    assert float(figures["gain_ratio_search"]) == pytest.approx(float(figures["gain_ratio"]), abs=5e-4)
 
 
 def test_a_step_30_percent_off_prints_100(tmp_path):
@@ -415,7 +442,7 @@ def test_a_garbled_search_line_fails(tmp_path):
 
 def test_search_alone_is_read():
     data = conversion.read(ROOT / "tests/cases/conversion/search_only.dat", search=6, converted=False)
-    assert [code for code, _ in data.search] == [0, 0, 1, 2, 4, 8] and data.trim_code == 9
+    assert [code for code, _ in data.search] == [0, 0, 1, 2, 4, 8] and data.trim_code == 8
     with pytest.raises(conversion.ConversionError, match="has no supply line"):
         conversion.read(ROOT / "tests/cases/conversion/search_only.dat", search=6)
 
@@ -442,3 +469,14 @@ def test_trim_check_deck_is_the_search_alone():
     assert text.endswith(".endc\n.end\n")
     with pytest.raises(ValueError, match="conversion at the chosen code"):
         trim_check.deck(text)
+
+
+def test_search_of_a_bench_run_by_hand():
+    """The search lines of tests/cases: G at code 0 from the first two HG residues, 0.15 V apart,
+    and the LSB weight from the residues of codes 0 and 1 at 0.60 V."""
+    data = conversion.read(ROOT / "tests/cases/conversion/search_only.dat", search=6, converted=False)
+    found, code = conversion.trim_search(data, nominal(), trim_model.trim(lsb_gain_ratio=0.004779))
+    assert found.gain_zero == pytest.approx((0.21247 + 0.376036) / (0.5 * 4 * 0.15), rel=1e-5)
+    assert found.weights[0] == pytest.approx((0.217764 - 0.21247) / (0.5 * 4 * 0.6), rel=1e-4)
+    assert found.weights[3] == pytest.approx((0.25767 - 0.21247) / (0.5 * 4 * 0.6), rel=1e-4)
+    assert code == 8

@@ -35,7 +35,7 @@ def search_lines(gain_error=0.0, weights=WEIGHTS, points=None, **options):
     points = conversion.SEARCH if points is None else points
     lines = []
     for index, ((v_r, v_s), code) in enumerate(zip(points, trim().search_codes())):
-        hg, lg = channel(code, gain_error, weights, **options).convert(v_r, v_s)
+        hg, lg = channel(code, gain_error, weights, **options).convert(v_r, v_s, held=True)
         lines.append(pixel_line("search", index, v_r, v_s, hg, lg, code))
     return lines
 
@@ -43,7 +43,7 @@ def search_lines(gain_error=0.0, weights=WEIGHTS, points=None, **options):
 def search_points(gain_error=0.0, weights=WEIGHTS, **options):
     points = []
     for (v_r, v_s), code in zip(conversion.SEARCH, trim().search_codes()):
-        hg, lg = channel(code, gain_error, weights, **options).convert(v_r, v_s)
+        hg, lg = channel(code, gain_error, weights, **options).convert(v_r, v_s, held=True)
         points.append(calibration.Point(v_r - v_s, {"hg": hg.residue, "lg": lg.residue},
                                         {"hg": hg.d_f, "lg": lg.d_f}))
     return points

@@ -55,12 +55,13 @@ class Modulator:
         denominator = 1.0 + load / self.ota_gain
         return (1.0 + 1.0 / self.ota_gain) / denominator, 1.0 / denominator
 
-    def convert(self, mode, first, second=None, cycles=4, carry=None):
+    def convert(self, mode, first, second=None, cycles=4, carry=None, held=False):
         """One pixel. In CMS mode first is v_r and second v_s, each integrated for cycles; in the
         other modes first is v_i, integrated for cycles.
 
         carry, when given, is the previous pixel's last decision driving cycle 0 in place of the
-        preset, as it would without rst on the flops (design review R1).
+        preset, as it would without rst on the flops (design review R1). held keeps the first code
+        in every cycle, as when the decision flops are not clocked (the trim search).
         """
         if mode not in MODES:
             raise ModelError(f"unknown mode {mode!r}; choose from {', '.join(MODES)}")
@@ -89,7 +90,8 @@ class Modulator:
             state = min(max(state, -self.swing), self.swing)
             decision = 1 if state > self.comparator_offset else 0
             trace.append(Cycle(inv, code, state, decision))
-            code = decision
+            if not held:
+                code = decision
         return Conversion(mode, cycles, trace, self.vcm + state, self.preset)
 
 
@@ -150,5 +152,6 @@ class Channel:
         return cls(Modulator(sample_hg / feedback, dac / feedback, delta_vref, vcm, **common, **hg_options),
                    Modulator(sample_lg / feedback, dac / feedback, delta_vref, vcm, **common, **lg_options))
 
-    def convert(self, v_r, v_s, cycles=4):
-        return self.hg.convert("cms", v_r, v_s, cycles), self.lg.convert("cms", v_r, v_s, cycles)
+    def convert(self, v_r, v_s, cycles=4, held=False):
+        return (self.hg.convert("cms", v_r, v_s, cycles, held=held),
+                self.lg.convert("cms", v_r, v_s, cycles, held=held))

@@ -81,7 +81,7 @@ class Bank:
     lsb_gain_ratio: float       # G moved by one LSB
     nominal_gain_ratio: float   # G at the nominal code, from the drawn sides
     sigma_pct: float            # of G, from the mismatch of every unit
-    systematic_pct: float       # of G, from the OTAs' finite gain
+    systematic_pct: float       # of G, from the OTAs' finite gain (signed)
     needed_pct: float           # range needed on each side
     range_pct: tuple            # reached below and above nominal
     budget_pct: float           # G error the reconstruction allows after trim
@@ -92,19 +92,16 @@ def size(spec: Spec, kit: Kit):
     caps = spec.capacitors
     trim = spec.trim
     unit = caps["unit_ff"]
-    feedback = caps["feedback_units"] * unit
     units_hg = int(caps["sample_units_hg"])
-    sample_hg = units_hg * unit
-    sample_lg = caps["sample_units_lg"] * unit
-    gain_ratio = sample_hg / sample_lg
+    gain_ratio = caps["sample_units_hg"] / caps["sample_units_lg"]
 
     lsb_side = smallest_side(kit)
     lsb = capacitance_ff(lsb_side)
     unit_side = cmim_side(unit)
 
-    # Each modulator's charge gain falls short by 1/(A beta); G keeps the difference.
+    # Each modulator's charge gain falls short by 1/(A beta), and HG has the smaller beta.
     systematic = 0.0
-    for mod, sign in (("hg", 1), ("lg", -1)):
+    for mod, sign in (("hg", -1), ("lg", 1)):
         beta, _ = spec.beta_and_load(0.0, mod)
         systematic += sign / (10 ** (spec.ota(mod)["dc_gain_goal_db"] / 20) * beta)
 

@@ -25,8 +25,9 @@ make test     # installs the Python dependencies and runs pytest
 
 `make sizes` sweeps the gm/ID tables of every corner into build/gmid (once), sizes the HG and LG
 OTAs and the comparator from specs/channel.toml and rewrites cells/ota_sizes.toml,
-cells/ota_lg_sizes.toml and cells/comparator_sizes.toml. Each cell's netlist template and layout
-generator read its one sizes file. The channel netlist renders the LG OTA from its sizes file as
+cells/ota_lg_sizes.toml and cells/comparator_sizes.toml. It also sizes the G trim bank from the
+specification and the kit and rewrites the [trim] table of cells/channel_sizes.toml, which `make
+trim-sizes` does alone. Each cell's netlist template and layout generator read its one sizes file. The channel netlist renders the LG OTA from its sizes file as
 the subcircuit ota_lg, since it has no cell of its own. `make sizing-check`
 compares the sizers' predictions with simulations of the sized schematics, including a 30-sample
 Monte Carlo of the comparator's offset, and rewrites doc/sizing_check.inc.
@@ -35,7 +36,8 @@ Monte Carlo of the comparator's offset, and rewrites doc/sizing_check.inc.
 cycle model, and `make vectors` rewrites those vectors (tests/cases/logic_vectors.txt). `make test`
 runs the check as well, through tests/test_rtl.py. `make logic-check` converts six pixels through
 the schematic channel at tt with the XSPICE logic and holds its codes, counts and results to the
-cycle model (about a minute).
+cycle model (about a minute). `make trim-check` runs the trim search of the conversion bench on the
+schematic channel at tt and checks every step of the G trim bank (under a minute).
 
 ## Tools
 
