@@ -498,12 +498,10 @@ select's threshold at the end of the HG range. A G beyond the bank's reach is re
 best code leaves more than that. Within the allowance the trim costs nothing in accuracy, because
 the calibration fits G at the code applied.
 
-The channel holds a systematic error that the sizer does not predict. ``signoff sim
-signoff/channel.toml conversion --schematic --corner tt,ss_hot,ff_cold --samples 0`` at commit
-2f56f27 found G = 1.95759, 1.95841 and 1.95709 at code 0, where the drawn capacitors give 1.96217,
-so G is about 0.24% low at all three corners. Its cause was not isolated here; the hold switch's
-residue gain, which differs between HG and LG, is the likely one. The bank's reach above
-nominal, +1.67%, covers it and 4.5 sigma with 1.0% to spare, and every corner chose code 9.
+On the schematic at commit bafcb21 the calibration's fit at code 8 gives G = 2.00036 at tt and
+2.00081 at ff_cold, against 2.00040 from the drawn capacitors, so no systematic error beyond the
+sizer's shows there. At ss_hot the search reads G 0.9% low, which the range covers with room to
+spare (Calibration below).
 
 Conversion bench
 ~~~~~~~~~~~~~~~~
@@ -633,12 +631,82 @@ each bit alone (codes 1, 2, 4 and 8). A bit's weight is the G of its pixel less 
 inputs the DAC takes about what the input gives each cycle, so the HG residue stays within 0.4 V
 of V_cm and the OTA stays linear. LG clips in the search, and its residues are not used.
 
-A first version weighed the bits with the decisions running, at +0.415 V where the cycle model
-keeps every state 60 mV from the threshold. In one of the first eight Monte Carlo samples the
-integrated offsets (V_cm,HG of -96 mV) moved a state onto the threshold, the HG count of code 0
-differed from that of the other codes, and the correction with the DAC step fitted from LG,
-about 1% away from the step of HG itself, put the first step at -0.77 LSB. Holding the decisions
-removes the count change, so no DAC step enters the search.
+A first version weighed the bits with the decisions running, at +0.415 V, where the cycle model
+keeps every state 60 mV from the threshold. ``signoff sim signoff/channel.toml conversion
+--schematic --corner tt --samples 30`` at commit 2f56f27 (stopped after 16 samples) showed why that
+cannot hold. In sample 1 the integrated offsets (V_cm,HG of -96 mV, refitted from its data file
+with menos.calibration) moved a state onto the threshold, so the HG count of code 0 was 6 and
+that of the other codes 7. The count change had to be taken out with the DAC step fitted from LG,
+531.5 mV, while a first step of one LSB would need 538.5 mV, so the first step read -0.77 LSB and
+the calibration failed. Samples 2 to 8, whose post logs were read, calibrated with
+error_pct_fs of 0.036% to 0.045%.
+Holding the decisions removes the count change, so no DAC step enters the search.
+
+The search reads G from HG residues alone, so it sees the gain of the hold switch in full, where
+the calibration's fit, which takes the DAC step from LG, sees mostly the ratio of the two hold
+gains. Before the hold switches had dummies, this made the search choose a code away from the
+drawn nominal at tt. With the dummies the two measures agree at tt and ff_cold.
+
+``signoff sim signoff/channel.toml conversion --schematic --corner tt,ss_hot,ff_cold --samples 0``
+at commit bafcb21 printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - idd_ua
+     - 240.04
+     - 234.66
+     - 247.05
+   * - gain_ratio_code0 (search)
+     - 1.96169
+     - 1.94518
+     - 1.96099
+   * - trim_step_min_lsb, trim_step_max_lsb
+     - 0.923, 1.151
+     - 0.874, 1.197
+     - 0.968, 1.088
+   * - trim_code
+     - 8
+     - 12
+     - 8
+   * - gain_ratio_search
+     - 1.99935
+     - 1.99982
+     - 1.99928
+   * - gain_ratio (calibration)
+     - 2.00036
+     - 2.01596
+     - 2.00081
+   * - gain_error_pct
+     - 0.018
+     - 0.798
+     - 0.041
+   * - error_nominal_pct_fs
+     - 0.2475
+     - 0.2690
+     - 0.3487
+   * - error_pct_fs
+     - 0.0082
+     - 0.0621
+     - 0.0118
+   * - cal_ok
+     - 1
+     - 1
+     - 1
+
+The drawn capacitors give G = 1.96217 at code 0 and 2.00040 at code 8, and the search agrees
+within 0.06% at tt and ff_cold. At ss_hot it reads G 0.9% low at code 0, so it chooses code 12,
+and the calibration then finds G 0.8% above 2. That is inside the 1% allowance, but with little
+margin, and the cause of the low reading at ss_hot was not found. A straight-line fit of the bit
+weights in the search lines of the same run files gives the weights a scale of 0.994, 0.970 and
+1.006 at tt, ss_hot and ff_cold, and a loss of 0.41, 0.55 and 0.22 mV of residue for each bit
+turned on, whatever its size. So the LSB step reads 0.87 to 0.97 LSB, and the step from code 7
+to 8 1.09 to 1.20. The cause of that loss was not found either. signoff holds the reconstruction
+row's samples at tt only, where the margins are wide.
 
 The deck does the search's arithmetic in its control block and applies the code whose G lies
 nearest 2. benches/conversion.py makes the choice again with menos.calibration from the search

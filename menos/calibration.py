@@ -52,16 +52,16 @@ def _count(name, value, cycles):
 def _checked(points, cycles):
     if len(points) != 2:
         raise CalibrationError(f"the calibration needs exactly two points, got {len(points)}")
-    checked = []
-    for index, point in enumerate(points):
-        where = f"calibration point {index}"
-        for table in (point.residue, point.count):
-            if not isinstance(table, dict) or set(table) != set(MODULATORS):
-                raise CalibrationError(f"{where} must give hg and lg")
-        checked.append(Point(_number(f"{where}: (v_r - v_s)", point.difference),
-                             {m: _number(f"{where}: {m} residue", point.residue[m]) for m in MODULATORS},
-                             {m: _count(f"{where}: {m} count", point.count[m], cycles) for m in MODULATORS}))
-    return checked
+    return [_checked_point(point, f"calibration point {index}", cycles) for index, point in enumerate(points)]
+
+
+def _checked_point(point, where, cycles):
+    for table in (point.residue, point.count):
+        if not isinstance(table, dict) or set(table) != set(MODULATORS):
+            raise CalibrationError(f"{where} must give hg and lg")
+    return Point(_number(f"{where}: (v_r - v_s)", point.difference),
+                 {m: _number(f"{where}: {m} residue", point.residue[m]) for m in MODULATORS},
+                 {m: _count(f"{where}: {m} count", point.count[m], cycles) for m in MODULATORS})
 
 
 def fit(points, gain_lg, dac_step_nominal, gain_ratio_nominal, cycles=CYCLES):
@@ -186,7 +186,7 @@ def search(points, codes, trim, gain_lg, gain_ratio_nominal, cycles=CYCLES):
         raise CalibrationError(f"the search needs {len(expected)} pixels, got {len(points)}")
     if _number("gain_lg", gain_lg) <= 0:
         raise CalibrationError(f"gain_lg must be positive, got {gain_lg!r}")
-    checked = [_checked([point, point], cycles)[0] for point in points]
+    checked = [_checked_point(point, f"search pixel {index}", cycles) for index, point in enumerate(points)]
     counts = sorted({point.count["hg"] for point in checked})
     if len(counts) != 1:
         raise CalibrationError(f"the HG count changed during the trim search ({', '.join(map(str, counts))}), "

@@ -298,16 +298,9 @@ def test_deck_for_a_few_points():
         logic_check.deck(logic_check.POINTS, 1.65, text + "let pixels = 6\n")
 
 
-def post(folder):
-    result = subprocess.run([sys.executable, str(ROOT / "benches/conversion.py"), str(folder)],
-                            capture_output=True, text=True, cwd=ROOT)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    return result, figures
-
-
 def test_post_script_prints_every_figure(tmp_path):
     write(tmp_path / "conversion.dat", model_pixels(conversion.PIXELS, hg_swing=0.8, lg_swing=0.8))
-    result, figures = post(tmp_path)
+    result, figures = trim_model.post(tmp_path)
     assert result.returncode == 0, result.stderr
     assert float(figures["error_pct_fs"]) < 1e-3
     assert float(figures["cal_ok"]) == 1
@@ -321,7 +314,7 @@ def test_post_script_calibrates_offsets_out(tmp_path):
     pixels = model_pixels(conversion.PIXELS, hg_swing=0.8, lg_swing=0.8, hg_ota_offset=0.002,
                           lg_ota_offset=-0.002)
     write(tmp_path / "conversion.dat", pixels)
-    result, figures = post(tmp_path)
+    result, figures = trim_model.post(tmp_path)
     assert result.returncode == 0, result.stderr
     assert float(figures["error_nominal_pct_fs"]) > 0.25
     assert float(figures["error_pct_fs"]) < 0.05
@@ -332,7 +325,7 @@ def test_a_failed_calibration_prints_100_with_its_reason(tmp_path):
     # both calibration pixels at the same input: no count changes between them
     points = [conversion.CALIBRATION[0]] * 2 + conversion.RAMP
     write(tmp_path / "conversion.dat", model_pixels(points, hg_swing=0.8, lg_swing=0.8))
-    result, figures = post(tmp_path)
+    result, figures = trim_model.post(tmp_path)
     assert result.returncode == 0, result.stderr
     assert float(figures["error_pct_fs"]) == 100
     assert float(figures["cal_ok"]) == 0

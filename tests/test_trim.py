@@ -1,7 +1,6 @@
 import math
 import re
 import subprocess
-import sys
 import tomllib
 
 import pytest
@@ -371,16 +370,9 @@ def write_data(path, gain_error=0.0, weights=trim_model.WEIGHTS, applied=None, s
     path.write_text("\n".join(lines) + "\n")
 
 
-def post(folder):
-    result = subprocess.run([sys.executable, str(ROOT / "benches/conversion.py"), str(folder)],
-                            capture_output=True, text=True, cwd=ROOT)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    return result, figures
-
-
 def test_post_script_trims_and_calibrates(tmp_path):
     write_data(tmp_path / "conversion.dat", 0.004, hg_ota_offset=0.002, lg_ota_offset=-0.002)
-    result, figures = post(tmp_path)
+    result, figures = trim_model.post(tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["trim_code"] == "6"
     assert float(figures["cal_ok"]) == 1
@@ -395,7 +387,7 @@ def test_post_script_trims_and_calibrates(tmp_path):
 
 def test_a_step_30_percent_off_prints_100(tmp_path):
     write_data(tmp_path / "conversion.dat", weights=(1.3, 2, 4, 8))
-    result, figures = post(tmp_path)
+    result, figures = trim_model.post(tmp_path)
     assert result.returncode == 0, result.stderr
     assert float(figures["error_pct_fs"]) == 100
     assert float(figures["cal_ok"]) == 0
@@ -404,21 +396,21 @@ def test_a_step_30_percent_off_prints_100(tmp_path):
 
 def test_g_past_the_range_prints_100(tmp_path):
     write_data(tmp_path / "conversion.dat", bank_edge(15) - 0.001)
-    result, figures = post(tmp_path)
+    result, figures = trim_model.post(tmp_path)
     assert float(figures["error_pct_fs"]) == 100 and float(figures["cal_ok"]) == 0
     assert "the reconstruction allows" in result.stdout
 
 
 def test_another_applied_code_prints_100(tmp_path):
     write_data(tmp_path / "conversion.dat", applied=9)
-    result, figures = post(tmp_path)
+    result, figures = trim_model.post(tmp_path)
     assert float(figures["error_pct_fs"]) == 100 and float(figures["cal_ok"]) == 0
     assert "applied trim code 9" in result.stdout
 
 
 def test_data_without_the_search_fails(tmp_path):
     write_data(tmp_path / "conversion.dat", search=False)
-    result, figures = post(tmp_path)
+    result, figures = trim_model.post(tmp_path)
     assert result.returncode == 1
     assert "search pixels [0, 1, 2, 3, 4, 5] are missing" in result.stderr
     assert "error_pct_fs" not in figures
@@ -428,7 +420,7 @@ def test_data_without_the_trim_line_fails(tmp_path):
     write_data(tmp_path / "conversion.dat")
     path = tmp_path / "conversion.dat"
     path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("trim")))
-    result, _ = post(tmp_path)
+    result, _ = trim_model.post(tmp_path)
     assert result.returncode == 1 and "no trim line" in result.stderr
 
 
@@ -436,7 +428,7 @@ def test_a_garbled_search_line_fails(tmp_path):
     write_data(tmp_path / "conversion.dat")
     path = tmp_path / "conversion.dat"
     path.write_text(path.read_text().replace("search 3 2 ", "search 3 2.5 ", 1))
-    result, _ = post(tmp_path)
+    result, _ = trim_model.post(tmp_path)
     assert result.returncode == 1 and "trim code must be a whole number" in result.stderr
 
 
@@ -480,3 +472,9 @@ def test_search_of_a_bench_run_by_hand():
     assert found.weights[0] == pytest.approx((0.217764 - 0.21247) / (0.5 * 4 * 0.6), rel=1e-4)
     assert found.weights[3] == pytest.approx((0.25767 - 0.21247) / (0.5 * 4 * 0.6), rel=1e-4)
     assert code == 8
+
+
+def test_a_search_file_with_a_conversion_is_refused(tmp_path):
+    write_data(tmp_path / "conversion.dat")
+    with pytest.raises(conversion.ConversionError, match="holds a conversion after the search alone"):
+        conversion.read(tmp_path / "conversion.dat", search=6, converted=False)

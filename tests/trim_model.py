@@ -1,6 +1,9 @@
-"""Cycle-model channels with a G trim bank, and the bench's data lines they give."""
+"""Cycle-model channels with a G trim bank, the bench's data lines they give, and its post script."""
 
-from menos import calibration, conversion
+import subprocess
+import sys
+
+from menos import ROOT, calibration, conversion
 from menos.modulator import model
 
 # The bank of cells/channel_sizes.toml in units of the 150 fF unit: an LSB of 2.1497 fF, nominal
@@ -47,3 +50,11 @@ def search_points(gain_error=0.0, weights=WEIGHTS, **options):
         points.append(calibration.Point(v_r - v_s, {"hg": hg.residue, "lg": lg.residue},
                                         {"hg": hg.d_f, "lg": lg.d_f}))
     return points
+
+
+def post(folder):
+    """benches/conversion.py on a run folder: its result and the figures it printed."""
+    result = subprocess.run([sys.executable, str(ROOT / "benches/conversion.py"), str(folder)],
+                            capture_output=True, text=True, cwd=ROOT)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    return result, figures

@@ -1,10 +1,4 @@
-"""Cycle model of one pixel conversion of the two modulators of a channel.
-
-The integrator state is the output measured from V_cm. Each cycle adds the input charge with the
-sign INV gives it, takes away the DAC charge of the code applied in that cycle, and adds the OTA
-offset, which does not swap. The decision latched at the end of a cycle drives the DAC of the next
-one; rst presets the code of cycle 0, and the last decision of a pixel drives nothing.
-"""
+"""Cycle model of one pixel conversion of the two modulators of a channel (Design, section The modulator)."""
 
 import math
 from dataclasses import dataclass, field
