@@ -454,7 +454,8 @@ sit on the bottom plate of C_s, and one NMOS switch joins their top plates to th
 The six HG C_s units are drawn smaller by the eight LSBs of the nominal code 8, so G is nominal
 with the MSB alone set. The switch sees a node near vcm, and its gate is static, so it injects no
 charge during a conversion. With its bit low, the units' top plates float and follow the bottom
-plate, and they move no charge to the summing node. The bank adds 4 transistors and the hold
+plate, and they move almost no charge to the summing node (Calibration below gives what is left).
+The switches are the kit's narrowest, 0.3 um by 0.45 um. The bank adds 4 transistors and the hold
 dummies below 4 more, so the channel holds 158 of its 160.
 
 The kit scales every MIM together at its corners, so G moves only with mismatch and with the
@@ -498,8 +499,8 @@ select's threshold at the end of the HG range. A G beyond the bank's reach is re
 best code leaves more than that. Within the allowance the trim costs nothing in accuracy, because
 the calibration fits G at the code applied.
 
-On the schematic at commit bafcb21 the calibration's fit at code 8 gives G = 2.00036 at tt and
-2.00081 at ff_cold, against 2.00040 from the drawn capacitors, so no systematic error beyond the
+On the schematic at commit 9e681e5 the calibration's fit at code 8 gives G = 2.00037 at tt and
+2.00089 at ff_cold, against 2.00040 from the drawn capacitors, so no systematic error beyond the
 sizer's shows there. At ss_hot the search reads G 0.9% low, which the range covers with room to
 spare (Calibration below).
 
@@ -648,7 +649,7 @@ gains. Before the hold switches had dummies, this made the search choose a code 
 drawn nominal at tt. With the dummies the two measures agree at tt and ff_cold.
 
 ``signoff sim signoff/channel.toml conversion --schematic --corner tt,ss_hot,ff_cold --samples 0``
-at commit bafcb21 printed:
+at commit 9e681e5 printed:
 
 .. list-table::
    :header-rows: 1
@@ -658,65 +659,58 @@ at commit bafcb21 printed:
      - ss_hot
      - ff_cold
    * - idd_ua
-     - 240.04
-     - 234.66
+     - 240.03
+     - 234.65
      - 247.05
    * - gain_ratio_code0 (search)
-     - 1.96169
-     - 1.94518
-     - 1.96099
+     - 1.96079
+     - 1.94400
+     - 1.96087
    * - trim_step_min_lsb, trim_step_max_lsb
-     - 0.923, 1.151
-     - 0.874, 1.197
-     - 0.968, 1.088
+     - 0.965, 1.078
+     - 0.935, 1.064
+     - 0.972, 1.062
    * - trim_code
      - 8
      - 12
      - 8
    * - gain_ratio_search
-     - 1.99935
-     - 1.99982
-     - 1.99928
+     - 1.99874
+     - 1.99951
+     - 1.99915
    * - gain_ratio (calibration)
-     - 2.00036
-     - 2.01596
-     - 2.00081
+     - 2.00037
+     - 2.01600
+     - 2.00089
    * - gain_error_pct
-     - 0.018
-     - 0.798
-     - 0.041
+     - 0.019
+     - 0.800
+     - 0.045
    * - error_nominal_pct_fs
-     - 0.2475
-     - 0.2690
-     - 0.3487
+     - 0.2476
+     - 0.2697
+     - 0.3500
    * - error_pct_fs
-     - 0.0082
-     - 0.0621
-     - 0.0118
+     - 0.0086
+     - 0.0612
+     - 0.0132
    * - cal_ok
      - 1
      - 1
      - 1
 
 The drawn capacitors give G = 1.96217 at code 0 and 2.00040 at code 8, and the search agrees
-within 0.06% at tt and ff_cold. At ss_hot it reads G 0.9% low at code 0, so it chooses code 12,
+within 0.07% at tt and ff_cold. At ss_hot it reads G 0.9% low at code 0, so it chooses code 12,
 and the calibration then finds G 0.8% above 2. That is inside the 1% allowance, but with little
 margin, and the cause of the low reading at ss_hot was not found. A straight-line fit of the bit
-weights in the search lines of the same run files gives the weights a scale of 0.994, 0.970 and
-1.006 at tt, ss_hot and ff_cold, and a loss of 0.41, 0.55 and 0.22 mV of residue for each bit
-turned on, whatever its size. So the LSB step reads 0.87 to 0.97 LSB, and the step from code 7
-to 8 1.09 to 1.20. The cause of that loss was not found either. signoff holds the reconstruction
-row's samples at tt only, where the margins are wide.
-
-The deck does the search's arithmetic in its control block and applies the code whose G lies
-nearest 2. benches/conversion.py makes the choice again with menos.calibration from the search
-pixels and refuses a different code (within a hundredth of an LSB). It also refuses a search
-whose HG count changed, a bank with a code step, from code c to c + 1, more than 25% from one LSB
-(0.00478 in G, from the [trim] table), and after the fit at the code applied a G more than 1%
-from 2 (G trim bank above). The MSB doubled gives a step of 9 LSB from code 7 to 8 and the MSB
-removed one of -7, so both fail, which a check of the code chosen alone would not catch (design
-review R8). Each refusal prints error_pct_fs = 100 and cal_ok = 0 with its reason. The search
-takes 6 us, so a run is 24 us, the plan's budget.
+weights in the search lines of the same runs gives the weights a scale of 0.997, 0.975 and 1.005
+at tt, ss_hot and ff_cold, and a loss of 0.18 to 0.23 mV of residue (3% to 4% of an LSB) for each
+bit turned on, whatever its size. With switches 1 um wide, at commit bafcb21, that loss was 0.41
+mV at tt and 0.55 mV at ss_hot, and ``signoff sim signoff/channel.toml conversion --schematic
+--corner tt --samples 30`` on the netlists of that commit read steps of 0.887 to 1.210 LSB, close
+to the 25% bound. That is why the trim switches are now the kit's narrowest (0.3 um), whose
+coupling when off is smaller. The rest of the loss was not traced. signoff holds the
+reconstruction row's samples at tt only, where the margins are wide.
 
 tests/test_trim.py holds the sizer to a hand calculation (LSB, sigma of G, systematic error,
 allowance) and the committed [trim] table to the sizer, weighs the bank of cells/channel.spice
