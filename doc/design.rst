@@ -702,7 +702,9 @@ at commit 9e681e5 printed:
 The drawn capacitors give G = 1.96217 at code 0 and 2.00040 at code 8, and the search agrees
 within 0.07% at tt and ff_cold. At ss_hot it reads G 0.9% low at code 0, so it chooses code 12,
 and the calibration then finds G 0.8% above 2. That is inside the 1% allowance, but with little
-margin, and the cause of the low reading at ss_hot was not found. A straight-line fit of the bit
+margin, and the cause of the low reading at ss_hot was not found. Design review U1 estimates that
+about 6.5% of Monte Carlo samples at ss_hot would fall past the allowance. A search that reads G
+against LG, as the fit does, needs a seventh pixel and so a 25 us run. A straight-line fit of the bit
 weights in the search lines of the same runs gives the weights a scale of 0.997, 0.975 and 1.005
 at tt, ss_hot and ff_cold, and a loss of 0.18 to 0.23 mV of residue (3% to 4% of an LSB) for each
 bit turned on, whatever its size. With switches 1 um wide, at commit bafcb21, that loss was 0.41

@@ -212,5 +212,39 @@ written.
        -1.91% to +1.67% against the 0.43% needed (Design, section G trim bank); the
        g_trim_out_of_range fault in ``signoff run``
 
+Trim search
+-----------
+
+The trim bank, the trim search with the decisions held and the hold switch dummies (commits
+2f56f27 to 9e681e5) were read by one reviewer with no part in them, who had the plan, the earlier
+review, the change and its design notes, and ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - The search divides HG residue differences by the nominal g_LG, so it reads HG's residue
+       gain, hold switch included, while the calibration's fit takes its DAC step from LG and
+       reads G against LG. At ss_hot (commit 9e681e5) the search reads G 0.93% low at code 0 and
+       chooses code 12, where the fit finds G = 2.0160, 0.80% from 2, while code 9 would give about
+       +0.08%. With half an LSB of choice and about 0.09% sigma between the two measures, the
+       reviewer's calculation (not rerun here) puts about 6.5% of ss_hot Monte Carlo samples past
+       the 1% allowance, each printing error_pct_fs = 100.
+     - medium
+     - None within the 24 us run. The fix found, a fit at code 0 with the flops clocked and held
+       weights from a code-0 pixel and one pixel per bit, needs seven search pixels and a 25 us
+       run, past the plan's CI budget. signoff runs the row's samples at tt, where the fit's G
+       after trim stayed within 0.25% of 2 in the 30 samples of ``signoff sim
+       signoff/channel.toml conversion --schematic --corner tt --samples 30`` on the netlists of
+       commit bafcb21 (1 um trim switches).
+     - tests/test_trim.py::test_a_residue_gain_error_leaves_the_code_nearest_the_fitted_g, a
+       listed miss (xfail); the ss_hot figures of Design, section Calibration
+
 The S4 figures come from ``signoff sim signoff/channel.toml ota_ac --schematic --corner ss_hot
 --samples 0 --at cload=0.06p,0.26p,1.06p`` at commit 82d6b5e, on the schematic OTA.

@@ -478,3 +478,16 @@ def test_a_search_file_with_a_conversion_is_refused(tmp_path):
     write_data(tmp_path / "conversion.dat")
     with pytest.raises(conversion.ConversionError, match="holds a conversion after the search alone"):
         conversion.read(tmp_path / "conversion.dat", search=6, converted=False)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the search reads HG's residue gain, hold "
+                   "included, while the fit reads G against LG; a search that reads G against LG "
+                   "needs a seventh pixel, past the 24 us budget (design review, section Trim search)")
+def test_a_residue_gain_error_leaves_the_code_nearest_the_fitted_g():
+    """A 1% gain error on the HG residues, as the hold switch gives at ss_hot, which the
+    calibration's fit does not see: the code chosen should still bring the fitted G nearest 2."""
+    values = nominal()
+    found = calibration.search(trim_model.search_points(hg_scale=0.99), trim_model.trim().search_codes(),
+                               trim_model.trim(), values.gain["lg"], values.gain_ratio)
+    fitted = min(range(16), key=lambda code: abs(2 * trim_model.channel(code).hg.gain - 2))
+    assert calibration.choose(found, 2.0) == fitted

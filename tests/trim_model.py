@@ -43,11 +43,12 @@ def search_lines(gain_error=0.0, weights=WEIGHTS, points=None, **options):
     return lines
 
 
-def search_points(gain_error=0.0, weights=WEIGHTS, **options):
+def search_points(gain_error=0.0, weights=WEIGHTS, hg_scale=1.0, **options):
+    """The search pixels; hg_scale multiplies the HG residues as read, like a hold gain error."""
     points = []
     for (v_r, v_s), code in zip(conversion.SEARCH, trim().search_codes()):
         hg, lg = channel(code, gain_error, weights, **options).convert(v_r, v_s, held=True)
-        points.append(calibration.Point(v_r - v_s, {"hg": hg.residue, "lg": lg.residue},
+        points.append(calibration.Point(v_r - v_s, {"hg": hg_scale * hg.residue, "lg": lg.residue},
                                         {"hg": hg.d_f, "lg": lg.d_f}))
     return points
 
