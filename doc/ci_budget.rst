@@ -426,5 +426,6 @@ were made on 2026-12-20 on the same kind of machine, on the commits they name.
 In the run of commit 06f636b pytest took 447 s (it now converts the ramp once, for the test that
 holds the XSPICE codes to the model), the spec check of signoff 964 s and its fault check 148 s.
 In the run of commit 9b0b53e, with nothing else on the machine, pytest took 254 s, the spec check
-728 s and the fault check 79 s (both faults, each on a patched and a clean copy). The earlier runs
-shared the machine with other jobs, so the two wall times do not compare.
+728 s and the fault check 79 s (both faults, each on a patched and a clean copy). Wall times of
+different runs compare only roughly, since they differ in content and machines of this kind
+differ by up to 2 times.
