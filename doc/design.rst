@@ -630,7 +630,7 @@ code 0, which gives G at code 0 from the difference of the two HG residues, then
 each bit alone (codes 1, 2, 4 and 8). A bit's weight is the G of its pixel less the G of code 0,
 6 mV of residue for one LSB, and G at any code is the sum of the weights of its bits. At these
 inputs the DAC takes about what the input gives each cycle, so the HG residue stays within 0.4 V
-of V_cm and the OTA stays linear. LG clips in the search, and its residues are not used.
+of V_cm before offsets and the OTA stays linear. LG clips in the search, and its residues are not used.
 
 A first version weighed the bits with the decisions running, at +0.415 V, where the cycle model
 keeps every state 60 mV from the threshold. ``signoff sim signoff/channel.toml conversion
@@ -640,8 +640,8 @@ with menos.calibration) moved a state onto the threshold, so the HG count of cod
 that of the other codes 7. The count change had to be taken out with the DAC step fitted from LG,
 531.5 mV, while a first step of one LSB would need 538.5 mV, so the first step read -0.77 LSB and
 the calibration failed. Samples 2 to 8, whose post logs were read, calibrated with
-error_pct_fs of 0.036% to 0.045%.
-Holding the decisions removes the count change, so no DAC step enters the search.
+error_pct_fs of 0.036% to 0.045%. Holding the decisions removes the count change, so no DAC step
+enters the search.
 
 The search reads G from HG residues alone, so it sees the gain of the hold switch in full, where
 the calibration's fit, which takes the DAC step from LG, sees mostly the ratio of the two hold
