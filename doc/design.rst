@@ -499,8 +499,9 @@ select's threshold at the end of the HG range. A G beyond the bank's reach is re
 best code leaves more than that. Within the allowance the trim costs nothing in accuracy, because
 the calibration fits G at the code applied.
 
-On the schematic at commit 9e681e5 the calibration's fit at code 8 gives G = 2.00037 at tt and
-2.00089 at ff_cold, against 2.00040 from the drawn capacitors, so no systematic error beyond the
+On the schematic, ``signoff sim signoff/channel.toml conversion --schematic --corner
+tt,ss_hot,ff_cold --samples 0`` at commit 9e681e5 fits G = 2.00037 at tt and 2.00089 at ff_cold at
+code 8, against 2.00040 from the drawn capacitors, so no systematic error beyond the
 sizer's shows there. At ss_hot the search reads G 0.9% low, which the range covers with room to
 spare (Calibration below).
 
@@ -707,10 +708,10 @@ about 6.5% of Monte Carlo samples at ss_hot would fall past the allowance. A sea
 against LG, as the fit does, needs a seventh pixel and so a 25 us run. A straight-line fit of the bit
 weights in the search lines of the same runs gives the weights a scale of 0.997, 0.975 and 1.005
 at tt, ss_hot and ff_cold, and a loss of 0.18 to 0.23 mV of residue (3% to 4% of an LSB) for each
-bit turned on, whatever its size. With switches 1 um wide, at commit bafcb21, that loss was 0.41
-mV at tt and 0.55 mV at ss_hot, and ``signoff sim signoff/channel.toml conversion --schematic
---corner tt --samples 30`` on the netlists of that commit read steps of 0.887 to 1.210 LSB, close
-to the 25% bound. That is why the trim switches are now the kit's narrowest (0.3 um), whose
+bit turned on, whatever its size. With switches 1 um wide, the same command at commit bafcb21 gave
+a loss of 0.41 mV at tt and 0.55 mV at ss_hot, and ``signoff sim signoff/channel.toml conversion
+--schematic --corner tt --samples 30`` on the netlists of that commit read steps of 0.887 to 1.210
+LSB, close to the 25% bound. That is why the trim switches are now the kit's narrowest (0.3 um), whose
 coupling when off is smaller. The rest of the loss was not traced. signoff holds the
 reconstruction row's samples at tt only, where the margins are wide.
 

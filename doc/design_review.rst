@@ -231,7 +231,8 @@ review, the change and its design notes, and ran no simulation.
    * - U1
      - The search divides HG residue differences by the nominal g_LG, so it reads HG's residue
        gain, hold switch included, while the calibration's fit takes its DAC step from LG and
-       reads G against LG. At ss_hot (commit 9e681e5) the search reads G 0.93% low at code 0 and
+       reads G against LG. At ss_hot (``signoff sim signoff/channel.toml conversion --schematic
+       --corner tt,ss_hot,ff_cold --samples 0`` at commit 9e681e5) the search reads G 0.93% low at code 0 and
        chooses code 12, where the fit finds G = 2.0160, 0.80% from 2, while code 9 would give about
        +0.08%. With half an LSB of choice and about 0.09% sigma between the two measures, the
        reviewer's calculation (not rerun here) puts about 6.5% of ss_hot Monte Carlo samples past

@@ -491,3 +491,57 @@ def test_a_residue_gain_error_leaves_the_code_nearest_the_fitted_g():
                                trim_model.trim(), values.gain["lg"], values.gain_ratio)
     fitted = min(range(16), key=lambda code: abs(2 * trim_model.channel(code).hg.gain - 2))
     assert calibration.choose(found, 2.0) == fitted
+
+
+def test_applied_code_within_a_hundredth_of_an_lsb_and_just_past():
+    """Two codes about equally near 2: the bench's code is taken within 0.01 LSB, and refused past it."""
+    trim = trim_model.trim()
+    lsb = trim.lsb
+    weights = [lsb, 2 * lsb, 4 * lsb, 8 * lsb]
+    for offset, ok in ((0.004, True), (0.006, False)):
+        # code 7 lies offset LSB nearer 2 than code 8 does
+        found = calibration.Search(2 - (7.5 + offset) * lsb, weights)
+        assert calibration.choose(found, 2.0) == 8
+        found = calibration.Search(2 - (7.5 - offset) * lsb, weights)
+        assert calibration.choose(found, 2.0) == 7
+        if ok:
+            assert calibration.check_applied(found, 8, 2.0, trim) == 7
+        else:
+            with pytest.raises(calibration.CalibrationError, match="applied trim code 8, the calibration chooses 7"):
+                calibration.check_applied(found, 8, 2.0, trim)
+
+
+def test_search_points_just_inside_and_past_their_spacing():
+    points = trim_model.search_points()
+    for span, ok in ((0.051, True), (0.049, False)):
+        difference = points[1].difference - span
+        hg, lg = trim_model.channel(0).convert(difference / 2, -difference / 2, held=True)
+        points[0] = calibration.Point(difference, {"hg": hg.residue, "lg": lg.residue},
+                                      {"hg": hg.d_f, "lg": lg.d_f})
+        if ok:
+            calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, 2.0)
+        else:
+            with pytest.raises(calibration.CalibrationError, match="singular"):
+                calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, 2.0)
+
+
+def test_bit_pixel_input_just_inside_and_past_a_millivolt():
+    for shift, ok in ((0.0009, True), (0.0011, False)):
+        points = trim_model.search_points()
+        points[5].difference += shift
+        if ok:
+            calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, 2.0)
+        else:
+            with pytest.raises(calibration.CalibrationError, match="not at the second point"):
+                calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, 2.0)
+
+
+@pytest.mark.parametrize("nominal_ratio, ok", [(2.6, True), (2.7, False), (1.57, True), (1.56, False)])
+def test_g_at_code_0_within_its_bounds(nominal_ratio, ok):
+    """G at code 0 is 1.9618; the bounds are 0.75 to 1.25 of the nominal G, both sides."""
+    points = trim_model.search_points()
+    if ok:
+        calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, nominal_ratio)
+    else:
+        with pytest.raises(calibration.CalibrationError, match="G at code 0"):
+            calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, nominal_ratio)
