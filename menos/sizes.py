@@ -9,7 +9,7 @@ MIN_FINGER_UM = 0.3
 GRID_UM = 0.01
 OTA_DEVICES = ("mnb0", "mnb1", "mnb2", "mpb1", "mpb2", "mpb3", "mnb3",
                "mtail", "min", "mps", "mpc", "mnc", "mnm")
-CHANNEL_DEVICES = ("tgn", "tgp", "holdn", "holdp", "holddn", "holddp", "swn", "trimn", "rstn", "invn", "invp", "mbn", "mbp")
+CHANNEL_DEVICES = ("tgn", "tgp", "holdn", "holdp", "holddn", "holddp", "swn", "trimn", "trimp", "rstn", "invn", "invp", "mbn", "mbp")
 COMPARATOR_DEVICES = ("mclkn", "mclkp", "mtail", "min", "mreset", "mtop", "mlatp", "mlatn", "mdrive")
 
 
