@@ -16,17 +16,18 @@ vrefn vrefn 0 {vcm-dvref}
 iref vdd ibias {iref}
 
 * CSA output: (v_r - v_s) = -0.30 and +0.31 V in the calibration pixels 0 and 1, then
-* -0.98 + 1.96i/15 V in pixel 2 + i, each split evenly about vcm. The search converts +0.45 V in
-* pixel 0 and +0.60 V in pixels 1 to 5. v_s follows in cycle 4 and the next v_r right after
-* cycle 7, while the input switches are open.
+* -0.98 + 1.96i/15 V in pixel 2 + i, each split evenly about vcm. The search converts -0.2481 and
+* +0.2852 V in pixels 0 and 1 and +0.60 V in pixels 2 to 6. v_s follows in cycle 4 and the next
+* v_r right after cycle 7, while the input switches are open.
 vin vin 0 pwl(
-+ 0n {1.5+search*0.375} 490n {1.5+search*0.375} 500n {1.8-search*0.375} 998n {1.8-search*0.375}
-+ 1008n {1.805+search*0.145} 1490n {1.805+search*0.145} 1500n {1.495-search*0.145} 1998n {1.495-search*0.145}
++ 0n {1.5+search*0.02595} 490n {1.5+search*0.02595} 500n {1.8-search*0.02595} 998n {1.8-search*0.02595}
++ 1008n {1.805-search*0.0124} 1490n {1.805-search*0.0124} 1500n {1.495+search*0.0124} 1998n {1.495+search*0.0124}
 + 2008n {1.16+search*0.79} 2490n {1.16+search*0.79} 2500n {2.14-search*0.79} 2998n {2.14-search*0.79}
 + 3008n {1.22533+search*0.72467} 3490n {1.22533+search*0.72467} 3500n {2.07467-search*0.72467} 3998n {2.07467-search*0.72467}
 + 4008n {1.29067+search*0.65933} 4490n {1.29067+search*0.65933} 4500n {2.00933-search*0.65933} 4998n {2.00933-search*0.65933}
 + 5008n {1.356+search*0.594} 5490n {1.356+search*0.594} 5500n {1.944-search*0.594} 5998n {1.944-search*0.594}
-+ 6008n 1.42133 6490n 1.42133 6500n 1.87867 6998n 1.87867 7008n 1.48667 7490n 1.48667
++ 6008n {1.42133+search*0.52867} 6490n {1.42133+search*0.52867} 6500n {1.87867-search*0.52867}
++ 6998n {1.87867-search*0.52867} 7008n 1.48667 7490n 1.48667
 + 7500n 1.81333 7998n 1.81333 8008n 1.552 8490n 1.552 8500n 1.748 8998n 1.748
 + 9008n 1.61733 9490n 1.61733 9500n 1.68267 9998n 1.68267 10008n 1.68267 10490n 1.68267
 + 10500n 1.61733 10998n 1.61733 11008n 1.748 11490n 1.748 11500n 1.552 11998n 1.552
@@ -43,10 +44,11 @@ vphi1d phi1d 0 pulse({vdd} 0 60.5n 0.5n 0.5n 66n 125n)
 vphi2e phi2e 0 pulse(0 {vdd} 64.5n 0.5n 0.5n 56.5n 125n)
 vphi2d phi2d 0 pulse(0 {vdd} 64.5n 0.5n 0.5n 57.5n 125n)
 
-* comparators latch right after phase 2, and the flops take the decision 11.5 ns later; in the
-* trim search the flops are not clocked, so every cycle applies the preset code
+* comparators latch right after phase 2, and the flops take the decision 11.5 ns later; from
+* pixel 2 of the trim search the flops are not clocked, so every cycle applies the preset code
 vlatch latch 0 pulse(0 {vdd} 123.5n 0.5n 0.5n 40n 125n)
-vcapture capture 0 pulse(0 {vdd*(1-search)} 135n 0.5n 0.5n 20n 125n)
+vclock clock 0 pulse(0 {vdd} 135n 0.5n 0.5n 20n 125n)
+bcapture capture 0 v = v(clock) * (1 - {search} * u(time - 1.999u))
 
 * pixel timing: rst in the first phase of cycle 0, INV in cycles 4 to 7, and hold from the
 * start of cycle 7 until integration has ended, before the latch edge. hold also starts closed
@@ -56,16 +58,16 @@ vinv inv 0 pulse(0 {vdd} 499.5n 0.5n 0.5n 499.5n 1u)
 vhold hold 0 pwl(0 {vdd} 59.5n {vdd} 60n 0 875.5n 0 876n {vdd} 997.5n {vdd} 998n 0 1875.5n 0
 + 1876n {vdd} 1997.5n {vdd} 1998n 0) r=998n
 
-* G trim code. The search sets codes 0, 0, 1, 2, 4 and 8 in pixels 0 to 5, each change early in
-* the pixel while rst and phase 1 hold the top plates at vcm. The conversion holds code3..code0.
-vtrim0 trim0 0 pwl(0 {vdd*(1-search)*code0} 2010n {vdd*(1-search)*code0}
-+ 2012n {vdd*(search+(1-search)*code0)} 3010n {vdd*(search+(1-search)*code0)} 3012n {vdd*(1-search)*code0})
-vtrim1 trim1 0 pwl(0 {vdd*(1-search)*code1} 3010n {vdd*(1-search)*code1}
-+ 3012n {vdd*(search+(1-search)*code1)} 4010n {vdd*(search+(1-search)*code1)} 4012n {vdd*(1-search)*code1})
-vtrim2 trim2 0 pwl(0 {vdd*(1-search)*code2} 4010n {vdd*(1-search)*code2}
-+ 4012n {vdd*(search+(1-search)*code2)} 5010n {vdd*(search+(1-search)*code2)} 5012n {vdd*(1-search)*code2})
-vtrim3 trim3 0 pwl(0 {vdd*(1-search)*code3} 5010n {vdd*(1-search)*code3}
-+ 5012n {vdd*(search+(1-search)*code3)} 6010n {vdd*(search+(1-search)*code3)} 6012n {vdd*(1-search)*code3})
+* G trim code. The search sets codes 0, 0, 0, 1, 2, 4 and 8 in pixels 0 to 6, each change early
+* in the pixel while rst and phase 1 hold the top plates at vcm. The conversion holds code3..code0.
+vtrim0 trim0 0 pwl(0 {vdd*(1-search)*code0} 3010n {vdd*(1-search)*code0}
++ 3012n {vdd*(search+(1-search)*code0)} 4010n {vdd*(search+(1-search)*code0)} 4012n {vdd*(1-search)*code0})
+vtrim1 trim1 0 pwl(0 {vdd*(1-search)*code1} 4010n {vdd*(1-search)*code1}
++ 4012n {vdd*(search+(1-search)*code1)} 5010n {vdd*(search+(1-search)*code1)} 5012n {vdd*(1-search)*code1})
+vtrim2 trim2 0 pwl(0 {vdd*(1-search)*code2} 5010n {vdd*(1-search)*code2}
++ 5012n {vdd*(search+(1-search)*code2)} 6010n {vdd*(search+(1-search)*code2)} 6012n {vdd*(1-search)*code2})
+vtrim3 trim3 0 pwl(0 {vdd*(1-search)*code3} 6010n {vdd*(1-search)*code3}
++ 6012n {vdd*(search+(1-search)*code3)} 7010n {vdd*(search+(1-search)*code3)} 7012n {vdd*(1-search)*code3})
 
 xdut vdd vss vin vcm vcmo vrefp vrefn ibias phi1e phi2e phia phib rst hold latch dac_hg dac_lg
 + cmp_hg cmp_lg vo_hg vo_lg trim0 trim1 trim2 trim3 channel
@@ -74,14 +76,15 @@ xlogic rst inv phi1d phi2d capture cmp_hg cmp_lg phia phib dac_hg dac_lg code_hg
 + channel_logic
 
 .control
-let search_pixels = 6
+let search_pixels = 7
 let pixels = 18
 echo "# data of benches/conversion.sp" > conversion.dat
 
-* Trim search, with the decisions held. Pixels 0 and 1 at code 0 give G from the HG residues;
-* pixels 2 to 5 give G at codes 1, 2, 4 and 8, at the input of pixel 1. The code whose G lies
-* nearest 2 is kept for the conversion. menos.calibration makes the same choice from the data
-* and checks the steps of the bank.
+* Trim search. Pixels 0 and 1 convert freely at code 0 and give G as the calibration fits it,
+* against LG through the DAC step. Pixels 2 to 6 hold the decisions and give the weight of each
+* bit from the HG residue it adds to pixel 2's. The code whose G lies nearest 2 is kept for the
+* conversion. menos.calibration makes the same choice from the data and checks the steps of the
+* bank.
 let best = 8
 if search_pixels > 0
   let stop = search_pixels*1u
@@ -128,27 +131,42 @@ if search_pixels > 0
     let ds_lg = (q_ds_lg0 gt bit) + 2*(q_ds_lg1 gt bit) + 4*(q_ds_lg2 gt bit)
     let sat = q_sat gt bit
     let code = 0
-    if pixel > 1
-      let code = 2^(pixel - 2)
+    if pixel > 2
+      let code = 2^(pixel - 3)
     end
     echo "search $&pixel $&code $&r_mv $&s_mv $&hg_mv $&lg_mv $&dr_hg $&ds_hg $&dr_lg $&ds_lg $&sat" >> conversion.dat
     if pixel = 0
-      let x_first = x
+      let span_first = gain_lg*4*x
       let hg_first = hg_v
+      let lg_first = lg_v
+      let d_hg_first = dr_hg + ds_hg
+      let d_lg_first = dr_lg + ds_lg
     end
     if pixel = 1
-      if x = x_first
+      let span = gain_lg*4*x - span_first
+      let d_hg = dr_hg + ds_hg - d_hg_first
+      let d_lg = dr_lg + ds_lg - d_lg_first
+      if d_hg = 0
+        let usable = 0
+      end
+      if d_lg = 0
+        let usable = 0
+      end
+      if span = 0
         let usable = 0
       end
       if usable
-        let g_zero = (hg_v - hg_first) / (gain_lg*4*(x - x_first))
-        let x_second = x
-        let hg_second = hg_v
+        let dac_step = (span - (lg_v - lg_first)) / d_lg
+        let g_zero = (hg_v - hg_first + dac_step*d_hg) / span
       end
     end
-    if pixel > 1
+    if pixel = 2
+      let x_held = x
+      let hg_held = hg_v
+    end
+    if pixel > 2
       if usable
-        let weights[pixel - 2] = (hg_v - hg_second + g_zero*gain_lg*4*x_second)/(gain_lg*4*x) - g_zero
+        let weights[pixel - 3] = (hg_v - hg_held + g_zero*gain_lg*4*x_held)/(gain_lg*4*x) - g_zero
       end
     end
     let pixel = pixel + 1

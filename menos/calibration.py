@@ -155,8 +155,8 @@ class Trim:
                    values["budget_pct"])
 
     def search_codes(self):
-        """Trim code of each search pixel: two at code 0 for the fit, then each bit alone."""
-        return [0, 0] + [2 ** bit for bit in range(self.bits)]
+        """Trim code of each search pixel: two free pixels and a held one at code 0, then each bit alone."""
+        return [0, 0, 0] + [2 ** bit for bit in range(self.bits)]
 
 
 @dataclass
@@ -172,12 +172,16 @@ class Search:
         return [self.gain_ratio(code + 1) - self.gain_ratio(code) for code in range(2 ** len(self.weights) - 1)]
 
 
-def search(points, codes, trim, gain_lg, gain_ratio_nominal, cycles=CYCLES):
-    """G at code 0 from the first two search pixels, and the weight of each bit from the rest.
+FREE_PIXELS = 2
 
-    The decision flops are not clocked in the search, so every cycle applies the preset code and
-    the HG count is the same in every pixel. Each HG residue is then V_cm,HG + G g_LG M (v_r - v_s)
-    plus a constant DAC term, so G follows from residue differences alone.
+
+def search(points, codes, trim, gain_lg, gain_ratio_nominal, dac_step_nominal, cycles=CYCLES):
+    """G at code 0, fitted as the calibration fits it, and the weight of each bit.
+
+    The first two pixels convert freely at code 0, so G comes from the same four equations as the
+    calibration's and is measured against LG through the shared DAC step. The pixels after them
+    run with the decision flops not clocked, so every cycle applies the preset code and each bit's
+    weight follows from the HG residue it adds at one input.
     """
     expected = trim.search_codes()
     if list(codes) != expected:
@@ -187,25 +191,29 @@ def search(points, codes, trim, gain_lg, gain_ratio_nominal, cycles=CYCLES):
     if _number("gain_lg", gain_lg) <= 0:
         raise CalibrationError(f"gain_lg must be positive, got {gain_lg!r}")
     checked = [_checked_point(point, f"search pixel {index}", cycles) for index, point in enumerate(points)]
-    counts = sorted({point.count["hg"] for point in checked})
-    if len(counts) != 1:
-        raise CalibrationError(f"the HG count changed during the trim search ({', '.join(map(str, counts))}), "
-                               "so its decisions were not held")
-    first, second = checked[:2]
-    span = second.difference - first.difference
-    if abs(span) < 0.05:
+    free, held = checked[:FREE_PIXELS], checked[FREE_PIXELS:]
+
+    # G at code 0
+    if abs(free[1].difference - free[0].difference) < 0.05:
         raise CalibrationError("the search points are singular: their inputs must differ by 50 mV or more")
-    gain_zero = (second.residue["hg"] - first.residue["hg"]) / (gain_lg * cycles * span)
-    low, high = (bound * gain_ratio_nominal for bound in GAIN_RATIO_BOUNDS)
-    if not low <= gain_zero <= high:
-        raise CalibrationError(f"the search puts G at code 0 at {gain_zero:.4f}, outside {low:g} to {high:g}")
+    try:
+        gain_zero = fit(free, gain_lg, dac_step_nominal, gain_ratio_nominal, cycles).gain_ratio
+    except CalibrationError as err:
+        raise CalibrationError(f"the search at code 0: {err}") from err
+
+    # bit weights from the held pixels
+    counts = sorted({point.count["hg"] for point in held})
+    if len(counts) != 1:
+        raise CalibrationError(f"the HG count changed during the trim search ({', '.join(map(str, counts))}) "
+                               "in the pixels it holds, so its decisions were not held")
+    reference = held[0]
     weights = []
-    for point in checked[2:]:
-        if abs(point.difference - second.difference) > 1e-3:
-            raise CalibrationError(f"a search pixel of {point.difference:+.4f} V is not at the second "
-                                   f"point's {second.difference:+.4f} V")
-        gain = (point.residue["hg"] - second.residue["hg"]
-                + gain_zero * gain_lg * cycles * second.difference) / (gain_lg * cycles * point.difference)
+    for point in held[1:]:
+        if abs(point.difference - reference.difference) > 1e-3:
+            raise CalibrationError(f"a search pixel of {point.difference:+.4f} V is not at the held "
+                                   f"reference's {reference.difference:+.4f} V")
+        gain = (point.residue["hg"] - reference.residue["hg"]
+                + gain_zero * gain_lg * cycles * reference.difference) / (gain_lg * cycles * point.difference)
         weights.append(gain - gain_zero)
     return Search(gain_zero, weights)
 

@@ -22,10 +22,12 @@ RAMP = [(x / 2, -x / 2) for x in (-0.98 + 1.96 * i / 15 for i in range(16))]
 CALIBRATION = [(-0.15, 0.15), (0.155, -0.155)]
 PIXELS = CALIBRATION + RAMP
 
-# The trim search holds the preset code in every cycle and converts +0.45 V and +0.60 V at code
-# 0, then +0.60 V with each bit alone. The DAC then takes about what the input gives each cycle,
-# so the HG residue stays within 0.4 V of V_cm.
-SEARCH = [(0.225, -0.225)] + [(0.3, -0.3)] * 5
+# The trim search converts two free pixels at code 0, 0.5333 V apart so that HG changes D_F by
+# four and LG by two and both residues land about where they started, and G is fitted from them
+# as the calibration fits it. Then it holds the preset code in every cycle and converts +0.60 V at
+# code 0 and with each bit alone. The DAC then takes about what the input gives each cycle, so the
+# HG residue stays within 0.4 V of V_cm.
+SEARCH = [(-0.12405, 0.12405), (0.1426, -0.1426)] + [(0.3, -0.3)] * 5
 
 
 class ConversionError(ValueError):
@@ -250,7 +252,8 @@ class Trimmed:
 def trim_search(data, nominal, trim):
     """The bank's weights and the code choice from the search pixels."""
     found = calibration.search([_point(pixel) for _, pixel in data.search], [code for code, _ in data.search],
-                               trim, nominal.gain["lg"], nominal.gain_ratio, CYCLES)
+                               trim, nominal.gain["lg"], nominal.gain_ratio, 2 * nominal.dac * nominal.delta_vref,
+                               CYCLES)
     calibration.check_steps(found, trim)
     return found, calibration.check_applied(found, data.trim_code, nominal.gain_ratio, trim)
 

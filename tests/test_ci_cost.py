@@ -298,7 +298,7 @@ def test_conversion_deck_gets_models_cells_and_its_length_printed():
     assert "$ROOT" not in text
     assert text.index("print timepoints") < text.index(".endc") < text.index(".end\n")
     assert (pixels, solver) == (18, "klu")
-    assert "let search_pixels = 0" in lines and "let search_pixels = 6" not in lines
+    assert "let search_pixels = 0" in lines and "let search_pixels = 7" not in lines
 
 
 def test_conversion_deck_without_klu_option_is_sparse():
@@ -308,7 +308,7 @@ def test_conversion_deck_without_klu_option_is_sparse():
 
 @pytest.mark.parametrize("old, new, match", [("let pixels = 18\n", "", "pixels"),
                                              ("let pixels = 18\n", "let pixels = 18\nlet pixels = 18\n", "pixels"),
-                                             ("let search_pixels = 6\n", "", "search_pixels"),
+                                             ("let search_pixels = 7\n", "", "search_pixels"),
                                              (".endc\n", "", "endc")])
 def test_conversion_deck_refuses_a_changed_layout(old, new, match):
     with pytest.raises(ci_cost.CostError, match=match):

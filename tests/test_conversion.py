@@ -282,7 +282,7 @@ def test_committed_ramp_is_the_one_the_tools_use():
         wanted = [value for pair in logic_check.pwl(points, 1.65) for value in pair]
         found = [value for pair in deck_pwl(text, search) for value in pair]
         assert found[:len(wanted)] == pytest.approx(wanted, abs=2e-5)
-    assert "let pixels = 18" in text and "let search_pixels = 6" in text
+    assert "let pixels = 18" in text and "let search_pixels = 7" in text
     xs = [v_r - v_s for v_r, v_s in conversion.RAMP]
     assert min(xs) == pytest.approx(-0.98) and max(xs) == pytest.approx(0.98)
     assert any(abs(v_r) > 0.267 for v_r, _ in conversion.RAMP)

@@ -14,6 +14,7 @@ from menos.spice import kit_dir
 SIZES = ROOT / "cells" / "channel_sizes.toml"
 FULL_SCALE = 4 * (4 / 6) * 0.4 / 0.5
 SEARCH = conversion.SEARCH
+DAC_STEP = 2 * (4 / 6) * 0.4
 
 
 def spec():
@@ -173,7 +174,7 @@ def searched(gain_error=0.0, weights=trim_model.WEIGHTS, **options):
     values = nominal()
     return calibration.search(trim_model.search_points(gain_error, weights, **options),
                               trim_model.trim().search_codes(), trim_model.trim(), values.gain["lg"],
-                              values.gain_ratio)
+                              values.gain_ratio, DAC_STEP)
 
 
 def test_search_weighs_each_bit():
@@ -260,19 +261,19 @@ def test_steps_just_inside_the_tolerance_pass():
 
 def test_a_search_with_the_wrong_codes_or_too_few_pixels_fails():
     values = nominal()
-    args = (trim_model.trim(), values.gain["lg"], 2.0)
+    args = (trim_model.trim(), values.gain["lg"], 2.0, DAC_STEP)
     points = trim_model.search_points()
     with pytest.raises(calibration.CalibrationError, match="hold the codes"):
-        calibration.search(points, [0, 0, 1, 2, 4, 4], *args)
-    with pytest.raises(calibration.CalibrationError, match="needs 6 pixels"):
-        calibration.search(points[:5], trim_model.trim().search_codes(), *args)
+        calibration.search(points, [0, 0, 0, 1, 2, 4, 4], *args)
+    with pytest.raises(calibration.CalibrationError, match="needs 7 pixels"):
+        calibration.search(points[:6], trim_model.trim().search_codes(), *args)
 
 
 def test_equal_search_points_are_singular():
     points = trim_model.search_points()
     points[0] = points[1]
     with pytest.raises(calibration.CalibrationError, match="singular"):
-        calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, 2.0)
+        calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, 2.0, DAC_STEP)
 
 
 def test_a_count_that_changes_in_the_search_is_refused():
@@ -280,24 +281,45 @@ def test_a_count_that_changes_in_the_search_is_refused():
     points = trim_model.search_points()
     points[3].count["hg"] -= 1
     with pytest.raises(calibration.CalibrationError, match="count changed during the trim search"):
-        calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, 2.0)
+        calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, 2.0, DAC_STEP)
 
 
 def test_a_bit_pixel_at_another_input_is_refused():
     points = trim_model.search_points()
     points[4].difference += 0.01
-    with pytest.raises(calibration.CalibrationError, match="not at the second point"):
-        calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, 2.0)
+    with pytest.raises(calibration.CalibrationError, match="not at the held reference"):
+        calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, 2.0, DAC_STEP)
 
 
 def test_g_at_code_0_by_hand():
-    """Two held pixels 0.15 V apart whose HG residues differ by 0.6 V: G = 0.6 / (0.5 x 4 x 0.15)."""
+    """Two free pixels 0.5 V apart. LG's count rises by 2 and its residue falls by 0.1 V, so the DAC
+    step is (0.5 x 4 x 0.5 + 0.1) / 2 = 0.55 V. HG's count rises by 4 and its residue by 0.05 V,
+    so G = (0.05 + 4 x 0.55) / (0.5 x 4 x 0.5) = 2.25. The held pixels add nothing."""
     points = trim_model.search_points()
-    for point, residue in zip(points, (-0.3, 0.3, 0.3, 0.3, 0.3, 0.3)):
-        point.residue["hg"] = residue
-    found = calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, 2.0)
-    assert found.gain_zero == pytest.approx(2.0)
+    points[0] = calibration.Point(-0.25, {"hg": 0.0, "lg": 0.05}, {"hg": 2, "lg": 3})
+    points[1] = calibration.Point(0.25, {"hg": 0.05, "lg": -0.05}, {"hg": 6, "lg": 5})
+    for point in points[2:]:
+        point.residue["hg"] = 0.3
+    found = calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, 2.0, DAC_STEP)
+    assert found.gain_zero == pytest.approx(2.25)
     assert found.weights == pytest.approx([0, 0, 0, 0], abs=1e-12)
+
+
+def test_free_pixels_that_leave_a_count_unchanged_are_singular():
+    for modulator in ("hg", "lg"):
+        points = trim_model.search_points()
+        points[1].count[modulator] = points[0].count[modulator]
+        with pytest.raises(calibration.CalibrationError, match="search at code 0: the calibration points are singular"):
+            calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, 2.0, DAC_STEP)
+
+
+def test_a_held_reference_off_by_a_count_is_refused():
+    """The held pixel at code 0 and the bit pixels must share the HG count, whichever one moved."""
+    for index in (2, 6):
+        points = trim_model.search_points()
+        points[index].count["hg"] -= 1
+        with pytest.raises(calibration.CalibrationError, match="count changed during the trim search"):
+            calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, 2.0, DAC_STEP)
 
 
 def test_the_bench_must_apply_the_chosen_code():
@@ -412,7 +434,7 @@ def test_data_without_the_search_fails(tmp_path):
     write_data(tmp_path / "conversion.dat", search=False)
     result, figures = trim_model.post(tmp_path)
     assert result.returncode == 1
-    assert "search pixels [0, 1, 2, 3, 4, 5] are missing" in result.stderr
+    assert "search pixels [0, 1, 2, 3, 4, 5, 6] are missing" in result.stderr
     assert "error_pct_fs" not in figures
 
 
@@ -427,16 +449,16 @@ def test_data_without_the_trim_line_fails(tmp_path):
 def test_a_garbled_search_line_fails(tmp_path):
     write_data(tmp_path / "conversion.dat")
     path = tmp_path / "conversion.dat"
-    path.write_text(path.read_text().replace("search 3 2 ", "search 3 2.5 ", 1))
+    path.write_text(path.read_text().replace("search 4 2 ", "search 4 2.5 ", 1))
     result, _ = trim_model.post(tmp_path)
     assert result.returncode == 1 and "trim code must be a whole number" in result.stderr
 
 
 def test_search_alone_is_read():
-    data = conversion.read(ROOT / "tests/cases/conversion/search_only.dat", search=6, converted=False)
-    assert [code for code, _ in data.search] == [0, 0, 1, 2, 4, 8] and data.trim_code == 8
+    data = conversion.read(ROOT / "tests/cases/conversion/search_only.dat", search=7, converted=False)
+    assert [code for code, _ in data.search] == [0, 0, 0, 1, 2, 4, 8] and data.trim_code == 8
     with pytest.raises(conversion.ConversionError, match="has no supply line"):
-        conversion.read(ROOT / "tests/cases/conversion/search_only.dat", search=6)
+        conversion.read(ROOT / "tests/cases/conversion/search_only.dat", search=7)
 
 
 def test_the_fault_patch_unbalances_the_msb(tmp_path):
@@ -456,7 +478,7 @@ def test_the_fault_patch_unbalances_the_msb(tmp_path):
 
 def test_trim_check_deck_is_the_search_alone():
     text = trim_check.deck()
-    assert "let search_pixels = 6" in text and "alterparam search = 0" in text
+    assert "let search_pixels = 7" in text and "alterparam search = 0" in text
     assert "let pixels = 18" in text and text.count("tran 0.1n") == 1
     assert text.endswith(".endc\n.end\n")
     with pytest.raises(ValueError, match="conversion at the chosen code"):
@@ -464,31 +486,33 @@ def test_trim_check_deck_is_the_search_alone():
 
 
 def test_search_of_a_bench_run_by_hand():
-    """The search lines of tests/cases: G at code 0 from the first two HG residues, 0.15 V apart,
-    and the LSB weight from the residues of codes 0 and 1 at 0.60 V."""
-    data = conversion.read(ROOT / "tests/cases/conversion/search_only.dat", search=6, converted=False)
+    """The search lines of tests/cases. From the free pixels 0.5333 V apart, LG's count rises by 2
+    and HG's by 4, so the DAC step is (0.5 x 4 x 0.5333 - (26.642 - 26.751) mV) / 2 and G at code 0
+    is ((43.048 - 83.658) mV + 4 DAC steps) / (0.5 x 4 x 0.5333). Each weight is the HG residue a
+    bit adds to the held pixel at 0.60 V over 0.5 x 4 x 0.6."""
+    data = conversion.read(ROOT / "tests/cases/conversion/search_only.dat", search=7, converted=False)
     found, code = conversion.trim_search(data, nominal(), trim_model.trim(lsb_gain_ratio=0.004779))
-    assert found.gain_zero == pytest.approx((0.21247 + 0.376036) / (0.5 * 4 * 0.15), rel=1e-5)
-    assert found.weights[0] == pytest.approx((0.217764 - 0.21247) / (0.5 * 4 * 0.6), rel=1e-4)
-    assert found.weights[3] == pytest.approx((0.25767 - 0.21247) / (0.5 * 4 * 0.6), rel=1e-4)
+    span = 0.5 * 4 * (0.2852 + 0.2481)
+    step = (span - (0.026642 - 0.026751)) / 2
+    assert found.gain_zero == pytest.approx((0.043048 - 0.083658 + 4 * step) / span, rel=1e-5)
+    assert found.gain_zero == pytest.approx(1.9621, abs=1e-4)
+    assert found.weights[0] == pytest.approx((0.217548 - 0.211831) / (0.5 * 4 * 0.6), rel=1e-4)
+    assert found.weights[3] == pytest.approx((0.257721 - 0.211831) / (0.5 * 4 * 0.6), rel=1e-4)
     assert code == 8
 
 
 def test_a_search_file_with_a_conversion_is_refused(tmp_path):
     write_data(tmp_path / "conversion.dat")
     with pytest.raises(conversion.ConversionError, match="holds a conversion after the search alone"):
-        conversion.read(tmp_path / "conversion.dat", search=6, converted=False)
+        conversion.read(tmp_path / "conversion.dat", search=7, converted=False)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the search reads HG's residue gain, hold "
-                   "included, while the fit reads G against LG; a search that reads G against LG "
-                   "needs a seventh pixel, past the 24 us budget (design review, section Trim search)")
 def test_a_residue_gain_error_leaves_the_code_nearest_the_fitted_g():
-    """A 1% gain error on the HG residues, as the hold switch gives at ss_hot, which the
+    """A 1% gain error on the HG residues, as HG's incomplete settling gives at ss_hot, which the
     calibration's fit does not see: the code chosen should still bring the fitted G nearest 2."""
     values = nominal()
     found = calibration.search(trim_model.search_points(hg_scale=0.99), trim_model.trim().search_codes(),
-                               trim_model.trim(), values.gain["lg"], values.gain_ratio)
+                               trim_model.trim(), values.gain["lg"], values.gain_ratio, DAC_STEP)
     fitted = min(range(16), key=lambda code: abs(2 * trim_model.channel(code).hg.gain - 2))
     assert calibration.choose(found, 2.0) == fitted
 
@@ -519,10 +543,10 @@ def test_search_points_just_inside_and_past_their_spacing():
         points[0] = calibration.Point(difference, {"hg": hg.residue, "lg": lg.residue},
                                       {"hg": hg.d_f, "lg": lg.d_f})
         if ok:
-            calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, 2.0)
+            calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, 2.0, DAC_STEP)
         else:
             with pytest.raises(calibration.CalibrationError, match="singular"):
-                calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, 2.0)
+                calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, 2.0, DAC_STEP)
 
 
 def test_bit_pixel_input_just_inside_and_past_a_millivolt():
@@ -530,10 +554,10 @@ def test_bit_pixel_input_just_inside_and_past_a_millivolt():
         points = trim_model.search_points()
         points[5].difference += shift
         if ok:
-            calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, 2.0)
+            calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, 2.0, DAC_STEP)
         else:
-            with pytest.raises(calibration.CalibrationError, match="not at the second point"):
-                calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, 2.0)
+            with pytest.raises(calibration.CalibrationError, match="not at the held reference"):
+                calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, 2.0, DAC_STEP)
 
 
 @pytest.mark.parametrize("nominal_ratio, ok", [(2.6, True), (2.7, False), (1.57, True), (1.56, False)])
@@ -541,7 +565,15 @@ def test_g_at_code_0_within_its_bounds(nominal_ratio, ok):
     """G at code 0 is 1.9618; the bounds are 0.75 to 1.25 of the nominal G, both sides."""
     points = trim_model.search_points()
     if ok:
-        calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, nominal_ratio)
+        calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, nominal_ratio, DAC_STEP)
     else:
-        with pytest.raises(calibration.CalibrationError, match="G at code 0"):
-            calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, nominal_ratio)
+        with pytest.raises(calibration.CalibrationError, match="search at code 0: the fit puts G at"):
+            calibration.search(points, trim_model.trim().search_codes(), trim_model.trim(), 0.5, nominal_ratio, DAC_STEP)
+
+
+def test_a_residue_gain_error_the_other_way_leaves_the_code_nearest_the_fitted_g():
+    values = nominal()
+    found = calibration.search(trim_model.search_points(hg_scale=1.01), trim_model.trim().search_codes(),
+                               trim_model.trim(), values.gain["lg"], values.gain_ratio, DAC_STEP)
+    fitted = min(range(16), key=lambda code: abs(2 * trim_model.channel(code).hg.gain - 2))
+    assert calibration.choose(found, 2.0) == fitted

@@ -34,20 +34,23 @@ def pixel_line(kind, index, v_r, v_s, hg, lg, code=None):
 
 
 def search_lines(gain_error=0.0, weights=WEIGHTS, points=None, **options):
-    """The search pixels at codes 0, 0, 1, 2, 4 and 8."""
+    """The search pixels at codes 0, 0, 0, 1, 2, 4 and 8, the first two free and the rest held."""
     points = conversion.SEARCH if points is None else points
     lines = []
     for index, ((v_r, v_s), code) in enumerate(zip(points, trim().search_codes())):
-        hg, lg = channel(code, gain_error, weights, **options).convert(v_r, v_s, held=True)
+        held = index >= calibration.FREE_PIXELS
+        hg, lg = channel(code, gain_error, weights, **options).convert(v_r, v_s, held=held)
         lines.append(pixel_line("search", index, v_r, v_s, hg, lg, code))
     return lines
 
 
 def search_points(gain_error=0.0, weights=WEIGHTS, hg_scale=1.0, **options):
-    """The search pixels; hg_scale multiplies the HG residues as read, like a hold gain error."""
+    """The search pixels; hg_scale multiplies the HG residues as read, like a gain error of HG's
+    integration that scales its input and DAC charge alike."""
     points = []
-    for (v_r, v_s), code in zip(conversion.SEARCH, trim().search_codes()):
-        hg, lg = channel(code, gain_error, weights, **options).convert(v_r, v_s, held=True)
+    for index, ((v_r, v_s), code) in enumerate(zip(conversion.SEARCH, trim().search_codes())):
+        held = index >= calibration.FREE_PIXELS
+        hg, lg = channel(code, gain_error, weights, **options).convert(v_r, v_s, held=held)
         points.append(calibration.Point(v_r - v_s, {"hg": hg_scale * hg.residue, "lg": lg.residue},
                                         {"hg": hg.d_f, "lg": lg.d_f}))
     return points
