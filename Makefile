@@ -8,7 +8,7 @@ VECTORS ?= tests/cases/logic_vectors.txt
 RTL ?= rtl
 RTL_BUILD ?= build/rtl
 
-.PHONY: all sizes trim-sizes sizing-check netlist layout vectors rtl-check logic-check trim-check test signoff clean
+.PHONY: all sizes trim-sizes sizing-check netlist layout vectors rtl-check logic-check trim-check dc-paths test signoff clean
 
 all: netlist layout
 
@@ -41,6 +41,10 @@ logic-check:
 # The trim search of the conversion bench on the schematic channel at tt, and the checks of the bank
 trim-check:
 	$(PYTHON) -m menos.trim_check
+
+# Nodes without a DC path at t = 0, in every state that a bench's analyses start from
+dc-paths:
+	$(PYTHON) -m menos dcpath
 
 layout: build/gds/ota.gds build/gds/comparator.gds
 

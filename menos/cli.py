@@ -1,4 +1,4 @@
-"""Command line: menos sizes | netlist."""
+"""Command line: menos sizes | netlist | dcpath."""
 
 import argparse
 import sys
@@ -20,6 +20,14 @@ def main(argv=None):
                          help="one cell (repeatable); every cell when left out")
     netlist.add_argument("--sizes", help="sizes file, with a single --cell")
     netlist.add_argument("--out", help="netlist to write, with a single --cell")
+    dcpath = commands.add_parser("dcpath", help="list the nodes without a DC path at t = 0, for every "
+                                                "bench or for the decks given")
+    dcpath.add_argument("decks", nargs="*", help="bench decks; every state of every bench when left out")
+    dcpath.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="a .param override, as alterparam sets it (repeatable)")
+    dcpath.add_argument("--cells", nargs="*", help="cell netlists placed before the deck; "
+                                                   "cells/ota, comparator and channel when left out")
+    dcpath.add_argument("--corner", default="tt", help="corner whose vdd the deck runs at")
     args = parser.parse_args(argv)
 
     if args.command == "sizes":
@@ -45,6 +53,16 @@ def main(argv=None):
             else:
                 getattr(render, f"render_{cell}")(sizes_path, out)
             print(f"wrote {out}")
+    elif args.command == "dcpath":
+        from . import dcpath as paths
+
+        overrides = {}
+        for item in args.param:
+            name, equals, value = item.partition("=")
+            if not equals or not name or not value:
+                parser.error(f"--param takes NAME=VALUE, got {item!r}")
+            overrides[name] = value
+        return paths.main(args.decks, overrides, args.cells, args.corner)
     return 0
 
 
