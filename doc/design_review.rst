@@ -230,22 +230,88 @@ review, the change and its design notes, and ran no simulation.
      - covered by
    * - U1
      - The search divides HG residue differences by the nominal g_LG, so it reads HG's residue
-       gain, hold switch included, while the calibration's fit takes its DAC step from LG and
-       reads G against LG. At ss_hot (``signoff sim signoff/channel.toml conversion --schematic
-       --corner tt,ss_hot,ff_cold --samples 0`` at commit 9e681e5) the search reads G 0.93% low at code 0 and
+       gain in full, while the calibration's fit takes its DAC step from LG and reads G against LG.
+       At ss_hot (``signoff sim signoff/channel.toml conversion --schematic --corner
+       tt,ss_hot,ff_cold --samples 0`` at commit 9e681e5) the search reads G 0.93% low at code 0 and
        chooses code 12, where the fit finds G = 2.0160, 0.80% from 2, while code 9 would give about
        +0.08%. With half an LSB of choice and about 0.09% sigma between the two measures, the
        reviewer's calculation (not rerun here) puts about 6.5% of ss_hot Monte Carlo samples past
        the 1% allowance, each printing error_pct_fs = 100.
      - medium
-     - None within the 24 us run. The fix found, a fit at code 0 with the flops clocked and held
-       weights from a code-0 pixel and one pixel per bit, needs seven search pixels and a 25 us
-       run, past the plan's CI budget. signoff runs the row's samples at tt, where the fit's G
-       after trim stayed within 0.25% of 2 in the 30 samples of ``signoff sim
-       signoff/channel.toml conversion --schematic --corner tt --samples 30`` on the netlists of
-       commit bafcb21 (1 um trim switches).
-     - tests/test_trim.py::test_a_residue_gain_error_leaves_the_code_nearest_the_fitted_g, a
-       listed miss (xfail); the ss_hot figures of Design, section Calibration
+     - The search now measures G at code 0 as the fit does. Two free pixels at code 0, 0.5333 V
+       apart, give G, the DAC step and both V_cm from the same four equations, and five held
+       pixels (code 0 and each bit alone at +0.60 V) give the bit weights. The run is 25 us. The
+       low reading at ss_hot is HG's incomplete settling, which scales each cycle's input and DAC
+       charge alike (Design, section Calibration).
+     - tests/test_trim.py::test_a_residue_gain_error_leaves_the_code_nearest_the_fitted_g and the
+       same with the error the other way; the 20-sample Monte Carlo runs at ss_hot and ff_cold of
+       Design, section Calibration
+
+Plan change after the channel netlist
+-------------------------------------
+
+Findings V1 to V4 come from one reviewer who read the changed plan with only the requirements and
+the plan (Design review of the channel plan, Review of the plan change after the channel netlist).
+Each was checked against the plan's numbers and accepted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - xtrtol 7 was to be allowed once its figures stayed within a tenth of each margin. The noise
+       margin is 100 uV, so a tenth is 10 uV, while two trnoise runs of 20 pixels differ by about
+       33 uV at random. A harmless setting then passes at both extremes about 5% of the time, and a
+       real 20 uV shift passes 20% of the time. In the conversion bench G at code 0 moved by 0.001,
+       a fifth of a trim step, enough to change a code choice or the 25% step check.
+     - high
+     - A bench takes xtrtol 7 only after runs at trtol 1 and at xtrtol 7 agree at all three corners
+       within a tenth of each figure's margin and in every decision inside the bench (the trim
+       code, each code step, every count and code, the HG or LG kept in each pixel). The noise
+       bench will be compared with repeatable noise (trrandom, or one noise file read by both
+       runs), pixel by pixel.
+     - ``python3 -m menos.xtrtol`` and tests/test_xtrtol.py (each figure and step just inside and
+       just past a tenth of its margin both ways, a changed code, count, select or calibration
+       outcome, missing and garbled runs); its runs in CI budget, section xtrtol. The noise rule
+       is in the cms_noise row of signoff/pending until that bench exists.
+   * - V2
+     - Benches that keep trtol 1 run at about 32 s/us on the slower machine, not 21, which puts CI
+       near 100 minutes, and near 120 if no bench passes the comparison. With the rows split, the
+       tail fault reruns the three-corner row, 6 runs and not 66, and the per-transistor cost was
+       measured on the slower machine, not the faster.
+     - medium
+     - The budget gives CI at xtrtol 7, with noise and settle at trtol 1, and at trtol 1
+       everywhere, counts the fault at 6 runs and names the machine. Each OTA's finger reduction
+       lands before the extracted channel, so that no case reaches 120 minutes.
+     - CI budget (the projections and the measured clean-clone runs with their processor); the
+       finger reduction is the OTA part of the next layout issue
+   * - V3
+     - A guard ring rule that checks the rings the layout generator declares passes when a patch
+       deletes a ring together with its declaration, so guard_ring_removed is never caught, and a
+       real generator bug would pass the same way.
+     - high
+     - The rule takes the device groups that need rings from a table in rules/ that names devices
+       of the schematic netlists, finds them in the GDS and requires a closed ring of the right tap
+       type tied to its supply around each.
+     - not yet written: the rule is in the row menos:layout:guard_ring_rule of signoff/pending,
+       and its test deletes a ring and its declaration together
+   * - V4
+     - vo_hg and vo_lg connect only to their 0.2 pF capacitor and an open switch while hold is
+       open, so a bench that starts there needs ngspice's transient fallback, like the trim nodes
+       t_k of bits that are off. A bleed that keeps the droop under 100 uV over 875 ns at 1 V
+       needs more than 44 GOhm.
+     - medium
+     - Every bench starts with hold closed, and nothing bleeds the hold capacitor. Each trim node
+       has a PMOS to vcm that conducts while its bit is clear. menos.dcpath lists every node
+       without a DC path in a bench's state at t = 0, and the list is empty.
+     - ``make dc-paths`` and tests/test_dcpath.py (every bench state empty, a trim PMOS removed
+       and hold started open listed); the conversion bench's operating points converge without
+       signoff's fallback note (Design, section Conversion bench)
 
 The S4 figures come from ``signoff sim signoff/channel.toml ota_ac --schematic --corner ss_hot
 --samples 0 --at cload=0.06p,0.26p,1.06p`` at commit 82d6b5e, on the schematic OTA.
