@@ -1,9 +1,12 @@
 """Command line: menos sizes | netlist."""
 
 import argparse
+import os
 import sys
+import tempfile
+from pathlib import Path
 
-from . import ROOT
+from . import KIT, ROOT
 
 CELLS = ("ota", "comparator", "channel")
 
@@ -23,13 +26,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     if args.command == "sizes":
-        from pathlib import Path
-
-        from .sizing import comparator, ota, trim
-
-        ota.main(args.spec, Path(args.out))
-        comparator.main(args.spec, Path(args.out) / "comparator_sizes.toml")
-        trim.main(["--spec", args.spec, "--sizes", str(Path(args.out) / "channel_sizes.toml")])
+        size_all(args.spec, args.out)
     elif args.command == "netlist":
         from . import netlist as render
 
@@ -46,6 +43,49 @@ def main(argv=None):
                 getattr(render, f"render_{cell}")(sizes_path, out)
             print(f"wrote {out}")
     return 0
+
+
+def size_all(spec_path, folder):
+    """Every sizes file into folder, or none of them when an input is missing or a sizer fails."""
+    from .sizing import comparator, ota, trim
+    from .spec import Spec, SpecError
+    from .spice import SpiceError, kit_dir
+
+    folder = Path(folder)
+    channel = folder / "channel_sizes.toml"
+    try:
+        if folder.exists() and not folder.is_dir():
+            raise FileExistsError(f"{folder} is not a folder")
+        bank = trim.size(Spec.read(spec_path), trim.Kit.read(kit_dir(KIT)))
+        channel_text = trim.edited(channel, bank, template=ROOT / "cells" / "channel_sizes.toml")
+    except (OSError, SpecError, SpiceError, trim.TrimError) as err:
+        raise SystemExit(f"menos sizes: {err}; no sizes file was written") from err
+
+    # The sizers write into a staging folder, so that one which fails leaves folder as it was
+    created = not folder.exists()
+    folder.mkdir(parents=True, exist_ok=True)
+    unmet = []
+    try:
+        with tempfile.TemporaryDirectory(dir=folder, prefix=".sizes-") as staging:
+            staging = Path(staging)
+            for run in (lambda: ota.main(spec_path, staging),
+                        lambda: comparator.main(spec_path, staging / "comparator_sizes.toml")):
+                try:
+                    run()
+                except SystemExit as err:
+                    unmet.append(str(err))
+            (staging / channel.name).write_text(channel_text)
+            for path in sorted(staging.iterdir()):
+                os.replace(path, folder / path.name)
+                print(f"wrote {folder / path.name}")
+    except BaseException:
+        if created and not any(folder.iterdir()):
+            folder.rmdir()
+        raise
+
+    # Unmet goals fail the command once every sizes file is written
+    if unmet:
+        raise SystemExit("\n".join(unmet))
 
 
 if __name__ == "__main__":

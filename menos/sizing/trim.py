@@ -164,20 +164,28 @@ def table(bank: Bank):
     return "\n".join(lines) + "\n"
 
 
-def write(sizes_path, bank):
-    """Replace the [trim] table of the sizes file, or append it; the rest stays as it is."""
+def edited(sizes_path, bank, template=None):
+    """The sizes file's text with the [trim] table replaced or appended, the rest as it is.
+
+    A missing file is taken from template when one is given.
+    """
     path = Path(sizes_path)
-    if not path.is_file():
-        raise TrimError(f"sizes file {path} is missing")
-    text = path.read_text()
+    source = path if path.is_file() or template is None else Path(template)
+    if not source.is_file():
+        raise TrimError(f"sizes file {source} is missing")
+    text = source.read_text()
     start, end = text.find(BEGIN), text.find(END)
     if (start < 0) != (end < 0) or end < start:
-        raise TrimError(f"{path}: the [trim] markers are broken")
+        raise TrimError(f"{source}: the [trim] markers are broken")
     if start < 0:
-        text = text.rstrip("\n") + "\n\n" + table(bank)
-    else:
-        text = text[:start] + table(bank) + text[end + len(END):].lstrip("\n")
-    path.write_text(text)
+        return text.rstrip("\n") + "\n\n" + table(bank)
+    return text[:start] + table(bank) + text[end + len(END):].lstrip("\n")
+
+
+def write(sizes_path, bank, template=None):
+    """Replace the [trim] table of the sizes file, or append it; the rest stays as it is."""
+    text = edited(sizes_path, bank, template)
+    Path(sizes_path).write_text(text)
 
 
 def main(argv=None):
