@@ -7,39 +7,55 @@ CHANNEL_SIZES := cells/channel_sizes.toml cells/ota_lg_sizes.toml specs/channel.
 VECTORS ?= tests/cases/logic_vectors.txt
 RTL ?= rtl
 RTL_BUILD ?= build/rtl
+TEST_WORKERS ?= auto
+
+# One stamp for each Python (a venv has its own), so that another Python installs again
+PYTHON_ID := $(shell $(PYTHON) -c "import hashlib, sys; print(hashlib.sha1(sys.prefix.encode()).hexdigest()[:12])")
+INSTALLED := build/python/$(PYTHON_ID).installed
+TEST_INSTALLED := build/python/$(PYTHON_ID).test-installed
 
 .PHONY: all sizes trim-sizes sizing-check netlist layout vectors rtl-check logic-check trim-check test signoff clean
 
 all: netlist layout
 
+$(INSTALLED): pyproject.toml
+	$(PYTHON) -m pip install -q -e .
+	mkdir -p $(@D)
+	touch $@
+
+$(TEST_INSTALLED): pyproject.toml
+	$(PYTHON) -m pip install -q -e ".[test]"
+	mkdir -p $(@D)
+	touch $@ $(INSTALLED)
+
 # Resizing rewrites the committed sizes files, so it is not part of the main job
-sizes:
+sizes: | $(INSTALLED)
 	$(PYTHON) -m menos sizes
 
 # The [trim] table of the channel's sizes file, from the specification and the kit
-trim-sizes:
+trim-sizes: | $(INSTALLED)
 	$(PYTHON) -m menos.sizing.trim
 
-sizing-check: netlist
+sizing-check: netlist | $(INSTALLED)
 	$(PYTHON) -m menos.sizing.check
 
 netlist: cells/ota.spice cells/comparator.spice cells/channel.spice
 
-cells/ota.spice: $(SIZES) menos/templates/ota.spice.j2 menos/netlist.py menos/sizes.py
+cells/ota.spice: $(SIZES) menos/templates/ota.spice.j2 menos/netlist.py menos/sizes.py | $(INSTALLED)
 	$(PYTHON) -m menos netlist --cell ota
 
-cells/comparator.spice: $(COMPARATOR_SIZES) menos/templates/comparator.spice.j2 menos/netlist.py menos/sizes.py
+cells/comparator.spice: $(COMPARATOR_SIZES) menos/templates/comparator.spice.j2 menos/netlist.py menos/sizes.py | $(INSTALLED)
 	$(PYTHON) -m menos netlist --cell comparator
 
-cells/channel.spice: $(CHANNEL_SIZES) menos/templates/channel.spice.j2 menos/templates/ota.spice.j2 menos/netlist.py menos/sizes.py menos/spec.py
+cells/channel.spice: $(CHANNEL_SIZES) menos/templates/channel.spice.j2 menos/templates/ota.spice.j2 menos/netlist.py menos/sizes.py menos/spec.py | $(INSTALLED)
 	$(PYTHON) -m menos netlist --cell channel
 
 # A few pixels through the schematic channel at tt, held to the cycle model (the INV fault's test)
-logic-check:
+logic-check: | $(INSTALLED)
 	$(PYTHON) -m menos.logic_check
 
 # The trim search of the conversion bench on the schematic channel at tt, and the checks of the bank
-trim-check:
+trim-check: | $(INSTALLED)
 	$(PYTHON) -m menos.trim_check
 
 layout: build/gds/ota.gds build/gds/comparator.gds
@@ -53,7 +69,7 @@ build/gds/comparator.gds: $(COMPARATOR_SIZES) menos/layout/comparator.py menos/l
 	$(PYTHON_EXE) -m menos.layout.comparator
 
 # Regenerating the vectors rewrites the committed file, so it is not part of the main job
-vectors:
+vectors: | $(INSTALLED)
 	$(PYTHON) -m menos.modulator.vectors --out $(VECTORS)
 
 rtl-check:
@@ -61,9 +77,8 @@ rtl-check:
 	iverilog -g2012 -Wall -o $(RTL_BUILD)/channel_logic.vvp $(RTL)/channel_logic_tb.v $(RTL)/channel_logic.v
 	vvp -n $(RTL_BUILD)/channel_logic.vvp +vectors=$(VECTORS)
 
-test:
-	$(PYTHON) -m pip install -q -e ".[test]"
-	$(PYTHON) -m pytest -q
+test: | $(TEST_INSTALLED)
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadscope
 
 signoff: all
 	signoff run signoff/channel.toml

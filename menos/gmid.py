@@ -1,6 +1,8 @@
 """gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, one ngspice sweep per corner."""
 
+import fcntl
 import math
+import os
 from functools import cached_property
 from pathlib import Path
 
@@ -142,19 +144,26 @@ def path_for(corner_name):
 def load(corner_name, rebuild=False):
     """The corner's table from build/gmid, swept again if it is missing, unreadable or outdated."""
     path = path_for(corner_name)
-    if not rebuild and path.is_file():
-        try:
-            frame = read(path)
-        except TableError:
-            frame = None
-        if frame is not None and np.isclose(frame["vgs"].max(), VGS[1]) and all(
-                sorted(frame.loc[frame["device"] == kind, "l"].unique()) == lengths
-                for kind, lengths in LENGTHS.items()):
-            return Table(frame)
-    table = build(corner_name)
     path.parent.mkdir(parents=True, exist_ok=True)
-    table.to_pickle(path)
-    return Table(read(path))
+
+    # Parallel test workers share build/gmid, and a sweep takes about 6 GB, so one process at a
+    # time reads or sweeps a table while the others wait for it
+    with open(TABLES / "sweep.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not rebuild and path.is_file():
+            try:
+                frame = read(path)
+            except TableError:
+                frame = None
+            if frame is not None and np.isclose(frame["vgs"].max(), VGS[1]) and all(
+                    sorted(frame.loc[frame["device"] == kind, "l"].unique()) == lengths
+                    for kind, lengths in LENGTHS.items()):
+                return Table(frame)
+        table = build(corner_name)
+        partial = path.with_suffix(".partial")
+        table.to_pickle(partial)
+        os.replace(partial, path)
+        return Table(read(path))
 
 
 def read(path):

@@ -1,4 +1,5 @@
 import pickle
+import threading
 
 import numpy as np
 import pandas as pd
@@ -129,3 +130,35 @@ def test_outdated_cache_is_swept_again(table, tmp_path, monkeypatch):
     assert swept == ["tt", "tt"]
     gmid.load("tt")
     assert swept == ["tt", "tt"]
+
+
+def test_a_second_load_waits_for_the_sweep_under_way(table, tmp_path, monkeypatch):
+    swept = []
+    sweeping = threading.Event()
+    release = threading.Event()
+
+    def build(corner_name, workdir=None):
+        swept.append(corner_name)
+        if len(swept) == 1:
+            sweeping.set()
+            release.wait()
+        return table.frame
+
+    monkeypatch.setattr(gmid, "TABLES", tmp_path)
+    monkeypatch.setattr(gmid, "build", build)
+    loaded = []
+    first = threading.Thread(target=lambda: loaded.append(gmid.load("tt")))
+    second = threading.Thread(target=lambda: loaded.append(gmid.load("tt")))
+    first.start()
+    assert sweeping.wait(60)
+    second.start()
+
+    # Without the lock the second load sweeps at once and returns within the wait
+    second.join(2)
+    waited = second.is_alive()
+    release.set()
+    first.join()
+    second.join()
+    assert waited
+    assert swept == ["tt"] and len(loaded) == 2
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["sweep.lock", "tt.pkl"]

@@ -55,8 +55,8 @@ def pixels():
 
 # the check itself
 
-def test_vectors_pass(icarus):
-    status, output = rtl_check()
+def test_vectors_pass(icarus, tmp_path):
+    status, output = rtl_check(build=tmp_path / "build")
     assert status == 0, output
     assert summary(output) == (len(data_lines()), 0)
     assert len(data_lines()) == len(vectors.pixels()) > 100

@@ -19,9 +19,21 @@ same logic in Verilog, and the cycle model and reconstruction of the two modulat
 On a fresh machine with the tools below, two commands are needed:
 
 ```
-make          # netlists and layouts from the committed sizes file
-make test     # installs the Python dependencies and runs pytest
+make          # installs the package, then netlists and layouts from the committed sizes files
+make test     # installs the test packages as well and runs pytest in parallel
 ```
+
+Both commands install the package and its dependencies with pip (`pip install -e .`, and
+`".[test]"` for the tests) into the Python that runs as `python3`, or as `PYTHON` when it is given.
+They do it once for each Python and again when pyproject.toml changes, and keep a stamp for it
+under build/python. A venv is the usual place for them. The layouts run in `$PYTHON_EXE`
+(/opt/eda/bin/python3 unless set), which needs nothing but the klayout module.
+
+`make test` runs pytest with pytest-xdist, one worker for each core, and `make test TEST_WORKERS=2`
+sets the number. Each test file runs whole on one worker, so its module fixtures (a gm/ID sweep, a
+sizing or a layout) run once. Every test runs ngspice, Icarus and KLayout in its own temporary
+folder, so workers share no run folder. The gm/ID tables in build/gmid are swept once and shared,
+and a worker that needs one while another worker sweeps waits for it.
 
 `make sizes` sweeps the gm/ID tables of every corner into build/gmid (once), sizes the HG and LG
 OTAs and the comparator from specs/channel.toml and rewrites cells/ota_sizes.toml,
@@ -31,6 +43,15 @@ trim-sizes` does alone. Each cell's netlist template and layout generator read i
 the subcircuit ota_lg, since it has no cell of its own. `make sizing-check`
 compares the sizers' predictions with simulations of the sized schematics, including a 30-sample
 Monte Carlo of the comparator's offset, and rewrites doc/sizing_check.inc.
+
+`python3 -m menos sizes --out FOLDER` writes the four sizes files into another folder instead
+and leaves cells/ as it is. The folder is made when it does not exist. A folder without a
+channel_sizes.toml gets a copy of the committed one, whose switch, clock inverter and bias devices
+have no sizer yet, with the [trim] table written anew, and a folder that has one keeps its devices
+and gets a new [trim] table. The specification, the kit and the channel's sizes file are read before
+anything is written, so a missing or broken input is refused and the folder stays as it was. The
+sizers write into a staging folder first, so a sizer that fails leaves nothing behind either. Goals
+that are not met fail the command once every file is written.
 
 `make rtl-check` runs the channel's digital logic (rtl/) in Icarus Verilog against vectors from the
 cycle model, and `make vectors` rewrites those vectors (tests/cases/logic_vectors.txt). `make test`
