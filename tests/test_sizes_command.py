@@ -54,7 +54,8 @@ def test_a_new_folder_gets_every_sizes_file(tmp_path, sizers):
 
 def test_an_existing_folder_keeps_its_channel_devices(tmp_path, sizers):
     devices = '# our own switches\nibias_ua = 4\n\n[device.tgn]\nmodel = "sg13_hv_nmos"\nw = 3\nl = 0.45\nng = 1\n'
-    (tmp_path / "channel_sizes.toml").write_text(devices + "\n" + sizer.BEGIN + "\n[trim]\nbits = 9\n" + sizer.END + "\n")
+    stale = f"{sizer.BEGIN}\n[trim]\nbits = 9\n{sizer.END}\n"
+    (tmp_path / "channel_sizes.toml").write_text(devices + "\n" + stale)
     (tmp_path / "ota_sizes.toml").write_text("stale\n")
     assert sizes("--out", tmp_path) == 0
     text = (tmp_path / "channel_sizes.toml").read_text()

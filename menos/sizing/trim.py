@@ -165,10 +165,7 @@ def table(bank: Bank):
 
 
 def edited(sizes_path, bank, template=None):
-    """The sizes file's text with the [trim] table replaced or appended, the rest as it is.
-
-    A missing file is taken from template when one is given.
-    """
+    """The sizes file's text with a new [trim] table; a missing file is taken from template if given."""
     path = Path(sizes_path)
     source = path if path.is_file() or template is None else Path(template)
     if not source.is_file():
