@@ -59,7 +59,7 @@ trim-check: | $(INSTALLED)
 	$(PYTHON) -m menos.trim_check
 
 # Nodes without a DC path at t = 0, in every state that a bench's analyses start from
-dc-paths:
+dc-paths: | $(INSTALLED)
 	$(PYTHON) -m menos dcpath
 
 layout: build/gds/ota.gds build/gds/comparator.gds

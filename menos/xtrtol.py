@@ -132,13 +132,23 @@ def compare(reference, candidate, limits, step_tolerance):
 
 
 def _sim(config_path, corner_list):
+    """signoff sim of one variant. It exits non-zero when a run gives no figures, which the
+    comparison reads from the run folders."""
     command = ["signoff", "sim", str(config_path), "conversion", "--schematic", "--corner",
                ",".join(corner_list), "--samples", "0"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (Path(config_path).with_suffix(".out")).write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CompareError(f"{' '.join(command)} failed (exit {result.returncode})")
-    return result.stdout
+    return result.returncode
+
+
+def aborted(folder):
+    """Why ngspice stopped a run that left no post log, from its log."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        return "no run log"
+    lines = [line.strip() for line in log.read_text(errors="replace").splitlines()
+             if "too small" in line or "aborted" in line or line.lstrip().startswith("Error")]
+    return lines[0] if lines else "no post log and no error in the run log"
 
 
 def run(corner_list=CORNERS, workdir=ROOT / "build" / "xtrtol"):
@@ -161,9 +171,14 @@ def run(corner_list=CORNERS, workdir=ROOT / "build" / "xtrtol"):
     limits = {name: corners.row_limit(row) for name, row in ROWS.items()}
     results = {}
     for corner in corner_list:
-        runs = [read_run(ROOT / "build" / "signoff" / f"{variant}.sim.conversion" / "spec" / "conversion" / corner,
-                         nominal, trim) for variant in configs]
-        results[corner] = (runs, compare(*runs, limits, trim.step_tolerance))
+        folders = [ROOT / "build" / "signoff" / f"{variant}.sim.conversion" / "spec" / "conversion" / corner
+                   for variant in configs]
+        reference = read_run(folders[0], nominal, trim)
+        if not (folders[1] / "post.log").is_file():
+            results[corner] = ((reference, None), [f"the run with xtrtol 7 failed: {aborted(folders[1])}"])
+            continue
+        candidate = read_run(folders[1], nominal, trim)
+        results[corner] = ((reference, candidate), compare(reference, candidate, limits, trim.step_tolerance))
     return results
 
 
@@ -179,11 +194,12 @@ def main(argv=None):
     disagree = 0
     for corner, ((reference, candidate), faults) in results.items():
         for name in (*ROWS, "trim_code", "gain_ratio", "trim_step_min_lsb", "trim_step_max_lsb"):
-            ours, theirs = reference.figures.get(name), candidate.figures.get(name)
-            print(f"xtrtol: {corner} {name} {ours} at trtol 1, {theirs} with xtrtol 7")
-        steps = max(abs(a - b) for a, b in zip(reference.steps, candidate.steps))
-        print(f"xtrtol: {corner} largest step change {steps:.4f} LSB, "
-              f"{sum(c == 'lg' for c in reference.choices)} ramp pixels on LG")
+            theirs = None if candidate is None else candidate.figures.get(name)
+            print(f"xtrtol: {corner} {name} {reference.figures.get(name)} at trtol 1, {theirs} with xtrtol 7")
+        if candidate is not None:
+            steps = max(abs(a - b) for a, b in zip(reference.steps, candidate.steps))
+            print(f"xtrtol: {corner} largest step change {steps:.4f} LSB, "
+                  f"{sum(c == 'lg' for c in reference.choices)} ramp pixels on LG")
         for fault in faults:
             print(f"xtrtol: {corner}: {fault}")
         disagree += bool(faults)

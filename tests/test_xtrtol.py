@@ -147,3 +147,12 @@ def test_config_names_the_variant_deck():
     assert 'deck = "benches/conversion.sp"' not in changed
     with pytest.raises(xtrtol.CompareError, match="exactly one line"):
         xtrtol.config(changed, "build/xtrtol/conversion_xtrtol7.sp")
+
+
+def test_why_a_run_stopped_is_read_from_its_log(tmp_path):
+    assert xtrtol.aborted(tmp_path) == "no run log"
+    (tmp_path / "run.log").write_text("Circuit: x\ndoAnalyses: TRAN:  Timestep too small; time = 6.8737e-06\n"
+                                      "tran simulation(s) aborted\n")
+    assert xtrtol.aborted(tmp_path).startswith("doAnalyses: TRAN:  Timestep too small")
+    (tmp_path / "run.log").write_text("Circuit: x\n")
+    assert xtrtol.aborted(tmp_path) == "no post log and no error in the run log"
