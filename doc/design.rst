@@ -147,7 +147,7 @@ With t0 the start of a cycle, the testbench drives the clocks as follows:
    * - latch (comparator only)
      - from t0 + 123.5 ns
    * - capture
-     - t0 + 135 ns to t0 + 155 ns, and low throughout the trim search, that is 10 ns into the next cycle
+     - t0 + 135 ns to t0 + 155 ns, and low from pixel 2 of the trim search on, that is 10 ns into the next cycle
    * - inv
      - 499.5 ns to 999.5 ns of the pixel
    * - rst
@@ -414,12 +414,18 @@ inverts with INV (dac = code XOR inv), so the loop stays negative in both halves
    * - vin to the C_s bottom plate
      - transmission gate
      - vin spans vcm +/- 0.5 V
-   * - vrefp to the DAC mux, mux to the C_dac bottom plate
-     - transmission gates
-     - up to vcm + 0.4 V
+   * - mux to the C_dac bottom plate
+     - transmission gate
+     - vcm +/- 0.4 V
+   * - vrefp to the DAC mux
+     - PMOS, gate on dac
+     - vcm + 0.4 V, where a PMOS alone conducts well
    * - vrefn to the DAC mux, vcm to either bottom plate, both top-plate switches
      - NMOS
      - the node stays at or below vcm
+   * - a trim bit's units to vcm
+     - PMOS, gate on the trim bit
+     - conducts while the bit is clear, so the units never float
    * - integrator reset across C_f
      - NMOS
      - closed only with the OTA in unity gain, both ends near vcm
@@ -430,7 +436,7 @@ inverts with INV (dac = code XOR inv), so the loop stays negative in both halves
 Each capacitor is a number of separate 150 fF cap_cmim units (9.945 um square), so that mismatch
 is drawn per unit, with the top plate toward the summing node. The hold capacitor is one 200 fF
 unit (11.495 um square). The only clock inverters are one for phia and one for hold, shared by both
-modulators, and one for each DAC select. The bias branch mirrors ibias through a PMOS diode into the
+modulators. The DAC mux needs none, because its PMOS and NMOS take the same gate. The bias branch mirrors ibias through a PMOS diode into the
 ibias input of each OTA, 5 uA each. Every element is a kit device, and the netlist counts, with the
 cells it instantiates, one transistor for each finger. menos.netlist refuses a channel over the
 plan's budget of 160 (design review T2).
@@ -453,10 +459,13 @@ cap_cmim units beside the HG C_s. Bit k of trim[3:0] holds 2^k equal LSB units w
 sit on the bottom plate of C_s, and one NMOS switch joins their top plates to the top plate of C_s.
 The six HG C_s units are drawn smaller by the eight LSBs of the nominal code 8, so G is nominal
 with the MSB alone set. The switch sees a node near vcm, and its gate is static, so it injects no
-charge during a conversion. With its bit low, the units' top plates float and follow the bottom
-plate, and they move almost no charge to the summing node (Calibration below gives what is left).
-The switches are the kit's narrowest, 0.3 um by 0.45 um. The bank adds 4 transistors and the hold
-dummies below 4 more, so the channel holds 158 of its 160.
+charge during a conversion. With its bit low, a PMOS of the kit's narrowest size (0.3 um by 0.4 um)
+on the same gate holds the units' top plates at vcm. They first floated there, which left the
+operating point of the conversion bench singular at those nodes and, through the open switch,
+moved a little charge to the summing node (Calibration below). The NMOS switches are the kit's
+narrowest too, 0.3 um by 0.45 um. The bank adds 8 transistors and the hold dummies below 4 more.
+To make room, the DAC mux lost the NMOS half of its vrefp gate and the two inverters that drove
+it, so the channel holds 156 of its 160.
 
 The kit scales every MIM together at its corners, so G moves only with mismatch and with the
 systematic error of the OTAs' finite gain. menos.sizing.trim (``make trim-sizes``, also run by
@@ -509,7 +518,7 @@ Conversion bench
 ~~~~~~~~~~~~~~~~
 
 benches/conversion.sp runs two transients on one Monte Carlo sample. The first is the trim search
-of six pixels (see Calibration below). The deck then sets the trim code it chose with alterparam,
+of seven pixels (see Calibration below). The deck then sets the trim code it chose with alterparam,
 resets, and converts 18 pixels of 1 us at that code. The first two are the calibration pixels, with
 (v_r - v_s) = -0.30 V and +0.31 V, and the other 16 are a ramp of (v_r - v_s) = -0.98 + 1.96 i/15 V
 in pixel 2 + i, each split evenly about vcm. The ramp spans 92% of the LG full scale and puts v_r
@@ -528,7 +537,7 @@ step, so the residues differ from pixel to pixel. The deck drives the clocks of 
    * - latch
      - t0 + 123.5 ns to t0 + 163.5 ns
    * - capture
-     - t0 + 135 ns to t0 + 155 ns, and low throughout the trim search
+     - t0 + 135 ns to t0 + 155 ns, and low from pixel 2 of the trim search on
    * - rst
      - 2.5 ns to 59.5 ns of the pixel (and from time zero)
    * - inv
@@ -539,8 +548,7 @@ step, so the residues differ from pixel to pixel. The deck drives the clocks of 
        the hold capacitors have no DC path otherwise and the operating point fails.
 
 vin changes to v_s at 490 ns and to the next v_r at 998 ns, while the input switches are open. The
-trim inputs change 10 ns into a pixel, while rst and phase 1 hold the top plates at vcm, and
-capture stays low in the search. The XSPICE
+trim inputs change 10 ns into a pixel, while rst and phase 1 hold the top plates at vcm. The XSPICE
 part (benches/channel_logic.spice) is the logic of the previous section. The deck writes
 conversion.dat in its run folder: the search pixels with their codes and the code chosen, the
 average current of vdd, vcm, vcmo, vrefp and vrefn over the conversion, and for each converted
@@ -623,15 +631,18 @@ reverse) to within 0.05% of full scale on the cycle model, shows that one shared
 more than 0.5%, compares the fitted G with the capacitor units of cells/channel.spice (a factor of
 2 or a swapped HG and LG is refused), and refuses singular, out-of-bound and garbled points.
 
-Before this fit, the trim search chooses the code. The bench does not clock the decision flops
-in the search, so every cycle applies the preset code, each HG count is 8, and no count can
-change between codes. The residue is then V_cm,HG + G g_LG M (v_r - v_s) plus a constant DAC
-term, and G follows from residue differences alone. The search converts +0.45 V and +0.60 V at
-code 0, which gives G at code 0 from the difference of the two HG residues, then +0.60 V with
-each bit alone (codes 1, 2, 4 and 8). A bit's weight is the G of its pixel less the G of code 0,
-6 mV of residue for one LSB, and G at any code is the sum of the weights of its bits. At these
-inputs the DAC takes about what the input gives each cycle, so the HG residue stays within 0.4 V
-of V_cm before offsets and the OTA stays linear. LG clips in the search, and its residues are not used.
+Before this fit, the trim search chooses the code, and it measures G at code 0 exactly as the fit
+does. Its first two pixels convert freely at code 0, at -0.2481 V and +0.2852 V. They lie 0.5333 V
+apart, four HG counts and two LG counts, so both modulators change D_F between them and both
+residues end about where they started. menos.calibration fits G, A and both V_cm from them with
+the four equations above. The five pixels after them run with the decision flops not clocked, so
+every cycle applies the preset code, each HG count is 8, and no count can change between codes.
+They convert +0.60 V at code 0 and then with each bit alone (codes 1, 2, 4 and 8). A bit's weight
+is the HG residue it adds to the code-0 pixel over g_LG M (v_r - v_s), 6 mV of residue for one LSB,
+and G at any code is G at code 0 plus the weights of its bits. At +0.60 V the DAC takes about what
+the input gives each cycle, so the HG residue stays within 0.4 V of V_cm before offsets and the OTA
+stays linear. LG clips in the held pixels, and its residues there are not used. The search takes
+7 us, so the bench runs 25 us.
 
 A first version weighed the bits with the decisions running, at +0.415 V, where the cycle model
 keeps every state 60 mV from the threshold. ``signoff sim signoff/channel.toml conversion

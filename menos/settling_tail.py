@@ -19,6 +19,10 @@ CLOCK = "vclock clock 0 pulse(0 {vdd}"
 TAIL_NS = tuple(range(66, 122, 5))
 END_NS = 121
 
+# The tail is fitted on the last three steps between samples above this, because a settled
+# output still drifts by about 1 uV in 5 ns.
+FLOOR_MV = 0.02
+
 CONTROL = """.control
 tran 0.1n 2u 0 0.5n
 let pixel = 0
@@ -31,18 +35,23 @@ while pixel < 2
     echo "cycle $&pixel $&cycle $&mv"
     let cycle = cycle + 1
   end
-{tail}  let pixel = pixel + 1
+  let pixel = pixel + 1
 end
-.endc
+{tail}.endc
 .end
 """
 
-TAIL = """  meas tran out_now find v(xdut.xmod_hg.out) at={at}
-  let mv = (out_now - {vcm})*1000
-  echo "tail $&pixel {ns} $&mv"
+# Each tail sample is printed as pixel 1 less pixel 0, from its value at the end of the phase and
+# in uV, because echo keeps six digits and the last steps at ff_cold are below 1 uV of 220 mV.
+TAIL = """meas tran first_{ns} find v(xdut.xmod_hg.out) at={first}n
+meas tran second_{ns} find v(xdut.xmod_hg.out) at={second}n
+"""
+ECHO = """let uv = ((second_{ns} - first_{ns}) - (second_{end} - first_{end}))*1e6
+echo "tail {ns} $&uv"
 """
 
-LINE = re.compile(r"^(cycle|tail) (\d+) (\d+) (\S+)$")
+CYCLE = re.compile(r"^cycle (\d+) (\d+) (\S+)$")
+TAIL_LINE = re.compile(r"^tail (\d+) (\S+)$")
 
 
 class TailError(ValueError):
@@ -69,9 +78,9 @@ def deck(vcm, code, text=None):
     head, marker, _ = text.partition("\n.control\n")
     if not marker:
         raise TailError("the conversion deck has no .control line")
-    tail = "".join(TAIL.format(at=f"$&at_{ns}", ns=ns, vcm=vcm) for ns in TAIL_NS)
-    times = "".join(f"  let at_{ns} = pixel*1u + {2 * 125 + ns}n\n" for ns in TAIL_NS)
-    return head + "\n" + CONTROL.format(cycles=CYCLES, end=END_NS, vcm=vcm, tail=times + tail)
+    tail = "".join(TAIL.format(ns=ns, first=2 * 125 + ns, second=1000 + 2 * 125 + ns) for ns in TAIL_NS)
+    tail += "".join(ECHO.format(ns=ns, end=END_NS) for ns in TAIL_NS)
+    return head + "\n" + CONTROL.format(cycles=CYCLES, end=END_NS, vcm=vcm, tail=tail)
 
 
 @dataclass
@@ -90,32 +99,40 @@ def derive(output, ideal_mv):
     """The figures from the deck's echo lines."""
     values = {}
     for line in output.splitlines():
-        found = LINE.match(line.strip())
-        if not found:
+        line = line.strip()
+        cycle, tail = CYCLE.match(line), TAIL_LINE.match(line)
+        if not (cycle or tail):
             if line.startswith(("cycle", "tail")):
                 raise TailError(f"unread line {line!r}")
             continue
-        kind, pixel, index, text = found.groups()
+        key = ("cycle", int(cycle.group(1)), int(cycle.group(2))) if cycle else ("tail", int(tail.group(1)))
+        text = (cycle or tail).groups()[-1]
         try:
             value = float(text)
         except ValueError as err:
             raise TailError(f"unread line {line!r}") from err
         if not math.isfinite(value):
             raise TailError(f"unread line {line!r}")
-        values[(kind, int(pixel), int(index))] = value
+        values[key] = value
     try:
         outs = [[values[("cycle", pixel, cycle)] for cycle in range(CYCLES)] for pixel in (0, 1)]
-        tail = [values[("tail", 1, ns)] - values[("tail", 0, ns)] for ns in TAIL_NS]
+        tail = [values[("tail", ns)] / 1e3 for ns in TAIL_NS]
     except KeyError as err:
         raise TailError(f"the run printed no value for {err.args[0]}") from err
     difference = [second - first for first, second in zip(*outs)]
     increments = [difference[0]] + [b - a for a, b in zip(difference, difference[1:])]
-    steps = [b - a for a, b in zip(tail[-4:], tail[-3:])]
-    if not all(step > 0 for step in steps) or not steps[2] < steps[1] < steps[0]:
-        raise TailError(f"the end of cycle 2 shows no settling tail ({', '.join(f'{s:.4f}' for s in steps)} mV)")
-    ratio = math.sqrt(steps[2] / steps[0])
+    steps = [b - a for a, b in zip(tail, tail[1:])]
+    # the last three falling steps above the floor
+    for last in range(len(steps) - 1, 1, -1):
+        window = steps[last - 2:last + 1]
+        if min(window) >= FLOOR_MV and window[2] < window[1] < window[0]:
+            break
+    else:
+        raise TailError(f"cycle 2 shows no settling tail ({', '.join(f'{s:.4f}' for s in steps)} mV)")
+    ratio = math.sqrt(window[2] / window[0])
     tau = (TAIL_NS[1] - TAIL_NS[0]) / math.log(1 / ratio)
-    return Tail(increments, ideal_mv, tau, steps[2] * ratio / (1 - ratio))
+    after = len(steps) - 1 - last
+    return Tail(increments, ideal_mv, tau, window[2] * ratio ** (after + 1) / (1 - ratio))
 
 
 def ideal_mv(spec, trim):

@@ -13,9 +13,10 @@ def output(step_mv=75.0, tau_ns=10.0, final_mv=220.0, share=1.0, swap=False):
     for pixel in (0, 1):
         scale = pixel * share * step_mv
         lines += [f"cycle {pixel} {cycle} {(cycle + 1) * scale - 40:.6f}" for cycle in range(settling_tail.CYCLES)]
+    end = final_mv - 100 * math.exp(-(settling_tail.END_NS - 60) / tau_ns)
     for ns in settling_tail.TAIL_NS:
         difference = final_mv - 100 * math.exp(-(ns - 60) / tau_ns)
-        lines += [f"tail 0 {ns} {-20:.6f}", f"tail 1 {ns} {difference - 20:.8f}"]
+        lines.append(f"tail {ns} {(difference - end) * 1e3:.6g}")
     if swap:
         lines.reverse()
     return "\n".join(["ngspice noise", *lines, "Note: done"])
@@ -35,6 +36,35 @@ def test_the_tail_time_constant_is_found(swap):
         assert tail.left_mv == pytest.approx(100 * math.exp(-(121 - 60) / tau), rel=1e-3)
 
 
+def test_a_fast_tail_is_fitted_above_the_floor():
+    """With a 3 ns tail the last samples sit at the floor, so the fit takes earlier ones, and
+    almost nothing is left at the end of the phase."""
+    tail = settling_tail.derive(output(tau_ns=3.0), 75.0)
+    assert tail.tau_ns == pytest.approx(3.0, rel=1e-3)
+    assert tail.left_mv == pytest.approx(100 * math.exp(-(121 - 60) / 3.0), rel=1e-2)
+
+
+def from_steps(steps):
+    """Echo lines whose tail rises by the given steps, in mV, between the samples."""
+    lines = [f"cycle {pixel} {cycle} {cycle * pixel}" for pixel in (0, 1) for cycle in range(8)]
+    values = [0.0]
+    for step in reversed(steps):
+        values.insert(0, values[0] - step)
+    return "\n".join(lines + [f"tail {ns} {value * 1e3:.6g}" for ns, value in zip(settling_tail.TAIL_NS, values)])
+
+
+def test_steps_just_above_and_below_the_floor():
+    """Falling steps whose last is 0.0201 mV are fitted on the last three. When the last is 0.0199
+    mV the fit moves one step earlier, and steps all below the floor give no tail."""
+    head = [5.12, 2.56, 1.28, 0.64, 0.32, 0.16, 0.08, 0.09, 0.06, 0.04]
+    found = settling_tail.derive(from_steps(head + [0.0201]), 1.0)
+    assert found.tau_ns == pytest.approx(5 / math.log(math.sqrt(0.06 / 0.0201)), rel=1e-3)
+    found = settling_tail.derive(from_steps(head + [0.0199]), 1.0)
+    assert found.tau_ns == pytest.approx(5 / math.log(math.sqrt(0.09 / 0.04)), rel=1e-3)
+    with pytest.raises(settling_tail.TailError, match="no settling tail"):
+        settling_tail.derive(from_steps([0.0199] * 11), 1.0)
+
+
 def test_a_short_step_is_a_share_below_one():
     tail = settling_tail.derive(output(share=0.99), 75.0)
     assert tail.share == pytest.approx(0.99)
@@ -51,7 +81,7 @@ def test_missing_or_garbled_lines_fail():
     with pytest.raises(settling_tail.TailError, match="no value for"):
         settling_tail.derive(text.replace("cycle 1 7 ", "cycle 1 9 "), 75.0)
     with pytest.raises(settling_tail.TailError, match="no value for"):
-        settling_tail.derive("\n".join(line for line in text.splitlines() if not line.startswith("tail 0 121")), 75.0)
+        settling_tail.derive("\n".join(line for line in text.splitlines() if not line.startswith("tail 121")), 75.0)
     with pytest.raises(settling_tail.TailError, match="unread line"):
         settling_tail.derive(text.replace("cycle 0 3 ", "cycle 0 3 x"), 75.0)
     with pytest.raises(settling_tail.TailError, match="unread line"):

@@ -58,13 +58,17 @@ cycle model, and `make vectors` rewrites those vectors (tests/cases/logic_vector
 runs the check as well, through tests/test_rtl.py. `make logic-check` converts six pixels through
 the schematic channel at tt with the XSPICE logic and holds its codes, counts and results to the
 cycle model (about a minute). `make trim-check` runs the trim search of the conversion bench on the
-schematic channel at tt and checks every step of the G trim bank (under a minute).
+schematic channel at tt and checks every step of the G trim bank (under a minute). `make dc-paths`
+lists every node without a DC path in the state each bench starts from, and fails on any.
+`python3 -m menos.settling_tail --corner NAME` shows how much of each cycle's input charge the HG
+integrator takes at a corner, and `python3 -m menos.xtrtol` runs the conversion bench at trtol 1
+and with `set xtrtol=7` at the three corners and reports whether they agree (doc/ci_budget.rst).
 
 ## Tools
 
 | tool | use |
 |---|---|
-| Python 3.11 with numpy, scipy, pandas, jinja2, spicelib, optuna, matplotlib, pytest | the package and its tests |
+| Python 3.11 with numpy, scipy, pandas, jinja2, spicelib, optuna, matplotlib, pytest, pytest-xdist | the package and its tests |
 | ngspice 45 with the kit's .spiceinit | gm/ID tables and benches |
 | Icarus Verilog 12 or 13 (iverilog, vvp) | the testbench of the channel logic |
 | KLayout 0.30 (klayout.db in `$PYTHON_EXE`) and the kit's SG13_dev PCells | layouts |
@@ -76,6 +80,12 @@ The sign-off is the command `signoff`, run as `signoff run signoff/channel.toml`
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending, which holds every figure, cell and fault of the specification not met or
 not built yet.
+
+signoff runs a row that has mismatch samples at the typical corner alone, so the locked limits
+(signoff/channel.limits.toml, a copy of the project's lock) write each simulated row twice. NAME
+runs at tt, ss_hot and ff_cold without mismatch, and NAME_mismatch runs 30 fixed-seed samples at
+tt, which makes the 33 runs a row that the specification asks for. The project's own rows in
+signoff/channel.toml (the comparator's) name all three corners and take 30 samples at each of them.
 
 ## Layout of the repository
 
