@@ -547,6 +547,20 @@ step, so the residues differ from pixel to pixel. The deck drives the clocks of 
        after phi2e and before the latch edge. It is also closed from time zero to 60 ns, because
        the hold capacitors have no DC path otherwise and the operating point fails.
 
+Every node must have a DC path in the state a bench starts from, because a node that floats in
+the operating point floats in silicon too. ``make dc-paths`` (menos.dcpath) flattens each bench with
+the cells and the XSPICE logic, works out every source, logic output and clock inverter at t = 0,
+and lists the nodes that reach no source through a voltage source, a resistor, a logic output or a
+conducting MOS channel. A MOS whose gate sits at a logic level is a switch, and one whose gate is
+an analog node counts as biased, so as conducting. The conversion bench is checked in the search's
+state, at every trim code the conversion may take, and as menos.logic_check and menos.trim_check
+run it. Every list is empty. With the trim nodes floating, as before commit a8aae82, it lists
+xdut.xmod_hg.t0 to t3 in the search's state. The operating point was singular at t1 and t2
+there, and ngspice fell back to its transient operating point. Now both operating points of the
+deck converge by ngspice's gmin stepping, without that fallback. At ss_hot ngspice still warns of
+a singular matrix at the internal noise node of the LG hold dummy (drain and source both on vo)
+before gmin stepping converges.
+
 vin changes to v_s at 490 ns and to the next v_r at 998 ns, while the input switches are open. The
 trim inputs change 10 ns into a pixel, while rst and phase 1 hold the top plates at vcm. The XSPICE
 part (benches/channel_logic.spice) is the logic of the previous section. The deck writes
@@ -592,8 +606,11 @@ take it out. Over the whole ramp the XSPICE codes of both modulators are those o
 in every cycle (tests/test_conversion.py::test_ramp_codes_follow_the_model_at_tt). At the other
 corners (``--corner ss_hot,ff_cold --samples 0``, commit 327de90, the same netlists) it printed
 234.57 uA and 0.2134% at ss_hot, and 246.96 uA and 0.4019% at ff_cold, LG kept in 8 pixels at both.
-signoff itself runs the bench at tt only, on 30 mismatch samples, because the two rows name no
-corners.
+Until the locked limits were split, signoff ran the bench at tt only, on 30 mismatch samples,
+because a row with samples holds them at the typical corner. Each of the two rows is now written
+twice: supply_current and reconstruction_error run the bench at tt, ss_hot and ff_cold without
+mismatch, and supply_current_mismatch and reconstruction_error_mismatch on 30 samples at tt, so
+each row is judged on 33 runs.
 
 The sign-off run of commit 8ccf0d8 (``signoff run signoff/channel.toml``, before the hold switch
 started closed) ran the bench on 30 mismatch samples at tt. The supply current was 225.6 to 259.0
@@ -655,13 +672,11 @@ the calibration failed. Samples 2 to 8, whose post logs were read, calibrated wi
 error_pct_fs of 0.036% to 0.045%. Holding the decisions removes the count change, so no DAC step
 enters the search.
 
-The search reads G from HG residues alone, so it sees the gain of the hold switch in full, where
-the calibration's fit, which takes the DAC step from LG, sees mostly the ratio of the two hold
-gains. Before the hold switches had dummies, this made the search choose a code away from the
-drawn nominal at tt. With the dummies the two measures agree at tt and ff_cold.
-
-``signoff sim signoff/channel.toml conversion --schematic --corner tt,ss_hot,ff_cold --samples 0``
-at commit 9e681e5 printed:
+Until commit 0c989c6 the search took G at code 0 from two held pixels (+0.45 V and +0.60 V), so
+it read HG's input gain alone and divided it by the nominal g_LG, and it weighed the bits on the
+same held pixel at +0.60 V. That search gave these figures (``signoff sim signoff/channel.toml
+conversion --schematic --corner tt,ss_hot,ff_cold --samples 0`` at commit 9e681e5, the trim nodes
+still floating):
 
 .. list-table::
    :header-rows: 1
@@ -711,20 +726,112 @@ at commit 9e681e5 printed:
      - 1
      - 1
 
-The drawn capacitors give G = 1.96217 at code 0 and 2.00040 at code 8, and the search agrees
-within 0.07% at tt and ff_cold. At ss_hot it reads G 0.9% low at code 0, so it chooses code 12,
-and the calibration then finds G 0.8% above 2. That is inside the 1% allowance, but with little
-margin, and the cause of the low reading at ss_hot was not found. Design review U1 estimates that
-about 6.5% of Monte Carlo samples at ss_hot would fall past the allowance. A search that reads G
-against LG, as the fit does, needs a seventh pixel and so a 25 us run. A straight-line fit of the bit
-weights in the search lines of the same runs gives the weights a scale of 0.997, 0.975 and 1.005
-at tt, ss_hot and ff_cold, and a loss of 0.18 to 0.23 mV of residue (3% to 4% of an LSB) for each
-bit turned on, whatever its size. With switches 1 um wide, the same command at commit bafcb21 gave
-a loss of 0.41 mV at tt and 0.55 mV at ss_hot, and ``signoff sim signoff/channel.toml conversion
---schematic --corner tt --samples 30`` on the netlists of that commit read steps of 0.887 to 1.210
-LSB, close to the 25% bound. That is why the trim switches are now the kit's narrowest (0.3 um), whose
-coupling when off is smaller. The rest of the loss was not traced. signoff holds the
-reconstruction row's samples at tt only, where the margins are wide.
+The drawn capacitors give G = 1.96217 at code 0 and 2.00040 at code 8. At ss_hot that search read
+G 0.9% low at code 0, chose code 12, and left the calibrated G 0.8% above 2, inside the 1%
+allowance with little to spare (design review U1).
+
+The low reading is HG's incomplete settling at ss_hot. ``python3 -m menos.settling_tail --corner
+NAME`` (commit f094769) converts two pixels whose v_r differ by 75 mV, with the decision flops held
+and the trim at code 8, and prints the step of HG's output in each cycle, pixel 1 less pixel 0, at
+the end of the integration phase. It also fits the time constant of the last part of that step in
+cycle 2, from samples every 5 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - step a cycle, least to greatest (mV)
+     - share of the input charge
+     - tail time constant
+     - left at the end of the phase
+   * - tt
+     - 74.885 to 75.001
+     - 99.94%
+     - 6.3 ns
+     - 0.016 mV
+   * - ss_hot
+     - 73.990 to 74.489
+     - 98.96%
+     - 11.5 ns
+     - 0.934 mV
+   * - ff_cold
+     - 74.914 to 75.039
+     - 99.99%
+     - 3.2 ns
+     - below 1 uV
+
+The capacitors give 74.988 mV. At ss_hot every cycle ends about 1% short, and the output is still
+moving with an 11.5 ns time constant when phi2e opens. The sampled charge itself is complete.
+Runs of the same kind of deck outside the tool, on the netlist of commit 0c989c6 at ss_hot, showed
+the bottom plates and the top plate within 0.2 mV of vin and vcm at the end of each phase, and a
+switch from the top plate to the summing node four times as wide left the output step unchanged. Linear settling loses the same share of the DAC charge as
+of the input charge, because both arrive through the same summing node in the same phase. In the
+calibration's fit the count carries most of (v_r - v_s), so a common scale on HG's charge shifts
+the fitted G only by the scale error times the residue's share, while the held search saw the
+input gain in full. The bit weights of the held pixels read about 2% low at ss_hot for the same
+reason (trim_step_min_lsb 0.964 below), well within the 25% step check. Note that an 11.5 ns time constant is twice the 5.8 ns that the
+integrator_settling row needs at the slow corner, so that row, whose bench is not built yet, is
+expected to fail at ss_hot on today's OTA. The HG time constant at tt, 6.3 ns, is past 5.8 ns too.
+
+The search of seven pixels described above measures G at code 0 as the fit does. The same command
+with the current search and the trim nodes held at vcm (``python3 -m menos.xtrtol`` at commit
+fd8cb51, whose trtol 1 runs are the committed deck, printed these figures in its run folders):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - idd_ua
+     - 239.78
+     - 234.54
+     - 246.71
+   * - gain_ratio_code0 (search)
+     - 1.96213
+     - 1.96143
+     - 1.96233
+   * - trim_step_min_lsb, trim_step_max_lsb
+     - 0.997, 1.010
+     - 0.964, 1.011
+     - 0.997, 1.025
+   * - trim_code
+     - 8
+     - 8
+     - 8
+   * - gain_ratio_search
+     - 2.00037
+     - 1.99886
+     - 2.00086
+   * - gain_ratio (calibration)
+     - 2.00038
+     - 1.99728
+     - 2.00090
+   * - gain_error_pct
+     - 0.019
+     - -0.136
+     - 0.045
+   * - error_nominal_pct_fs
+     - 0.2475
+     - 0.2012
+     - 0.3506
+   * - error_pct_fs
+     - 0.0075
+     - 0.0646
+     - 0.0116
+   * - cal_ok
+     - 1
+     - 1
+     - 1
+
+The search now agrees with the calibration within 0.08% at every corner, and chooses code 8 at
+ss_hot. The steps of the bank are also closer to one LSB at tt and ff_cold, 0.997 to 1.025 against
+0.965 to 1.078. The 0.18 to 0.23 mV of residue that each bit lost when turned on, found earlier by
+a straight-line fit of the bit weights, is gone with the trim nodes held at vcm, so it came with
+the floating nodes. The bit weights at tt are now 0.997, 2.000,
+3.995 and 8.002 LSB (``python3 -m menos.trim_check`` on the netlist and deck of commit e2d8d05,
+kept as tests/cases/conversion/search_only.dat).
 
 tests/test_trim.py holds the sizer to a hand calculation (LSB, sigma of G, systematic error,
 allowance) and the committed [trim] table to the sizer, weighs the bank of cells/channel.spice
@@ -734,7 +841,8 @@ code 0 or code 15 is accepted and one 0.02% past it is refused, the MSB doubled 
 an LSB 24%, 26% and 30% off either way are judged, and offsets of (+2, -2) mV and (-2, +2) mV are
 trimmed and calibrated to within 0.05% of full scale. A search whose count changed, whose two
 points coincide or whose bit pixel lies at another input is refused, and G at code 0 is held to a
-hand calculation. Through the post script, a step 30% off, a G past the range and a code other
+hand calculation. The U1 case, a 1% gain error on the HG residues either way, leaves the code
+that brings the true G nearest 2. Through the post script, a step 30% off, a G past the range and a code other
 than the one chosen print error_pct_fs = 100 with cal_ok = 0, and data without the search or the
 trim line, or with a garbled search line, void the run.
 
