@@ -346,7 +346,8 @@ table below was made from the first measurement and for 33 runs, so it is high b
 The two calibration pixels added since make the run 18 us, and the trim search of 6 us before
 them makes it 24 us, the plan's budget, about 133 CPU minutes at that rate. benches/ci_cost.py
 times the conversion alone (it sets ``let search_pixels = 0``), since the search runs the same
-channel with the same clocks.
+channel with the same clocks. The search now takes seven pixels, two converted freely for the fit
+of G at code 0 and five held, so the run is 25 us (Design, section Calibration).
 
 What one CI run then costs for the conversion bench, at this rate and at tt only (signoff runs
 it at three corners and 30 samples, 33 runs in all), next to the comparator rows:
@@ -380,6 +381,67 @@ The minutes on 8 cores are the CPU minutes over 8, which holds while other bench
 The conversion bench alone needs 5 rounds of runs on 8 cores, which gives the figure in
 parentheses. The comparator rows are the ones measured on commit 3867a02, scaled with the Sparse
 integrator rate of this run.
+
+xtrtol 7 on the conversion deck
+-------------------------------
+
+Any XSPICE device makes ngspice set trtol to 1 for the whole circuit, and ``set xtrtol=7`` in the
+control block restores the SPICE default. A deck takes it only after runs at trtol 1 and with
+xtrtol 7 agree at all three corners within a tenth of each figure's margin to its row's limit and
+in every decision inside the bench (design review V1). The conversion deck is the only deck of
+signoff's that holds XSPICE devices, and menos.logic_check and menos.trim_check build theirs from
+it. ``python3 -m menos.xtrtol`` writes the deck twice under build/xtrtol, once as it is and once
+with ``set xtrtol=7`` as the first line of its control block, runs both through ``signoff sim ...
+conversion --schematic --corner tt,ss_hot,ff_cold --samples 0`` side by side, and compares:
+
+.. list-table::
+   :header-rows: 1
+
+   * - what
+     - agreement
+   * - idd_ua, error_pct_fs
+     - within a tenth of the margin of the trtol 1 run to 400 uA and 0.5%
+   * - cal_ok and the trim code
+     - equal
+   * - counts of every search and conversion pixel, code of every cycle
+     - equal
+   * - HG or LG kept in each ramp pixel
+     - equal
+   * - each of the 15 code steps of the bank
+     - the same outcome of the 25% check, and within a tenth of its margin to that bound
+
+A run that ngspice aborts at xtrtol 7 is a disagreement. ``python3 -m menos.xtrtol`` at commit b441615 (the
+deck as committed since e2d8d05) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - trtol 1
+     - xtrtol 7
+     - verdict
+   * - tt
+     - idd_ua 239.782, error_pct_fs 0.0075, code 8
+     - aborted at 6.8737 us, "Timestep too small", in the last search pixel
+     - disagree
+   * - ss_hot
+     - idd_ua 234.544, error_pct_fs 0.0646, code 8
+     - idd_ua 234.629, error_pct_fs 0.0663, code 8, steps within 0.0171 LSB, but the counts or
+       codes of calibration pixel 1 differ
+     - disagree
+   * - ff_cold
+     - idd_ua 246.707, error_pct_fs 0.0116, code 8
+     - aborted at 0.41415 us, "Timestep too small", in the first search pixel
+     - disagree
+
+The conversion deck therefore stays at trtol 1, and so do the decks of the logic and trim checks.
+A first run of the same command on the working tree of commit 39c8623 aborted at the same two
+times. The same deck with the capture clock gated by a second voltage source in place of the
+behavioural source, run outside the tool with the search alone, aborted at tt at the same time, so
+the gating is not the cause. At 6.8737 us the comparators have just latched at the end of cycle 6,
+and ngspice cuts its step without end there. The ss_hot pair shows why the rule asks for every
+decision: the figures moved by less than a tenth of their margins, yet a decision in a calibration
+pixel changed.
 
 Wall time of the whole run
 --------------------------

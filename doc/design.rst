@@ -775,7 +775,7 @@ expected to fail at ss_hot on today's OTA. The HG time constant at tt, 6.3 ns, i
 
 The search of seven pixels described above measures G at code 0 as the fit does. The same command
 with the current search and the trim nodes held at vcm (``python3 -m menos.xtrtol`` at commit
-fd8cb51, whose trtol 1 runs are the committed deck, printed these figures in its run folders):
+b441615, whose trtol 1 runs are the committed deck, printed these figures in its run folders):
 
 .. list-table::
    :header-rows: 1
@@ -829,9 +829,182 @@ The search now agrees with the calibration within 0.08% at every corner, and cho
 ss_hot. The steps of the bank are also closer to one LSB at tt and ff_cold, 0.997 to 1.025 against
 0.965 to 1.078. The 0.18 to 0.23 mV of residue that each bit lost when turned on, found earlier by
 a straight-line fit of the bit weights, is gone with the trim nodes held at vcm, so it came with
-the floating nodes. The bit weights at tt are now 0.997, 2.000,
+the floating nodes. With trim switches 1 um wide that loss had been 0.41 mV at tt and 0.55 mV at
+ss_hot (``signoff sim signoff/channel.toml conversion --schematic --corner tt,ss_hot,ff_cold --samples 0``
+at commit bafcb21), and 30 samples at tt (``--corner tt --samples 30`` on the same netlists) read
+steps of 0.887 to 1.210 LSB, which is why the switches are the kit's narrowest. The bit weights at tt are now 0.997, 2.000,
 3.995 and 8.002 LSB (``python3 -m menos.trim_check`` on the netlist and deck of commit e2d8d05,
 kept as tests/cases/conversion/search_only.dat).
+
+signoff holds the reconstruction row's mismatch samples at tt only, so the search was also run on
+20 Monte Carlo samples at each extreme corner, with a seed that CI does not use::
+
+    signoff sim signoff/channel.toml conversion --schematic --corner ss_hot --samples 20 --seed 2718
+    signoff sim signoff/channel.toml conversion --schematic --corner ff_cold --samples 20 --seed 2718
+
+Both ran at commit fd8cb51 (the deck, netlists and post script as committed since e2d8d05). Each
+sample's trim code, the calibrated G's error from 2 and the calibrated error of the ramp, read
+from the post log of its run, were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - ss_hot trim_code
+     - ss_hot gain_error_pct
+     - ss_hot error_pct_fs
+     - ff_cold trim_code
+     - ff_cold gain_error_pct
+     - ff_cold error_pct_fs
+   * - 1
+     - 7
+     - -0.2087
+     - 0.0722
+     - 7
+     - -0.0415
+     - 0.0067
+   * - 2
+     - 7
+     - -0.1640
+     - 0.0619
+     - 7
+     - -0.0075
+     - 0.0120
+   * - 3
+     - 8
+     - -0.0736
+     - 0.0602
+     - 7
+     - -0.1347
+     - 0.0120
+   * - 4
+     - 8
+     - -0.1168
+     - 0.0652
+     - 8
+     - +0.0621
+     - 0.0098
+   * - 5
+     - 8
+     - -0.1408
+     - 0.0676
+     - 8
+     - +0.0400
+     - 0.0094
+   * - 6
+     - 8
+     - +0.0001
+     - 0.0600
+     - 7
+     - -0.0790
+     - 0.0110
+   * - 7
+     - 9
+     - +0.0521
+     - 0.0546
+     - 8
+     - -0.0271
+     - 0.0145
+   * - 8
+     - 8
+     - -0.0289
+     - 0.0548
+     - 7
+     - -0.0987
+     - 0.0118
+   * - 9
+     - 8
+     - -0.0372
+     - 0.0701
+     - 7
+     - -0.0706
+     - 0.0076
+   * - 10
+     - 9
+     - +0.0156
+     - 0.0490
+     - 8
+     - -0.0485
+     - 0.0101
+   * - 11
+     - 9
+     - +0.0324
+     - 0.0683
+     - 8
+     - -0.0117
+     - 0.0072
+   * - 12
+     - 9
+     - +0.0063
+     - 0.0537
+     - 8
+     - -0.0500
+     - 0.0141
+   * - 13
+     - 8
+     - -0.0052
+     - 0.0651
+     - 7
+     - -0.0845
+     - 0.0109
+   * - 14
+     - 8
+     - -0.1639
+     - 0.0651
+     - 8
+     - +0.0397
+     - 0.0088
+   * - 15
+     - 8
+     - -0.0951
+     - 0.0707
+     - 8
+     - +0.0693
+     - 0.0098
+   * - 16
+     - 8
+     - -0.1724
+     - 0.0585
+     - 8
+     - +0.0071
+     - 0.0151
+   * - 17
+     - 8
+     - +0.0509
+     - 0.0666
+     - 7
+     - -0.0179
+     - 0.0114
+   * - 18
+     - 9
+     - +0.0289
+     - 0.0608
+     - 8
+     - -0.0094
+     - 0.0103
+   * - 19
+     - 8
+     - -0.1323
+     - 0.0615
+     - 8
+     - +0.0557
+     - 0.0141
+   * - 20
+     - 8
+     - -0.0553
+     - 0.0592
+     - 8
+     - +0.0994
+     - 0.0104
+
+Every sample calibrated (cal_ok = 1). At ss_hot the codes are 7 to 9, the G left after trim lies
+between -0.209% (sample 1, the worst) and +0.052%, and error_pct_fs between 0.049% and 0.072%
+(sample 1, the worst). At ff_cold the codes are 7 and 8, G lies between -0.135% (sample 3, the
+worst) and +0.099%, and error_pct_fs between 0.007% and 0.015% (sample 16, the worst). No sample
+comes near the 1% allowance, against code 12 and 0.61% to 0.96% in all 20 samples of the old
+search at ss_hot (``--seed 5150`` on commit 0c989c6, as the repair issue reports it). The code
+steps lie between 0.930 and 1.057 LSB at ss_hot and between 0.956 and 1.072 LSB at ff_cold, and
+the supply current between 222.9 and 243.9 uA and between 231.1 and 259.3 uA.
 
 tests/test_trim.py holds the sizer to a hand calculation (LSB, sigma of G, systematic error,
 allowance) and the committed [trim] table to the sizer, weighs the bank of cells/channel.spice
