@@ -7,8 +7,9 @@ needs per simulated microsecond. The plan (MENOS architecture, section CI budget
 2.5 s per microsecond for the extracted channel on 2 cores. It now plans for 8 cores, holds rates as
 a ratio to the schematic integrator deck, and records that CI does not fit on 2 cores. This page
 holds the measured rate of one switched-capacitor integrator of the HG modulator, the first budget
-made from it (for 2 cores, kept as it was), the comparator's cost, and the rate of the schematic
-channel.
+made from it (for 2 cores, kept as it was), the comparator's cost, the rate of the schematic
+channel, the comparison that decides whether the conversion deck may take xtrtol 7, and the wall
+time of whole CI runs with the processor they ran on.
 
 The integrator bench
 --------------------
@@ -443,6 +444,13 @@ and ngspice cuts its step without end there. The ss_hot pair shows why the rule 
 decision: the figures moved by less than a tenth of their margins, yet a decision in a calibration
 pixel changed.
 
+This takes away the lever that the plan counts on first. The plan puts CI with the extracted
+channel at about 85 minutes on the slower machine with every bench at xtrtol 7 and at about 120
+with every bench at trtol 1, and the conversion bench is the largest of them. Until a deck that
+converges with xtrtol 7 passes this comparison, the budget for the extracted channel must be made
+at trtol 1, and the other levers (fewer fingers in each OTA, single NMOS switches where the node
+stays near vcm, shared clock inverters) must bring it under 120 minutes.
+
 Wall time of the whole run
 --------------------------
 
@@ -484,6 +492,32 @@ were made on 2026-12-20 on the same kind of machine, on the commits they name.
      - 1078 s
      - 6214 s
      - 8
+   * - ``bash .ci/run`` in a clean clone of commit 0c989c6, CI=true and an empty HOME, on AMD EPYC
+       cores
+     - 967 s
+     - 5567 s
+     - 8
+   * - the same clean-clone run of commit 0c989c6 on Intel Xeon cores at 2.0 GHz, as the repair
+       issue reports it (pytest 7.5 minutes in one process)
+     - 2274 s
+     - 13080 s
+     - 8
+   * - ``bash .ci/run`` in a clean clone of commit 8aa6c14, CI=true and an empty HOME, on Intel
+       Xeon cores at 2.0 GHz (lscpu: Intel(R) Xeon(R) Processor @ 2.00GHz, 8 cores, one thread
+       each), with the rows at three corners and 30 samples, the 25 us conversion and pytest on 8
+       workers
+     - 2155 s
+     - 13143 s
+     - 8
+
+In the run of commit 8aa6c14 pytest took 221 s on 8 workers (727 passed, 2 listed misses), the
+spec check of signoff 1680 s and its fault check 220 s, and nothing else ran on the machine. The
+conversion bench ran 33 times, once for each corner and sample, and its two rows were judged on the
+same runs. The ota_ac bench ran 33 times and the comparator bench 90 times. ``/usr/bin/time -v``
+around .ci/run gave the CPU time, the user and system time of all its children, and 6.5 GB as the
+largest resident set of one process. Against the run of 0c989c6 on the same kind of processor, the
+wall time fell by 2 minutes while the rows gained 6 runs (ota_ac and conversion at the three corners) and every
+conversion gained a microsecond, because pytest now runs on every core.
 
 In the run of commit 06f636b pytest took 447 s (it now converts the ramp once, for the test that
 holds the XSPICE codes to the model), the spec check of signoff 964 s and its fault check 148 s.
