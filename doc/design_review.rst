@@ -288,8 +288,9 @@ Each was checked against the plan's numbers and accepted.
      - The budget gives CI at xtrtol 7, with noise and settle at trtol 1, and at trtol 1
        everywhere, counts the fault at 6 runs and names the machine. Each OTA's finger reduction
        lands before the extracted channel, so that no case reaches 120 minutes.
-     - CI budget (the projections and the measured clean-clone runs with their processor); the
-       finger reduction is the OTA part of the next layout issue
+     - CI budget (the measured clean-clone runs with their processor, and the failed xtrtol
+       comparison that leaves the conversion bench at trtol 1); the order of the finger reduction
+       is written into the channel_width row of signoff/pending until the channel layout exists
    * - V3
      - A guard ring rule that checks the rings the layout generator declares passes when a patch
        deletes a ring together with its declaration, so guard_ring_removed is never caught, and a
