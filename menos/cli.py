@@ -45,7 +45,8 @@ def main(argv=None):
             sizes_path = args.sizes or ROOT / "cells" / f"{cell}_sizes.toml"
             out = args.out or ROOT / "cells" / f"{cell}.spice"
             if cell == "channel":
-                render.render_channel(sizes_path, ROOT / "cells" / "ota_lg_sizes.toml",
+                # the LG OTA comes from the folder of the channel's sizes file, as menos sizes writes them
+                render.render_channel(sizes_path, Path(sizes_path).with_name("ota_lg_sizes.toml"),
                                       ROOT / "specs" / "channel.toml", out)
             else:
                 getattr(render, f"render_{cell}")(sizes_path, out)

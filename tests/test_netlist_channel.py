@@ -164,3 +164,22 @@ def test_template_without_a_value_is_named(tmp_path, monkeypatch):
     monkeypatch.setattr(netlist, "TEMPLATES", tmp_path / "templates")
     with pytest.raises(jinja2.UndefinedError, match="hold_capacitor"):
         render()
+
+
+def test_channel_takes_the_lg_ota_beside_its_sizes_file(tmp_path):
+    from menos import cli
+
+    for name in ("channel_sizes.toml", "ota_lg_sizes.toml"):
+        (tmp_path / name).write_text((ROOT / "cells" / name).read_text())
+    lg = tmp_path / "ota_lg_sizes.toml"
+    text = lg.read_text()
+    assert "w = 46" in text
+    lg.write_text(text.replace("w = 46", "w = 44", 1))
+    out = tmp_path / "channel.spice"
+    assert cli.main(["netlist", "--cell", "channel", "--sizes", str(tmp_path / "channel_sizes.toml"),
+                     "--out", str(out)]) == 0
+    assert "XMin1 f1 inp tail vss sg13_hv_nmos w=44u" in out.read_text()
+    lg.unlink()
+    with pytest.raises(Exception, match="ota_lg_sizes.toml is missing"):
+        cli.main(["netlist", "--cell", "channel", "--sizes", str(tmp_path / "channel_sizes.toml"),
+                  "--out", str(out)])
