@@ -438,8 +438,8 @@ deck as committed since e2d8d05) gave:
 The conversion deck therefore stays at trtol 1, and so do the decks of the logic and trim checks.
 A first run of the same command on the working tree of commit 39c8623 aborted at the same two
 times. The same deck with the capture clock gated by a second voltage source in place of the
-behavioural source, run outside the tool with the search alone, aborted at tt at the same time, so
-the gating is not the cause. At 6.8737 us the comparators have just latched at the end of cycle 6,
+behavioural source, run with the search alone through a script that is not committed (it built the
+deck as menos.trim_check does), aborted at tt at the same time, so the gating is not the cause. At 6.8737 us the comparators have just latched at the end of cycle 6,
 and ngspice cuts its step without end there. The ss_hot pair shows why the rule asks for every
 decision: the figures moved by less than a tenth of their margins, yet a decision in a calibration
 pixel changed.

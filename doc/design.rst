@@ -555,7 +555,9 @@ conducting MOS channel. A MOS whose gate sits at a logic level is a switch, and 
 an analog node counts as biased, so as conducting. The conversion bench is checked in the search's
 state, at every trim code the conversion may take, and as menos.logic_check and menos.trim_check
 run it. Every list is empty. With the trim nodes floating, as before commit a8aae82, it lists
-xdut.xmod_hg.t0 to t3 in the search's state. The operating point was singular at t1 and t2
+xdut.xmod_hg.t0 to t3 in the search's state (``python3 -m menos dcpath benches/conversion.sp
+--cells cells/ota.spice cells/comparator.spice OLD``, with OLD the cells/channel.spice of commit
+9dfbf3e, run at commit 49dfe0c). The operating point was singular at t1 and t2
 there, and ngspice fell back to its transient operating point. Now both operating points of the
 deck converge by ngspice's gmin stepping, without that fallback. At ss_hot ngspice still warns of
 a singular matrix at the internal noise node of the LG hold dummy (drain and source both on vo)
@@ -762,9 +764,11 @@ cycle 2, from samples every 5 ns:
 
 The capacitors give 74.988 mV. At ss_hot every cycle ends about 1% short, and the output is still
 moving with an 11.5 ns time constant when phi2e opens. The sampled charge itself is complete.
-Runs of the same kind of deck outside the tool, on the netlist of commit 0c989c6 at ss_hot, showed
-the bottom plates and the top plate within 0.2 mV of vin and vcm at the end of each phase, and a
-switch from the top plate to the summing node four times as wide left the output step unchanged. Linear settling loses the same share of the DAC charge as
+Runs of decks written for this search and not committed, built like the probe's on the netlist
+of commit 0c989c6 at ss_hot, showed the bottom plates and the top plate within 0.2 mV of vin and
+vcm at the end of each phase, and a switch from the top plate to the summing node four times as
+wide left the output step unchanged. They cannot be rerun from the repository, and the probe's
+figures above are the ones to rely on. Linear settling loses the same share of the DAC charge as
 of the input charge, because both arrive through the same summing node in the same phase. In the
 calibration's fit the count carries most of (v_r - v_s), so a common scale on HG's charge shifts
 the fitted G only by the scale error times the residue's share, while the held search saw the

@@ -277,7 +277,7 @@ Each was checked against the plan's numbers and accepted.
        runs), pixel by pixel.
      - ``python3 -m menos.xtrtol`` and tests/test_xtrtol.py (each figure and step just inside and
        just past a tenth of its margin both ways, a changed code, count, select or calibration
-       outcome, missing and garbled runs); its runs in CI budget, section xtrtol. The noise rule
+       outcome, missing and garbled runs); its runs in CI budget, section xtrtol 7 on the conversion deck. The noise rule
        is in the cms_noise row of signoff/pending until that bench exists.
    * - V2
      - Benches that keep trtol 1 run at about 32 s/us on the slower machine, not 21, which puts CI

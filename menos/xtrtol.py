@@ -1,6 +1,7 @@
 """The conversion deck at trtol 1 and with xtrtol 7, and whether the two agree."""
 
 import argparse
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -161,7 +162,11 @@ def run(corner_list=CORNERS, workdir=ROOT / "build" / "xtrtol"):
         deck_path = workdir / f"conversion_{variant}.sp"
         deck_path.write_text(deck(text, xtrtol))
         configs[variant] = workdir / f"{variant}.toml"
-        configs[variant].write_text(config(CONFIG.read_text(), deck_path.relative_to(ROOT)))
+        shown = deck_path.relative_to(ROOT) if deck_path.is_relative_to(ROOT) else deck_path
+        configs[variant].write_text(config(CONFIG.read_text(), shown))
+    # runs left by an earlier comparison must never be read as this one's
+    for variant in configs:
+        shutil.rmtree(ROOT / "build" / "signoff" / f"{variant}.sim.conversion", ignore_errors=True)
     with ThreadPoolExecutor(max_workers=2) as pool:
         list(pool.map(lambda path: _sim(path, corner_list), configs.values()))
 

@@ -156,3 +156,18 @@ def test_why_a_run_stopped_is_read_from_its_log(tmp_path):
     assert xtrtol.aborted(tmp_path).startswith("doAnalyses: TRAN:  Timestep too small")
     (tmp_path / "run.log").write_text("Circuit: x\n")
     assert xtrtol.aborted(tmp_path) == "no post log and no error in the run log"
+
+
+def test_runs_left_by_an_earlier_comparison_are_not_read(tmp_path, monkeypatch):
+    """A sign-off that never ran must not let the folders of an earlier run pass as this one's."""
+    stale = ROOT / "build" / "signoff" / "trtol1.sim.conversion" / "spec" / "conversion" / "tt"
+    kept = stale.parent.parent.parent.exists()
+    bench_run(stale)
+    monkeypatch.setattr(xtrtol, "_sim", lambda path, corners: 0)
+    try:
+        with pytest.raises(xtrtol.CompareError, match="post log .* is missing|conversion.dat is missing"):
+            xtrtol.run(["tt"], tmp_path / "xtrtol")
+    finally:
+        if not kept:
+            import shutil
+            shutil.rmtree(ROOT / "build" / "signoff" / "trtol1.sim.conversion", ignore_errors=True)
