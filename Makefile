@@ -14,7 +14,7 @@ PYTHON_ID := $(shell $(PYTHON) -c "import hashlib, sys; print(hashlib.sha1(sys.p
 INSTALLED := build/python/$(PYTHON_ID).installed
 TEST_INSTALLED := build/python/$(PYTHON_ID).test-installed
 
-.PHONY: all sizes trim-sizes sizing-check netlist layout vectors rtl-check logic-check trim-check dc-paths test signoff clean
+.PHONY: all sizes trim-sizes sizing-check netlist layout guard-rings vectors rtl-check logic-check trim-check dc-paths test signoff clean
 
 all: netlist layout
 
@@ -71,6 +71,15 @@ build/gds/ota.gds: $(SIZES) menos/layout/ota.py menos/layout/pcells.py menos/siz
 build/gds/comparator.gds: $(COMPARATOR_SIZES) menos/layout/comparator.py menos/layout/ota.py menos/layout/pcells.py menos/sizes.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) -m menos.layout.comparator
+
+# The drawn cells are the GDS files that layout builds, read back from make's own database
+DRAWN_GDS = $(filter build/gds/%.gds,$(shell $(MAKE) -pRrq -f $(firstword $(MAKEFILE_LIST)) : 2>/dev/null | sed -n 's/^layout: //p'))
+cell_of = $(basename $(notdir $(1)))
+
+# The guard ring rule on every drawn cell, each with its schematic where cells/ has one
+guard-rings: layout
+	$(PYTHON_EXE) rules/guard_rings.py --table rules/guard_rings.toml \
+	  $(foreach gds,$(DRAWN_GDS),$(call cell_of,$(gds))=$(gds)$(addprefix :,$(wildcard cells/$(call cell_of,$(gds)).spice)))
 
 # Regenerating the vectors rewrites the committed file, so it is not part of the main job
 vectors: | $(INSTALLED)
