@@ -25,6 +25,7 @@ LAYERS = {
 }
 REQUIRED = ("Activ", "GatPoly", "Cont", "Metal1")
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
+STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
 LABEL_DATATYPES = (2, 25)
 MODELS = {"SG13_HV_NMOS": "n", "SG13_HV_PMOS": "p"}
 TAPS = {"ptap": "n", "ntap": "p"}
@@ -169,6 +170,20 @@ def flat(region):
     return db.Region(list(region.each()))
 
 
+def wire(l2n, layout, layer):
+    """Metal1 up to Metal4 through their vias, with the labels of each metal."""
+
+    # connect(a, b) leaves a and b unconnected within themselves, so each is declared alone too
+    for name in STACK:
+        l2n.connect(layer[name])
+    for lower, upper in zip(STACK, STACK[1:]):
+        l2n.connect(layer[lower], layer[upper])
+    for name in METALS:
+        for datatype in LABEL_DATATYPES:
+            labels = l2n.make_text_layer(layout.layer(LAYERS[name][0], datatype), f"{name}.{datatype}")
+            l2n.connect(layer[name], labels)
+
+
 class Extraction:
     """Transistors, taps and nets of one flattened cell."""
 
@@ -205,37 +220,24 @@ class Extraction:
                             {"SD": p_diffusion, "G": p_gate})
 
         # wells and substrate stay unconnected, so a ring reaches its supply only through metal
-        stack = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]
-        for region in (n_gate, p_gate, n_diffusion, p_diffusion, ptap, ntap, poly,
-                       *(layer[name] for name in stack)):
+        for region in (n_gate, p_gate, n_diffusion, p_diffusion, ptap, ntap, poly):
             l2n.connect(region)
         for region in (n_diffusion, p_diffusion, ptap, ntap, poly):
             l2n.connect(region, layer["Cont"])
         for region in (n_gate, p_gate):
             l2n.connect(region, poly)
-        for lower, upper in zip(stack, stack[1:]):
-            l2n.connect(layer[lower], layer[upper])
-        for metal in METALS:
-            number = LAYERS[metal][0]
-            for datatype in LABEL_DATATYPES:
-                labels = l2n.make_text_layer(layout.layer(number, datatype), f"{metal}.{datatype}")
-                l2n.connect(layer[metal], labels)
-
+        wire(l2n, layout, layer)
+        l2n.connect(layer["Cont"])
+        l2n.connect(layer["Cont"], layer["Metal1"])
         l2n.extract_netlist()
 
         # metal alone, so that a ring whose diffusion touches a tied tap still needs its own metal
         self.metal = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-        metal = {name: self.metal.make_layer(layout.layer(*LAYERS[name]), name) for name in stack[1:]}
-        for name in stack[1:]:
-            self.metal.connect(metal[name])
-        for lower, upper in zip(stack[1:], stack[2:]):
-            self.metal.connect(metal[lower], metal[upper])
-        for name in METALS:
-            for datatype in LABEL_DATATYPES:
-                labels = self.metal.make_text_layer(layout.layer(LAYERS[name][0], datatype), f"{name}.{datatype}")
-                self.metal.connect(metal[name], labels)
+        metal = {name: self.metal.make_layer(layout.layer(*LAYERS[name]), name) for name in STACK}
+        wire(self.metal, layout, metal)
         self.metal.extract_netlist()
         self.metal1 = metal["Metal1"]
+        self.metal1_shapes = flat(metal["Metal1"])
 
         self.netlist = l2n.netlist()
         self.netlist.make_top_level_pins()
@@ -245,6 +247,7 @@ class Extraction:
         self.taps = {"ptap": flat(ptap), "ntap": flat(ntap)}
         self.contacts = flat(layer["Cont"])
         self.activ = flat(activ)
+        self.poly = flat(poly)
 
     def region_of(self, device):
         """Gate and source/drain diffusion of a layout device, every combined finger included."""
@@ -305,14 +308,18 @@ class Ring:
     partly: list
 
 
-def rings(taps, found, dbu):
+def rings(taps, poly, found, dbu):
     """Closed rings of the tap region, each with the devices that its holes hold whole.
 
     A ring that shares a side with an inner ring has a hole on each side of it, so the devices
     of one ring may sit in different holes.
     """
     grow = int(round(TOLERANCE / 2 / dbu))
-    closed = taps.sized(grow).sized(-grow).merged()
+
+    # Corners grow as an octagon inside the circle of the tolerance, so a diagonal gap closes
+    # only when it is no wider than the tolerance. Poly across a tap cuts its implant, so a cut
+    # is opened again after the gaps are closed.
+    closed = (taps.sized(grow, grow, 0).sized(-grow, -grow, 0) - poly).merged()
     result = []
     for outline in closed.each():
         holes, held, partly = db.Region(), [], []
@@ -330,18 +337,25 @@ def rings(taps, found, dbu):
 
 
 def contacts_by_side(extraction, pieces, holes, supply):
-    """Contacts under Metal1 on each side of a ring: those that reach the supply, and all."""
-    contacts = extraction.contacts.inside(pieces).interacting(flat(extraction.metal1))
-    inner = holes.bbox()
+    """Contacts under Metal1 on each side of a ring: those that reach the supply, and all.
+
+    A contact is on the right side when the holes lie to its left along its row and not to its
+    right, and so on for the other sides, which also holds for a ring that is not a rectangle.
+    """
+    contacts = extraction.contacts.inside(pieces).interacting(extraction.metal1_shapes)
+    reach = holes.bbox().enlarged(1, 1)
     counts = {side: [0, 0] for side in SIDES}
     for contact in contacts.each():
         center = contact.bbox().center()
-        across_x = inner.left <= center.x <= inner.right
-        across_y = inner.bottom <= center.y <= inner.top
-        sides = [side for side, here in (("left", center.x < inner.left and across_y),
-                                         ("right", center.x > inner.right and across_y),
-                                         ("bottom", center.y < inner.bottom and across_x),
-                                         ("top", center.y > inner.top and across_x)) if here]
+        rays = {
+            "left": db.Box(center.x, center.y - 1, reach.right, center.y + 1),
+            "right": db.Box(reach.left, center.y - 1, center.x, center.y + 1),
+            "bottom": db.Box(center.x - 1, center.y, center.x + 1, reach.top),
+            "top": db.Box(center.x - 1, reach.bottom, center.x + 1, center.y),
+        }
+        hits = {side: not (holes & db.Region(ray)).is_empty() for side, ray in rays.items()}
+        opposite = {"left": "right", "right": "left", "bottom": "top", "top": "bottom"}
+        sides = [side for side in SIDES if hits[side] and not hits[opposite[side]]]
         net = extraction.net_at(extraction.metal1, contact, extraction.metal)
         for side in sides:
             counts[side][1] += 1
@@ -361,12 +375,12 @@ def judge(extraction, group, found):
     need = group.tap
     other = "ntap" if need == "ptap" else "ptap"
     names = [device.name for device in found]
-    around = rings(extraction.taps[need], found, dbu)
+    around = rings(extraction.taps[need], extraction.poly, found, dbu)
     whole = [ring for ring in around if len(ring.held) == len(found)]
     partly = [ring for ring in around if ring.partly]
 
     if not whole:
-        if any(len(ring.held) == len(found) for ring in rings(extraction.taps[other], found, dbu)):
+        if any(len(ring.held) == len(found) for ring in rings(extraction.taps[other], extraction.poly, found, dbu)):
             print(f"  fail: a closed {other} ring surrounds the group, which needs a {need} ring")
         elif partly:
             ring = partly[0]

@@ -89,6 +89,23 @@ def test_gap_past_tolerance_is_open(drawn, gap):
     assert verdicts(output)[("case", "a")].startswith("fail: no closed ptap ring")
 
 
+def test_diagonal_gap_under_tolerance_is_closed(drawn):
+    code, output = run(CASES / "rings.toml", case(drawn, "diagonal_090"))
+    assert code == 0, output
+
+
+def test_diagonal_gap_that_drc_allows_is_open(drawn):
+    code, output = run(CASES / "rings.toml", case(drawn, "diagonal_150"))
+    assert code == 1, output
+    assert verdicts(output)[("case", "a")].startswith("fail: no closed ptap ring")
+
+
+def test_poly_across_the_ring_opens_it(drawn):
+    code, output = run(CASES / "rings.toml", case(drawn, "poly_cut"))
+    assert code == 1, output
+    assert verdicts(output)[("case", "a")].startswith("fail: no closed ptap ring")
+
+
 @pytest.mark.parametrize("table", ["rings.toml", "rings_reversed.toml"])
 def test_failing_group_first_or_last_fails(drawn, table):
     code, output = run(CASES / table, case(drawn, "gap_210"))

@@ -52,6 +52,9 @@ CASES = {
     "no_cont": {"strip": "Cont"},
     "joined": {"joined": True},
     "fed": {"supply": "", "feed_strip": True},
+    "poly_cut": {"poly": 0.13},
+    "diagonal_090": {"jog": (0.09, 0.09)},
+    "diagonal_150": {"jog": (0.15, 0.15)},
 }
 
 
@@ -89,52 +92,61 @@ def device(cell, name):
     return activ.moved(x, 0.0)
 
 
-def ring(cell, inner, tap, supply, gap=0.0, contacts=SIDES):
-    """A tap ring of width RING around the inner box; a gap opens its Activ in the middle of its right side."""
+def ring(cell, inner, tap, supply, gap=0.0, contacts=SIDES, poly=0.0, jog=None):
+    """A tap ring of width RING around the inner box.
+
+    A gap opens its Activ in the middle of its right side, or a GatPoly line of the width given
+    crosses it there. A jog (dx, dy) moves the upper half of the right side out by RING + dx, so
+    that the two halves face each other only across a diagonal gap of dx by dy.
+    """
     x0, y0, x1, y1 = inner.left - RING, inner.bottom - RING, inner.right + RING, inner.top + RING
     middle = (y0 + y1) / 2
-    cell.rect("Activ", x0, y0, x1, inner.bottom)
-    cell.rect("Activ", x0, inner.top, x1, y1)
-    cell.rect("Activ", x0, inner.bottom, inner.left, inner.top)
-    if gap:
-        cell.rect("Activ", inner.right, inner.bottom, x1, middle - gap / 2)
-        cell.rect("Activ", inner.right, middle + gap / 2, x1, inner.top)
+    dx, dy = jog or (0.0, 0.0)
+    shift = RING + dx if jog else 0.0
+    opening = max(gap, dy)
+    pieces = [(x0, y0, x1, inner.bottom), (x0, inner.top, x1 + shift, y1), (x0, inner.bottom, inner.left, inner.top)]
+    if opening:
+        pieces.append((inner.right, inner.bottom, x1, middle - opening / 2))
+        pieces.append((inner.right + shift, middle + opening / 2, x1 + shift, inner.top))
     else:
-        cell.rect("Activ", inner.right, inner.bottom, x1, inner.top)
-    if tap == "ptap":
-        cell.rect("pSD", x0 - 0.03, y0 - 0.03, x1 + 0.03, inner.bottom + 0.03)
-        cell.rect("pSD", x0 - 0.03, inner.top - 0.03, x1 + 0.03, y1 + 0.03)
-        cell.rect("pSD", x0 - 0.03, y0, inner.left + 0.03, y1)
-        cell.rect("pSD", inner.right - 0.03, y0, x1 + 0.03, y1)
-    else:
-        for box in ((x0 - 0.3, y0 - 0.3, x1 + 0.3, inner.bottom + 0.3),
-                    (x0 - 0.3, inner.top - 0.3, x1 + 0.3, y1 + 0.3),
-                    (x0 - 0.3, y0, inner.left + 0.3, y1), (inner.right - 0.3, y0, x1 + 0.3, y1)):
-            cell.rect("NWell", *box)
+        pieces.append((inner.right, inner.bottom, x1, inner.top))
+    for left, bottom, right, top in pieces:
+        cell.rect("Activ", left, bottom, right, top)
+        if tap == "ptap":
+            cell.rect("pSD", left - 0.03, bottom - 0.03, right + 0.03, top + 0.03)
+        else:
+            cell.rect("NWell", left - 0.3, bottom - 0.3, right + 0.3, top + 0.3)
+    if poly:
+        cell.rect("GatPoly", inner.right - 0.2, middle - poly / 2, x1 + 0.2, middle + poly / 2)
+        opening = poly
 
     # Metal1 runs over the gap, so a gapped ring stays tied
     inset = (RING - LINE) / 2
     cell.rect("Metal1", x0 + inset, y0 + inset, x1 - inset, y0 + inset + LINE)
-    cell.rect("Metal1", x0 + inset, y1 - inset - LINE, x1 - inset, y1 - inset)
+    cell.rect("Metal1", x0 + inset, y1 - inset - LINE, x1 + shift - inset, y1 - inset)
     cell.rect("Metal1", x0 + inset, y0 + inset, x0 + inset + LINE, y1 - inset)
     cell.rect("Metal1", x1 - inset - LINE, y0 + inset, x1 - inset, y1 - inset)
+    if jog:
+        cell.rect("Metal1", x1 - inset - LINE, middle - LINE / 2, x1 + shift - inset, middle + LINE / 2)
+        cell.rect("Metal1", x1 + shift - inset - LINE, middle - LINE / 2, x1 + shift - inset, y1 - inset)
     if supply:
         cell.rect("Metal1.pin", x0 + inset, y0 + inset, x1 - inset, y0 + inset + LINE)
         cell.label("Metal1.pin", (x0 + x1) / 2, y0 + RING / 2, supply)
 
     # contacts along the middle of each side, clear of the gap
     half = CONTACT / 2
+    clear = opening / 2 + half + 0.07
     along = {
         "bottom": [(x, y0 + RING / 2) for x in steps(x0 + RING, x1 - RING)],
         "top": [(x, y1 - RING / 2) for x in steps(x0 + RING, x1 - RING)],
         "left": [(x0 + RING / 2, y) for y in steps(y0 + RING, y1 - RING)],
-        "right": [(x1 - RING / 2, y) for y in steps(y0 + RING, y1 - RING)
-                  if abs(y - middle) > gap / 2 + half + 0.07],
+        "right": [(x1 - RING / 2 + (shift if y > middle else 0.0), y) for y in steps(y0 + RING, y1 - RING)
+                  if not opening or abs(y - middle) > clear],
     }
     for side in contacts:
         for x, y in along[side]:
             cell.rect("Cont", x - half, y - half, x + half, y + half)
-    return db.DBox(x0, y0, x1, y1)
+    return db.DBox(x0, y0, x1 + shift, y1)
 
 
 def steps(low, high):
@@ -147,7 +159,7 @@ def bar(cell, x, bottom, top):
     """A ptap bar across a ring from its bottom side to its top side, contacted along its length."""
     cell.rect("Activ", x - RING / 2, bottom, x + RING / 2, top)
     cell.rect("pSD", x - RING / 2 - 0.03, bottom, x + RING / 2 + 0.03, top)
-    cell.rect("Metal1", x - LINE / 2, bottom, x + LINE / 2, top)
+    cell.rect("Metal1", x - LINE / 2, bottom - RING / 2, x + LINE / 2, top + RING / 2)
     half = CONTACT / 2
     for y in steps(bottom, top):
         cell.rect("Cont", x - half, y - half, x + half, y + half)
@@ -167,7 +179,7 @@ def feed(cell, outline):
 
 
 def generator(gap=0.0, contacts=SIDES, tap=None, supply=None, drop=False,
-              outer=None, strip=None, joined=False, feed_strip=False):
+              outer=None, strip=None, joined=False, feed_strip=False, poly=0.0, jog=None):
     """The case cell and the rings that it declares, by device.
 
     Dropped, device a has neither its ring nor a declaration of it. Joined, devices a and b share
@@ -195,7 +207,7 @@ def generator(gap=0.0, contacts=SIDES, tap=None, supply=None, drop=False,
         inner = box.enlarged(CLEAR, CLEAR)
         if name == "a":
             label = SUPPLY[name] if supply is None else supply
-            outline = ring(cell, inner, tap or TAP[name], label, gap, contacts)
+            outline = ring(cell, inner, tap or TAP[name], label, gap, contacts, poly, jog)
             if feed_strip:
                 feed(cell, outline)
             if outer:
