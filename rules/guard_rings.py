@@ -479,8 +479,9 @@ def check_cell(cell_name, gds, schematic_path, groups):
                 region += extraction.region_of(layout_device)
             region.merge()
             found.append(Found(name, region))
+            fingers = sum(1 + len(list(layout_device.each_combined_abstract())) for layout_device in matched)
             print(f"  {name} {device.device_class().name.lower()} at {um_box(region.bbox(), extraction.dbu)}, "
-                  f"{len(matched)} extracted")
+                  f"{fingers} finger{'s' if fingers > 1 else ''}")
         for message in lost:
             print(f"  fail: {message}")
         if lost:

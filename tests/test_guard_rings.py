@@ -1,6 +1,7 @@
 import contextlib
 import importlib.util
 import io
+import os
 import re
 import shutil
 import subprocess
@@ -172,7 +173,7 @@ def test_ring_with_a_hole_for_each_device_passes(drawn, table):
 def test_fingers_joined_in_metal_inside_the_ring_pass(drawn):
     code, output = run(CASES / "a.toml", case(drawn, "finger_inside"))
     assert code == 0, output
-    assert "XMa sg13_hv_nmos at (0.00, 0.00)-(3.18, 1.00) um, 1 extracted" in output
+    assert "XMa sg13_hv_nmos at (0.00, 0.00)-(3.18, 1.00) um, 2 fingers" in output
 
 
 def test_finger_outside_the_ring_fails(drawn):
@@ -229,7 +230,7 @@ def test_bad_schematic_fails(drawn, schematic, message):
 
 @pytest.mark.parametrize("gds, message", [
     ("missing", "is missing"),
-    ("garbled", "GDS"),
+    ("garbled", "garbled.gds: "),
     ("plain", "has no cell case"),
     ("no_cont", "layer Cont 6/0 is missing"),
 ])
@@ -265,27 +266,50 @@ def committed(tmp_path_factory):
     ota.build(ota.SIZES, folder / "ota.gds")
     comparator.build(comparator.SIZES, folder / "comparator.gds")
     code, output = run_standalone(TABLE, f"ota={folder / 'ota.gds'}:{ROOT / 'cells/ota.spice'}",
-                       f"comparator={folder / 'comparator.gds'}:{ROOT / 'cells/comparator.spice'}")
-    return code, output, verdicts(output)
+                                  f"comparator={folder / 'comparator.gds'}:{ROOT / 'cells/comparator.spice'}")
+    return code, output, verdicts(output), folder
 
 
 def test_ota_input_pair_ring_passes(committed):
-    _, output, found = committed
+    _, output, found, _ = committed
     assert found[("ota", "input pair")] == "pass", output
+    for device in ("XMin1", "XMin2"):
+        assert re.search(rf"{device} sg13_hv_nmos at .*, 4 fingers", output), output
 
 
 def test_comparator_input_pair_ring_passes(committed):
-    _, output, found = committed
+    _, output, found, _ = committed
     assert found[("comparator", "input pair")] == "pass", output
 
 
 @pytest.mark.xfail(strict=True, reason="comparator rings not merged yet")
 def test_committed_rings_pass(committed):
-    code, output, found = committed
+    code, output, found, _ = committed
     assert set(found) == {("ota", "input pair"), ("comparator", "n devices"), ("comparator", "p devices"),
                           ("comparator", "input pair")}
     assert set(found.values()) == {"pass"}, output
     assert code == 0, output
+
+
+def test_guard_ring_removed_fault_fails_the_ota(tmp_path, committed):
+    """The fault patch on a copy of the generator: the ring and all it declares go, the table stays."""
+    folder = committed[3]
+    copy = tmp_path / "menos"
+    shutil.copytree(ROOT / "menos", copy / "menos", ignore=shutil.ignore_patterns("__pycache__"))
+    (copy / "cells").mkdir()
+    shutil.copy(ROOT / "cells" / "ota_sizes.toml", copy / "cells")
+    patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/guard_ring_removed.patch")],
+                             cwd=copy, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    env = {**os.environ, "PYTHONPATH": str(copy)}
+    built = subprocess.run([sys.executable, "-m", "menos.layout.ota", "--out", str(tmp_path / "ota.gds")],
+                           cwd=copy, env=env, capture_output=True, text=True, timeout=300)
+    assert built.returncode == 0, built.stdout + built.stderr
+
+    code, output = run(TABLE, f"ota={tmp_path / 'ota.gds'}:{ROOT / 'cells/ota.spice'}",
+                       f"comparator={folder / 'comparator.gds'}:{ROOT / 'cells/comparator.spice'}")
+    assert code == 1, output
+    assert verdicts(output)[("ota", "input pair")].startswith("fail: no closed ptap ring around any of XMin1, XMin2")
 
 
 def test_make_target_checks_every_drawn_cell():
