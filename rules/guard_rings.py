@@ -1,4 +1,4 @@
-"""Guard ring rule: every device group of the table inside a closed ring of its tap, tied to its supply."""
+"""Guard ring rule: each table group in a closed ring of its tap, tied to its supply; it judges no LVS."""
 
 import argparse
 import sys
