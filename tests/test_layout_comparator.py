@@ -27,11 +27,32 @@ def draw(sizes_path, out):
     return layout
 
 
+def region(layout, layer):
+    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*layer))).merged()
+
+
 def gates(layout):
-    top = layout.top_cell()
-    poly = db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
-    activ = db.Region(top.begin_shapes_rec(layout.layer(1, 0)))
-    return poly & activ
+    return region(layout, (5, 0)) & region(layout, (1, 0))
+
+
+def rings(taps):
+    """Closed tap polygons, each with the region inside it, the widest first."""
+    found = [(db.Region(polygon), db.Region(polygon).holes()) for polygon in taps.each() if polygon.holes()]
+    return sorted(found, key=lambda ring: -ring[1].area())
+
+
+def sides(ring):
+    """The four sides of a ring: the bands between its outer box and the box of its hole."""
+    outer, inner = ring[0].bbox(), ring[1].bbox()
+    return [db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+            db.Box(outer.left, inner.top, outer.right, outer.top),
+            db.Box(outer.left, outer.bottom, inner.left, outer.top),
+            db.Box(inner.right, outer.bottom, outer.right, outer.top)]
+
+
+def fingers(sizes_path, model):
+    devices, _ = sizes.read(sizes_path, bias=False)
+    return sum(dev["ng"] * (2 if name in PAIRS else 1) for name, dev in devices.items() if dev["model"] == model)
 
 
 def sized_area(sizes_path):
@@ -94,16 +115,24 @@ def test_one_drawn_transistor_per_finger(cases, tmp_path, case):
 
 
 @pytest.mark.parametrize("case, narrow", [
+    ("committed", True),
     ("layout/comparator_single_fingers.toml", True),
     ("layout/comparator_pair_narrow.toml", True),
     ("layout/comparator_pair_tracks.toml", False),
     ("layout/comparator_fingers.toml", False),
 ])
-def test_input_pair_tracks_below_narrow_fingers(cases, case, narrow):
+def test_input_pair_halves_share_a_track_on_narrow_fingers(cases, case, narrow):
     [row] = input_pair(source(cases, case))
-    assert row.below == narrow
     assert row.bottom_gates == (set() if narrow else {"inn"})
     assert set(row.tracks) == {"dp", "tail", "dn"}
+    if narrow:
+        assert sorted(row.lanes) == [["dp", "dn"], ["tail"]]
+        assert row.tracks["dp"] == row.tracks["dn"]
+        left, right = row.pieces["dp"], row.pieces["dn"]
+        assert left[0] - row.activ.left == pytest.approx(row.activ.right - right[1])
+        assert right[0] - left[1] > 0.2
+    else:
+        assert all(len(lane) == 1 for lane in row.lanes)
 
 
 @pytest.mark.parametrize("case", CASES)
@@ -121,13 +150,40 @@ def test_input_pair_inside_closed_ring(cases, tmp_path, case):
     for instance in top.each_inst():
         if instance.cell.name.startswith("ptap1"):
             taps.insert(instance.bbox())
-    rings = [polygon for polygon in taps.merged().each() if polygon.holes()]
-    assert len(rings) == 1 and rings[0].holes() == 1
-    inside = db.Region(rings[0]).holes()
+    closed = [polygon for polygon in taps.merged().each() if polygon.holes()]
+    assert len(closed) == 2 and all(polygon.holes() == 1 for polygon in closed)
+    inner = min(closed, key=lambda polygon: polygon.area())
+    inside = db.Region(inner).holes()
     devices, _ = sizes.read(source(cases, case), bias=False)
     assert (gates(layout) & inside).count() == 2 * devices["min"]["ng"]
     metal2 = db.Region(top.begin_shapes_rec(layout.layer(10, 0))).merged()
     assert (metal2.interacting(inside) - inside).is_empty()
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_halves_inside_closed_tap_rings(cases, tmp_path, case):
+    layout = draw(source(cases, case), tmp_path / "comparator.gds")
+    activ, nwell, psd = region(layout, (1, 0)), region(layout, (31, 0)), region(layout, (14, 0))
+    metal1, via1, cont = region(layout, (8, 0)), region(layout, (19, 0)), region(layout, (6, 0))
+    channels = gates(layout)
+    halves = {
+        "vdd": (rings((activ & nwell) - psd), channels & nwell, fingers(source(cases, case), "sg13_hv_pmos")),
+        "vss": (rings((activ & psd) - nwell), channels - nwell, fingers(source(cases, case), "sg13_hv_nmos")),
+    }
+    rails = {text.string: text for text in
+             db.Texts(layout.top_cell().begin_shapes_rec(layout.layer(10, 2))).each()}
+    for net, (closed, devices, count) in halves.items():
+        assert len(closed) == (1 if net == "vdd" else 2)
+        ring, inside = closed[0]
+        assert (devices & inside).count() == devices.count() == count
+        assert (devices - inside).is_empty()
+        for side in sides(closed[0]):
+            assert not (cont & ring & db.Region(side)).is_empty()
+        assert any(polygon.holes() for polygon in (metal1 & ring).merged().each())
+        rail = metal1.interacting(ring).interacting(via1)
+        assert rail.interacting(db.Region(rails[net].bbox().enlarged(1))).count() == 1
+    [(_, outer), (inner, _)] = halves["vss"][0]
+    assert (inner - outer).is_empty()
 
 
 def test_input_pair_wider_than_ring_refused(cases, tmp_path):
@@ -149,7 +205,7 @@ def test_garbled_sizes_refused(cases, tmp_path):
 
 
 def test_device_wider_than_column_refused(cases, tmp_path):
-    with pytest.raises(LayoutError, match="mtail is 46.08 um wide"):
+    with pytest.raises(LayoutError, match="mtail is 43.48 um wide, more than the 43.40 um room"):
         comparator.build(cases / "layout/comparator_tail_too_long.toml", tmp_path / "comparator.gds")
     assert not (tmp_path / "comparator.gds").exists()
 

@@ -6,7 +6,8 @@ import sys
 from .. import ROOT, sizes
 from ..sizes import COMPARATOR_DEVICES
 from .ota import MARGIN, WIDTH, fit, flow, pair, single
-from .pcells import RING, RING_CLEAR, Band, LayoutError, Mos, TapRow, command, draw, snap, tracks
+from .pcells import (RING, RING_CLEAR, TAP, VIA_HALF, WELL_MARGIN, Band, LayoutError, Mos, TapRow, command, draw,
+                     snap, tracks)
 
 SIZES = ROOT / "cells" / "comparator_sizes.toml"
 OUT = ROOT / "build" / "gds" / "comparator.gds"
@@ -14,6 +15,8 @@ PORTS = {"inp": "bottom", "inn": "bottom", "latch": "top", "outp": "bottom", "ou
 REACH = 1.0
 PAIR_REACH = 2.5
 SPREAD = 6.0
+INSET = WELL_MARGIN + TAP + RING_CLEAR   # column edge to the devices inside the rings
+TIE = WELL_MARGIN + TAP / 2              # column edge to the middle of a ring's upright
 
 
 class Reach:
@@ -39,10 +42,13 @@ class Reach:
         canvas = self.device.canvas
         pins = self.device.draw(x + self.reach, y)
         left, right = x, x + self.width
+        inner = (x + self.reach + 1e-6, x + self.reach + self.device.width - 1e-6)
         straps = {}
         for pin in pins:
             if pin.layer == "Metal2":
-                pin.box = canvas.rect("Metal2", left, pin.box.bottom, right, pin.box.top)
+                box = pin.box
+                pin.box = canvas.rect("Metal2", left if box.left < inner[0] else box.left, box.bottom,
+                                      right if box.right > inner[1] else box.right, box.top)
             else:
                 straps.setdefault(pin.box.bottom, []).append(pin)
         for row in straps.values():
@@ -61,7 +67,7 @@ class Sides(Band):
 
     def draw(self, canvas, left, right, y):
         first, *middle, last = self.devices if len(self.devices) > 1 else [*self.devices, None]
-        start, stop = left + MARGIN, right - MARGIN
+        start, stop = left + INSET, right - INSET
         places = [(first, start)]
         if last is not None:
             places.append((last, stop - last.width))
@@ -78,7 +84,32 @@ class Sides(Band):
         return pins
 
 
-def mirrored(canvas, name, device, drains, gates, source, room):
+class Tied(Band):
+    """A band whose pins on one net run out in Metal2 to the uprights of the ring around it, at both ends.
+
+    A line from the pin to the rail would run beside one half only.
+    """
+
+    def __init__(self, devices, net, **options):
+        super().__init__(devices, **options)
+        self.net = net
+
+    def draw(self, canvas, left, right, y):
+        pins = super().draw(canvas, left, right, y)
+        tied = [pin for pin in pins if pin.net == self.net]
+        for pin in tied:
+            box = pin.box
+            middle = box.center().y
+            canvas.rect("Metal2", left + TIE, box.bottom, right - TIE, box.top)
+            ends = [left + TIE, right - TIE]
+            if pin.layer == "Metal1":
+                ends += [box.left + VIA_HALF, box.right - VIA_HALF]
+            for x in ends:
+                canvas.via("Metal1", "Metal2", x, middle)
+        return [pin for pin in pins if pin not in tied]
+
+
+def mirrored(canvas, name, device, drains, gates, source, room, split=()):
     """A pair with a gate each, its halves mirrored about a shared source strip and both strapped above.
 
     Interleaved fingers would need one strap below, which narrow fingers have no room for, so
@@ -96,7 +127,7 @@ def mirrored(canvas, name, device, drains, gates, source, room):
         right = [source if index % 2 == 0 else drains[1] for index in range(fingers + 1)]
         label = name if pieces == 1 else f"{name}_{piece}"
         rows.append(Mos(canvas, label, device["model"], device["w"] / count, device["l"],
-                        [gates[0]] * fingers + [gates[1]] * fingers, left + right[1:]))
+                        [gates[0]] * fingers + [gates[1]] * fingers, left + right[1:], split=split))
     return rows
 
 
@@ -104,12 +135,14 @@ def inputs(canvas, device, room):
     """The input pair in one row on the tail, interdigitated with inn strapped below.
 
     A strap below closes the way down from the diffusion, so fingers too narrow for the dp,
-    tail and dn tracks over them take the mirrored halves, both strapped above, and tracks below.
+    tail and dn tracks over them take the mirrored halves, both strapped above. Drains side by side
+    share one track, cut between them, so that dp and dn see the same neighbours.
     """
+    drains = ("dp", "dn")
     if tracks(snap(device["w"] / device["ng"]), 3) is None:
-        rows = mirrored(canvas, "min", device, ("dp", "dn"), ("inp", "inn"), "tail", room)
+        rows = mirrored(canvas, "min", device, drains, ("inp", "inn"), "tail", room, split=drains)
     else:
-        rows = pair(canvas, "min", device, ("dp", "dn"), ("inp", "inn"), "tail", room, bottom=True)
+        rows = pair(canvas, "min", device, drains, ("inp", "inn"), "tail", room, bottom=True, split=drains)
     if len(rows) != 1:
         raise LayoutError(f"the input pair needs {len(rows)} rows; its ring holds one")
     return rows
@@ -121,13 +154,13 @@ def widened(rows, reach=REACH):
 
 def elements(canvas, d):
     """Taps, bands and rails from the top of the column down."""
-    room = WIDTH - 2 * MARGIN
+    room = WIDTH - 2 * INSET
     inner = room - 2 * PAIR_REACH
 
     # p-channel half: clock inverter, reset switches, latch top and p latch
     clock_p = single(canvas, "mclkp", d["mclkp"], "latchb", "latch", "vdd", inner)
     latch_top = single(canvas, "mtop", d["mtop"], "top", "latchb", "vdd", inner)
-    reset = pair(canvas, "mreset", d["mreset"], ("dp", "dn"), ("latch", "latch"), "vdd", inner)
+    reset = pair(canvas, "mreset", d["mreset"], ("dp", "dn"), ("latch", "latch"), "vdd", inner, split=("dp", "dn"))
     latch_p = mirrored(canvas, "mlatp", d["mlatp"], ("outp", "outn"), ("outn", "outp"), "top", inner)
     upper = [*widened(clock_p), *widened(reset, PAIR_REACH), *widened(latch_top)]
     upper = [Sides(band, well="n", gap=SPREAD) for band in flow(upper, room, SPREAD)]
@@ -140,18 +173,20 @@ def elements(canvas, d):
     input_pair = inputs(canvas, d["min"], ring_room)
     clock_n = single(canvas, "mclkn", d["mclkn"], "latchb", "latch", "vss", inner)
     tail = single(canvas, "mtail", d["mtail"], "tail", "latch", "vss", inner)
-    lower = [Band([row]) for row in widened(latch_n + drive, PAIR_REACH)]
-    lower.append(Band(widened(input_pair, PAIR_REACH), ring="vss"))
+    lower = [Tied([row], "vss") for row in widened(latch_n + drive, PAIR_REACH)]
+    lower.append(Tied(widened(input_pair, PAIR_REACH), "vss", ring="vss"))
     lower += [Sides(band, gap=SPREAD) for band in flow([*widened(clock_n), *widened(tail)], room, SPREAD)]
 
-    return [TapRow("ntap1", "vdd", rail=True), *upper, TapRow("ntap1", "vdd"), *lower,
-            TapRow("ptap1", "vss", rail=True)]
+    # the two halves each inside a ring of taps closed on its rail
+    top = TapRow("ntap1", "vdd", rail=True)
+    bottom = TapRow("ptap1", "vss", rail=True)
+    return [top, *upper, TapRow("ntap1", "vdd", closes=top), TapRow("ptap1", "vss", closes=bottom), *lower, bottom]
 
 
 def build(sizes_path=SIZES, out=OUT):
     """Write the comparator's GDS and return its width and height in um."""
     devices, _ = sizes.read(sizes_path, required=COMPARATOR_DEVICES, bias=False)
-    return draw("comparator", lambda canvas: elements(canvas, devices), PORTS, out, WIDTH, MARGIN)
+    return draw("comparator", lambda canvas: elements(canvas, devices), PORTS, out, WIDTH, MARGIN, mirrored=True)
 
 
 def main(argv=None):

@@ -79,7 +79,7 @@ def unit_rows(device, room):
     return rows
 
 
-def pair(canvas, name, device, drains, gates, source, room, bottom=False):
+def pair(canvas, name, device, drains, gates, source, room, bottom=False, split=()):
     """Interdigitated pair on one source; with two gates the B gate is strapped below."""
     nets = {"A": drains[0], "B": drains[1]}
     gate_of = {"A": gates[0], "B": gates[1]}
@@ -97,7 +97,7 @@ def pair(canvas, name, device, drains, gates, source, room, bottom=False):
             fingers += [gate_of[letter]] * count
         under = [gates[1]] if bottom and gates[0] != gates[1] else ()
         rows.append(Mos(canvas, f"{name}_{number}", device["model"], device["w"] / device["ng"], device["l"],
-                        fingers, strips, bottom=under))
+                        fingers, strips, bottom=under, split=split))
     return rows
 
 

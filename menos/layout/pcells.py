@@ -12,6 +12,7 @@ import klayout.db as db
 
 LAYERS = {
     "Activ": (1, 0),
+    "Cont": (6, 0),
     "GatPoly": (5, 0),
     "Metal1": (8, 0),
     "Metal2": (10, 0),
@@ -31,6 +32,7 @@ BELOW_PITCH = 0.55
 GATE_GAP = 0.40          # Activ edge to the poly strap, so a finger of the other strap clears it by Gat.b
 BAR = 0.30               # poly and Metal1 strap height, one contact row
 CONT_PITCH = 0.34
+CONT_SPACE = 0.18        # Cnt.b
 
 # Metal2 tracks and Metal3 lines
 TRACK_MIN = 0.20
@@ -171,9 +173,11 @@ class Mos:
 
     Gates are strapped in poly above (top) or below the fingers, source and drain strips reach
     Metal2 tracks laid over the diffusion, and a tied net runs its strips up into its gate strap.
+    Nets named in split whose strips lie side by side share one track, cut between them, so that
+    the two drains of a mirrored pair sit at the same height.
     """
 
-    def __init__(self, canvas, name, model, finger, length, gates, strips, bottom=(), ties=()):
+    def __init__(self, canvas, name, model, finger, length, gates, strips, bottom=(), ties=(), split=()):
         if len(strips) != len(gates) + 1:
             raise LayoutError(f"{name}: {len(gates)} fingers need {len(gates) + 1} strips, got {len(strips)}")
         self.canvas = canvas
@@ -198,17 +202,47 @@ class Mos:
             raise LayoutError(f"{name}: the PCell drew {len(self.fingers)} fingers and "
                               f"{len(self.strip_x)} strips for ng={count}")
         self.nets = [net for net in dict.fromkeys(self.strips) if net not in self.ties]
-        rows = tracks(self.activ.height(), len(self.nets))
+        self.lanes = self._lanes(split)
+        rows = tracks(self.activ.height(), len(self.lanes))
         self.below = rows is None
         if self.below:
             # narrow fingers: the strips run down to tracks under the diffusion instead
             if self.strap_nets("bottom"):
-                raise LayoutError(f"{name}: {len(self.nets)} tracks do not fit a {self.finger} um finger "
+                raise LayoutError(f"{name}: {len(self.lanes)} tracks do not fit a {self.finger} um finger "
                                   f"strapped on both sides")
             rows = [(-BELOW - index * BELOW_PITCH - LINE, -BELOW - index * BELOW_PITCH)
-                    for index in range(len(self.nets))]
+                    for index in range(len(self.lanes))]
         self.tracks = {net: (self.activ.bottom + low, self.activ.bottom + high)
-                       for net, (low, high) in zip(self.nets, rows)}
+                       for lane, (low, high) in zip(self.lanes, rows) for net in lane}
+        self.pieces = {}
+        for lane in self.lanes:
+            ends = [self.activ.left]
+            for before, after in zip(lane, lane[1:]):
+                middle = (self.span(before)[1] + self.span(after)[0]) / 2
+                ends += [middle - TRACK_SPACE_WIDE / 2, middle + TRACK_SPACE_WIDE / 2]
+            ends.append(self.activ.right)
+            for index, net in enumerate(lane):
+                self.pieces[net] = (ends[2 * index], ends[2 * index + 1])
+
+    def span(self, net):
+        places = [x for x, strip in zip(self.strip_x, self.strips) if strip == net]
+        return min(places), max(places)
+
+    def _lanes(self, split):
+        """Nets sharing each track, from left to right, the tracks in the order the nets first appear."""
+        room = 2 * VIA_HALF + TRACK_SPACE_WIDE
+        lanes = []
+        for net in self.nets:
+            low, high = self.span(net)
+            for lane in lanes if net in split else []:
+                if all(other in split and (low - self.span(other)[1] >= room or self.span(other)[0] - high >= room)
+                       for other in lane):
+                    lane.append(net)
+                    lane.sort(key=self.span)
+                    break
+            else:
+                lanes.append([net])
+        return lanes
 
     @property
     def width(self):
@@ -244,7 +278,8 @@ class Mos:
         # source and drain tracks
         for net, (low, high) in self.tracks.items():
             low, high = low + dy, high + dy
-            box = canvas.rect("Metal2", activ.left, low, activ.right, high)
+            left, right = self.pieces[net]
+            box = canvas.rect("Metal2", left + dx, low, right + dx, high)
             pins.append(Pin(net, "Metal2", box))
             rows = max(1, int((high - low - 0.10 + 0.22) // 0.41))
             for strip, strip_net in zip(self.strip_x, self.strips):
@@ -338,19 +373,31 @@ class Band:
 
 
 class TapRow:
-    """A tap across the whole column; a rail also carries its net in Metal2 for every line to land on."""
+    """A tap across the whole column; a rail also carries its net in Metal2 for every line to land on.
 
-    def __init__(self, kind, net, rail=False):
+    A row that closes a rail row is joined to it by taps up both ends of the column, a ring around
+    everything between them; it needs no line of its own, since the ring's Metal1 reaches the rail.
+    Both rows then stop a tap's width short of each end, where the uprights run past them.
+    """
+
+    def __init__(self, kind, net, rail=False, closes=None):
+        if closes is not None and (closes.kind != kind or closes.rail is None):
+            raise LayoutError(f"a {kind} row closes a ring only with a {kind} rail row")
         self.kind = kind
         self.net = net
         self.well = "n" if kind == "ntap1" else "p"
         self.rail = net if rail else None
+        self.closes = closes
+        self.ends = 0.0
+        if closes is not None:
+            self.ends = closes.ends = TAP
 
     def extent(self):
         return 0.0, TAP
 
     def draw(self, canvas, left, right, y):
-        return [tap_strip(canvas, self.kind, left, right, y, self.net, self.rail is not None)]
+        pin = tap_strip(canvas, self.kind, left, right, y, self.net, self.rail is not None, self.ends)
+        return [] if self.closes is not None else [pin]
 
 
 def guard_ring(canvas, x0, y0, x1, y1, net):
@@ -372,15 +419,37 @@ def guard_ring(canvas, x0, y0, x1, y1, net):
     return Pin(net, "Metal1", bottom)
 
 
-def tap_strip(canvas, kind, x0, x1, y, net, rail):
-    """A tap inset from x0 and x1 by the thick-oxide well margin; a rail's Metal2 runs the whole way."""
-    inset = WELL_MARGIN
+def uprights(canvas, kind, x0, x1, low, high):
+    """Taps up both ends of the column, from the bottom of the lower tap row to the top of the upper.
+
+    The rows end against the uprights, so the diffusion merges into one ring. The PCells centre
+    their contacts, so the contacts of a row and an upright can come closer than Cnt.b across the
+    joint, and the PCells stop their Metal1 short of it; the corners are closed in Metal1.
+    """
+    upright = canvas.pcell(kind, w=um(TAP), l=um(high - low))
+    row = canvas.pcell(kind, w=um(x1 - x0 - 2 * (WELL_MARGIN + TAP)), l=um(TAP))
+    joint = TAP - max(box.right for box in canvas.boxes(upright, "Cont"))
+    joint += min(box.left for box in canvas.boxes(row, "Cont"))
+    if joint < CONT_SPACE - 1e-6:
+        raise LayoutError(f"a {kind} ring {x1 - x0:.2f} um wide leaves {joint:.3f} um between contacts at its corners")
+    for x in (x0 + WELL_MARGIN, x1 - WELL_MARGIN - TAP):
+        canvas.place(upright, x, low)
+
+        # corners, from the upright's Metal1 edge half a tap into the row's
+        near, far = (x, x + TAP + 0.5) if x < (x0 + x1) / 2 else (x - 0.5, x + TAP)
+        for y in (low, high - TAP):
+            canvas.rect("Metal1", near + 0.08, y + 0.03, far - 0.08, y + TAP - 0.03)
+
+
+def tap_strip(canvas, kind, x0, x1, y, net, rail, ends=0.0):
+    """A tap inset from x0 and x1 by the thick-oxide well margin and ends; a rail's Metal2 runs the whole way."""
+    inset = WELL_MARGIN + ends
     cell = canvas.pcell(kind, w=um(x1 - x0 - 2 * inset), l=um(TAP))
     canvas.place(cell, x0 + inset, y)
     metal = canvas.boxes(cell, "Metal1")[0].moved(snap(x0 + inset), snap(y))
     if not rail:
         return Pin(net, "Metal1", metal)
-    columns = int((x1 - x0 - 1.0) // 0.41)
+    columns = int((x1 - x0 - 2 * ends - 1.0) // 0.41)
     canvas.via("Metal1", "Metal2", (x0 + x1) / 2, metal.center().y, columns=columns)
     box = canvas.rect("Metal2", x0, metal.bottom, x1, metal.top)
     return Pin(net, "Metal2", box)
@@ -408,10 +477,13 @@ class Stack:
     A net whose pins share an x range gets one straight line through all of them; any other net
     gets a track in the channel nearest its pins and a line from each pin to that track. Rail nets
     run a line from each pin to their rail. Ports leave the cell at its top or bottom edge.
+    Mirrored channel tracks reach as far left of the column's middle as right of it, so that nets
+    crossing either half see the same tracks.
     """
 
-    def __init__(self, canvas, width, elements, ports, channels=(), margin=1.0):
+    def __init__(self, canvas, width, elements, ports, channels=(), margin=1.0, mirrored=False):
         self.canvas = canvas
+        self.mirrored = mirrored
         self.width = width
         self.elements = list(elements)
         self.ports = dict(ports)
@@ -516,6 +588,9 @@ class Stack:
         for (net, (low, high)), xs in tracks.items():
             middle = (min(xs) + max(xs)) / 2
             reach = max(max(xs) - min(xs) + 2 * VIA_HALF, 0.6) / 2
+            if self.mirrored:
+                middle = self.width / 2
+                reach = max(max(abs(x - middle) for x in xs) + VIA_HALF, 0.3)
             self.canvas.rect("Metal2", middle - reach, low, middle + reach, high)
             for x in xs:
                 self.canvas.via("Metal2", "Metal3", x, (low + high) / 2)
@@ -602,7 +677,7 @@ class Stack:
             canvas.label("Metal3.pin", xs[0], (edge + inner) / 2, net)
 
 
-def draw(name, elements, ports, out, width, margin):
+def draw(name, elements, ports, out, width, margin, mirrored=False):
     """Stack the elements from the top down, route them, cover them with wells and write the GDS.
 
     elements(canvas) returns the parts; a net that finds no straight line is routed through a
@@ -612,7 +687,7 @@ def draw(name, elements, ports, out, width, margin):
     while True:
         canvas = Canvas(name)
         parts = elements(canvas)
-        stack = Stack(canvas, width, parts, ports, channels=channels, margin=margin)
+        stack = Stack(canvas, width, parts, ports, channels=channels, margin=margin, mirrored=mirrored)
         try:
             stack.run()
         except Reroute as reroute:
@@ -621,6 +696,14 @@ def draw(name, elements, ports, out, width, margin):
             channels.add(reroute.net)
             continue
         break
+
+    # rings closed between tap rows
+    for index, part in enumerate(parts):
+        if isinstance(part, TapRow) and part.closes is not None:
+            other = stack.origins[parts.index(part.closes)]
+            here = stack.origins[index]
+            low, high = min(here, other), max(here, other)
+            uprights(canvas, part.kind, 0.0, width, low, high + TAP)
 
     # wells and thick oxide over the whole cell
     well = next(index for index, part in enumerate(parts)

@@ -1,4 +1,4 @@
-# Test case: each transistor of the input pair in 24 fingers of 1 um, one more than a row inside its ring holds
+# Test case: each transistor of the input pair in 22 fingers of 1 um, one more than a row inside its ring holds
 
 [device.mclkn]
 model = "sg13_hv_nmos"
@@ -20,9 +20,9 @@ ng = 1
 
 [device.min]
 model = "sg13_hv_nmos"
-w = 24
+w = 22
 l = 0.45
-ng = 24
+ng = 22
 
 [device.mreset]
 model = "sg13_hv_pmos"

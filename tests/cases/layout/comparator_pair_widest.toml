@@ -1,4 +1,4 @@
-# Test case: each transistor of the input pair in 23 fingers of 1 um, the most that one row inside its ring holds
+# Test case: each transistor of the input pair in 21 fingers of 1 um, the most that one row inside its ring holds
 
 [device.mclkn]
 model = "sg13_hv_nmos"
@@ -20,9 +20,9 @@ ng = 1
 
 [device.min]
 model = "sg13_hv_nmos"
-w = 23
+w = 21
 l = 0.45
-ng = 23
+ng = 21
 
 [device.mreset]
 model = "sg13_hv_pmos"

@@ -1,4 +1,4 @@
-# Test case: mtail at l = 43.3 um is 43.98 um of diffusion and 45.98 um with its pins, just inside the 46 um within the column margins
+# Test case: mtail at l = 40.7 um is 41.38 um of diffusion and 43.38 um with its pins, just inside the 43.4 um between the uprights of the comparator's rings
 
 [device.mclkn]
 model = "sg13_hv_nmos"
@@ -15,7 +15,7 @@ ng = 1
 [device.mtail]
 model = "sg13_hv_nmos"
 w = 2
-l = 43.3
+l = 40.7
 ng = 1
 
 [device.min]

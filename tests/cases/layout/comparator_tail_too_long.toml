@@ -1,4 +1,4 @@
-# Test case: mtail at l = 43.4 um is 44.08 um of diffusion and 46.08 um with its pins, just past the 46 um within the column margins
+# Test case: mtail at l = 40.8 um is 41.48 um of diffusion and 43.48 um with its pins, just past the 43.4 um between the uprights of the comparator's rings
 
 [device.mclkn]
 model = "sg13_hv_nmos"
@@ -15,7 +15,7 @@ ng = 1
 [device.mtail]
 model = "sg13_hv_nmos"
 w = 2
-l = 43.4
+l = 40.8
 ng = 1
 
 [device.min]
