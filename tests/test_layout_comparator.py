@@ -4,8 +4,8 @@ import klayout.db as db
 import pytest
 
 from menos import sizes
-from menos.layout import comparator
-from menos.layout.pcells import Canvas, LayoutError
+from menos.layout import comparator, pcells
+from menos.layout.pcells import Canvas, LayoutError, TapRow, uprights
 from menos.netlist import render_comparator
 
 PORTS = {"vdd", "vss", "inp", "inn", "latch", "outp", "outn"}
@@ -14,6 +14,7 @@ CASES = ["committed", "layout/comparator_fingers.toml", "layout/comparator_tail_
          "layout/comparator_single_fingers.toml", "layout/comparator_pair_narrow.toml",
          "layout/comparator_pair_tracks.toml", "layout/comparator_pair_widest.toml"]
 SWAP = {"dp": "dn", "dn": "dp", "inp": "inn", "inn": "inp"}
+HALVES = [("dp", "dn"), ("inp", "inn"), ("outp", "outn")]
 
 
 def source(cases, case):
@@ -184,6 +185,62 @@ def test_halves_inside_closed_tap_rings(cases, tmp_path, case):
         assert rail.interacting(db.Region(rails[net].bbox().enlarged(1))).count() == 1
     [(_, outer), (inner, _)] = halves["vss"][0]
     assert (inner - outer).is_empty()
+
+
+@pytest.mark.parametrize("width, joint", [(48.0, None), (47.9, "0.150")])
+def test_ring_corner_contacts_keep_their_space(width, joint):
+    # a 44.5 um row centres its contacts 0.07 um from its ends, 0.02 um too near the upright's
+    canvas = Canvas("ring")
+    if joint is None:
+        uprights(canvas, "ntap1", 0.0, width, 0.0, 10.0)
+        return
+    with pytest.raises(LayoutError, match=f"leaves {joint} um between contacts"):
+        uprights(canvas, "ntap1", 0.0, width, 0.0, 10.0)
+
+
+@pytest.mark.parametrize("kind, rail", [("ptap1", True), ("ntap1", False)])
+def test_ring_closes_only_on_a_rail_of_its_kind(kind, rail):
+    with pytest.raises(LayoutError, match="closes a ring only with a ntap1 rail row"):
+        TapRow("ntap1", "vdd", closes=TapRow(kind, "vdd", rail=rail))
+
+
+def routed(monkeypatch, sizes_path, out):
+    """The router of a build, kept for its lines and pins."""
+    stacks = []
+
+    class Kept(pcells.Stack):
+        def run(self):
+            super().run()
+            stacks.append(self)
+
+    monkeypatch.setattr(pcells, "Stack", Kept)
+    comparator.build(sizes_path, out)
+    return stacks[-1]
+
+
+@pytest.mark.parametrize("case", ["committed", "layout/comparator_single_fingers.toml"])
+def test_halves_routed_alike(cases, tmp_path, monkeypatch, case):
+    stack = routed(monkeypatch, source(cases, case), tmp_path / "comparator.gds")
+    middle = comparator.WIDTH / 2
+
+    def lines(net):
+        return sorted((round(line.x - middle, 3), line.low, line.high) for line in stack.lines if line.net == net)
+
+    def pins(net, layer):
+        return sorted((round(pin.box.left - middle, 3), round(pin.box.right - middle, 3), pin.box.bottom, pin.box.top)
+                      for pin in stack.pins[net] if pin.layer == layer)
+
+    def mirror(boxes):
+        return sorted((-right, -left, bottom, top) for left, right, bottom, top in boxes)
+
+    # tracks across a whole pair are centred, and each net has as many
+    for first, second in HALVES:
+        assert lines(first)
+        assert lines(first) == sorted((-x, low, high) for x, low, high in lines(second))
+        assert pins(first, "Metal1") == mirror(pins(second, "Metal1"))
+        tracks = pins(first, "Metal2"), pins(second, "Metal2")
+        centred = all(left == -right for boxes in tracks for left, right, _, _ in boxes)
+        assert tracks[0] == mirror(tracks[1]) or (centred and len(tracks[0]) == len(tracks[1]))
 
 
 def test_input_pair_wider_than_ring_refused(cases, tmp_path):

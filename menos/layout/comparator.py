@@ -109,7 +109,7 @@ class Tied(Band):
         return [pin for pin in pins if pin not in tied]
 
 
-def mirrored(canvas, name, device, drains, gates, source, room, split=()):
+def mirrored(canvas, name, device, drains, gates, source, room, split=(), order=()):
     """A pair with a gate each, its halves mirrored about a shared source strip and both strapped above.
 
     Interleaved fingers would need one strap below, which narrow fingers have no room for, so
@@ -127,7 +127,7 @@ def mirrored(canvas, name, device, drains, gates, source, room, split=()):
         right = [source if index % 2 == 0 else drains[1] for index in range(fingers + 1)]
         label = name if pieces == 1 else f"{name}_{piece}"
         rows.append(Mos(canvas, label, device["model"], device["w"] / count, device["l"],
-                        [gates[0]] * fingers + [gates[1]] * fingers, left + right[1:], split=split))
+                        [gates[0]] * fingers + [gates[1]] * fingers, left + right[1:], split=split, order=order))
     return rows
 
 
@@ -168,7 +168,8 @@ def elements(canvas, d):
 
     # n-channel half: n latch, output drivers, input pair in its ring, tails
     latch_n = mirrored(canvas, "mlatn", d["mlatn"], ("outp", "outn"), ("outn", "outp"), "vss", inner)
-    drive = mirrored(canvas, "mdrive", d["mdrive"], ("outp", "outn"), ("dp", "dn"), "vss", inner)
+    drive = mirrored(canvas, "mdrive", d["mdrive"], ("outp", "outn"), ("dp", "dn"), "vss", inner,
+                     order=("outn", "vss", "outp"))
     ring_room = inner - 2 * (RING + RING_CLEAR)
     input_pair = inputs(canvas, d["min"], ring_room)
     clock_n = single(canvas, "mclkn", d["mclkn"], "latchb", "latch", "vss", inner)

@@ -177,7 +177,7 @@ class Mos:
     the two drains of a mirrored pair sit at the same height.
     """
 
-    def __init__(self, canvas, name, model, finger, length, gates, strips, bottom=(), ties=(), split=()):
+    def __init__(self, canvas, name, model, finger, length, gates, strips, bottom=(), ties=(), split=(), order=()):
         if len(strips) != len(gates) + 1:
             raise LayoutError(f"{name}: {len(gates)} fingers need {len(gates) + 1} strips, got {len(strips)}")
         self.canvas = canvas
@@ -202,6 +202,7 @@ class Mos:
             raise LayoutError(f"{name}: the PCell drew {len(self.fingers)} fingers and "
                               f"{len(self.strip_x)} strips for ng={count}")
         self.nets = [net for net in dict.fromkeys(self.strips) if net not in self.ties]
+        self.nets.sort(key=lambda net: order.index(net) if net in order else len(order))
         self.lanes = self._lanes(split)
         rows = tracks(self.activ.height(), len(self.lanes))
         self.below = rows is None
