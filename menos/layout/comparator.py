@@ -168,6 +168,8 @@ def elements(canvas, d):
 
     # n-channel half: n latch, output drivers, input pair in its ring, tails
     latch_n = mirrored(canvas, "mlatn", d["mlatn"], ("outp", "outn"), ("outn", "outp"), "vss", inner)
+    # Under narrow fingers this puts outp's track next to the input ring, as outn's is next to the
+    # well row in the p latch, so that each output runs beside one supply.
     drive = mirrored(canvas, "mdrive", d["mdrive"], ("outp", "outn"), ("dp", "dn"), "vss", inner,
                      order=("outn", "vss", "outp"))
     ring_room = inner - 2 * (RING + RING_CLEAR)

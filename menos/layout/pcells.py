@@ -174,7 +174,8 @@ class Mos:
     Gates are strapped in poly above (top) or below the fingers, source and drain strips reach
     Metal2 tracks laid over the diffusion, and a tied net runs its strips up into its gate strap.
     Nets named in split whose strips lie side by side share one track, cut between them, so that
-    the two drains of a mirrored pair sit at the same height.
+    the two drains of a mirrored pair sit at the same height. Nets named in order take the first
+    tracks in that order (the lowest over the diffusion, or the highest under it).
     """
 
     def __init__(self, canvas, name, model, finger, length, gates, strips, bottom=(), ties=(), split=(), order=()):
