@@ -369,8 +369,12 @@ def um_box(box, dbu):
     return f"({box.left:.2f}, {box.bottom:.2f})-({box.right:.2f}, {box.top:.2f}) um"
 
 
-def judge(extraction, group, found):
-    """Print the ring of one group and return True when it passes."""
+def judge(extraction, group, found, others=()):
+    """Print the ring of one group and return True when it passes.
+
+    A ring that also holds a device outside the group is not the group's ring: an input pair
+    inside the ring of its whole half still needs one of its own.
+    """
     dbu = extraction.dbu
     need = group.tap
     other = "ntap" if need == "ptap" else "ptap"
@@ -378,7 +382,19 @@ def judge(extraction, group, found):
     around = rings(extraction.taps[need], extraction.poly, found, dbu)
     whole = [ring for ring in around if len(ring.held) == len(found)]
     partly = [ring for ring in around if ring.partly]
+    shared = {}
+    for ring in whole:
+        strangers = [device.name for device in others if not (device.region & ring.holes).is_empty()]
+        if strangers:
+            shared[id(ring)] = strangers
+    crowded = [ring for ring in whole if id(ring) in shared]
+    whole = [ring for ring in whole if id(ring) not in shared]
 
+    if not whole and crowded:
+        ring = min(crowded, key=lambda ring: ring.outline.bbox().area())
+        print(f"  fail: the closed {need} ring {um_box(ring.outline.bbox(), dbu)} also holds "
+              f"{', '.join(shared[id(ring)])}, which are not of the group; it needs a ring of its own")
+        return False
     if not whole:
         if any(len(ring.held) == len(found) for ring in rings(extraction.taps[other], extraction.poly, found, dbu)):
             print(f"  fail: a closed {other} ring surrounds the group, which needs a {need} ring")
@@ -452,6 +468,13 @@ def check_cell(cell_name, gds, schematic_path, groups):
         raise RuleError(f"{cell_name}: no circuit was extracted from {gds}")
     pairs = pair_devices(extraction, schematic, circuit)
     known = {device.name.upper(): device for device in circuit.each_device()}
+    names = {layout_device.id(): known[key].name if key in known else key
+             for key, matched in pairs.items() for layout_device in matched}
+    everyone = {}
+    for layout_device in extraction.circuit.each_device():
+        name = names.get(layout_device.id(), f"unpaired layout device {layout_device.expanded_name()}")
+        everyone.setdefault(name, db.Region())
+        everyone[name] += extraction.region_of(layout_device)
 
     failed = 0
     for group in groups:
@@ -487,7 +510,9 @@ def check_cell(cell_name, gds, schematic_path, groups):
         if lost:
             failed += 1
             continue
-        if not judge(extraction, group, found):
+        members = {name.upper() for name in group.devices}
+        others = [Found(name, region) for name, region in everyone.items() if name.upper() not in members]
+        if not judge(extraction, group, found, others):
             failed += 1
     return failed
 

@@ -282,7 +282,6 @@ def test_comparator_input_pair_ring_passes(committed):
     assert found[("comparator", "input pair")] == "pass", output
 
 
-@pytest.mark.xfail(strict=True, reason="comparator rings not merged yet")
 def test_committed_rings_pass(committed):
     code, output, found, _ = committed
     assert set(found) == {("ota", "input pair"), ("comparator", "n devices"), ("comparator", "p devices"),
@@ -291,25 +290,37 @@ def test_committed_rings_pass(committed):
     assert code == 0, output
 
 
-def test_guard_ring_removed_fault_fails_the_ota(tmp_path, committed):
-    """The fault patch on a copy of the generator: the ring and all it declares go, the table stays."""
+FAULTS = [
+    ("guard_ring_removed_ota.patch", "ota", ("ota", "input pair"),
+     "fail: no closed ptap ring around any of XMin1, XMin2"),
+    ("guard_ring_removed.patch", "comparator", ("comparator", "input pair"),
+     "fail: the closed ptap ring (0.70, 0.30)-(47.30, "),
+]
+
+
+@pytest.mark.parametrize("patch, cell, group, verdict", FAULTS, ids=[fault[1] for fault in FAULTS])
+def test_guard_ring_removed_fault_fails(tmp_path, committed, patch, cell, group, verdict):
+    """A fault patch on a copy of a generator: the ring and all it declares go, the table stays."""
     folder = committed[3]
     copy = tmp_path / "menos"
     shutil.copytree(ROOT / "menos", copy / "menos", ignore=shutil.ignore_patterns("__pycache__"))
     (copy / "cells").mkdir()
-    shutil.copy(ROOT / "cells" / "ota_sizes.toml", copy / "cells")
-    patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/guard_ring_removed.patch")],
+    shutil.copy(ROOT / "cells" / f"{cell}_sizes.toml", copy / "cells")
+    patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults" / patch)],
                              cwd=copy, capture_output=True, text=True)
     assert patched.returncode == 0, patched.stdout + patched.stderr
     env = {**os.environ, "PYTHONPATH": str(copy)}
-    built = subprocess.run([sys.executable, "-m", "menos.layout.ota", "--out", str(tmp_path / "ota.gds")],
+    built = subprocess.run([sys.executable, "-m", f"menos.layout.{cell}", "--out", str(tmp_path / f"{cell}.gds")],
                            cwd=copy, env=env, capture_output=True, text=True, timeout=300)
     assert built.returncode == 0, built.stdout + built.stderr
 
-    code, output = run(TABLE, f"ota={tmp_path / 'ota.gds'}:{ROOT / 'cells/ota.spice'}",
-                       f"comparator={folder / 'comparator.gds'}:{ROOT / 'cells/comparator.spice'}")
+    gds = {name: folder / f"{name}.gds" for name in ("ota", "comparator")}
+    gds[cell] = tmp_path / f"{cell}.gds"
+    code, output = run(TABLE, f"ota={gds['ota']}:{ROOT / 'cells/ota.spice'}",
+                       f"comparator={gds['comparator']}:{ROOT / 'cells/comparator.spice'}")
     assert code == 1, output
-    assert verdicts(output)[("ota", "input pair")].startswith("fail: no closed ptap ring around any of XMin1, XMin2")
+    assert verdicts(output)[group].startswith(verdict), output
+    assert sum(found.startswith("fail") for found in verdicts(output).values()) == 1, output
 
 
 def test_make_target_checks_every_drawn_cell():
