@@ -3,7 +3,9 @@
 import argparse
 import math
 import os
+import shutil
 import sys
+import tempfile
 from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
@@ -75,7 +77,15 @@ def load_library():
             raise LayoutError(f"kit folder {folder} is missing")
         if str(folder) not in sys.path:
             sys.path.append(str(folder))
-    import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+    # The kit's loader writes preprocessed modules under fixed names in the temporary folder, so
+    # processes that load it at once overwrite each other's files; each gets a folder of its own.
+    shared = tempfile.tempdir
+    tempfile.tempdir = tempfile.mkdtemp(prefix="sg13g2-pcells-")
+    try:
+        import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = shared
     library = db.Library.library_by_name("SG13_dev")
     if library is None:
         raise LayoutError("the SG13_dev PCell library did not load")
