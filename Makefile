@@ -14,7 +14,7 @@ PYTHON_ID := $(shell $(PYTHON) -c "import hashlib, sys; print(hashlib.sha1(sys.p
 INSTALLED := build/python/$(PYTHON_ID).installed
 TEST_INSTALLED := build/python/$(PYTHON_ID).test-installed
 
-.PHONY: all sizes trim-sizes sizing-check netlist layout vectors rtl-check logic-check trim-check dc-paths test signoff clean
+.PHONY: all sizes trim-sizes sizing-check netlist layout centroid-check vectors rtl-check logic-check trim-check dc-paths test signoff clean
 
 all: netlist layout
 
@@ -71,6 +71,12 @@ build/gds/ota.gds: $(SIZES) menos/layout/ota.py menos/layout/pcells.py menos/siz
 build/gds/comparator.gds: $(COMPARATOR_SIZES) menos/layout/comparator.py menos/layout/ota.py menos/layout/pcells.py menos/sizes.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) -m menos.layout.comparator
+
+# Common centroid, gradient and dummy ring of both capacitor arrays, each against its netlist
+centroid-check: build/gds/cap_array_hg.gds build/gds/cap_array_lg.gds
+	status=0; for cell in cap_array_hg cap_array_lg; do \
+	  $(PYTHON_EXE) -m menos.layout.centroid --gds build/gds/$$cell.gds --netlist cells/$$cell.spice || status=1; \
+	done; exit $$status
 
 # Regenerating the vectors rewrites the committed file, so it is not part of the main job
 vectors: | $(INSTALLED)
