@@ -108,6 +108,8 @@ CASES = {
     "y_inside": gradient(2.4, 2.94),
     "pcell": replace(GOOD, pcell=True),
     "hand": Case(ringed(["sf"]), pitch=(7.5, 7.5), sizes={"C_s": 5.0, "C_f": 5.0, "dummy": 5.0}, trims=()),
+    "trio": Case(ringed(["sdf"]), pitch=(7.5, 7.5), sizes={"C_s": 5.0, "C_dac": 5.0, "C_f": 5.0, "dummy": 5.0},
+                 trims=()),
 }
 
 
