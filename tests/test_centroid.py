@@ -160,6 +160,11 @@ def test_untraced_top_plate_fails(written):
         centroid.check(*written("no_vmim"))
 
 
+def test_untraced_bottom_plate_fails(written):
+    with pytest.raises(CentroidError, match="Metal5 does not cover the MIM unit at .*, so its bottom plate cannot"):
+        centroid.check(*written("no_plate"))
+
+
 def test_missing_gds_fails(written, capsys, tmp_path):
     _, netlist = written("good")
     code, lines = run(capsys, tmp_path / "absent.gds", netlist)

@@ -75,6 +75,7 @@ class Case:
     trims: tuple = (1, 2)
     unlabelled: tuple = ()
     no_vmim: tuple = ()
+    no_plate: tuple = ()
     extra: dict = field(default_factory=dict)      # devices added to the netlist only, by group
     sizes_listed: dict = field(default_factory=dict)
     list_dummies: bool = False
@@ -101,6 +102,7 @@ CASES = {
     "no_trim_unit": replace(GOOD, extra={"C_t2": 1}),
     "no_label": replace(GOOD, unlabelled=("bd",)),
     "no_vmim": replace(GOOD, no_vmim=((3, 3),)),
+    "no_plate": replace(GOOD, no_plate=((2, 1),)),
     "dummies_listed": replace(GOOD, list_dummies=True),
     "x_past": gradient(3.06, 2.4),
     "x_inside": gradient(2.94, 2.4),
@@ -208,7 +210,8 @@ def draw(case, path, name="cap_array_hg"):
                 drawing.square("TopMetal1", x, y, top_width / 2 + 0.1)
         else:
             drawing.square("MIM", x, y, half)
-            drawing.square("Metal5", x, y, half + PLATE)
+            if (row, column) not in case.no_plate:
+                drawing.square("Metal5", x, y, half + PLATE)
             drawing.box("TopMetal1", x - half + INSET, y - half + INSET, x + half - INSET, y + half - INSET)
             if (row, column) not in case.no_vmim:
                 quarter = size / 4
