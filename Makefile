@@ -39,7 +39,7 @@ trim-sizes: | $(INSTALLED)
 sizing-check: netlist | $(INSTALLED)
 	$(PYTHON) -m menos.sizing.check
 
-netlist: cells/ota.spice cells/comparator.spice cells/channel.spice
+netlist: cells/ota.spice cells/comparator.spice cells/cap_array_hg.spice cells/cap_array_lg.spice cells/channel.spice
 
 cells/ota.spice: $(SIZES) menos/templates/ota.spice.j2 menos/netlist.py menos/sizes.py | $(INSTALLED)
 	$(PYTHON) -m menos netlist --cell ota
@@ -47,7 +47,10 @@ cells/ota.spice: $(SIZES) menos/templates/ota.spice.j2 menos/netlist.py menos/si
 cells/comparator.spice: $(COMPARATOR_SIZES) menos/templates/comparator.spice.j2 menos/netlist.py menos/sizes.py | $(INSTALLED)
 	$(PYTHON) -m menos netlist --cell comparator
 
-cells/channel.spice: $(CHANNEL_SIZES) menos/templates/channel.spice.j2 menos/templates/ota.spice.j2 menos/netlist.py menos/sizes.py menos/spec.py | $(INSTALLED)
+cells/cap_array_%.spice: cells/channel_sizes.toml specs/channel.toml menos/templates/cap_array.spice.j2 menos/netlist.py menos/spec.py | $(INSTALLED)
+	$(PYTHON) -m menos netlist --cell cap_array_$*
+
+cells/channel.spice: $(CHANNEL_SIZES) menos/templates/channel.spice.j2 menos/templates/cap_array.spice.j2 menos/templates/ota.spice.j2 menos/netlist.py menos/sizes.py menos/spec.py | $(INSTALLED)
 	$(PYTHON) -m menos netlist --cell channel
 
 # A few pixels through the schematic channel at tt, held to the cycle model (the INV fault's test)

@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from menos import conversion, corners, opcheck  # noqa: E402
+from menos import conversion, corners, netlist, opcheck  # noqa: E402
 
 KIT = "ihp-sg13g2"
 DECK = ROOT / "benches/integrator_cost.sp"
@@ -26,7 +26,7 @@ GDS = ROOT / "build/gds/ota.gds"
 CONVERSION = ROOT / "benches/conversion.sp"
 POST = ROOT / "benches/conversion.py"
 LOGIC = ROOT / "benches/channel_logic.spice"
-CELLS = [ROOT / "cells" / name for name in ("ota.spice", "comparator.spice", "channel.spice")]
+CELLS = netlist.cell_netlists()
 CORNER = "tt"
 
 NETLISTS = {
@@ -330,9 +330,9 @@ def channel_summary(runs, deck, references):
         "error_nominal_pct_fs": f"{runs[0]['error_nominal_pct_fs']:.4f}",
         "deck_sha": digest(deck),
         "logic_sha": digest(LOGIC),
-        "ota_sha": digest(CELLS[0]),
-        "comparator_sha": digest(CELLS[1]),
-        "channel_sha": digest(CELLS[2]),
+        "ota_sha": digest(ROOT / "cells/ota.spice"),
+        "comparator_sha": digest(ROOT / "cells/comparator.spice"),
+        "channel_sha": digest(ROOT / "cells/channel.spice"),
     }
     return [dict(shared, reference=label, reference_s_per_us=f"{rate(done):.3f}",
                  ratio=f"{rate(runs) / rate(done):.3f}")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import KIT, ROOT
 
-CELLS = ("ota", "comparator", "channel")
+CELLS = ("ota", "comparator", "cap_array_hg", "cap_array_lg", "channel")
 
 
 def main(argv=None):
@@ -29,7 +29,7 @@ def main(argv=None):
     dcpath.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
                         help="a .param override, as alterparam sets it (repeatable)")
     dcpath.add_argument("--cells", nargs="*", help="cell netlists placed before the deck; "
-                                                   "cells/ota, comparator and channel when left out")
+                                                   "the cell netlists of menos.netlist when left out")
     dcpath.add_argument("--corner", default="tt", help="corner whose vdd the deck runs at")
     args = parser.parse_args(argv)
 
@@ -42,9 +42,13 @@ def main(argv=None):
         if (args.sizes or args.out) and len(cells) != 1:
             parser.error("--sizes and --out need exactly one --cell")
         for cell in cells:
-            sizes_path = args.sizes or ROOT / "cells" / f"{cell}_sizes.toml"
+            array = cell.startswith("cap_array_")
+            sizes_path = args.sizes or ROOT / "cells" / f"{'channel' if array else cell}_sizes.toml"
             out = args.out or ROOT / "cells" / f"{cell}.spice"
-            if cell == "channel":
+            if array:
+                render.render_cap_array(cell.removeprefix("cap_array_"), sizes_path,
+                                        ROOT / "specs" / "channel.toml", out)
+            elif cell == "channel":
                 # the LG OTA comes from the folder of the channel's sizes file, as menos sizes writes them
                 render.render_channel(sizes_path, Path(sizes_path).with_name("ota_lg_sizes.toml"),
                                       ROOT / "specs" / "channel.toml", out)

@@ -8,8 +8,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ROOT
+from .netlist import cell_netlists
 
-CELLS = tuple(ROOT / "cells" / f"{name}.spice" for name in ("ota", "comparator", "channel"))
+CELLS = tuple(cell_netlists())
 MOS = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
 CAPACITORS = ("cap_cmim",)
 GROUND = ("0", "gnd")

@@ -5,11 +5,11 @@ import re
 import sys
 from pathlib import Path
 
-from . import ROOT, conversion, corners, opcheck, spice
+from . import ROOT, conversion, corners, netlist, opcheck, spice
 from .spec import Spec
 
 DECK = ROOT / "benches" / "conversion.sp"
-CELLS = [ROOT / "cells" / name for name in ("ota.spice", "comparator.spice", "channel.spice")]
+CELLS = netlist.cell_netlists()
 
 # (v_r, v_s) from vcm in V, all inside the HG range so that neither integrator clips: a sign case,
 # v_r = v_s twice, and pixels in a row whose last decisions differ (design review R1 and R2)

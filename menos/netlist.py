@@ -3,6 +3,7 @@
 import math
 import re
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import ROOT, sizes
@@ -15,6 +16,15 @@ TEMPLATES = Path(__file__).with_name("templates")
 CHANNEL_PORTS = ("vdd", "vss", "vin", "vcm", "vcmo", "vrefp", "vrefn", "ibias", "phi1e", "phi2e",
                  "phia", "phib", "rst", "hold", "latch", "dac_hg", "dac_lg", "cmp_hg", "cmp_lg",
                  "vo_hg", "vo_lg", "trim0", "trim1", "trim2", "trim3")
+
+# Pins of the capacitor arrays, top plates first
+ARRAY_PORTS = {
+    "hg": ("top", "sum", "out", "bs", "bd", "t0", "t1", "t2", "t3", "vss"),
+    "lg": ("top", "sum", "out", "bs", "bd", "vss"),
+}
+
+# Cell netlists that a deck of the channel takes, each defined before the cells that use it
+CELLS = ("ota", "comparator", "cap_array_hg", "cap_array_lg", "channel")
 
 # Transistors the extracted channel may hold, one per finger (design review T2)
 DEVICE_BUDGET = 160
@@ -118,35 +128,93 @@ def trim_table(sizes_path):
     return table
 
 
+def cell_netlists(folder=ROOT / "cells"):
+    """The committed cell netlists that a channel deck places before itself."""
+    return [Path(folder) / f"{name}.spice" for name in CELLS]
+
+
+@dataclass(frozen=True)
+class Unit:
+    """One cap_cmim of an array: its instance, group, plate nets and square side in um."""
+    name: str
+    group: str
+    top: str
+    bottom: str
+    side: float
+
+    @property
+    def card(self):
+        return f"{self.name} {self.top} {self.bottom} {_square_card(self.side)}"
+
+
+def array_units(modulator, sizes_path=ROOT / "cells" / "channel_sizes.toml",
+                spec_path=ROOT / "specs" / "channel.toml"):
+    """The capacitor units of one modulator's array, in netlist order. Groups are s (C_s),
+    d (C_dac), f (C_f) and t0 to t3 (the G trim bank's bits, HG only)."""
+    if modulator not in ARRAY_PORTS:
+        raise NetlistError(f"no capacitor array for modulator {modulator!r}")
+    spec = Spec.read(spec_path)
+    trim = trim_table(sizes_path)
+    unit_side = cmim_side(spec.capacitors["unit_ff"])
+    sample_side = trim["sample_side_um"] if modulator == "hg" else unit_side
+    units = [Unit(f"XCs{index}", "s", "top", "bs", sample_side)
+             for index in range(_units(spec, f"sample_units_{modulator}"))]
+    units += [Unit(f"XCd{index}", "d", "top", "bd", unit_side) for index in range(_units(spec, "dac_units"))]
+    units += [Unit(f"XCf{index}", "f", "sum", "out", unit_side)
+              for index in range(_units(spec, "feedback_units"))]
+    if modulator == "hg":
+        for bit in range(int(trim["bits"])):
+            units += [Unit(f"XCt{bit}_{index}", f"t{bit}", f"t{bit}", "bs", trim["lsb_side_um"])
+                      for index in range(2 ** bit)]
+    return units
+
+
+def render_cap_array(modulator, sizes_path=ROOT / "cells" / "channel_sizes.toml",
+                     spec_path=ROOT / "specs" / "channel.toml", out_path=None):
+    """The capacitor array of one modulator, the cell that its layout draws.
+
+    The array holds no dummy unit: the layout's dummies have both plates on vss, and LVS drops
+    shorted dummies, so the vss pin is kept for them and for the extracted wiring. The hold
+    capacitor matches nothing in the array and stays in the modulator, beside it.
+    """
+    units = array_units(modulator, sizes_path, spec_path)
+    name = f"cap_array_{modulator}"
+    text = _environment().get_template("cap_array.spice.j2").render(
+        sources=", ".join(str(_shown(p)) for p in (sizes_path, spec_path)),
+        name=name, ports=" ".join(ARRAY_PORTS[modulator]), modulator=modulator.upper(),
+        units=units)
+    check_ports(text, name, ARRAY_PORTS[modulator])
+    if out_path is not None:
+        Path(out_path).write_text(text)
+    return text
+
+
 def render_channel(sizes_path, ota_lg_sizes, spec_path, out_path=None, cells=ROOT / "cells"):
     """The channel: two modulators around the HG OTA (cell ota) and the LG OTA rendered here.
-    cells holds the ota and comparator netlists it instantiates, which count in its budget."""
+    cells holds the ota and comparator netlists it instantiates, which count in its budget; the
+    capacitor arrays it instantiates are rendered from the same inputs."""
     spec = Spec.read(spec_path)
     devices, _ = sizes.read(sizes_path, required=CHANNEL_DEVICES, bias=True)
     trim = trim_table(sizes_path)
-    unit_cap = cmim_card(spec.capacitors["unit_ff"])
     modulators = [
-        {"name": "hg", "ota": "ota", "sample_units": _units(spec, "sample_units_hg"), "trim": True,
-         "sample_cap": _square_card(trim["sample_side_um"])},
-        {"name": "lg", "ota": "ota_lg", "sample_units": _units(spec, "sample_units_lg"), "trim": False,
-         "sample_cap": unit_cap},
+        {"name": "hg", "ota": "ota", "trim": True, "array": "cap_array_hg",
+         "array_ports": " ".join(ARRAY_PORTS["hg"])},
+        {"name": "lg", "ota": "ota_lg", "trim": False, "array": "cap_array_lg",
+         "array_ports": " ".join(ARRAY_PORTS["lg"])},
     ]
     text = _environment().get_template("channel.spice.j2").render(
         sources=", ".join(str(_shown(p)) for p in (sizes_path, ota_lg_sizes, spec_path)),
         ota_lg=render_ota(ota_lg_sizes, name="ota_lg").split("\n", 1)[1].rstrip("\n"),
         modulators=modulators,
         ports=" ".join(CHANNEL_PORTS),
-        dac_units=_units(spec, "dac_units"),
-        feedback_units=_units(spec, "feedback_units"),
-        unit_cap=unit_cap,
         trim_bits=int(trim["bits"]),
         trim_pins=" ".join(TRIM_PINS),
-        lsb_cap=_square_card(trim["lsb_side_um"]),
         hold_cap=cmim_card(spec.load["residue_hold_ff"]),
         dev=lambda name: device_card(devices[name]))
     check_ports(text, "channel", CHANNEL_PORTS)
+    arrays = [render_cap_array(modulator, sizes_path, spec_path) for modulator in ARRAY_PORTS]
     used = [Path(cells) / f"{name}.spice" for name in ("ota", "comparator")]
-    count = transistor_count("channel", text, *used)
+    count = transistor_count("channel", text, *used, *arrays)
     if count > DEVICE_BUDGET:
         raise NetlistError(f"the channel holds {count} transistors, over the budget of {DEVICE_BUDGET}")
     if out_path is not None:

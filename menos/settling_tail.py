@@ -151,9 +151,8 @@ def run(workdir, corner_name="tt", spec_path=ROOT / "specs" / "channel.toml"):
             raise TailError(f"[trim] {key} is missing")
     text = deck(spec.supply["vcm"], int(trim["nominal_code"])).replace("$ROOT", str(ROOT))
     title, _, body = text.partition("\n")
-    cells = [ROOT / "cells" / name for name in ("ota.spice", "comparator.spice", "channel.spice")]
-    output = spice.ngspice(title + "\n" + opcheck.header(corners.get(corner_name), cells) + body,
-                           workdir, name="tail", timeout=3600)
+    header = opcheck.header(corners.get(corner_name), netlist.cell_netlists())
+    output = spice.ngspice(title + "\n" + header + body, workdir, name="tail", timeout=3600)
     return derive(output, ideal_mv(spec, trim))
 
 

@@ -8,7 +8,7 @@ from . import ROOT, calibration, conversion, corners, netlist, opcheck, spice
 from .spec import Spec
 
 DECK = ROOT / "benches" / "conversion.sp"
-CELLS = [ROOT / "cells" / name for name in ("ota.spice", "comparator.spice", "channel.spice")]
+CELLS = netlist.cell_netlists()
 SIZES = ROOT / "cells" / "channel_sizes.toml"
 
 # the conversion deck up to this line is the search

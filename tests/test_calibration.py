@@ -62,10 +62,9 @@ def test_fitted_values_by_hand_at_one_point():
 
 
 def test_fitted_g_against_the_netlist():
-    text = (ROOT / "cells/channel.spice").read_text()
     units = {}
     for modulator in cal.MODULATORS:
-        body = re.search(rf"^\.subckt modulator_{modulator} .*?^\.ends", text, re.MULTILINE | re.DOTALL).group(0)
+        body = (ROOT / f"cells/cap_array_{modulator}.spice").read_text()
         units[modulator] = {kind: len(re.findall(rf"^XC{kind}\d+ ", body, re.MULTILINE)) for kind in ("s", "f")}
     ratio = (units["hg"]["s"] / units["hg"]["f"]) / (units["lg"]["s"] / units["lg"]["f"])
     assert ratio == 2.0

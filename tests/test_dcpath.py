@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from menos import ROOT, cli, dcpath
+from menos import ROOT, cli, dcpath, netlist
 from menos.dcpath import DcPathError
 
 CONVERSION = ROOT / "benches/conversion.sp"
@@ -50,7 +50,7 @@ def test_trim_node_without_its_pmos_is_listed(tmp_path, bit):
     line = re.compile(rf"^XMtrim{bit}_cm .*\n", re.MULTILINE)
     assert len(line.findall(text)) == 1
     channel = deck(tmp_path, line.sub("", text), "channel.spice")
-    cells = (ROOT / "cells/ota.spice", ROOT / "cells/comparator.spice", channel)
+    cells = (*(path for path in netlist.cell_netlists() if path.name != channel.name), channel)
     assert dcpath.check(CONVERSION, cells=cells) == [f"xdut.xmod_hg.t{bit}"]
 
     # at code 8 the bit 3 switch joins t3 to the top plate
@@ -61,7 +61,7 @@ def test_trim_node_without_its_pmos_is_listed(tmp_path, bit):
 def test_trim_pmos_missing_before_the_fix(tmp_path):
     text = re.sub(r"^XMtrim\d_cm .*\n", "", CHANNEL.read_text(), flags=re.MULTILINE)
     channel = deck(tmp_path, text, "channel.spice")
-    cells = (ROOT / "cells/ota.spice", ROOT / "cells/comparator.spice", channel)
+    cells = (*(path for path in netlist.cell_netlists() if path.name != channel.name), channel)
     assert dcpath.check(CONVERSION, cells=cells) == [f"xdut.xmod_hg.t{bit}" for bit in range(4)]
     assert dcpath.check(CONVERSION, cells=cells, overrides={"search": 0, "code3": 0, "code0": 1}) \
         == ["xdut.xmod_hg.t1", "xdut.xmod_hg.t2", "xdut.xmod_hg.t3"]

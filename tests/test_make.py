@@ -9,7 +9,7 @@ import pytest
 
 from menos import ROOT
 
-NETLISTS = ("ota.spice", "comparator.spice", "channel.spice")
+NETLISTS = ("ota.spice", "comparator.spice", "cap_array_hg.spice", "cap_array_lg.spice", "channel.spice")
 
 
 def sources(folder):

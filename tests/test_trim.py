@@ -133,10 +133,11 @@ def caps_of(text, name):
 
 
 def test_netlist_bank_gives_the_sized_g():
-    """G and its LSB from the capacitors of cells/channel.spice, against the [trim] table."""
+    """G and its LSB from the capacitors of the array netlists, against the [trim] table."""
     text = (ROOT / "cells" / "channel.spice").read_text()
     table = tomllib.loads(SIZES.read_text())["trim"]
-    hg, lg = caps_of(text, "modulator_hg"), caps_of(text, "modulator_lg")
+    hg = caps_of((ROOT / "cells" / "cap_array_hg.spice").read_text(), "cap_array_hg")
+    lg = caps_of((ROOT / "cells" / "cap_array_lg.spice").read_text(), "cap_array_lg")
     sample_hg = sum(c for name, (_, _, c) in hg.items() if name.startswith("XCs"))
     sample_lg = sum(c for name, (_, _, c) in lg.items() if name.startswith("XCs"))
     bank = {bit: [c for name, (_, _, c) in hg.items() if name.startswith(f"XCt{bit}_")] for bit in range(4)}
@@ -153,7 +154,7 @@ def test_netlist_bank_gives_the_sized_g():
 
 def test_trim_switches_fit_the_device_budget():
     text = (ROOT / "cells" / "channel.spice").read_text()
-    count = netlist.transistor_count("channel", text, ROOT / "cells/ota.spice", ROOT / "cells/comparator.spice")
+    count = netlist.transistor_count("channel", text, *netlist.cell_netlists()[:-1])
     assert count == 156 <= netlist.DEVICE_BUDGET
 
 
@@ -465,11 +466,11 @@ def test_the_fault_patch_unbalances_the_msb(tmp_path):
     """The g_trim_out_of_range patch on a copy of the netlist, weighed from its capacitors."""
     copy = tmp_path / "cells"
     copy.mkdir()
-    (copy / "channel.spice").write_text((ROOT / "cells" / "channel.spice").read_text())
+    (copy / "cap_array_hg.spice").write_text((ROOT / "cells" / "cap_array_hg.spice").read_text())
     result = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/g_trim_out_of_range.patch")],
                             cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    hg = caps_of((copy / "channel.spice").read_text(), "modulator_hg")
+    hg = caps_of((copy / "cap_array_hg.spice").read_text(), "cap_array_hg")
     bits = [sum(c for name, (_, _, c) in hg.items() if name.startswith(f"XCt{bit}_")) for bit in range(4)]
     lsb = bits[0]
     assert (bits[3] - bits[2] - bits[1] - bits[0]) / lsb == pytest.approx(7.38, abs=0.01)
