@@ -20,7 +20,7 @@ def needs_ngspice():
 @pytest.fixture
 def unlabelled():
     """Ports of a read GDS that have no label on a pin layer of metal in its top cell."""
-    pin_layers = {(8, 2), (10, 2), (30, 2)}
+    pin_layers = {(8, 2), (10, 2), (30, 2), (50, 2), (67, 2), (134, 2)}
 
     def missing(layout, ports):
         top = layout.top_cell()

@@ -19,7 +19,16 @@ LAYERS = {
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "NWell": (31, 0),
+    "MIM": (36, 0),
     "ThickGateOx": (44, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal2": (134, 0),
+    "TopMetal2.pin": (134, 2),
 }
 
 GRID = 0.005
