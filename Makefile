@@ -14,7 +14,7 @@ PYTHON_ID := $(shell $(PYTHON) -c "import hashlib, sys; print(hashlib.sha1(sys.p
 INSTALLED := build/python/$(PYTHON_ID).installed
 TEST_INSTALLED := build/python/$(PYTHON_ID).test-installed
 
-.PHONY: all sizes trim-sizes sizing-check netlist layout vectors rtl-check logic-check trim-check dc-paths test signoff clean
+.PHONY: all sizes trim-sizes sizing-check netlist layout layout-pictures vectors rtl-check logic-check trim-check dc-paths test signoff clean
 
 all: netlist layout
 
@@ -65,7 +65,9 @@ trim-check: | $(INSTALLED)
 dc-paths: | $(INSTALLED)
 	$(PYTHON) -m menos dcpath
 
-layout: build/gds/ota.gds build/gds/comparator.gds
+ARRAYS := build/gds/cap_array_hg.gds build/gds/cap_array_lg.gds
+
+layout: build/gds/ota.gds build/gds/comparator.gds $(ARRAYS)
 
 build/gds/ota.gds: $(SIZES) menos/layout/ota.py menos/layout/pcells.py menos/sizes.py
 	mkdir -p build/gds
@@ -74,6 +76,15 @@ build/gds/ota.gds: $(SIZES) menos/layout/ota.py menos/layout/pcells.py menos/siz
 build/gds/comparator.gds: $(COMPARATOR_SIZES) menos/layout/comparator.py menos/layout/ota.py menos/layout/pcells.py menos/sizes.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) -m menos.layout.comparator
+
+build/gds/cap_array_%.gds: cells/channel_sizes.toml specs/channel.toml menos/layout/cap_array.py menos/layout/pcells.py menos/netlist.py menos/spec.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) -m menos.layout.cap_array --cell $*
+
+# The committed pictures in doc/pictures, drawn by KLayout's LayoutView from the built arrays
+layout-pictures: $(ARRAYS)
+	$(PYTHON_EXE) -m menos.layout.pictures build/gds/cap_array_hg.gds doc/pictures/cap_array_hg.png
+	$(PYTHON_EXE) -m menos.layout.pictures build/gds/cap_array_lg.gds doc/pictures/cap_array_lg.png
 
 # Regenerating the vectors rewrites the committed file, so it is not part of the main job
 vectors: | $(INSTALLED)

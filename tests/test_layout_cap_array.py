@@ -210,3 +210,21 @@ def test_trim_unit_too_large_for_its_pitch(tmp_path):
     sizes.write_text(SIZES.read_text().replace("lsb_side_um = 1.145", "lsb_side_um = 2.3"))
     with pytest.raises(LayoutError, match="trim units of 2.3 um do not fit"):
         draw("hg", tmp_path / "hg.gds", sizes=sizes)
+
+
+def test_picture_of_an_array(tmp_path, drawn):
+    from menos.layout import pictures
+
+    modulator, layout = drawn
+    gds = tmp_path / "array.gds"
+    layout.write(str(gds))
+    assert pictures.main([str(gds), str(tmp_path / "array.png")]) == 0
+    assert (tmp_path / "array.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_picture_of_a_missing_layout_fails(tmp_path, capsys):
+    from menos.layout import pictures
+
+    assert pictures.main([str(tmp_path / "none.gds"), str(tmp_path / "none.png")]) == 1
+    assert "is missing" in capsys.readouterr().err
+    assert not (tmp_path / "none.png").exists()

@@ -3,7 +3,6 @@
 import argparse
 import math
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -65,13 +64,6 @@ EXITS = {"top": -18.0, "sum": 18.0}
 VSS_EXIT = 6.0
 
 
-@dataclass
-class Site:
-    unit: object
-    x: float
-    y: float
-
-
 def down(value):
     """On the grid, a value half a step off rounded down, so that centred boxes move together."""
     return round(math.floor(value / GRID + 0.5 - 1e-6) * GRID, 6)
@@ -126,8 +118,24 @@ def pitch(side):
 
 
 class Array:
-    """One array cell: the common-centroid units in their dummy ring, the lines below them and,
-    in HG, the trim bank between the lines and the ports on the bottom edge."""
+    """One array cell, with every port on its bottom edge, where the modulator's switches sit.
+
+    The units stand on an 11.75 um pitch in both directions, the Metal5 plate and Mn.f. A top
+    plate reaches its net through a TopVia2 onto one of the two TopMetal2 lines over its column
+    (top on the left, sum on the right), and a bottom plate through Via4 onto one of the Metal4
+    lines under it (bs, bd, vss, out). Below the array the top lines join a TopMetal2 bar, the sum
+    lines a TopMetal1 bar, and the bottom lines Metal3 bars, each with one line to its port.
+
+    The ring dummies are thin, 1.2 um of MIM over the unit's full length and square at the
+    corners, so that the cell stays within about 41 um and leaves room for the switches. They
+    stand off the units by the units' own MIM gap. One TopMetal1 strip joins their top plates,
+    and a TopVia1 in every gap between them ties it to their Metal5 frame, which is vss. The inner
+    dummies sit beside the ring and join its strip and frame.
+
+    The HG trim bank lies below, in a ring of its own. Each of its columns holds one bit under a
+    TopMetal2 line, and the bits' columns are spread over the bank. The bank is recalibrated at
+    power-up, so its bits need no exact centroid.
+    """
 
     def __init__(self, modulator, units):
         self.modulator = modulator
@@ -138,6 +146,8 @@ class Array:
         self.pitch = pitch(self.side)
         self.gap = snap(self.pitch - self.side)
         self.columns, self.rows = len(PATTERNS[modulator][0]), len(PATTERNS[modulator])
+        # Centres half a grid step off put the 9.945 um units exactly on their sites. A 9.85 um
+        # C_s unit then sits 2.5 nm off, and so does its group's centroid.
         self.x = GRID / 2
         self.ports = {}
 
@@ -146,7 +156,17 @@ class Array:
     def rect(self, layer, x0, y0, x1, y1):
         """A box of exactly its drawn size on the grid; centres may sit half a grid step off."""
         left, bottom = down(min(x0, x1)), down(min(y0, y1))
-        return self.canvas.rect(layer, left, bottom, left + snap(abs(x1 - x0)), bottom + snap(abs(y1 - y0)))
+        width, height = snap(abs(x1 - x0)), snap(abs(y1 - y0))
+        return self.canvas.rect(layer, left, bottom, left + width, bottom + height)
+
+    def vertical(self, layer, x, width, low, high):
+        return self.rect(layer, x - width / 2, low, x + width / 2, high)
+
+    def horizontal(self, layer, y, width, low, high):
+        return self.rect(layer, low, y - width / 2, high, y + width / 2)
+
+    def square(self, layer, x, y, side):
+        return self.rect(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
     def via(self, bottom, top, x, y, columns=1, rows=1):
         return self.canvas.via(bottom, top, down(x), down(y), columns, rows)
@@ -159,13 +179,11 @@ class Array:
         return db.DBox(left, bottom, left + snap(side_x), bottom + snap(side_y))
 
     def tie(self, x, y):
-        half = TIE / 2
-        self.rect("TopVia1", x - half, y - half, x + half, y + half)
+        self.square("TopVia1", x, y, TIE)
 
     def port(self, net, layer, x, width):
-        canvas = self.canvas
-        self.rect(f"{layer}.pin", x - width / 2, 0, x + width / 2, LINE)
-        canvas.label(f"{layer}.pin", x, LINE / 2, net)
+        self.vertical(f"{layer}.pin", x, width, 0, LINE)
+        self.canvas.label(f"{layer}.pin", down(x), LINE / 2, net)
         self.ports[net] = layer
 
     def ring(self, inner, depth, side, pitch_x, pitch_y, columns, rows):
@@ -174,7 +192,6 @@ class Array:
         inner is the box of the grid's outer MIM edges; ring dummies stand off it by the grid's
         own MIM gap, and every gap between two ring dummies holds a TopVia1 from strip to frame.
         """
-        canvas = self.canvas
         gap_x, gap_y = pitch_x - side, pitch_y - side
         left, right = inner.left - gap_x - depth / 2, inner.right + gap_x + depth / 2
         bottom, top = inner.bottom - gap_y - depth / 2, inner.top + gap_y + depth / 2
@@ -211,31 +228,29 @@ class Array:
 
     def dummy(self, side, x, y, ring_x, top_width):
         """An inner dummy joined to the ring beside it: plate to frame, top plate to strip."""
-        canvas = self.canvas
         self.cmim(side, side, x, y)
-        reach = side / 2 + PLATE
-        self.rect("Metal5", x, y - reach, ring_x, y + reach)
+        self.horizontal("Metal5", y, side + 2 * PLATE, x, ring_x)
         if top_width:
-            self.rect("TopMetal1", x - top_width / 2, y - top_width / 2, x + top_width / 2, y + top_width / 2)
-        self.rect("TopMetal1", x, y - LINE / 2, ring_x, y + LINE / 2)
+            self.square("TopMetal1", x, y, top_width)
+        self.horizontal("TopMetal1", y, LINE, x, ring_x)
 
     # the bottom: Metal3 bars, trim bank, TopMetal bars, in that order upward
 
     def bottom_bars(self, lines):
-        canvas = self.canvas
         for net, xs in lines.items():
             y = BOTTOM_BARS[net]
-            self.rect("Metal3", min(xs) - BOTTOM_LINE / 2, y - BOTTOM_LINE / 2,
-                        max(xs) + BOTTOM_LINE / 2, y + BOTTOM_LINE / 2)
+            self.horizontal("Metal3", y, BOTTOM_LINE, min(xs) - BOTTOM_LINE / 2, max(xs) + BOTTOM_LINE / 2)
             for x in xs:
                 self.via("Metal3", "Metal4", x, y)
 
     def trim_bank(self):
-        """The trim bank's units, ring, lines and bars; returns the top of its ring."""
+        """The trim bank's units, ring, lines and bars. Returns its ring's frame, the top of its
+        lines and the centre of its ring's top row."""
         canvas = self.canvas
         side = max(unit.side for unit in self.trim)
         if side + 2 * PLATE + PLATE_SPACE > TRIM_PITCH:
-            raise LayoutError(f"trim units of {side:g} um do not fit the trim pitch of {TRIM_PITCH:g} um")
+            raise LayoutError(f"trim units of {side:g} um do not fit the trim pitch of "
+                              f"{TRIM_PITCH:g} um")
         sites = [(column, row) for row in range(TRIM_ROWS) for column in range(len(TRIM_COLUMNS))
                  if (column, row) != TRIM_DUMMY]
         bits = sorted({unit.group for unit in self.trim})
@@ -268,9 +283,10 @@ class Array:
         for column, row in sites:
             x, y = xs[column], ys[row]
             self.cmim(side, side, x, y)
-            self.rect("TopMetal1", x - TRIM_TOP / 2, y - TRIM_TOP / 2, x + TRIM_TOP / 2, y + TRIM_TOP / 2)
+            self.square("TopMetal1", x, y, TRIM_TOP)
             self.via("TopMetal1", "TopMetal2", x, y)
-            box = db.DBox(down(x - half), down(y - half), down(x - half) + TRIM_PITCH, down(y - half) + TRIM_PITCH) & edge
+            left, bottom = down(x - half), down(y - half)
+            box = db.DBox(left, bottom, left + TRIM_PITCH, bottom + TRIM_PITCH) & edge
             plate.insert(box.to_itype(canvas.layout.dbu))
         plate.merge()
         for polygon in plate.each():
@@ -292,15 +308,15 @@ class Array:
             x = xs[column]
             highest = max(ys[row] for row in range(TRIM_ROWS) if (column, row) != TRIM_DUMMY)
             if TRIM_THROUGH[bit] == column:
-                self.rect("TopMetal2", x - LINE / 2, 0, x + LINE / 2, highest + VIA2_REACH)
+                self.vertical("TopMetal2", x, LINE, 0, highest + VIA2_REACH)
                 self.port(f"t{bit}", "TopMetal2", x, LINE)
             else:
-                self.rect("TopMetal2", x - LINE / 2, bar_y[bit] - VIA2_REACH, x + LINE / 2, highest + VIA2_REACH)
+                self.vertical("TopMetal2", x, LINE, bar_y[bit] - VIA2_REACH, highest + VIA2_REACH)
             if bit in bar_y:
                 self.via("TopMetal1", "TopMetal2", x, bar_y[bit])
         for bit, y in bar_y.items():
             columns = [xs[column] for column, held in enumerate(TRIM_COLUMNS) if held == bit]
-            self.rect("TopMetal1", min(columns) - LINE / 2, y - LINE / 2, max(columns) + LINE / 2, y + LINE / 2)
+            self.horizontal("TopMetal1", y, LINE, min(columns) - LINE / 2, max(columns) + LINE / 2)
         return frame, top_y, ys[-1] + TRIM_PITCH
 
     def build(self):
@@ -308,9 +324,10 @@ class Array:
         columns, rows, pitch_ = self.columns, self.rows, self.pitch
         column_x = [self.x + (column - (columns - 1) / 2) * pitch_ for column in range(columns)]
         centre = (columns - 1) // 2
-        self.lines = {net: [x + offset for x in column_x] for net, offset in BOTTOMS.items() if net != "vss"}
+        self.lines = {net: [x + offset for x in column_x] for net, offset in BOTTOMS.items()
+                      if net != "vss"}
 
-        # trim bank (HG) or nothing below the TopMetal bars
+        # the trim bank (HG), then the TopMetal bars and the ring above them
         frame_low = None
         if self.trim:
             frame_low, trim_top, trim_ring = self.trim_bank()
@@ -323,21 +340,18 @@ class Array:
         ring_y = snap(sum_bar + LINE / 2 + TOP_SPACE + TOP_STRIP / 2 + 0.05)
         row0 = ring_y + RING_DEPTH / 2 + self.gap + self.side / 2
         row_y = [row0 + row * pitch_ for row in range(rows)]
-        self.centre = (self.x, (row_y[0] + row_y[-1]) / 2)
 
         # units
         half = self.side / 2
         inner = db.DBox(column_x[0] - half, row_y[0] - half, column_x[-1] + half, row_y[-1] + half)
         frame = self.ring(inner, RING_DEPTH, self.side, pitch_, pitch_, columns, rows)
-        self.sites = {}
         highest = {}
-        for group, placed in self.main.items():
+        for placed in self.main.values():
             for unit, (column, row) in placed:
                 x, y = column_x[column], row_y[row]
                 self.cmim(unit.side, unit.side, x, y)
                 self.via("TopMetal1", "TopMetal2", x + TRACKS[unit.top], y)
                 self.via("Metal4", "Metal5", x + BOTTOMS[unit.bottom], y, 2, 2)
-                self.sites[unit.name] = Site(unit, x, y)
                 key = (column, unit.top)
                 highest[key] = max(highest.get(key, y), y)
         reach = RING_DEPTH / 2 + PLATE
@@ -345,7 +359,8 @@ class Array:
             if letter == "X":
                 ring_x = frame.left + reach if column < centre else frame.right - reach
                 if column not in (0, columns - 1):
-                    raise LayoutError(f"{self.modulator} pattern: dummy at column {column} is not beside the ring")
+                    raise LayoutError(f"{self.modulator} pattern: the dummy in column {column} "
+                                      f"is not beside the ring")
                 self.dummy(self.side, column_x[column], row_y[row], ring_x, 0)
 
         # frames joined, and vss out at the bottom edge
@@ -354,12 +369,13 @@ class Array:
             # the two frames' side bands overlap in x, and a strip on each side joins them
             low_band = max(unit.side for unit in self.trim) + 2 * PLATE
             band = RING_DEPTH + 2 * PLATE
-            left, right = max(frame.left, frame_low.left), min(frame.left + band, frame_low.left + low_band)
+            left = max(frame.left, frame_low.left)
+            right = min(frame.left + band, frame_low.left + low_band)
             if right - left < 0.5:
                 raise LayoutError("the trim bank's ring does not reach under the main ring's side")
             for start, stop in ((left, right), (2 * self.x - right, 2 * self.x - left)):
                 self.rect("Metal5", start, frame_low.top - 0.5, stop, frame.bottom + 0.5)
-        self.rect("Metal5", self.x + VSS_EXIT - LINE / 2, 0, self.x + VSS_EXIT + LINE / 2, lowest.bottom + 0.5)
+        self.vertical("Metal5", self.x + VSS_EXIT, LINE, 0, lowest.bottom + 0.5)
         self.port("vss", "Metal5", self.x + VSS_EXIT, LINE)
 
         # bottom plates: Metal4 lines under every column, Metal3 bars, the centre column's to the edge
@@ -367,47 +383,46 @@ class Array:
         for net, xs in self.lines.items():
             for index, x in enumerate(xs):
                 low = 0 if index == centre else BOTTOM_BARS[net] - BOTTOM_LINE / 2
-                self.rect("Metal4", x - BOTTOM_LINE / 2, low, x + BOTTOM_LINE / 2, line_top)
+                self.vertical("Metal4", x, BOTTOM_LINE, low, line_top)
             self.port(net, "Metal4", xs[centre], BOTTOM_LINE)
         self.bottom_bars(self.lines)
         ring_rows = (frame.bottom + reach, frame.top - reach)
         for x in column_x:
             x += BOTTOMS["vss"]
-            self.rect("Metal4", x - BOTTOM_LINE / 2, ring_rows[0] - 0.5, x + BOTTOM_LINE / 2, ring_rows[1] + 0.5)
+            self.vertical("Metal4", x, BOTTOM_LINE, ring_rows[0] - 0.5, ring_rows[1] + 0.5)
             for y in ring_rows:
                 self.via("Metal4", "Metal5", x, y, 2, 2)
 
         # top plates: TopMetal2 lines over every column, top onto a TopMetal2 bar, sum onto a
         # TopMetal1 bar, each bar with one line to the edge
-        self.rect("TopMetal2", self.x + EXITS["top"] - LINE / 2, top_bar - LINE / 2,
-                    max(x + TRACKS["top"] for x in column_x) + LINE / 2, top_bar + LINE / 2)
-        self.rect("TopMetal2", self.x + EXITS["top"] - LINE / 2, 0, self.x + EXITS["top"] + LINE / 2, top_bar)
-        self.port("top", "TopMetal2", self.x + EXITS["top"], LINE)
-        sum_xs = [x + TRACKS["sum"] for x in column_x]
-        self.rect("TopMetal1", min(sum_xs) - LINE / 2, sum_bar - LINE / 2,
-                    self.x + EXITS["sum"] + LINE / 2, sum_bar + LINE / 2)
-        self.via("TopMetal1", "TopMetal2", self.x + EXITS["sum"], sum_bar)
-        self.rect("TopMetal2", self.x + EXITS["sum"] - LINE / 2, 0, self.x + EXITS["sum"] + LINE / 2,
-                    sum_bar + VIA2_REACH)
-        self.port("sum", "TopMetal2", self.x + EXITS["sum"], LINE)
+        top_x, sum_x = self.x + EXITS["top"], self.x + EXITS["sum"]
+        self.horizontal("TopMetal2", top_bar, LINE, top_x - LINE / 2,
+                        max(x + TRACKS["top"] for x in column_x) + LINE / 2)
+        self.vertical("TopMetal2", top_x, LINE, 0, top_bar)
+        self.port("top", "TopMetal2", top_x, LINE)
+        self.horizontal("TopMetal1", sum_bar, LINE, min(x + TRACKS["sum"] for x in column_x) - LINE / 2,
+                        sum_x + LINE / 2)
+        self.via("TopMetal1", "TopMetal2", sum_x, sum_bar)
+        self.vertical("TopMetal2", sum_x, LINE, 0, sum_bar + VIA2_REACH)
+        self.port("sum", "TopMetal2", sum_x, LINE)
         for (column, net), y in highest.items():
             x = column_x[column] + TRACKS[net]
             if net == "top":
-                self.rect("TopMetal2", x - LINE / 2, top_bar - LINE / 2, x + LINE / 2, y + VIA2_REACH)
+                self.vertical("TopMetal2", x, LINE, top_bar - LINE / 2, y + VIA2_REACH)
             else:
-                self.rect("TopMetal2", x - LINE / 2, sum_bar - VIA2_REACH, x + LINE / 2, y + VIA2_REACH)
+                self.vertical("TopMetal2", x, LINE, sum_bar - VIA2_REACH, y + VIA2_REACH)
                 self.via("TopMetal1", "TopMetal2", x, sum_bar)
 
         missing = [net for net in ARRAY_PORTS[self.modulator] if net not in self.ports]
         if missing:
-            raise LayoutError(f"cap_array_{self.modulator}: ports {', '.join(missing)} have no line to the edge")
+            raise LayoutError(f"cap_array_{self.modulator}: ports {', '.join(missing)} "
+                              f"have no line to the edge")
         box = canvas.top.dbbox()
         if box.width() > WIDTH + 1e-9:
             raise LayoutError(f"cap_array_{self.modulator} is {box.width():.2f} um wide, over the "
                               f"column's {WIDTH:g} um")
         shift = db.Trans(-canvas.top.bbox().left, 0)
         canvas.top.transform(shift)
-        self.centre = (self.centre[0] - box.left, self.centre[1])
         return canvas.top.dbbox()
 
 
