@@ -14,7 +14,7 @@ PYTHON_ID := $(shell $(PYTHON) -c "import hashlib, sys; print(hashlib.sha1(sys.p
 INSTALLED := build/python/$(PYTHON_ID).installed
 TEST_INSTALLED := build/python/$(PYTHON_ID).test-installed
 
-.PHONY: all sizes trim-sizes sizing-check netlist layout centroid-check vectors rtl-check logic-check trim-check dc-paths test signoff clean
+.PHONY: all sizes trim-sizes sizing-check netlist layout layout-pictures centroid-check vectors rtl-check logic-check trim-check dc-paths test signoff clean
 
 all: netlist layout
 
@@ -39,7 +39,7 @@ trim-sizes: | $(INSTALLED)
 sizing-check: netlist | $(INSTALLED)
 	$(PYTHON) -m menos.sizing.check
 
-netlist: cells/ota.spice cells/comparator.spice cells/channel.spice
+netlist: cells/ota.spice cells/comparator.spice cells/cap_array_hg.spice cells/cap_array_lg.spice cells/channel.spice
 
 cells/ota.spice: $(SIZES) menos/templates/ota.spice.j2 menos/netlist.py menos/sizes.py | $(INSTALLED)
 	$(PYTHON) -m menos netlist --cell ota
@@ -47,7 +47,10 @@ cells/ota.spice: $(SIZES) menos/templates/ota.spice.j2 menos/netlist.py menos/si
 cells/comparator.spice: $(COMPARATOR_SIZES) menos/templates/comparator.spice.j2 menos/netlist.py menos/sizes.py | $(INSTALLED)
 	$(PYTHON) -m menos netlist --cell comparator
 
-cells/channel.spice: $(CHANNEL_SIZES) menos/templates/channel.spice.j2 menos/templates/ota.spice.j2 menos/netlist.py menos/sizes.py menos/spec.py | $(INSTALLED)
+cells/cap_array_%.spice: cells/channel_sizes.toml specs/channel.toml menos/templates/cap_array.spice.j2 menos/netlist.py menos/spec.py | $(INSTALLED)
+	$(PYTHON) -m menos netlist --cell cap_array_$*
+
+cells/channel.spice: $(CHANNEL_SIZES) menos/templates/channel.spice.j2 menos/templates/cap_array.spice.j2 menos/templates/ota.spice.j2 menos/netlist.py menos/sizes.py menos/spec.py | $(INSTALLED)
 	$(PYTHON) -m menos netlist --cell channel
 
 # A few pixels through the schematic channel at tt, held to the cycle model (the INV fault's test)
@@ -62,7 +65,9 @@ trim-check: | $(INSTALLED)
 dc-paths: | $(INSTALLED)
 	$(PYTHON) -m menos dcpath
 
-layout: build/gds/ota.gds build/gds/comparator.gds
+ARRAYS := build/gds/cap_array_hg.gds build/gds/cap_array_lg.gds
+
+layout: build/gds/ota.gds build/gds/comparator.gds $(ARRAYS)
 
 build/gds/ota.gds: $(SIZES) menos/layout/ota.py menos/layout/pcells.py menos/sizes.py
 	mkdir -p build/gds
@@ -72,8 +77,17 @@ build/gds/comparator.gds: $(COMPARATOR_SIZES) menos/layout/comparator.py menos/l
 	mkdir -p build/gds
 	$(PYTHON_EXE) -m menos.layout.comparator
 
+build/gds/cap_array_%.gds: cells/channel_sizes.toml specs/channel.toml menos/layout/cap_array.py menos/layout/pcells.py menos/netlist.py menos/spec.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) -m menos.layout.cap_array --cell $*
+
+# The committed pictures in doc/pictures, drawn by KLayout's LayoutView from the built arrays
+layout-pictures: $(ARRAYS)
+	$(PYTHON_EXE) -m menos.layout.pictures build/gds/cap_array_hg.gds doc/pictures/cap_array_hg.png
+	$(PYTHON_EXE) -m menos.layout.pictures build/gds/cap_array_lg.gds doc/pictures/cap_array_lg.png
+
 # Common centroid, gradient and dummy ring of both capacitor arrays, each against its netlist
-centroid-check: build/gds/cap_array_hg.gds build/gds/cap_array_lg.gds
+centroid-check: $(ARRAYS)
 	status=0; for cell in cap_array_hg cap_array_lg; do \
 	  $(PYTHON_EXE) -m menos.layout.centroid --gds build/gds/$$cell.gds --netlist cells/$$cell.spice || status=1; \
 	done; exit $$status
