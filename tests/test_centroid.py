@@ -233,6 +233,6 @@ def test_binary_netlist_fails(written):
 def test_committed_arrays_pass(cell, tmp_path):
     from menos.layout import cap_array
     gds = tmp_path / f"{cell}.gds"
-    cap_array.build(cell, out=gds)
+    cap_array.build(cell.removeprefix("cap_array_"), out=gds)
     result = centroid.check(gds, ROOT / "cells" / f"{cell}.spice")
     assert result.passed, "\n".join(result.lines + [result.verdict()])
