@@ -14,7 +14,7 @@ PYTHON_ID := $(shell $(PYTHON) -c "import hashlib, sys; print(hashlib.sha1(sys.p
 INSTALLED := build/python/$(PYTHON_ID).installed
 TEST_INSTALLED := build/python/$(PYTHON_ID).test-installed
 
-.PHONY: all sizes trim-sizes sizing-check netlist layout layout-pictures centroid-check vectors rtl-check logic-check trim-check dc-paths test signoff clean
+.PHONY: all sizes trim-sizes sizing-check netlist layout layout-pictures centroid-check cap-check vectors rtl-check logic-check trim-check dc-paths test signoff clean
 
 all: netlist layout
 
@@ -90,6 +90,14 @@ layout-pictures: $(ARRAYS)
 centroid-check: $(ARRAYS)
 	status=0; for cell in cap_array_hg cap_array_lg; do \
 	  $(PYTHON_EXE) -m menos.layout.centroid --gds build/gds/$$cell.gds --netlist cells/$$cell.spice || status=1; \
+	done; exit $$status
+
+# Extracted MIM capacitance of each array group against its drawn area and perimeter, and the wiring on top and sum
+cap-check: $(ARRAYS) cells/cap_array_hg.spice cells/cap_array_lg.spice
+	signoff extract signoff/channel.toml cap_array_hg cap_array_lg
+	status=0; for cell in cap_array_hg cap_array_lg; do \
+	  $(PYTHON_EXE) -m menos.layout.capcheck --extracted build/extracted/$$cell.spice --gds build/gds/$$cell.gds \
+	    --netlist cells/$$cell.spice || status=1; \
 	done; exit $$status
 
 # Regenerating the vectors rewrites the committed file, so it is not part of the main job
