@@ -236,3 +236,34 @@ def test_committed_arrays_pass(cell, tmp_path):
     cap_array.build(cell.removeprefix("cap_array_"), out=gds)
     result = centroid.check(gds, ROOT / "cells" / f"{cell}.spice")
     assert result.passed, "\n".join(result.lines + [result.verdict()])
+
+
+@pytest.mark.xfail(strict=False, reason="cap_array generator not merged yet")
+def test_committed_hg_array_with_a_swapped_pair_fails(tmp_path, monkeypatch):
+    from menos.layout import cap_array
+    rows = list(cap_array.PATTERNS["hg"])
+    assert rows[0] == "DSF"
+    monkeypatch.setitem(cap_array.PATTERNS, "hg", ("SDF", *rows[1:]))
+    monkeypatch.setattr(cap_array, "check_pattern", lambda modulator: (3, len(rows)))
+    gds = tmp_path / "cap_array_hg.gds"
+    cap_array.build("hg", out=gds)
+    result = centroid.check(gds, ROOT / "cells/cap_array_hg.spice")
+    assert result.failures[0].startswith("C_dac/C_f moves by +0.0294% under a 1%/100 um gradient in x")
+
+
+@pytest.mark.xfail(strict=False, reason="cap_array generator not merged yet")
+def test_committed_lg_array_without_a_ring_dummy_fails(tmp_path):
+    import klayout.db as db
+    from menos.layout import cap_array
+    gds = tmp_path / "cap_array_lg.gds"
+    cap_array.build("lg", out=gds)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    top.flatten(-1, True)
+    mim = top.shapes(layout.layer(36, 0))
+    thin = [shape for shape in mim.each() if min(shape.dbbox().width(), shape.dbbox().height()) < 2.0]
+    mim.erase(max(thin, key=lambda shape: (shape.dbbox().top, shape.dbbox().width())))
+    layout.write(str(gds))
+    result = centroid.check(gds, ROOT / "cells/cap_array_lg.spice")
+    assert result.ring and "has no MIM neighbour at the gap" in result.ring
