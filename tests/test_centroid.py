@@ -58,7 +58,8 @@ def test_dummies_listed_in_the_netlist_pass(written):
 
 def test_dummy_count_against_a_listing(written, tmp_path):
     gds, netlist = written("dummies_listed")
-    text = netlist.read_text().replace("XCdum0 vss vss", "XCdum0 vss vss cap_cmim w=9.945u l=9.945u\nXCdum99 vss vss", 1)
+    extra = "XCdum0 vss vss cap_cmim w=9.945u l=9.945u\nXCdum99 vss vss"
+    text = netlist.read_text().replace("XCdum0 vss vss", extra, 1)
     netlist.write_text(text)
     result = centroid.check(gds, netlist)
     assert "dummies: 20 in the GDS, 21 in the netlist" in result.failures

@@ -459,7 +459,8 @@ def match(units, groups, dummies, failures):
         group = by_nets.get((unit.top, unit.bottom))
         if group is None:
             failures.append(f"unit at {unit.where()} has its top plate on {unit.top or 'an unlabelled net'} and "
-                            f"its bottom plate on {unit.bottom or 'an unlabelled net'}, which no group of the netlist has")
+                            f"its bottom plate on {unit.bottom or 'an unlabelled net'}, "
+                            "which no group of the netlist has")
             continue
         group.units.append(unit)
 
@@ -527,7 +528,8 @@ def check(gds, netlist, cell=None):
         sizes = sorted({unit.size for unit in group.units})
         size = " ".join(f"{a * GRID:.3f}x{b * GRID:.3f}" for a, b in sizes)
         lines.append(f"{group.name:<7} {group.top:<6} {group.bottom:<6} {len(group.units):>5}  {size:<13} "
-                     f"{point.x:8.3f} {point.y:8.3f}   {tidy(point.x - centre.x):+7.3f} {tidy(point.y - centre.y):+7.3f}")
+                     f"{point.x:8.3f} {point.y:8.3f}   "
+                     f"{tidy(point.x - centre.x):+7.3f} {tidy(point.y - centre.y):+7.3f}")
 
     lines.append(f"gradient {100 * GRADIENT * 100:.0f}% per 100 um, each unit scaled by 1 + g (x - x0) with x0 at "
                  f"the C_f centroid; tolerance {100 * TOLERANCE:.4f}% for each ratio, a tenth of the "
