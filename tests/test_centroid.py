@@ -229,7 +229,6 @@ def test_binary_netlist_fails(written):
         centroid.check(gds, netlist)
 
 
-@pytest.mark.xfail(strict=False, reason="cap_array generator not merged yet")
 @pytest.mark.parametrize("cell", ["cap_array_hg", "cap_array_lg"])
 def test_committed_arrays_pass(cell, tmp_path):
     from menos.layout import cap_array
@@ -239,7 +238,6 @@ def test_committed_arrays_pass(cell, tmp_path):
     assert result.passed, "\n".join(result.lines + [result.verdict()])
 
 
-@pytest.mark.xfail(strict=False, reason="cap_array generator not merged yet")
 def test_committed_hg_array_with_a_swapped_pair_fails(tmp_path, monkeypatch):
     from menos.layout import cap_array
     rows = list(cap_array.PATTERNS["hg"])
@@ -252,7 +250,6 @@ def test_committed_hg_array_with_a_swapped_pair_fails(tmp_path, monkeypatch):
     assert result.failures[0].startswith("C_dac/C_f moves by +0.0294% under a 1%/100 um gradient in x")
 
 
-@pytest.mark.xfail(strict=False, reason="cap_array generator not merged yet")
 def test_committed_lg_array_without_a_ring_dummy_fails(tmp_path):
     import klayout.db as db
     from menos.layout import cap_array
