@@ -9,8 +9,9 @@ and signs them off.
 
 This release holds two cells of the modulator, each sized from gm/ID tables with its netlist,
 layout and bench: the integrator OTA (a folded cascode with an NMOS input pair) and the latched
-comparator (a double-tail comparator of 14 single-finger devices). It also holds the netlist of a
-whole channel (schematic only), its conversion bench with the digital part as XSPICE models, the
+comparator (a double-tail comparator of 14 single-finger devices, each half inside a guard ring).
+The two capacitor arrays of the modulators, cap_array_hg and cap_array_lg, are drawn and signed off
+as cells of their own. It also holds the netlist of a whole channel (schematic only), its conversion bench with the digital part as XSPICE models, the
 same logic in Verilog, and the cycle model and reconstruction of the two modulators
 (doc/design.rst).
 
@@ -64,6 +65,14 @@ lists every node without a DC path in the state each bench starts from, and fail
 integrator takes at a corner, and `python3 -m menos.xtrtol` runs the conversion bench at trtol 1
 and with `set xtrtol=7` at the three corners and reports whether they agree (doc/ci_budget.rst).
 
+`make guard-rings` runs the project's guard ring rule (rules/guard_rings.py) on every drawn cell.
+The device groups that need a ring come from rules/guard_rings.toml, which names devices of the
+schematic netlists, and the rule finds them in the GDS on its own. `make centroid-check` prints the
+centroid of each capacitor group of both arrays and the error of C_s/C_f and C_dac/C_f under a linear
+gradient, and fails past its tolerance. `make cap-check` has signoff extract the arrays and compares
+each group's extracted capacitance with a hand calculation from the drawn MIM. `make
+layout-pictures` rewrites the pictures of the arrays in doc/pictures.
+
 ## Tools
 
 | tool | use |
@@ -96,9 +105,11 @@ signoff/channel.toml (the comparator's) name all three corners and take 30 sampl
 | cells/ | the sizes files and the sized netlists generated from them |
 | benches/ | ngspice decks for signoff with their post scripts, the XSPICE logic, and the CI cost probe |
 | rtl/ | the channel logic in Verilog and its Icarus testbench |
+| rules/ | the guard ring rule and its table of device groups |
 | signoff/ | channel.toml, the locked limits copy, pending |
 | doc/ | design review, sizing, CI budget |
 | tests/ | pytest suites, tests/cases (inputs we wrote), tests/faults (planted bugs) |
 
-CI runs `.ci/run`, which builds every netlist and layout from source, runs `make test`, runs
-`signoff run signoff/channel.toml` whole and prints signoff/pending.
+CI runs `.ci/run`, which builds every netlist and layout from source, runs `make test`, `make
+guard-rings` and `make centroid-check`, runs `signoff run signoff/channel.toml` whole and prints
+signoff/pending.
