@@ -33,12 +33,12 @@ PATTERNS = {
 }
 GROUPS = {"S": "s", "D": "d", "F": "f"}
 
-# Trim bank: the bit whose units fill each column, two rows high. The last column's upper
-# site is a dummy, and one column of each bit takes its line on to the cell's edge.
-TRIM_COLUMNS = (1, 3, 2, 3, 3, 2, 3, 0)
+# Trim bank: the bit whose units fill each column, two rows high. The upper site of bit 0's
+# column is a dummy, and one column of each bit takes its line on to the cell's edge.
+TRIM_COLUMNS = (3, 2, 3, 1, 0, 3, 2, 3)
 TRIM_ROWS = 2
-TRIM_DUMMY = (7, 1)
-TRIM_THROUGH = {1: 0, 3: 1, 2: 2, 0: 7}
+TRIM_DUMMY = (4, 1)
+TRIM_THROUGH = {3: 0, 2: 1, 1: 3, 0: 4}
 
 # plates
 PLATE = 0.6              # Metal5 beyond the MIM in the kit's cmim (MIM.c)
@@ -48,6 +48,7 @@ RING_DEPTH = 1.2         # MIM depth of a ring dummy
 TOP_STRIP = 1.64         # TM1.a
 TRIM_PITCH = 4.0         # one TopMetal2 line over each trim column (TM2.a and TM2.b)
 TRIM_TOP = 2.0           # TopMetal1 over a trim unit, for its TopVia2 (TV2.c)
+TRIM_STRAP = 0.5
 TIE = 0.42               # TopVia1, TV1.a
 
 # lines
@@ -226,13 +227,19 @@ class Array:
                 self.tie(x, (first + second) / 2)
         return db.DBox(left - reach, bottom - reach, right + reach, top + reach)
 
-    def dummy(self, side, x, y, ring_x, top_width):
-        """An inner dummy joined to the ring beside it: plate to frame, top plate to strip."""
+    def dummy(self, side, x, y, ring, top_width):
+        """An inner dummy joined to the ring beside it, plate to frame and top plate to strip.
+        ring is the ring's centre line level with the dummy: (x, None) or (None, y)."""
         self.cmim(side, side, x, y)
-        self.horizontal("Metal5", y, side + 2 * PLATE, x, ring_x)
         if top_width:
             self.square("TopMetal1", x, y, top_width)
-        self.horizontal("TopMetal1", y, LINE, x, ring_x)
+        ring_x, ring_y = ring
+        if ring_y is None:
+            self.horizontal("Metal5", y, side + 2 * PLATE, x, ring_x)
+            self.horizontal("TopMetal1", y, LINE, x, ring_x)
+        else:
+            self.vertical("Metal5", x, side + 2 * PLATE, y, ring_y)
+            self.vertical("TopMetal1", x, LINE, y, ring_y)
 
     # the bottom: Metal3 bars, trim bank, TopMetal bars, in that order upward
 
@@ -246,7 +253,6 @@ class Array:
     def trim_bank(self):
         """The trim bank's units, ring, lines and bars. Returns its ring's frame, the top of its
         lines and the centre of its ring's top row."""
-        canvas = self.canvas
         side = max(unit.side for unit in self.trim)
         if side + 2 * PLATE + PLATE_SPACE > TRIM_PITCH:
             raise LayoutError(f"trim units of {side:g} um do not fit the trim pitch of "
@@ -274,33 +280,38 @@ class Array:
         inner = db.DBox(xs[0] - side / 2, ys[0] - side / 2, xs[-1] + side / 2, ys[-1] + side / 2)
         frame = self.ring(inner, side, side, TRIM_PITCH, TRIM_PITCH, count, TRIM_ROWS)
 
-        # units, top plates widened for their TopVia2, and one bottom plate on bs
-        plate = db.Region()
+        # Units with their top plates widened for their TopVia2. Each keeps its own Metal5 plate, so
+        # that an edge unit sees the same plate beneath its TopMetal1 as an inner one, and a narrow
+        # strap along each row joins the plates to the bs lines beneath.
         reach = side / 2 + PLATE
-        edge = db.DBox(down(inner.left - PLATE), down(inner.bottom - PLATE), down(inner.right + PLATE),
-                       down(inner.top + PLATE))
-        half = TRIM_PITCH / 2
         for column, row in sites:
             x, y = xs[column], ys[row]
             self.cmim(side, side, x, y)
             self.square("TopMetal1", x, y, TRIM_TOP)
             self.via("TopMetal1", "TopMetal2", x, y)
-            left, bottom = down(x - half), down(y - half)
-            box = db.DBox(left, bottom, left + TRIM_PITCH, bottom + TRIM_PITCH) & edge
-            plate.insert(box.to_itype(canvas.layout.dbu))
-        plate.merge()
-        for polygon in plate.each():
-            canvas.top.shapes(canvas.layer("Metal5")).insert(polygon)
-        column, row = TRIM_DUMMY
-        ring_x = frame.right - reach if column == count - 1 else frame.left + reach
-        self.dummy(side, xs[column], ys[row], ring_x, TRIM_TOP)
-
-        # bs plate onto the bs lines beneath it
-        for x in self.lines["bs"]:
-            for y in ys:
-                pad = db.DBox(x - 0.4, y - 0.4, x + 0.4, y + 0.4).to_itype(canvas.layout.dbu)
-                if (db.Region(pad) - plate).is_empty():
+        for row, y in enumerate(ys):
+            held = [column for column in range(count) if (column, row) in sites]
+            runs = [[held[0]]]
+            for column in held[1:]:
+                if column == runs[-1][-1] + 1:
+                    runs[-1].append(column)
+                else:
+                    runs.append([column])
+            for run in runs:
+                low, high = xs[run[0]], xs[run[-1]]
+                self.horizontal("Metal5", y, TRIM_STRAP, low, high)
+                joined = [x for x in self.lines["bs"] if low <= x <= high]
+                if not joined:
+                    raise LayoutError(f"trim units in row {row} from column {run[0]} to {run[-1]} "
+                                      f"lie over no bs line")
+                for x in joined:
                     self.via("Metal4", "Metal5", x, y, 2, 2)
+
+        # the dummy, beside the top side of the trim ring
+        column, row = TRIM_DUMMY
+        if row != TRIM_ROWS - 1:
+            raise LayoutError("the trim dummy must sit in the bank's top row, beside its ring")
+        self.dummy(side, xs[column], ys[row], (None, frame.top - reach), TRIM_TOP)
 
         # a TopMetal2 line over each column; one column of each bit runs on to its port
         top_y = ys[-1] + VIA2_REACH
@@ -357,11 +368,11 @@ class Array:
         reach = RING_DEPTH / 2 + PLATE
         for letter, column, row in pattern_sites(self.modulator):
             if letter == "X":
-                ring_x = frame.left + reach if column < centre else frame.right - reach
                 if column not in (0, columns - 1):
                     raise LayoutError(f"{self.modulator} pattern: the dummy in column {column} "
                                       f"is not beside the ring")
-                self.dummy(self.side, column_x[column], row_y[row], ring_x, 0)
+                ring_x = frame.left + reach if column == 0 else frame.right - reach
+                self.dummy(self.side, column_x[column], row_y[row], (ring_x, None), 0)
 
         # frames joined, and vss out at the bottom edge
         lowest = frame_low if frame_low is not None else frame
