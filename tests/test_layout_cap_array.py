@@ -117,7 +117,8 @@ def test_every_group_point_symmetric_about_the_array_centre(drawn):
     groups = {}
     for unit in netlist.array_units(modulator):
         groups.setdefault((unit.top, unit.bottom, unit.side), unit.group)
-    main = [plate for plate in active(plates(layout)) if not groups[plate[3], plate[4], plate[0]].startswith("t")]
+    found = active(plates(layout))
+    main = [plate for plate in found if not groups[plate[3], plate[4], plate[0]].startswith("t")]
     xs, ys = [plate[2].x for plate in main], [plate[2].y for plate in main]
     centre = db.DPoint((min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2)
     by_group = {}
@@ -153,7 +154,8 @@ def test_trim_bits_spread_over_the_bank():
         held = [index for index, held in enumerate(columns) if held == bit]
         assert sum(held) / len(held) == pytest.approx((len(columns) - 1) / 2)
     for bit in range(4):
-        assert columns.count(bit) * cap_array.TRIM_ROWS - (bit == columns[cap_array.TRIM_DUMMY[0]]) == 2 ** bit
+        dummies = bit == columns[cap_array.TRIM_DUMMY[0]]
+        assert columns.count(bit) * cap_array.TRIM_ROWS - dummies == 2 ** bit
 
 
 def test_committed_arrays_build(tmp_path):

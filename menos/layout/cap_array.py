@@ -121,11 +121,12 @@ def pitch(side):
 class Array:
     """One array cell, with every port on its bottom edge, where the modulator's switches sit.
 
-    The units stand on an 11.75 um pitch in both directions, the Metal5 plate and Mn.f. A top
-    plate reaches its net through a TopVia2 onto one of the two TopMetal2 lines over its column
-    (top on the left, sum on the right), and a bottom plate through Via4 onto one of the Metal4
-    lines under it (bs, bd, vss, out). Below the array the top lines join a TopMetal2 bar, the sum
-    lines a TopMetal1 bar, and the bottom lines Metal3 bars, each with one line to its port.
+    The units stand on the pitch of a Metal5 plate and its Mn.f space, 11.75 um both ways for a
+    150 fF unit. A top plate reaches its net through a TopVia2 onto one of the two TopMetal2
+    lines over its column (top on the left, sum on the right), and a bottom plate through Via4
+    onto one of the Metal4 lines under it (bs, bd, vss, out). Below the array the top lines join
+    a TopMetal2 bar, the sum lines a TopMetal1 bar and the bottom lines Metal3 bars, each bar
+    with one line to its port.
 
     The ring dummies are thin, 1.2 um of MIM over the unit's full length and square at the
     corners, so that the cell stays within about 41 um and leaves room for the switches. They
@@ -133,9 +134,10 @@ class Array:
     and a TopVia1 in every gap between them ties it to their Metal5 frame, which is vss. The inner
     dummies sit beside the ring and join its strip and frame.
 
-    The HG trim bank lies below, in a ring of its own. Each of its columns holds one bit under a
-    TopMetal2 line, and the bits' columns are spread over the bank. The bank is recalibrated at
-    power-up, so its bits need no exact centroid.
+    The HG trim bank lies below, in a ring of trim-size dummies of its own. Each of its columns
+    holds one bit under a TopMetal2 line, the bits' columns are spread over the bank, and the
+    lines of the bits that fill several columns join on TopMetal1 bars below it. The bank is
+    recalibrated at power-up, so its bits need no exact centroid.
     """
 
     def __init__(self, modulator, units):
