@@ -127,3 +127,18 @@ def test_missing_extraction_fails(trio, tmp_path, capsys):
     code, lines = run(capsys, tmp_path / "absent.spice", *trio)
     assert code == 1
     assert lines == [f"capacitance check FAIL: extracted netlist {tmp_path / 'absent.spice'} is missing"]
+
+
+@pytest.mark.parametrize("case, sample, feedback, hand", [("trio_between_sample.spice", 0.6, 0.3, 0.3 / 38.6),
+                                                         ("trio_between_feedback.spice", 0.3, 0.6, -0.3 / 38.9)])
+def test_wiring_between_plates_moves_the_ratio(trio, capsys, case, sample, feedback, hand):
+    """One unit each of 38.3 fF: C_s/C_f = 38.9 / 38.6, and 38.6 / 38.9 the other way round."""
+    code, lines = run(capsys, CASE_FOLDER / case, *trio)
+    assert code == 0
+    assert (f"wiring between the plates of C_s (top to bs) = {sample:.2f} fF, "
+            f"{100 * sample / UNIT:.3f}% of C_s") in lines
+    assert (f"wiring between the plates of C_f (sum to out) = {feedback:.2f} fF, "
+            f"{100 * feedback / UNIT:.3f}% of C_f") in lines
+    shift = 100 * ((UNIT + sample) / (UNIT + feedback) - 1)
+    assert f"C_s/C_f with that wiring moves by {shift:+.3f}%" in lines
+    assert shift == pytest.approx(100 * hand, abs=1e-3)

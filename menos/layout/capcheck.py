@@ -133,6 +133,21 @@ def check(extracted, gds, netlist, cell=None):
                      f"({totals[name]:.2f} fF)")
     coupling = sum(amount for first, second, amount in parasitics if {first, second} == {"top", "sum"})
     lines.append(f"top to sum = {coupling:.2f} fF")
+
+    # wiring between a group's own plates adds to the group, and so moves the ratios
+    between = {}
+    for name, group in groups.items():
+        between[name] = sum(amount for first, second, amount in parasitics
+                            if {first, second} == {group.top, group.bottom})
+        if name in centroid.RATIO_GROUPS and totals[name]:
+            lines.append(f"wiring between the plates of {name} ({group.top} to {group.bottom}) = "
+                         f"{between[name]:.2f} fF, {100 * between[name] / totals[name]:.3f}% of {name}")
+    if totals.get("C_f"):
+        feedback = (totals["C_f"] + between["C_f"]) / totals["C_f"]
+        for name in ("C_s", "C_dac"):
+            if name in groups and totals[name]:
+                shift = (totals[name] + between[name]) / totals[name] / feedback - 1
+                lines.append(f"{name}/C_f with that wiring moves by {100 * shift:+.3f}%")
     if failures:
         more = f" (and {len(failures) - 1} more above)" if len(failures) > 1 else ""
         verdict = f"capacitance check FAIL: {cell}: {failures[0]}{more}"
