@@ -1045,6 +1045,220 @@ that the fault entry expects. Every pixel of the patched copy disagrees from cyc
 loop integrates with the wrong sign in the reset half and then runs away. One run of the check
 takes about a minute on this machine.
 
+Layout
+------
+
+The channel's layout is drawn cell by cell with klayout.db and the kit's SG13_dev PCells, and
+each cell is signed off on its own before the level above uses it. This section holds the two
+capacitor arrays, the guard ring rule and the comparator redrawn inside its rings. The OTA is as
+the comparator section left it.
+
+Capacitor arrays
+~~~~~~~~~~~~~~~~
+
+menos.layout.cap_array draws cap_array_hg and cap_array_lg from the same unit cards as the netlist
+(menos.netlist), with the kit's cmim PCell. The netlist renders each array as a subcircuit of its
+own (cells/cap_array_hg.spice, cells/cap_array_lg.spice) that the modulator instantiates, so
+netlist and layout hold the same cells. The hold capacitor stays in the modulator beside the
+array, next to its switch, because it matches nothing in the array.
+
+The units sit on a pitch of 11.75 um both ways, the least that keeps the wide Metal5 bottom plates
+0.6 um apart (Mn.f). Every group is point-symmetric about the array's centre, so its centroid is the
+centre and a linear gradient leaves C_s/C_f and C_dac/C_f unchanged to first order. LG has an odd
+C_s (3 units), so its centre site holds a C_s unit and LG has three columns, like HG. Each array
+has two inner dummies as a symmetric pair. Both pictures show the top row first (S C_s, D C_dac,
+F C_f, X inner dummy, R ring dummy).
+
+::
+
+    HG            LG
+    R R R R R     R R R R R
+    R D S F R     R F D F R
+    R S F X R     R D F S R
+    R F D S R     R X S X R
+    R S D F R     R S F D R
+    R X F S R     R F D F R
+    R F S D R     R R R R R
+    R R R R R
+
+A full ring of dummy units tied to vss (both plates) surrounds the active units at the same
+1.805 um MIM gap as between them, so every active unit sees a MIM edge at the same distance on all
+four sides and at its corners. The ring dummies are 1.2 um of MIM deep and a full unit long, so
+that a three-column array stays 40.66 um wide and leaves about 7 um of the 48 um column beside the
+plates for the modulator's switches. The HG trim bank (15 LSB units of 1.145 um, top plates t0 to
+t3) sits below the main ring in a ring of its own trim-size dummies, one bit to a column, with bits
+0 and 1 in the middle columns. It is recalibrated at power-up by the trim search, so it needs no
+exact centroid.
+
+Top plates (TopMetal1) reach their nets through TopVia2 onto TopMetal2 lines that run over each
+column, and bottom plates (Metal5) reach theirs through Via4 onto 0.5 um Metal4 lines under each
+column. Each unit of a group is therefore reached by a via onto the line of its own net, on the
+same layer and at the same length. Every port ends on the bottom edge, toward the OTA, from the
+left: top, t3, t2, bs, t1, bd, t0, out, vss, sum. The top plate comes first in every cap_cmim card,
+so the top plates face the summing node as the netlist has them. The array schematics hold no
+dummies, since LVS drops shorted ones.
+
+.. image:: pictures/cap_array_hg.png
+   :alt: cap_array_hg, 40.66 x 103.73 um
+
+.. image:: pictures/cap_array_lg.png
+   :alt: cap_array_lg, 40.66 x 72.47 um
+
+``make layout-pictures`` draws both pictures from the built GDS. ``signoff run
+signoff/channel.toml --only drc,lvs,pex`` passes DRC, LVS and extraction for both arrays (and the
+OTA and the comparator). HG is 40.66 x 103.73 um with 314.5 fF of extracted wiring, and LG is
+40.66 x 72.47 um with 221.5 fF.
+
+``make centroid-check`` (menos.layout.centroid) reads the built GDS and the array's netlist, traces
+each MIM unit's plates to their nets through the metal stack, groups the units as the netlist does,
+checks the counts, sizes and the dummy ring, and prints each group's centroid and the error of each
+ratio under a gradient of 1% per 100 um. The tolerance is 0.01% for each ratio: a tenth of the
+capacitor ratio mismatch line (0.1% at three sigma) of the reconstruction budget, so that a gradient
+of that size adds under a tenth of it. At commit 0469423:
+
+.. list-table::
+   :header-rows: 1
+
+   * - array
+     - C_s centroid offset (um)
+     - C_dac offset (um)
+     - C_f offset (um)
+     - C_s/C_f error, x and y
+     - C_dac/C_f error, x and y
+   * - HG
+     - -0.003, -0.002
+     - 0.000, 0.000
+     - 0.000, 0.000
+     - below 0.0001%
+     - below 0.0001%
+   * - LG
+     - 0.000, 0.000
+     - 0.000, 0.000
+     - 0.000, 0.000
+     - below 0.0001%
+     - below 0.0001%
+
+The HG C_s units are 9.85 um, not 9.945 um, and cannot take the half-grid offset of the others,
+which leaves the 3 nm. The trim bits sit about 50 um below the centre, so a gradient of that size
+moves each bit's ratio to C_f by about -0.5%; the search absorbs it.
+
+``make cap-check`` (menos.layout.capcheck) has signoff extract both arrays and compares each group's
+extracted cap_cmim sum with a hand calculation from the drawn MIM, at the kit's cmim_core values of
+1.5 fF/um2 of area and 0.04 fF/um of perimeter. It fails past 2%, which catches a unit at twice its
+area. At commit 0469423:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - HG extracted (fF)
+     - HG hand (fF)
+     - LG extracted (fF)
+     - LG hand (fF)
+   * - C_s
+     - 882.66
+     - 882.66
+     - 449.84
+     - 449.84
+   * - C_dac
+     - 599.78
+     - 599.78
+     - 599.78
+     - 599.78
+   * - C_f
+     - 899.67
+     - 899.67
+     - 899.67
+     - 899.67
+   * - trim bits 0 to 3
+     - 2.15, 4.30, 8.60, 17.20
+     - 2.15, 4.30, 8.60, 17.20
+     - 
+     - 
+
+The two agree exactly because Magic takes w and l from the same MIM shapes, so the comparison
+holds the extraction's units and sizes, not the kit's capacitance. The wiring adds capacitance
+between each group's own plates, which counts as part of the group: in HG 3.97 fF across C_s
+(0.45%), 2.77 fF across C_dac and 3.68 fF across C_f, which moves C_s/C_f by +0.041% and C_dac/C_f
+by +0.053%; in LG 1.89, 2.42 and 3.85 fF, which move them by -0.008% and -0.024%. Those shifts are
+systematic and the two-point calibration takes them out. The wiring from top to everything else is
+51.95 fF in HG (5.89% of C_s) and 43.74 fF in LG, and sum carries 50.62 and 45.61 fF. That charge
+does not reach C_f, but it lowers the integrator's feedback factor, which the settling row must
+count once the modulators are extracted. Of it, about 25 fF couples top to sum directly.
+
+The extracted trim bits weigh 1 : 2.01 : 4.09 : 8.18 of bit 0 with their wiring, so the step from
+code 7 to 8 is 1.08 LSB, inside the search's 25% step check. The trim check has not yet run on
+an extracted channel.
+
+Guard rings
+~~~~~~~~~~~
+
+rules/guard_rings.py is the project's guard ring rule, a KLayout Python script that ``make
+guard-rings`` runs on every drawn cell and CI runs before ``signoff run``. Its groups come from
+rules/guard_rings.toml, which names devices of the schematic netlists: the OTA input pair (XMin1,
+XMin2), every comparator n-device and every comparator p-device, and the comparator's input pair.
+The rule extracts the layout's transistors and nets with klayout.db and pairs each schematic device
+with its layout device by KLayout's netlist comparer. It uses the pairing only to find the
+devices and judges no LVS, which signoff does. A layout generator that drops a ring together with
+anything it would declare still fails, because the table names the devices (design review V3).
+
+For each group the rule requires a closed ring of the right tap (ptap around n-devices, ntap
+around p-devices) that holds every device of the group and no other device, contacts to Metal1
+on each of its four sides, and that Metal1 on the group's supply through the metal alone. Gaps of
+up to 0.20 um in the tap are closed first, just under the kit's smallest Activ space (Act.b,
+0.21 um), so every gap that DRC allows counts as open. A missing or unreadable GDS, schematic or
+table, a device it cannot find and an unknown column all fail. ``make guard-rings`` at commit
+0469423 passes all four groups:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - group
+     - ring (um)
+     - contacts on the supply, left, right, bottom, top
+   * - ota
+     - input pair, ptap to vss
+     - (11.93, 1.90) to (22.27, 19.55)
+     - 49, 49, 28, 28
+   * - comparator
+     - n devices, ptap to vss
+     - (0.70, 0.30) to (47.30, 18.85)
+     - 144, 144, 393, 393
+   * - comparator
+     - p devices, ntap to vdd
+     - (0.70, 20.55) to (47.30, 33.50)
+     - 96, 96, 393, 393
+   * - comparator
+     - input pair, ptap to vss
+     - (19.42, 4.95) to (28.58, 9.25)
+     - 9, 9, 25, 25
+
+The fault guard_ring_removed patches the comparator generator so that its input pair has no ring
+of its own. signoff rebuilds the comparator's GDS and runs ``make guard-rings`` on the clean and the
+patched copy. The patched one fails, because the only ring left around the pair is that of the
+whole n half, which also holds the latch, the drivers, the tail and the clock device. The tests
+apply it to a copy of the generator too, with a second patch that takes the OTA input pair's ring away.
+
+The comparator in its rings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator now has each half inside a closed ring. The p half sits in an ntap ring made of the
+top vdd rail row, the ntap row over the well edge and 1 um ntap uprights at both column edges. The
+n half sits in a ptap ring made of a ptap row under the well edge, the bottom vss rail and ptap
+uprights. The rows stop 1 um short of each end and the uprights run past them, so the diffusion
+merges into one polygon with a hole and the contacts across each joint stay 0.20 um apart. The
+devices moved 1.3 um inward, and the cell is 48.00 x 34.20 um (it was 48.00 x 35.20 um).
+
+The redraw also routes the two halves alike. The n latch, the drivers and the inner ring reach vss
+in Metal2 out to both uprights. dp and dn share one track, cut between them, and the channel tracks
+reach equally far either side of the middle. In the extracted comparator dp and dn now carry
+6.84 fF each (8.61 and 9.46 fF before), and outp and outn 11.43 and 11.49 fF (11.44 and
+13.58 fF). The mean offset over 30 samples at tt went from -28.6 mV to +1.3 mV, against +1.6 mV on
+the schematic, with a sigma of 17.5 mV (``signoff sim signoff/channel.toml comparator --corner tt
+--samples 30`` at commit 50d33b4, in the branch that made the change). The ranges of the CI run are in the
+comparator's Figures above.
+
 Against the VASE paper
 ----------------------
 

@@ -299,8 +299,10 @@ Each was checked against the plan's numbers and accepted.
      - The rule takes the device groups that need rings from a table in rules/ that names devices
        of the schematic netlists, finds them in the GDS and requires a closed ring of the right tap
        type tied to its supply around each.
-     - not yet written: the rule is in the row menos:layout:guard_ring_rule of signoff/pending,
-       and its test deletes a ring and its declaration together
+     - rules/guard_rings.py with its table rules/guard_rings.toml. Its tests draw a case whose
+       generator drops the ring and everything it would declare, and still fail it. The
+       guard_ring_removed fault patches the comparator generator the same way, and signoff runs it
+       as a command fault (doc/design.rst, section Guard rings)
    * - V4
      - vo_hg and vo_lg connect only to their 0.2 pF capacitor and an open switch while hold is
        open, so a bench that starts there needs ngspice's transient fallback, like the trim nodes
