@@ -1184,7 +1184,10 @@ by +0.053%; in LG 1.89, 2.42 and 3.85 fF, which move them by -0.008% and -0.024%
 systematic and the two-point calibration takes them out. The wiring from top to everything else is
 51.95 fF in HG (5.89% of C_s) and 43.74 fF in LG, and sum carries 50.62 and 45.61 fF. That charge
 does not reach C_f, but it lowers the integrator's feedback factor, which the settling row must
-count once the modulators are extracted. Of it, about 25 fF couples top to sum directly.
+count once the modulators are extracted. Of it, about 25 fF couples top to sum directly, where the
+TopMetal2 lines of the two nets run side by side over each column. It holds vcm less the virtual
+ground while the top plates sample and nothing once top and sum are joined, so it moves only the
+modulator's offset, which the per-modulator fit takes out.
 
 The extracted trim bits weigh 1 : 2.01 : 4.09 : 8.18 of bit 0 with their wiring, so the step from
 code 7 to 8 is 1.08 LSB, inside the search's 25% step check. The trim check has not yet run on
