@@ -509,6 +509,19 @@ were made on 2026-12-20 on the same kind of machine, on the commits they name.
      - 2155 s
      - 13143 s
      - 8
+   * - ``bash .ci/run`` in a clean clone of commit 266e611, CI=true and an empty HOME, on the same
+       Intel Xeon cores at 2.0 GHz, with the two capacitor arrays signed off as cells, the guard
+       ring rule, the centroid check and the guard_ring_removed fault; helpers' builds and a few
+       ngspice runs shared the machine
+     - 2437 s
+     - 14136 s
+     - 8
+
+In the run of commit 266e611 pytest took 233 s on 8 workers (881 passed, 2 listed misses), the
+spec check of signoff 1975 s and its fault check 197 s (three faults, each on a patched and a clean
+copy). DRC, LVS and extraction of the two arrays added about 10 s. The conversion bench's sample 29
+at tt aborted with "Timestep too small" at 0.999 us, just after a latch edge; its rows are pending,
+so the verdict stayed OPEN (doc/design.rst, section Listed misses).
 
 In the run of commit 8aa6c14 pytest took 221 s on 8 workers (727 passed, 2 listed misses), the
 spec check of signoff 1680 s and its fault check 220 s, and nothing else ran on the machine. The

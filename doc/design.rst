@@ -281,9 +281,9 @@ input range (2 I_D/gm = 2/(gm/ID), 126 mV at ss_hot), so that the OTA recovers f
 Figures
 ~~~~~~~
 
-``signoff run signoff/channel.toml`` at commit 3867a02 judged the extracted comparator (Magic, C
-parasitics, 14 transistors, 48.00 x 35.20 um) at every corner with 30 mismatch samples each. The
-ranges over the 30 samples:
+The clean-clone ``bash .ci/run`` of commit 266e611 (``signoff run signoff/channel.toml`` whole)
+judged the extracted comparator (Magic, C parasitics, 14 transistors, 48.00 x 34.20 um, inside its
+guard rings) at every corner with 30 mismatch samples each. The ranges over the 30 samples:
 
 .. list-table::
    :header-rows: 1
@@ -294,59 +294,58 @@ ranges over the 30 samples:
      - ff_cold
      - row
    * - decision at +1 mV from the threshold (ns)
-     - 1.74 to 1.79
-     - 2.41 to 2.47
-     - 1.23 to 1.27
+     - 1.64 to 1.67
+     - 2.28 to 2.32
+     - 1.16 to 1.20
      - at most 5
    * - decision at -1 mV from the threshold (ns)
-     - 1.72 to 1.75
-     - 2.39 to 2.45
-     - 1.20 to 1.22
+     - 1.63 to 1.67
+     - 2.27 to 2.32
+     - 1.15 to 1.20
      - at most 5
    * - decision at vcm + 1 V (ns)
-     - 0.80 to 0.83
-     - 1.11 to 1.14
-     - 0.57 to 0.59
+     - 0.83 to 0.85
+     - 1.14 to 1.18
+     - 0.59 to 0.60
      - at most 5
    * - decision at vcm - 1 V (ns)
-     - 1.08 to 1.11
-     - 1.49 to 1.53
-     - 0.76 to 0.78
+     - 1.01 to 1.04
+     - 1.39 to 1.44
+     - 0.73 to 0.75
      - at most 5
    * - offset (mV)
-     - -57.6 to 14.6
-     - -56.6 to 15.3
-     - -61.1 to 11.7
+     - -40.1 to 25.7
+     - -39.0 to 25.5
+     - -39.0 to 27.5
      - -280 to 280
    * - kick at the integrator output (mV)
-     - 4.2 to 5.3
-     - 3.1 to 4.0
-     - 6.3 to 7.3
+     - 3.3 to 5.4
+     - 2.5 to 4.1
+     - 5.4 to 7.6
      - at most 100
    * - input capacitance in reset (fF)
-     - 3.17 to 3.19
-     - 3.16 to 3.18
-     - 3.16 to 3.18
+     - 2.60 to 2.61
+     - 2.59 to 2.61
+     - 2.59 to 2.60
      - at most 30
    * - supply current at 8 MHz (uA)
-     - 3.52 to 3.68
-     - 3.31 to 3.46
-     - 3.68 to 3.84
+     - 3.47 to 3.60
+     - 3.26 to 3.38
+     - 3.63 to 3.75
      - at most 10
    * - tail node below vdd at the latch edge (V)
-     - 1.48 to 1.51
-     - 1.34 to 1.36
-     - 0.89 to 0.90
+     - 1.58 to 1.62
+     - 1.45 to 1.48
+     - 0.97 to 0.99
      - at least 0
 
-Extraction adds 76 fF of wiring, several times the devices' own capacitance, so the extracted
-comparator decides about twice as late as the schematic (0.95 ns at tt in the sizing comparison).
-The offset has a mean of about -28 mV after extraction,
-with a sigma of 15 to 16 mV at each corner (16.2 mV on the schematic at tt in the sizing
-comparison). The router places the lines of outp and outn, and of dp and dn, unevenly, so in the
-extracted netlist of that run outn carries about 2 fF more than outp and dn about 0.9 fF more than
-dp. The loop absorbs this offset, whose worst sample is a fifth of the allowance,
-but the next layout should route the two halves alike.
+Extraction adds wiring several times the devices' own capacitance, so the extracted comparator
+decides about twice as late as the schematic (0.95 ns at tt in the sizing comparison). The offset
+has a mean of +1.3 mV at tt, +0.9 mV at ss_hot and +2.6 mV at ff_cold, with a sigma of 17.0 to
+17.9 mV (16.2 mV on the schematic at tt in the sizing comparison). The first layout placed the
+lines of outp and outn, and of dp and dn, unevenly, and gave a mean of about -28 mV (commit
+3867a02). The comparator redrawn inside its guard rings routes the two halves alike (section
+Layout), which brought the mean back to that of the schematic.
 
 The channel
 -----------
@@ -1050,8 +1049,8 @@ Layout
 
 The channel's layout is drawn cell by cell with klayout.db and the kit's SG13_dev PCells, and
 each cell is signed off on its own before the level above uses it. This section holds the two
-capacitor arrays, the guard ring rule and the comparator redrawn inside its rings. The OTA is as
-the comparator section left it.
+capacitor arrays, the guard ring rule and the comparator redrawn inside its rings. The OTA's
+layout is unchanged.
 
 Capacitor arrays
 ~~~~~~~~~~~~~~~~
