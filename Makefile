@@ -2,8 +2,9 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 SIZES := cells/ota_sizes.toml
+LG_SIZES := cells/ota_lg_sizes.toml
 COMPARATOR_SIZES := cells/comparator_sizes.toml
-CHANNEL_SIZES := cells/channel_sizes.toml cells/ota_lg_sizes.toml specs/channel.toml
+CHANNEL_SIZES := cells/channel_sizes.toml specs/channel.toml
 VECTORS ?= tests/cases/logic_vectors.txt
 RTL ?= rtl
 RTL_BUILD ?= build/rtl
@@ -39,10 +40,13 @@ trim-sizes: | $(INSTALLED)
 sizing-check: netlist | $(INSTALLED)
 	$(PYTHON) -m menos.sizing.check
 
-netlist: cells/ota.spice cells/comparator.spice cells/cap_array_hg.spice cells/cap_array_lg.spice cells/channel.spice
+netlist: cells/ota.spice cells/ota_lg.spice cells/comparator.spice cells/cap_array_hg.spice cells/cap_array_lg.spice cells/channel.spice
 
 cells/ota.spice: $(SIZES) menos/templates/ota.spice.j2 menos/netlist.py menos/sizes.py | $(INSTALLED)
 	$(PYTHON) -m menos netlist --cell ota
+
+cells/ota_lg.spice: $(LG_SIZES) menos/templates/ota.spice.j2 menos/netlist.py menos/sizes.py | $(INSTALLED)
+	$(PYTHON) -m menos netlist --cell ota_lg
 
 cells/comparator.spice: $(COMPARATOR_SIZES) menos/templates/comparator.spice.j2 menos/netlist.py menos/sizes.py | $(INSTALLED)
 	$(PYTHON) -m menos netlist --cell comparator
@@ -50,7 +54,8 @@ cells/comparator.spice: $(COMPARATOR_SIZES) menos/templates/comparator.spice.j2 
 cells/cap_array_%.spice: cells/channel_sizes.toml specs/channel.toml menos/templates/cap_array.spice.j2 menos/netlist.py menos/spec.py | $(INSTALLED)
 	$(PYTHON) -m menos netlist --cell cap_array_$*
 
-cells/channel.spice: $(CHANNEL_SIZES) menos/templates/channel.spice.j2 menos/templates/cap_array.spice.j2 menos/templates/ota.spice.j2 menos/netlist.py menos/sizes.py menos/spec.py | $(INSTALLED)
+# The channel counts the transistors of the OTA and comparator netlists it instantiates
+cells/channel.spice: $(CHANNEL_SIZES) cells/ota.spice cells/ota_lg.spice cells/comparator.spice menos/templates/channel.spice.j2 menos/templates/cap_array.spice.j2 menos/netlist.py menos/sizes.py menos/spec.py | $(INSTALLED)
 	$(PYTHON) -m menos netlist --cell channel
 
 # A few pixels through the schematic channel at tt, held to the cycle model (the INV fault's test)
@@ -66,13 +71,17 @@ dc-paths: | $(INSTALLED)
 	$(PYTHON) -m menos dcpath
 
 ARRAYS := build/gds/cap_array_hg.gds build/gds/cap_array_lg.gds
-DRAWN := build/gds/ota.gds build/gds/comparator.gds $(ARRAYS)
+DRAWN := build/gds/ota.gds build/gds/ota_lg.gds build/gds/comparator.gds $(ARRAYS)
 
 layout: $(DRAWN)
 
 build/gds/ota.gds: $(SIZES) menos/layout/ota.py menos/layout/pcells.py menos/sizes.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) -m menos.layout.ota
+
+build/gds/ota_lg.gds: $(LG_SIZES) menos/layout/ota.py menos/layout/pcells.py menos/sizes.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) -m menos.layout.ota --cell ota_lg --sizes $(LG_SIZES) --out $@
 
 build/gds/comparator.gds: $(COMPARATOR_SIZES) menos/layout/comparator.py menos/layout/ota.py menos/layout/pcells.py menos/sizes.py
 	mkdir -p build/gds

@@ -7,8 +7,8 @@ import tempfile
 from pathlib import Path
 
 from . import KIT, ROOT
+from .netlist import CELLS
 
-CELLS = ("ota", "comparator", "cap_array_hg", "cap_array_lg", "channel")
 
 
 def main(argv=None):
@@ -49,9 +49,9 @@ def main(argv=None):
                 render.render_cap_array(cell.removeprefix("cap_array_"), sizes_path,
                                         ROOT / "specs" / "channel.toml", out)
             elif cell == "channel":
-                # the LG OTA comes from the folder of the channel's sizes file, as menos sizes writes them
-                render.render_channel(sizes_path, Path(sizes_path).with_name("ota_lg_sizes.toml"),
-                                      ROOT / "specs" / "channel.toml", out)
+                render.render_channel(sizes_path, ROOT / "specs" / "channel.toml", out)
+            elif cell == "ota_lg":
+                render.render_ota(sizes_path, out, name="ota_lg")
             else:
                 getattr(render, f"render_{cell}")(sizes_path, out)
             print(f"wrote {out}")

@@ -24,7 +24,7 @@ ARRAY_PORTS = {
 }
 
 # Cell netlists that a deck of the channel takes, each defined before the cells that use it
-CELLS = ("ota", "comparator", "cap_array_hg", "cap_array_lg", "channel")
+CELLS = ("ota", "ota_lg", "comparator", "cap_array_hg", "cap_array_lg", "channel")
 
 # Transistors the extracted channel may hold, one per finger (design review T2)
 DEVICE_BUDGET = 160
@@ -189,9 +189,9 @@ def render_cap_array(modulator, sizes_path=ROOT / "cells" / "channel_sizes.toml"
     return text
 
 
-def render_channel(sizes_path, ota_lg_sizes, spec_path, out_path=None, cells=ROOT / "cells"):
-    """The channel: two modulators around the HG OTA (cell ota) and the LG OTA rendered here.
-    cells holds the ota and comparator netlists it instantiates, which count in its budget; the
+def render_channel(sizes_path, spec_path, out_path=None, cells=ROOT / "cells"):
+    """The channel: two modulators around the HG OTA (cell ota) and the LG OTA (cell ota_lg).
+    cells holds the OTA and comparator netlists it instantiates, which count in its budget; the
     capacitor arrays it instantiates are rendered from the same inputs."""
     spec = Spec.read(spec_path)
     devices, _ = sizes.read(sizes_path, required=CHANNEL_DEVICES, bias=True)
@@ -203,8 +203,7 @@ def render_channel(sizes_path, ota_lg_sizes, spec_path, out_path=None, cells=ROO
          "array_ports": " ".join(ARRAY_PORTS["lg"])},
     ]
     text = _environment().get_template("channel.spice.j2").render(
-        sources=", ".join(str(_shown(p)) for p in (sizes_path, ota_lg_sizes, spec_path)),
-        ota_lg=render_ota(ota_lg_sizes, name="ota_lg").split("\n", 1)[1].rstrip("\n"),
+        sources=", ".join(str(_shown(p)) for p in (sizes_path, spec_path)),
         modulators=modulators,
         ports=" ".join(CHANNEL_PORTS),
         trim_bits=int(trim["bits"]),
@@ -213,7 +212,7 @@ def render_channel(sizes_path, ota_lg_sizes, spec_path, out_path=None, cells=ROO
         dev=lambda name: device_card(devices[name]))
     check_ports(text, "channel", CHANNEL_PORTS)
     arrays = [render_cap_array(modulator, sizes_path, spec_path) for modulator in ARRAY_PORTS]
-    used = [Path(cells) / f"{name}.spice" for name in ("ota", "comparator")]
+    used = [Path(cells) / f"{name}.spice" for name in ("ota", "ota_lg", "comparator")]
     count = transistor_count("channel", text, *used, *arrays)
     if count > DEVICE_BUDGET:
         raise NetlistError(f"the channel holds {count} transistors, over the budget of {DEVICE_BUDGET}")

@@ -9,7 +9,7 @@ import pytest
 
 from menos import ROOT
 
-NETLISTS = ("ota.spice", "comparator.spice", "cap_array_hg.spice", "cap_array_lg.spice", "channel.spice")
+NETLISTS = ("ota.spice", "ota_lg.spice", "comparator.spice", "cap_array_hg.spice", "cap_array_lg.spice", "channel.spice")
 
 
 def sources(folder):
@@ -56,7 +56,7 @@ def test_make_installs_the_packages_and_builds_every_netlist_and_layout(tmp_path
     assert "pip install" in result.stdout
     for name in NETLISTS:
         assert (copy / "cells" / name).read_text() == (ROOT / "cells" / name).read_text(), name
-    for name in ("ota.gds", "comparator.gds", "cap_array_hg.gds", "cap_array_lg.gds"):
+    for name in ("ota.gds", "ota_lg.gds", "comparator.gds", "cap_array_hg.gds", "cap_array_lg.gds"):
         assert (copy / "build" / "gds" / name).stat().st_size > 0, name
 
     again = make()

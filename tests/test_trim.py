@@ -163,10 +163,10 @@ def test_netlist_refuses_a_sizes_file_without_its_bank(tmp_path):
     text = SIZES.read_text()
     path.write_text(text[:text.index(sizer.BEGIN)])
     with pytest.raises(netlist.NetlistError, match="no \\[trim\\] table"):
-        netlist.render_channel(path, ROOT / "cells/ota_lg_sizes.toml", ROOT / "specs/channel.toml")
+        netlist.render_channel(path, ROOT / "specs/channel.toml")
     path.write_text(text.replace("bits = 4", "bits = 5"))
     with pytest.raises(netlist.NetlistError, match="4 trim pins"):
-        netlist.render_channel(path, ROOT / "cells/ota_lg_sizes.toml", ROOT / "specs/channel.toml")
+        netlist.render_channel(path, ROOT / "specs/channel.toml")
 
 
 # the search and the code choice on the cycle model
