@@ -16,6 +16,7 @@ RULE = ROOT / "rules" / "guard_rings.py"
 TABLE = ROOT / "rules" / "guard_rings.toml"
 CASES = ROOT / "tests" / "cases" / "guard_rings"
 SCHEMATIC = CASES / "case.spice"
+CELLS = ("ota", "ota_lg", "comparator")
 
 pytestmark = pytest.mark.slow
 
@@ -264,9 +265,10 @@ def test_cell_without_groups_passes(drawn):
 def committed(tmp_path_factory):
     folder = tmp_path_factory.mktemp("committed")
     ota.build(ota.SIZES, folder / "ota.gds")
+    ota.build(ROOT / "cells/ota_lg_sizes.toml", folder / "ota_lg.gds", cell="ota_lg")
     comparator.build(comparator.SIZES, folder / "comparator.gds")
-    code, output = run_standalone(TABLE, f"ota={folder / 'ota.gds'}:{ROOT / 'cells/ota.spice'}",
-                                  f"comparator={folder / 'comparator.gds'}:{ROOT / 'cells/comparator.spice'}")
+    code, output = run_standalone(TABLE, *(f"{cell}={folder / cell}.gds:{ROOT / 'cells' / cell}.spice"
+                                           for cell in CELLS))
     return code, output, verdicts(output), folder
 
 
@@ -277,6 +279,17 @@ def test_ota_input_pair_ring_passes(committed):
         assert re.search(rf"{device} sg13_hv_nmos at .*, 4 fingers", output), output
 
 
+def test_table_names_the_lg_ota_input_pair():
+    groups = [group for group in rule.read_table(TABLE) if group.cell == "ota_lg"]
+    assert [(group.name, group.devices, group.tap, group.supply) for group in groups] == \
+        [("input pair", ["XMin1", "XMin2"], "ptap", "vss")]
+
+
+def test_lg_ota_input_pair_ring_passes(committed):
+    _, output, found, _ = committed
+    assert found[("ota_lg", "input pair")] == "pass", output
+
+
 def test_comparator_input_pair_ring_passes(committed):
     _, output, found, _ = committed
     assert found[("comparator", "input pair")] == "pass", output
@@ -284,7 +297,7 @@ def test_comparator_input_pair_ring_passes(committed):
 
 def test_committed_rings_pass(committed):
     code, output, found, _ = committed
-    assert set(found) == {("ota", "input pair"), ("comparator", "n devices"), ("comparator", "p devices"),
+    assert set(found) == {("ota", "input pair"), ("ota_lg", "input pair"), ("comparator", "n devices"), ("comparator", "p devices"),
                           ("comparator", "input pair")}
     assert set(found.values()) == {"pass"}, output
     assert code == 0, output
@@ -314,10 +327,9 @@ def test_guard_ring_removed_fault_fails(tmp_path, committed, patch, cell, group,
                            cwd=copy, env=env, capture_output=True, text=True, timeout=300)
     assert built.returncode == 0, built.stdout + built.stderr
 
-    gds = {name: folder / f"{name}.gds" for name in ("ota", "comparator")}
+    gds = {name: folder / f"{name}.gds" for name in CELLS}
     gds[cell] = tmp_path / f"{cell}.gds"
-    code, output = run(TABLE, f"ota={gds['ota']}:{ROOT / 'cells/ota.spice'}",
-                       f"comparator={gds['comparator']}:{ROOT / 'cells/comparator.spice'}")
+    code, output = run(TABLE, *(f"{name}={gds[name]}:{ROOT / 'cells' / name}.spice" for name in CELLS))
     assert code == 1, output
     assert verdicts(output)[group].startswith(verdict), output
     assert sum(found.startswith("fail") for found in verdicts(output).values()) == 1, output
@@ -331,7 +343,7 @@ def test_make_target_checks_every_drawn_cell():
     command = next(line for line in result.stdout.replace("\\\n", " ").splitlines() if str(RULE.name) in line)
     database = subprocess.run(["make", "-pRrq", ":"], cwd=ROOT, capture_output=True, text=True, timeout=120).stdout
     listed = re.search(r"^layout:(.*)$", database, re.MULTILINE).group(1).split()
-    assert "build/gds/ota.gds" in listed and "build/gds/comparator.gds" in listed
+    assert {"build/gds/ota.gds", "build/gds/ota_lg.gds", "build/gds/comparator.gds"} <= set(listed)
     for gds in listed:
         cell = gds.rsplit("/", 1)[-1].removesuffix(".gds")
         schematic = ROOT / "cells" / f"{cell}.spice"

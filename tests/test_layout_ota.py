@@ -50,23 +50,53 @@ def sized_area(sizes_path):
     return sum(dev["w"] * dev["l"] * (2 if name in PAIRS else 1) for name, dev in devices.items())
 
 
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    return draw(ROOT / "cells/ota_sizes.toml", tmp_path_factory.mktemp("ota") / "ota.gds")
+SIZES = {"ota": ROOT / "cells/ota_sizes.toml", "ota_lg": ROOT / "cells/ota_lg_sizes.toml"}
 
 
-def test_top_cell_is_ota(drawn):
-    assert [cell.name for cell in drawn.top_cells()] == ["ota"]
+@pytest.fixture(scope="module", params=list(SIZES))
+def drawn(request, tmp_path_factory):
+    cell = request.param
+    out = tmp_path_factory.mktemp(cell) / f"{cell}.gds"
+    ota.build(SIZES[cell], out, cell=cell)
+    layout = db.Layout()
+    layout.read(str(out))
+    return cell, layout
+
+
+def test_top_cell_takes_the_cell_name(drawn):
+    cell, layout = drawn
+    assert [top.name for top in layout.top_cells()] == [cell]
 
 
 def test_fits_the_column(drawn):
-    box = drawn.top_cell().dbbox()
+    box = drawn[1].top_cell().dbbox()
     assert box.width() <= ota.WIDTH + 1e-9
     assert box.height() < 100
 
 
 def test_every_port_labelled_on_metal_in_top_cell(drawn, unlabelled):
-    assert unlabelled(drawn, PORTS) == []
+    assert unlabelled(drawn[1], PORTS) == []
+
+
+def test_one_drawn_transistor_per_finger_of_each_cell(drawn):
+    cell, layout = drawn
+    assert gates(layout).count() == netlist_fingers(SIZES[cell])
+
+
+def test_main_names_the_cell(tmp_path):
+    out = tmp_path / "ota_lg.gds"
+    assert ota.main(["--cell", "ota_lg", "--sizes", str(SIZES["ota_lg"]), "--out", str(out)]) == 0
+    layout = db.Layout()
+    layout.read(str(out))
+    assert [top.name for top in layout.top_cells()] == ["ota_lg"]
+
+
+def test_unknown_cell_name_refused(tmp_path):
+    with pytest.raises(LayoutError, match="no OTA cell 'ota_mg'"):
+        ota.build(SIZES["ota_lg"], tmp_path / "ota_mg.gds", cell="ota_mg")
+    assert not (tmp_path / "ota_mg.gds").exists()
+    with pytest.raises(SystemExit):
+        ota.main(["--cell", "ota_mg", "--out", str(tmp_path / "ota_mg.gds")])
 
 
 @pytest.mark.parametrize("case", ["sizes/good.toml", "sizes/finger_at_limit.toml", "layout/bias_longest.toml"])

@@ -1,4 +1,4 @@
-"""Layout of the folded-cascode integrator OTA, drawn from cells/ota_sizes.toml."""
+"""Layout of the folded-cascode integrator OTA, the HG cell ota and the LG cell ota_lg."""
 
 import math
 import sys
@@ -13,6 +13,7 @@ GAP = 1.0
 FINGER_SPACE = 0.38      # contact and its two gate spacings between fingers of the SG13_dev MOS PCells
 SIZES = ROOT / "cells" / "ota_sizes.toml"
 OUT = ROOT / "build" / "gds" / "ota.gds"
+CELLS = ("ota", "ota_lg")
 PORTS = {"inp": "top", "inn": "top", "out": "top", "ibias": "bottom"}
 
 
@@ -155,14 +156,16 @@ def elements(canvas, d):
             TapRow("ptap1", "vss", rail=True)]
 
 
-def build(sizes_path=SIZES, out=OUT):
-    """Write the OTA's GDS and return its width and height in um."""
+def build(sizes_path=SIZES, out=OUT, cell="ota"):
+    """Write the OTA's GDS with the top cell named cell and return its width and height in um."""
+    if cell not in CELLS:
+        raise LayoutError(f"no OTA cell {cell!r}; the cells are {', '.join(CELLS)}")
     devices, _ = sizes.read(sizes_path, required=OTA_DEVICES)
-    return draw("ota", lambda canvas: elements(canvas, devices), PORTS, out, WIDTH, MARGIN)
+    return draw(cell, lambda canvas: elements(canvas, devices), PORTS, out, WIDTH, MARGIN)
 
 
 def main(argv=None):
-    return command("menos.layout.ota", build, SIZES, OUT, argv)
+    return command("menos.layout.ota", build, SIZES, OUT, argv, cells=CELLS)
 
 
 if __name__ == "__main__":

@@ -736,19 +736,23 @@ def draw(name, elements, ports, out, width, margin, mirrored=False):
     return box.width(), box.height()
 
 
-def command(module, build, sizes_path, out, argv=None):
-    """Command line of a layout generator: build from a sizes file, report a refusal on stderr."""
+def command(module, build, sizes_path, out, argv=None, cells=None):
+    """Command line of a layout generator: build from a sizes file, report a refusal on stderr.
+    With cells, --cell names the top cell, the first of them by default."""
     from .. import sizes
 
     cell = module.rsplit(".", 1)[-1]
     parser = argparse.ArgumentParser(prog=f"python -m {module}")
     parser.add_argument("--sizes", type=Path, default=sizes_path)
     parser.add_argument("--out", type=Path, default=out)
+    if cells:
+        parser.add_argument("--cell", choices=cells, default=cells[0])
     args = parser.parse_args(argv)
+    named = {"cell": args.cell} if cells else {}
     try:
-        width, height = build(args.sizes, args.out)
+        width, height = build(args.sizes, args.out, **named)
     except (sizes.SizesError, LayoutError) as error:
-        print(f"{cell} layout: {error}", file=sys.stderr)
+        print(f"{named.get('cell', cell)} layout: {error}", file=sys.stderr)
         return 1
     print(f"{args.out}: {width:.2f} x {height:.2f} um")
     return 0
