@@ -39,10 +39,14 @@ trim-sizes: | $(INSTALLED)
 sizing-check: netlist | $(INSTALLED)
 	$(PYTHON) -m menos.sizing.check
 
-netlist: cells/ota.spice cells/comparator.spice cells/cap_array_hg.spice cells/cap_array_lg.spice cells/channel.spice
+netlist: cells/ota.spice cells/ota_lg.spice cells/comparator.spice cells/cap_array_hg.spice cells/cap_array_lg.spice \
+  cells/modulator_hg.spice cells/modulator_lg.spice cells/channel.spice
 
 cells/ota.spice: $(SIZES) menos/templates/ota.spice.j2 menos/netlist.py menos/sizes.py | $(INSTALLED)
 	$(PYTHON) -m menos netlist --cell ota
+
+cells/ota_lg.spice: cells/ota_lg_sizes.toml menos/templates/ota.spice.j2 menos/netlist.py menos/sizes.py | $(INSTALLED)
+	$(PYTHON) -m menos netlist --cell ota_lg
 
 cells/comparator.spice: $(COMPARATOR_SIZES) menos/templates/comparator.spice.j2 menos/netlist.py menos/sizes.py | $(INSTALLED)
 	$(PYTHON) -m menos netlist --cell comparator
@@ -50,7 +54,10 @@ cells/comparator.spice: $(COMPARATOR_SIZES) menos/templates/comparator.spice.j2 
 cells/cap_array_%.spice: cells/channel_sizes.toml specs/channel.toml menos/templates/cap_array.spice.j2 menos/netlist.py menos/spec.py | $(INSTALLED)
 	$(PYTHON) -m menos netlist --cell cap_array_$*
 
-cells/channel.spice: $(CHANNEL_SIZES) menos/templates/channel.spice.j2 menos/templates/cap_array.spice.j2 menos/templates/ota.spice.j2 menos/netlist.py menos/sizes.py menos/spec.py | $(INSTALLED)
+cells/modulator_%.spice: cells/channel_sizes.toml specs/channel.toml menos/templates/modulator.spice.j2 menos/netlist.py menos/sizes.py menos/spec.py | $(INSTALLED)
+	$(PYTHON) -m menos netlist --cell modulator_$*
+
+cells/channel.spice: $(CHANNEL_SIZES) menos/templates/channel.spice.j2 menos/templates/modulator.spice.j2 menos/templates/cap_array.spice.j2 menos/templates/ota.spice.j2 menos/netlist.py menos/sizes.py menos/spec.py | $(INSTALLED)
 	$(PYTHON) -m menos netlist --cell channel
 
 # A few pixels through the schematic channel at tt, held to the cycle model (the INV fault's test)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import KIT, ROOT
 
-CELLS = ("ota", "comparator", "cap_array_hg", "cap_array_lg", "channel")
+CELLS = ("ota", "ota_lg", "comparator", "cap_array_hg", "cap_array_lg", "modulator_hg", "modulator_lg", "channel")
 
 
 def main(argv=None):
@@ -43,10 +43,14 @@ def main(argv=None):
             parser.error("--sizes and --out need exactly one --cell")
         for cell in cells:
             array = cell.startswith("cap_array_")
-            sizes_path = args.sizes or ROOT / "cells" / f"{'channel' if array else cell}_sizes.toml"
+            modulator = cell.startswith("modulator_")
+            sizes_path = args.sizes or ROOT / "cells" / f"{'channel' if array or modulator else cell}_sizes.toml"
             out = args.out or ROOT / "cells" / f"{cell}.spice"
             if array:
                 render.render_cap_array(cell.removeprefix("cap_array_"), sizes_path,
+                                        ROOT / "specs" / "channel.toml", out)
+            elif modulator:
+                render.render_modulator(cell.removeprefix("modulator_"), sizes_path,
                                         ROOT / "specs" / "channel.toml", out)
             elif cell == "channel":
                 # the LG OTA comes from the folder of the channel's sizes file, as menos sizes writes them

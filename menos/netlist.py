@@ -23,11 +23,25 @@ ARRAY_PORTS = {
     "lg": ("top", "sum", "out", "bs", "bd", "vss"),
 }
 
+# Pins of the modulators, the HG one with the trim bits
+MODULATOR_PORTS = {
+    "hg": ("vdd", "vss", "vin", "vcm", "vcmo", "vrefp", "vrefn", "ibias", "phi1e", "phi2e", "phia", "phiab",
+           "phib", "rst", "hold", "holdb", "latch", "dac", "cmp", "vo", "trim0", "trim1", "trim2", "trim3"),
+    "lg": ("vdd", "vss", "vin", "vcm", "vcmo", "vrefp", "vrefn", "ibias", "phi1e", "phi2e", "phia", "phiab",
+           "phib", "rst", "hold", "holdb", "latch", "dac", "cmp", "vo"),
+}
+MODULATOR_OTAS = {"hg": "ota", "lg": "ota_lg"}
+
 # Cell netlists that a deck of the channel takes, each defined before the cells that use it
-CELLS = ("ota", "comparator", "cap_array_hg", "cap_array_lg", "channel")
+CELLS = ("ota", "ota_lg", "comparator", "cap_array_hg", "cap_array_lg", "modulator_hg", "modulator_lg", "channel")
 
 # Transistors the extracted channel may hold, one per finger (design review T2)
 DEVICE_BUDGET = 160
+
+# Each modulator's share of that budget: 160 less the nine clock inverter and bias devices of the
+# channel, split in proportion to the 80 and 67 that the modulators' netlists held when it was set
+CHANNEL_DEVICES_COUNT = 9
+MODULATOR_SHARES = {"hg": 82, "lg": 69}
 
 # cap_cmim at typical: 1.5 fF/um2 of area and 0.04 fF/um of perimeter (the kit's cmim_core)
 CMIM_AREA_FF = 1.5
@@ -72,6 +86,10 @@ def render_ota(sizes_path, out_path=None, name="ota"):
     if not isinstance(name, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", name):
         raise ValueError(f"subcircuit name must be lower-case letters, digits and underscores, got {name!r}")
     return _render("ota.spice.j2", sizes_path, out_path, OTA_DEVICES, bias=True, name=name)
+
+
+def render_ota_lg(sizes_path, out_path=None):
+    return render_ota(sizes_path, out_path, name="ota_lg")
 
 
 def render_comparator(sizes_path, out_path=None):
@@ -189,32 +207,47 @@ def render_cap_array(modulator, sizes_path=ROOT / "cells" / "channel_sizes.toml"
     return text
 
 
-def render_channel(sizes_path, ota_lg_sizes, spec_path, out_path=None, cells=ROOT / "cells"):
-    """The channel: two modulators around the HG OTA (cell ota) and the LG OTA rendered here.
-    cells holds the ota and comparator netlists it instantiates, which count in its budget; the
-    capacitor arrays it instantiates are rendered from the same inputs."""
+def render_modulator(modulator, sizes_path=ROOT / "cells" / "channel_sizes.toml",
+                     spec_path=ROOT / "specs" / "channel.toml", out_path=None):
+    """One modulator: its switches and hold capacitor around the array, OTA and comparator cells."""
+    if modulator not in MODULATOR_PORTS:
+        raise NetlistError(f"no modulator {modulator!r}")
     spec = Spec.read(spec_path)
     devices, _ = sizes.read(sizes_path, required=CHANNEL_DEVICES, bias=True)
     trim = trim_table(sizes_path)
-    modulators = [
-        {"name": "hg", "ota": "ota", "trim": True, "array": "cap_array_hg",
-         "array_ports": " ".join(ARRAY_PORTS["hg"])},
-        {"name": "lg", "ota": "ota_lg", "trim": False, "array": "cap_array_lg",
-         "array_ports": " ".join(ARRAY_PORTS["lg"])},
-    ]
+    name = f"modulator_{modulator}"
+    text = _environment().get_template("modulator.spice.j2").render(
+        sources=", ".join(str(_shown(p)) for p in (sizes_path, spec_path)),
+        name=modulator, trim=modulator == "hg", trim_bits=int(trim["bits"]), trim_pins=" ".join(TRIM_PINS),
+        array=f"cap_array_{modulator}", array_ports=" ".join(ARRAY_PORTS[modulator]),
+        ota=MODULATOR_OTAS[modulator], hold_cap=cmim_card(spec.load["residue_hold_ff"]),
+        dev=lambda device: device_card(devices[device]))
+    check_ports(text, name, MODULATOR_PORTS[modulator])
+    if out_path is not None:
+        Path(out_path).write_text(text)
+    return text
+
+
+def render_channel(sizes_path, ota_lg_sizes, spec_path, out_path=None, cells=ROOT / "cells"):
+    """The channel: the two modulator cells, the shared clock inverters and the bias branch.
+    cells holds the ota and comparator netlists that the modulators instantiate, which count in its
+    budget; the LG OTA, the arrays and the modulators are rendered from the same inputs."""
+    devices, _ = sizes.read(sizes_path, required=CHANNEL_DEVICES, bias=True)
+    trim = trim_table(sizes_path)
+    modulators = [{"name": "hg", "trim": True}, {"name": "lg", "trim": False}]
     text = _environment().get_template("channel.spice.j2").render(
         sources=", ".join(str(_shown(p)) for p in (sizes_path, ota_lg_sizes, spec_path)),
-        ota_lg=render_ota(ota_lg_sizes, name="ota_lg").split("\n", 1)[1].rstrip("\n"),
         modulators=modulators,
         ports=" ".join(CHANNEL_PORTS),
-        trim_bits=int(trim["bits"]),
         trim_pins=" ".join(TRIM_PINS),
-        hold_cap=cmim_card(spec.load["residue_hold_ff"]),
         dev=lambda name: device_card(devices[name]))
     check_ports(text, "channel", CHANNEL_PORTS)
-    arrays = [render_cap_array(modulator, sizes_path, spec_path) for modulator in ARRAY_PORTS]
+    below = [render_ota(ota_lg_sizes, name="ota_lg")]
+    for modulator in ARRAY_PORTS:
+        below += [render_cap_array(modulator, sizes_path, spec_path),
+                  render_modulator(modulator, sizes_path, spec_path)]
     used = [Path(cells) / f"{name}.spice" for name in ("ota", "comparator")]
-    count = transistor_count("channel", text, *used, *arrays)
+    count = transistor_count("channel", text, *used, *below)
     if count > DEVICE_BUDGET:
         raise NetlistError(f"the channel holds {count} transistors, over the budget of {DEVICE_BUDGET}")
     if out_path is not None:

@@ -6,7 +6,7 @@ from menos import ROOT, cli, dcpath, netlist
 from menos.dcpath import DcPathError
 
 CONVERSION = ROOT / "benches/conversion.sp"
-CHANNEL = ROOT / "cells/channel.spice"
+MODULATOR = ROOT / "cells/modulator_hg.spice"
 STATES = dcpath.states()
 
 
@@ -46,11 +46,11 @@ def test_conversion_levels_as_ngspice_starts_them():
 
 @pytest.mark.parametrize("bit", range(4))
 def test_trim_node_without_its_pmos_is_listed(tmp_path, bit):
-    text = CHANNEL.read_text()
+    text = MODULATOR.read_text()
     line = re.compile(rf"^XMtrim{bit}_cm .*\n", re.MULTILINE)
     assert len(line.findall(text)) == 1
-    channel = deck(tmp_path, line.sub("", text), "channel.spice")
-    cells = (*(path for path in netlist.cell_netlists() if path.name != channel.name), channel)
+    modulator = deck(tmp_path, line.sub("", text), MODULATOR.name)
+    cells = tuple(modulator if path.name == modulator.name else path for path in netlist.cell_netlists())
     assert dcpath.check(CONVERSION, cells=cells) == [f"xdut.xmod_hg.t{bit}"]
 
     # at code 8 the bit 3 switch joins t3 to the top plate
@@ -59,9 +59,9 @@ def test_trim_node_without_its_pmos_is_listed(tmp_path, bit):
 
 
 def test_trim_pmos_missing_before_the_fix(tmp_path):
-    text = re.sub(r"^XMtrim\d_cm .*\n", "", CHANNEL.read_text(), flags=re.MULTILINE)
-    channel = deck(tmp_path, text, "channel.spice")
-    cells = (*(path for path in netlist.cell_netlists() if path.name != channel.name), channel)
+    text = re.sub(r"^XMtrim\d_cm .*\n", "", MODULATOR.read_text(), flags=re.MULTILINE)
+    modulator = deck(tmp_path, text, MODULATOR.name)
+    cells = tuple(modulator if path.name == modulator.name else path for path in netlist.cell_netlists())
     assert dcpath.check(CONVERSION, cells=cells) == [f"xdut.xmod_hg.t{bit}" for bit in range(4)]
     assert dcpath.check(CONVERSION, cells=cells, overrides={"search": 0, "code3": 0, "code0": 1}) \
         == ["xdut.xmod_hg.t1", "xdut.xmod_hg.t2", "xdut.xmod_hg.t3"]

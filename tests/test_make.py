@@ -9,7 +9,8 @@ import pytest
 
 from menos import ROOT
 
-NETLISTS = ("ota.spice", "comparator.spice", "cap_array_hg.spice", "cap_array_lg.spice", "channel.spice")
+NETLISTS = ("ota.spice", "ota_lg.spice", "comparator.spice", "cap_array_hg.spice", "cap_array_lg.spice",
+            "modulator_hg.spice", "modulator_lg.spice", "channel.spice")
 
 
 def sources(folder):

@@ -134,7 +134,7 @@ def caps_of(text, name):
 
 def test_netlist_bank_gives_the_sized_g():
     """G and its LSB from the capacitors of the array netlists, against the [trim] table."""
-    text = (ROOT / "cells" / "channel.spice").read_text()
+    text = (ROOT / "cells" / "modulator_hg.spice").read_text()
     table = tomllib.loads(SIZES.read_text())["trim"]
     hg = caps_of((ROOT / "cells" / "cap_array_hg.spice").read_text(), "cap_array_hg")
     lg = caps_of((ROOT / "cells" / "cap_array_lg.spice").read_text(), "cap_array_lg")
