@@ -1,0 +1,577 @@
+"""Layout of the HG and LG modulators around their array, OTA and comparator cells."""
+
+import argparse
+import sys
+import tempfile
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import ROOT, netlist, sizes
+from ..netlist import CHANNEL_DEVICES, MODULATOR_PORTS, MODULATOR_SHARES, NetlistError
+from ..spec import SpecError
+from . import cap_array, comparator, ota
+from .comparator import Reach
+from .pcells import (GRID, LINE, PAD, PITCH, TAP, VIA_HALF, WELL_MARGIN, Band, Canvas, LayoutError, Line, Mos, Pin,
+                     Stack, TapRow, snap)
+
+WIDTH = 48.0
+MARGIN = 1.0
+SIZES = ROOT / "cells" / "channel_sizes.toml"
+SPEC = ROOT / "specs" / "channel.toml"
+OTA_SIZES = {"hg": ROOT / "cells" / "ota_sizes.toml", "lg": ROOT / "cells" / "ota_lg_sizes.toml"}
+COMPARATOR_SIZES = ROOT / "cells" / "comparator_sizes.toml"
+
+# supplies in Metal4 up both edges of the column
+EDGE = 0.6
+SUPPLY_X = {"vdd": 0.4, "vss": WIDTH - 0.4}
+
+# Metal4 lines to the bottom edge, from pads under the switches, each under the column named
+PORT_LINE = 0.3
+PAD_WIDTH = 1.0
+PAD_SPACE = 0.3
+PAD_HEIGHT = 0.5
+GRID_STEP = 0.05
+LEFTMOST = 1.6
+KEEP = 0.75
+# Columns from the left. In HG the trim switches and top_cm stand under the array's top plate
+# ports, and top_sum under its sum port.
+COLUMNS = {
+    "hg": ("ref", "top_cm", "trim3", "trim2", "hold", "dummy", "trim1", "trim0", "in_cm", "in", "da", "da_cm",
+           "top_sum", "reset"),
+    "lg": ("in_cm", "in", "da", "da_cm", "ref", "hold", "dummy", "top_cm", "top_sum", "reset"),
+}
+
+UPWARD = ("vrefp", "phiab")
+
+# The bottom plates' pads stand over their switches and jog in Metal4 to the array's ports, the
+# one whose port is further right lower
+JOGGED = {"bd": "da_cm", "bs": "in_cm"}
+JOG_STEP = 0.6
+PORT_COLUMNS = {"vin": "in", "phia": "in", "phiab": "in", "phib": "in_cm", "vcm": "da_cm", "vrefp": "ref",
+                "vrefn": "ref", "dac": "ref", "hold": "hold", "holdb": "hold", "vo": "dummy", "phi1e": "top_cm",
+                "phi2e": "top_sum", "rst": "reset", "trim0": "trim0", "trim1": "trim1", "trim2": "trim2",
+                "trim3": "trim3"}
+
+# gaps
+BOTTOM = 1.0             # bottom edge to the comparator, for the latch line
+BELOW_OTA = 2.0          # OTA to comparator: out, vcm, cmp and ibias change layer here
+ABOVE_OTA = 1.2          # OTA to the switches: vcmo changes layer here
+UNDER_ARRAY = 2.2        # header pads to the array's bottom edge
+SWITCH_GAP = 1.0
+COLUMN_SPACE = 0.2
+
+# hold capacitor over the OTA, its Metal5 plate on vss at the right edge
+HOLD_RIGHT = WIDTH - 0.905
+HOLD_CONTACT = 1.64      # TM1.a
+
+
+class Pads:
+    """Metal2 pads at fixed places across the column, where the switches' lines end.
+
+    The stack lands one Metal3 line on each pad; the modulator carries each net on from there to
+    the array's port above the switches or to the OTA and the bottom edge below them.
+    """
+
+    def __init__(self, pads, well):
+        self.pads = dict(pads)
+        self.well = well
+        self.rail = None
+
+    def extent(self):
+        return 0.0, PAD_HEIGHT
+
+    def draw(self, canvas, left, right, y):
+        return [Pin(net, "Metal2", canvas.rect("Metal2", x - width / 2, y, x + width / 2, y + PAD_HEIGHT))
+                for net, (x, width) in self.pads.items()]
+
+
+class Switches(Stack):
+    """The stack of the switch rows, whose lines of one net may run over each other."""
+
+    def _column(self, net, lows, highs, low, high):
+        start = snap(max(max(lows), self.left) + VIA_HALF)
+        stop = snap(min(min(highs), self.right) - VIA_HALF)
+        if stop < start:
+            return None
+        middle = (start + stop) / 2
+        steps = int(round((stop - start) / GRID))
+        for x in sorted((snap(start + k * GRID) for k in range(steps + 1)), key=lambda x: abs(x - middle)):
+            if all(line.net == net or line.high + LINE < low or high + LINE < line.low
+                   or abs(line.x - x) >= PITCH - 1e-6 for line in self.lines):
+                self.lines.append(Line(net, x, low, high))
+                return x
+        return None
+
+
+class Columns(Band):
+    """Devices on one baseline, each in its own column of the cell, so that a device stands over
+    the devices of the other rows that share its nets."""
+
+    def __init__(self, placed, count, well="p"):
+        super().__init__([device for device, _ in placed], well=well)
+        self.placed = placed
+        self.count = count
+
+    def draw(self, canvas, left, right, y):
+        pitch = (right - left - 4 * MARGIN) / self.count
+        pins = []
+        for device, column in self.placed:
+            if device.width > pitch:
+                raise LayoutError(f"{device.name} is {device.width:.2f} um wide, more than a column of {pitch:.2f} um")
+            pins += device.draw(left + 2 * MARGIN + column * pitch + (pitch - device.width) / 2, y)
+        return pins
+
+
+class Modulator:
+    """One modulator cell: the array above its switches, the OTA and the comparator below them.
+
+    The switches sit in a stack of their own, n-channel under a ptap rail and p-channel in a well
+    closed by an ntap rail, with a row of pads above for the array's ports and one below for the
+    OTA's inputs and the cell's ports. The ports run in Metal4 over the OTA and the comparator to
+    the bottom edge, the supplies up both edges. The comparator is mirrored so that its inputs
+    face the OTA's output across a short gap, and the hold capacitor lies over the OTA with its
+    vss plate shielding the lines beneath.
+    """
+
+    def __init__(self, modulator, sizes_path=SIZES, spec_path=SPEC, ota_sizes=None,
+                 comparator_sizes=COMPARATOR_SIZES):
+        if modulator not in MODULATOR_PORTS:
+            raise LayoutError(f"no modulator {modulator!r}")
+        self.modulator = modulator
+        self.name = f"modulator_{modulator}"
+        self.devices, _ = sizes.read(sizes_path, required=CHANNEL_DEVICES, bias=True)
+        self.trim_bits = int(netlist.trim_table(sizes_path)["bits"]) if modulator == "hg" else 0
+        self.hold_side = netlist.cmim_side(_hold_ff(spec_path))
+        self.sizes_path, self.spec_path = sizes_path, spec_path
+        self.ota_sizes = ota_sizes or OTA_SIZES[modulator]
+        self.comparator_sizes = comparator_sizes
+        self.canvas = Canvas(self.name)
+        self.pins = []
+
+    # cells placed as instances
+
+    def child(self, name, path):
+        source = db.Layout()
+        source.read(str(path))
+        cell = self.canvas.layout.create_cell(name)
+        cell.copy_tree(source.top_cell())
+        return cell
+
+    def children(self, folder):
+        folder = Path(folder)
+        cap_array.build(self.modulator, self.sizes_path, self.spec_path, folder / "array.gds")
+        build_ota(self.ota_sizes, folder / "ota.gds", netlist.MODULATOR_OTAS[self.modulator])
+        comparator.build(self.comparator_sizes, folder / "comparator.gds")
+        self.array = self.child(f"cap_array_{self.modulator}", folder / "array.gds")
+        self.ota = self.child(netlist.MODULATOR_OTAS[self.modulator], folder / "ota.gds")
+        self.comparator = self.child("comparator", folder / "comparator.gds")
+
+    def place(self, cell, x, y, mirror=False):
+        transform = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(snap(x), snap(y)))
+        self.canvas.top.insert(db.DCellInstArray(cell.cell_index(), transform))
+
+    def ports_of(self, cell, x, y, mirror=False):
+        """Port boxes of a placed cell from its labels, in the modulator's coordinates."""
+        found = {}
+        layout = self.canvas.layout
+        for index in layout.layer_indexes():
+            info = layout.get_info(index)
+            if info.datatype != 2:
+                continue
+            texts = [shape for shape in cell.shapes(index).each() if shape.is_text()]
+            boxes = [shape.dbbox() for shape in cell.shapes(index).each() if shape.is_box()]
+            for text in texts:
+                point = text.dtext.trans.disp
+                box = next((box for box in boxes if box.contains(db.DPoint(point.x, point.y))), None)
+                if box is None:
+                    continue
+                if mirror:
+                    box = db.DBox(box.left, -box.top, box.right, -box.bottom)
+                found[text.text_string] = (info.layer, box.moved(x, y))
+        return found
+
+    # switches
+
+    def mos(self, name, kind, drain, gate, source):
+        device = self.devices[kind]
+        return Mos(self.canvas, name, device["model"], device["w"] / device["ng"], device["l"],
+                   [gate] * device["ng"], [source if index % 2 else drain for index in range(device["ng"] + 1)])
+
+    def switches(self):
+        """The modulator's own transistors in a p row over an n row, in columns across the cell.
+
+        A p-device stands over the n-device that shares its nets, and the C_s and C_dac switches
+        mirror each other about the middle of their four columns.
+        """
+        columns = list(COLUMNS[self.modulator])
+        p = [(self.mos("XMin_p", "tgp", "vin", "phiab", "bs"), "in"),
+             (self.mos("XMda_p", "tgp", "ref", "phiab", "bd"), "da"),
+             (self.mos("XMref_p", "tgp", "vrefp", "dac", "ref"), "ref"),
+             (self.mos("XMhold_p", "holdp", "out", "holdb", "vo"), "hold"),
+             (self.mos("XMhold_dp", "holddp", "vo", "hold", "vo"), "dummy")]
+        n = [(self.mos("XMin_cm", "swn", "bs", "phib", "vcm"), "in_cm"),
+             (self.mos("XMin_n", "tgn", "vin", "phia", "bs"), "in"),
+             (self.mos("XMda_n", "tgn", "ref", "phia", "bd"), "da"),
+             (self.mos("XMda_cm", "swn", "bd", "phib", "vcm"), "da_cm"),
+             (self.mos("XMref_n", "swn", "vrefn", "dac", "ref"), "ref"),
+             (self.mos("XMhold_n", "holdn", "out", "hold", "vo"), "hold"),
+             (self.mos("XMhold_dn", "holddn", "vo", "holdb", "vo"), "dummy"),
+             (self.mos("XMtop_cm", "swn", "top", "phi1e", "vcm"), "top_cm"),
+             (self.mos("XMtop_sum", "swn", "top", "phi2e", "sum"), "top_sum"),
+             (self.mos("XMreset", "rstn", "sum", "rst", "out"), "reset")]
+        for bit in range(self.trim_bits):
+            n.append((self.mos(f"XMtrim{bit}", "trimn", f"t{bit}", f"trim{bit}", "top"), f"trim{bit}"))
+            p.append((self.mos(f"XMtrim{bit}_cm", "trimp", f"t{bit}", f"trim{bit}", "vcm"), f"trim{bit}"))
+
+        # each device's tracks and straps run across its whole column, less a line's space at the sides
+        self.pitch = (WIDTH - 4 * MARGIN) / len(columns)
+        self.columns = {column: 2 * MARGIN + (index + 0.5) * self.pitch for index, column in enumerate(columns)}
+        rows = [[(Reach(device, snap((self.pitch - device.width) / 2 - COLUMN_SPACE)), columns.index(column))
+                 for device, column in row] for row in (p, n)]
+        return rows, len(columns)
+
+    def footer(self, array_x):
+        """Pads of the nets that leave downward: sum and out over the OTA's inputs, each port under
+        its own column, and none over the lines that change layer between the OTA and comparator."""
+        pads = {"sum": (self.ota_ports["inn"][1].center().x, LINE),
+                "out": (self.ota_ports["out"][1].center().x, LINE)}
+        kept = [self.ota_ports["inp"][1].center().x, *(self.comparator_ports[name][1].center().x
+                                                       for name in ("inp", "inn", "outp"))]
+        kept.append(self.ota_ports["ibias"][1].center().x)
+        kept += [x for x, _ in self.header(array_x).values()]
+        kept += [x for net, (x, _) in self.header(array_x).items() if net in UPWARD]
+        return self.spread(pads, [net for net in PORT_COLUMNS if net not in UPWARD], kept)
+
+    def spread(self, pads, nets, kept):
+        """Pads of the ports given, each as near the middle of its column as the others allow."""
+        for net in nets:
+            if net not in MODULATOR_PORTS[self.modulator] and net not in JOGGED:
+                continue
+            wanted = self.columns[PORT_COLUMNS.get(net) or JOGGED[net]]
+            for step in range(800):
+                x = snap(wanted + (step + 1) // 2 * GRID_STEP * (1 if step % 2 else -1))
+                if LEFTMOST <= x <= WIDTH - LEFTMOST and \
+                        all(abs(x - other) >= (PAD_WIDTH + width) / 2 + PAD_SPACE for other, width in pads.values()) \
+                        and all(abs(x - other) >= KEEP for other in kept):
+                    pads[net] = (x, PAD_WIDTH)
+                    break
+            else:
+                raise LayoutError(f"no room for the pad of {net} beside the switches")
+        return pads
+
+    def header(self, array_x):
+        """Pads over the switches: the array's ports, and the ports that only p-devices use, which
+        leave in Metal4 over the switches rather than between the n-devices."""
+        if getattr(self, "_header", None) is None:
+            pads = {net: (array_x + box.center().x, PAD_WIDTH) for net, (_, box) in self.array_ports.items()
+                    if net not in ("vss", *JOGGED)}
+            kept = [self.ota_ports[name][1].center().x for name in ("inp", "inn", "out", "ibias")]
+            kept += [self.comparator_ports[name][1].center().x for name in ("inp", "inn", "outp")]
+            self._header = self.spread(pads, (*JOGGED, *UPWARD), kept)
+        return self._header
+
+    def stack(self, array_x):
+        """Run the switch stack into a cell of its own and return the cell and its height."""
+        canvas = self.canvas
+        cell = canvas.layout.create_cell(f"{self.name}_switches")
+        outer, canvas.top = canvas.top, cell
+        try:
+            (p, n), count = self.switches()
+            self.header_pads = Pads(self.header(array_x), "n")
+            self.footer_pads = Pads(self.footer(array_x), "p")
+            rail_top = TapRow("ntap1", "vdd", rail=True)
+            well_row = TapRow("ntap1", "vdd")
+            rail_bottom = TapRow("ptap1", "vss", rail=True)
+            elements = [self.header_pads, rail_top, Columns(p, count, well="n"), well_row,
+                        Columns(n, count), rail_bottom, self.footer_pads]
+            stack = Switches(canvas, WIDTH, elements, {}, margin=MARGIN)
+            stack.run()
+            self.rows = {element: origin for element, origin in zip(elements, stack.origins)}
+            canvas.rect("NWell", 0, self.rows[well_row] - WELL_MARGIN, WIDTH, self.rows[rail_top] + TAP + WELL_MARGIN)
+            canvas.rect("ThickGateOx", 0, stack.bottom, WIDTH, self.rows[rail_top] + TAP + WELL_MARGIN)
+            self.lines = stack.lines
+        finally:
+            canvas.top = outer
+        return cell, stack.top
+
+    def landing(self, element, net, shift):
+        """x and y of the stack's line on a pad, in the modulator's coordinates."""
+        x, width = element.pads[net]
+        y = self.rows[element] + PAD_HEIGHT / 2 + shift
+        xs = [line.x for line in self.lines if line.net == net and line.low - 1e-6 <= y - shift <= line.high + 1e-6
+              and x - width / 2 - 1e-6 <= line.x <= x + width / 2 + 1e-6]
+        if not xs:
+            raise LayoutError(f"no line of the switches reaches the pad of {net}")
+        return xs[0], y
+
+    # wiring helpers
+
+    def rect(self, layer, x0, y0, x1, y1):
+        return self.canvas.rect(layer, x0, y0, x1, y1)
+
+    def vertical(self, layer, x, low, high, width=PORT_LINE):
+        return self.rect(layer, x - width / 2, low, x + width / 2, high)
+
+    def via(self, bottom, top, x, y, pads=()):
+        """A via stack, with the Metal pads that its middle layers need for their minimum area."""
+        box = self.canvas.via(bottom, top, x, y)
+        for layer in pads:
+            self.rect(layer, x - PAD[0] / 2, y - PAD[1] / 2, x + PAD[0] / 2, y + PAD[1] / 2)
+        return box
+
+    def label(self, layer, box, net):
+        self.rect(f"{layer}.pin", box.left, box.bottom, box.right, box.top)
+        self.canvas.label(f"{layer}.pin", box.center().x, box.center().y, net)
+        self.pins.append(net)
+
+    # the cell
+
+    def build(self, out):
+        with tempfile.TemporaryDirectory(prefix="menos-modulator-") as folder:
+            self.children(folder)
+        canvas = self.canvas
+        array_box = self.array.dbbox()
+        array_x = snap((WIDTH - array_box.width()) / 2)
+        self.array_ports = self.ports_of(self.array, 0, 0)
+        self.ota_ports = self.ports_of(self.ota, 0, 0)
+        self.comparator_ports = self.ports_of(self.comparator, 0, 0, mirror=True)
+        switches, switches_height = self.stack(array_x)
+
+        # heights from the bottom edge up
+        comparator_height = self.comparator.dbbox().height()
+        ota_height = self.ota.dbbox().height()
+        comparator_y = BOTTOM + comparator_height
+        ota_y = comparator_y + BELOW_OTA
+        switches_y = ota_y + ota_height + ABOVE_OTA
+        header_y = switches_y + self.rows[self.header_pads] + PAD_HEIGHT / 2
+        array_y = snap(header_y + UNDER_ARRAY)
+        self.place(self.comparator, 0, comparator_y, mirror=True)
+        self.place(self.ota, 0, ota_y)
+        self.place(switches, 0, switches_y)
+        self.place(self.array, array_x, array_y)
+        ota_ports = {net: box.moved(0, ota_y) for net, (_, box) in self.ota_ports.items()}
+        comparator_ports = {net: box.moved(0, comparator_y) for net, (_, box) in self.comparator_ports.items()}
+
+        # thick oxide across the gaps between the cells
+        canvas.rect("ThickGateOx", 0, BOTTOM, WIDTH, switches_y + 1.0)
+
+        self.array_side(array_x, array_y, switches_y)
+        self.upward(switches_y)
+        self.below(ota_ports, comparator_ports, ota_y, comparator_y, switches_y)
+        self.supplies(array_y, switches_y, ota_y, comparator_y)
+        self.hold(ota_y, ota_height, switches_y)
+
+        count = transistors(canvas.layout, canvas.top)
+        share = MODULATOR_SHARES[self.modulator]
+        if count > share:
+            raise LayoutError(f"{self.name} holds {count} transistors, over its share of {share} "
+                              f"of the channel's {netlist.DEVICE_BUDGET}")
+        missing = [net for net in MODULATOR_PORTS[self.modulator] if net not in self.pins]
+        if missing:
+            raise LayoutError(f"{self.name}: ports {', '.join(missing)} are not labelled")
+        canvas.write(out)
+        box = canvas.top.dbbox()
+        if box.width() > WIDTH + 1e-6:
+            raise LayoutError(f"{self.name} is {box.width():.2f} um wide, over the column's {WIDTH:g} um")
+        return box.width(), box.height(), count
+
+    def array_side(self, array_x, array_y, switches_y):
+        """From the header pads up to the array's ports in their own layers; vss to the right edge."""
+        for net, (layer, box) in self.array_ports.items():
+            layer = {50: "Metal4", 67: "Metal5", 134: "TopMetal2"}[layer]
+            port = box.moved(array_x, array_y)
+            if net == "vss":
+                strip = (array_y - 1.2, array_y - 0.6)
+                self.rect("Metal5", port.left, strip[0], port.right, array_y + 0.5)
+                self.rect("Metal5", port.left, strip[0], WIDTH - 0.1, strip[1])
+                self.via("Metal4", "Metal5", SUPPLY_X["vss"], (strip[0] + strip[1]) / 2)
+                continue
+            x, y = self.landing(self.header_pads, net, switches_y)
+            if net in JOGGED:
+                level = y + JOG_STEP * (self.jog_order(array_x, switches_y).index(net) + 1)
+                self.via("Metal3", "Metal4", x, y)
+                self.vertical("Metal4", x, y - 0.1, level + PORT_LINE / 2)
+                self.rect("Metal4", min(x, port.center().x) - PORT_LINE / 2, level - PORT_LINE / 2,
+                          max(x, port.center().x) + PORT_LINE / 2, level + PORT_LINE / 2)
+                self.rect("Metal4", port.left, level - PORT_LINE / 2, port.right, array_y + 0.5)
+            elif layer == "Metal4":
+                self.via("Metal3", "Metal4", x, y)
+                self.rect("Metal4", min(x - PORT_LINE / 2, port.left), y - 0.1, max(x + PORT_LINE / 2, port.right),
+                          array_y + 0.5)
+            else:
+                # the stack to TopMetal2 stands under the port, so that its big pads keep their spaces
+                middle = port.center().x
+                self.rect("Metal3", min(x, middle) - VIA_HALF, y - 0.1, max(x, middle) + VIA_HALF, y + 0.1)
+                self.via("Metal3", "TopMetal2", middle, y, pads=("Metal4",))
+                self.rect("TopMetal2", port.left, y - 1.0, port.right, array_y + 0.5)
+
+    def jog_order(self, array_x, switches_y):
+        """The jogged nets from the lowest up, in an order where no jog crosses another's uprights."""
+        import itertools
+
+        ends = {net: (self.landing(self.header_pads, net, switches_y)[0],
+                      array_x + self.array_ports[net][1].center().x) for net in JOGGED}
+        for order in itertools.permutations(JOGGED):
+            def crosses(lower, upper):
+                # the upper jog's pad upright reaches past the lower jog, the lower's port upright past the upper
+                low_span = sorted(ends[lower])
+                high_span = sorted(ends[upper])
+                return low_span[0] - 0.6 < ends[upper][0] < low_span[1] + 0.6 or \
+                    high_span[0] - 0.6 < ends[lower][1] < high_span[1] + 0.6
+            if not any(crosses(order[i], order[j]) for i in range(len(order)) for j in range(i + 1, len(order))):
+                return list(order)
+        raise LayoutError("the bottom plates' jogs cross in every order")
+
+    def upward(self, switches_y):
+        for net in UPWARD:
+            if net in self.header_pads.pads:
+                x, y = self.landing(self.header_pads, net, switches_y)
+                self.via("Metal3", "Metal4", x, y)
+                line = self.vertical("Metal4", x, 0, y + 0.1)
+                self.label("Metal4", db.DBox(line.left, 0, line.right, 0.6), net)
+
+    def below(self, ota_ports, comparator_ports, ota_y, comparator_y, switches_y):
+        """Pads under the switches to the OTA and down to the bottom edge; the comparator's nets."""
+        ota_top = ota_y + self.ota.dbbox().height()
+        upper, lower = ota_y - 0.6, ota_y - 1.4
+        for net in self.footer_pads.pads:
+            x, y = self.landing(self.footer_pads, net, switches_y)
+            if net in ("sum", "out"):
+                port = ota_ports["inn" if net == "sum" else "out"]
+                self.vertical("Metal3", port.center().x, port.bottom, y, LINE)
+            if net == "sum":
+                continue
+            self.via("Metal3", "Metal4", x, y)
+            if net == "out":
+                # to the comparator's input, beside the OTA's ibias line
+                target = comparator_ports["inp"].center().x
+                self.vertical("Metal4", x, upper - PORT_LINE / 2, y)
+                self.rect("Metal4", min(x, target) - PORT_LINE / 2, upper - PORT_LINE / 2,
+                          max(x, target) + PORT_LINE / 2, upper + PORT_LINE / 2)
+                self.vertical("Metal4", target, lower, upper)
+                self.via("Metal3", "Metal4", target, lower)
+                self.vertical("Metal3", target, comparator_ports["inp"].top - 0.6, lower, LINE)
+                continue
+            line = self.vertical("Metal4", x, 0, y)
+            self.label("Metal4", db.DBox(line.left, 0, line.right, 0.6), net)
+            if net == "vcm":
+                # over to the comparator's other input, above the ibias and cmp vias
+                target = comparator_ports["inn"].center().x
+                self.via("Metal4", "Metal5", x, upper)
+                self.via("Metal4", "Metal5", target, upper)
+                self.rect("Metal5", min(x, target) - PORT_LINE / 2, upper - PORT_LINE / 2,
+                          max(x, target) + PORT_LINE / 2, upper + PORT_LINE / 2)
+                self.vertical("Metal4", target, lower, upper + 0.1)
+                self.via("Metal3", "Metal4", target, lower)
+                self.vertical("Metal3", target, comparator_ports["inn"].top - 0.6, lower, LINE)
+
+        # vcmo from the OTA's top, ibias from its bottom, cmp from the comparator, latch below it
+        inp = ota_ports["inp"]
+        self.vertical("Metal3", inp.center().x, inp.bottom, ota_top + ABOVE_OTA / 2, LINE)
+        self.via("Metal3", "Metal4", inp.center().x, ota_top + ABOVE_OTA / 2)
+        line = self.vertical("Metal4", inp.center().x, 0, ota_top + ABOVE_OTA / 2)
+        self.label("Metal4", db.DBox(line.left, 0, line.right, 0.6), "vcmo")
+        for net, port in (("ibias", ota_ports["ibias"]), ("cmp", comparator_ports["outp"])):
+            x = port.center().x
+            self.vertical("Metal3", x, min(port.bottom, lower), max(port.top, lower), LINE)
+            self.via("Metal3", "Metal4", x, lower)
+            line = self.vertical("Metal4", x, 0, lower + 0.15)
+            self.label("Metal4", db.DBox(line.left, 0, line.right, 0.6), net)
+        latch = comparator_ports["latch"]
+        line = self.vertical("Metal3", latch.center().x, 0, latch.top, LINE)
+        self.label("Metal3", db.DBox(line.left, 0, line.right, 0.6), "latch")
+
+    def supplies(self, array_y, switches_y, ota_y, comparator_y):
+        """vdd and vss up the column's edges in Metal4, onto every rail of Metal2 they pass."""
+        layout = self.canvas.layout
+        rails = []
+        for cell, (dx, dy, mirror) in ((self.ota, (0, ota_y, False)), (self.comparator, (0, comparator_y, True))):
+            for net, (layer, box) in self.ports_of(cell, dx, dy, mirror).items():
+                if net in SUPPLY_X and layer == 10:
+                    rails.append((net, box.center().y))
+        switches = layout.cell(f"{self.name}_switches")
+        for net, (layer, box) in self.ports_of(switches, 0, switches_y).items():
+            if net in SUPPLY_X and layer == 10:
+                rails.append((net, box.center().y))
+        if {net for net, _ in rails} != set(SUPPLY_X):
+            raise LayoutError(f"{self.name}: the cells show no Metal2 rail of {', '.join(SUPPLY_X)}")
+        tops = {"vdd": max(y for net, y in rails if net == "vdd") + 0.5, "vss": array_y - 0.6}
+        for net, x in SUPPLY_X.items():
+            line = self.vertical("Metal4", x, 0, tops[net], EDGE)
+            for rail, y in rails:
+                if rail == net:
+                    self.canvas.via("Metal2", "Metal4", x, y, rows=2)
+            self.label("Metal4", db.DBox(line.left, 0, line.right, 0.6), net)
+
+    def hold(self, ota_y, ota_height, switches_y):
+        """The hold capacitor over the OTA, its plate to the vss edge and its top plate to vo."""
+        side = self.hold_side
+        x0 = snap(HOLD_RIGHT - side)
+        y0 = snap(ota_y + (ota_height - side) / 2)
+        self.canvas.place(self.canvas.pcell("cmim", w=f"{side:g}u", l=f"{side:g}u"), x0, y0)
+        middle = y0 + side / 2
+        self.rect("Metal5", x0 + side, middle - 1.0, WIDTH - 0.1, middle + 1.0)
+        self.via("Metal4", "Metal5", SUPPLY_X["vss"], middle)
+        x, _ = self.landing(self.footer_pads, "vo", switches_y)
+        if x + 0.31 > x0 - 0.6 - 0.6:
+            raise LayoutError(f"the vo line at {x:.2f} um is too near the hold capacitor's plate")
+        self.via("Metal4", "TopMetal1", x, middle)
+        self.rect("TopMetal1", x - HOLD_CONTACT / 2, middle - HOLD_CONTACT / 2, x0 + side / 2,
+                  middle + HOLD_CONTACT / 2)
+
+
+def _hold_ff(spec_path):
+    from ..spec import Spec
+
+    return Spec.read(spec_path).load["residue_hold_ff"]
+
+
+def transistors(layout, cell):
+    """Gates over diffusion in the flattened cell: one for each finger, as extraction finds them."""
+    poly = db.Region(cell.begin_shapes_rec(layout.layer(5, 0)))
+    active = db.Region(cell.begin_shapes_rec(layout.layer(1, 0)))
+    return (poly & active).merged().count()
+
+
+def build_ota(sizes_path, out, name="ota"):
+    """The OTA generator's layout from a sizes file, under the cell name given."""
+    from .pcells import draw
+
+    devices, _ = sizes.read(sizes_path, required=netlist.OTA_DEVICES)
+    return draw(name, lambda canvas: ota.elements(canvas, devices), ota.PORTS, out, ota.WIDTH, ota.MARGIN)
+
+
+def build(modulator, sizes_path=SIZES, spec_path=SPEC, out=None, ota_sizes=None,
+          comparator_sizes=COMPARATOR_SIZES):
+    """Write one modulator's GDS; returns its width and height in um and its transistor count."""
+    out = out or ROOT / "build" / "gds" / f"modulator_{modulator}.gds"
+    cell = Modulator(modulator, sizes_path, spec_path, ota_sizes, comparator_sizes)
+    return cell.build(out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m menos.layout.modulator")
+    parser.add_argument("--cell", choices=("hg", "lg", "ota_lg"), required=True,
+                        help="a modulator, or the LG OTA drawn by the OTA generator")
+    parser.add_argument("--sizes", type=Path, help="the channel's sizes file (the LG OTA's for ota_lg)")
+    parser.add_argument("--spec", type=Path, default=SPEC)
+    parser.add_argument("--out", type=Path)
+    args = parser.parse_args(argv)
+    name = args.cell if args.cell == "ota_lg" else f"modulator_{args.cell}"
+    out = args.out or ROOT / "build" / "gds" / f"{name}.gds"
+    try:
+        if args.cell == "ota_lg":
+            width, height = build_ota(args.sizes or OTA_SIZES["lg"], out, "ota_lg")
+            print(f"{out}: {width:.2f} x {height:.2f} um")
+            return 0
+        width, height, count = build(args.cell, args.sizes or SIZES, args.spec, out)
+    except (sizes.SizesError, NetlistError, SpecError, LayoutError) as error:
+        print(f"{name} layout: {error}", file=sys.stderr)
+        return 1
+    print(f"{out}: {width:.2f} x {height:.2f} um, {count} transistors (share {MODULATOR_SHARES[args.cell]})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
