@@ -28,30 +28,48 @@ SUPPLY_X = {"vdd": 0.4, "vss": WIDTH - 0.4}
 
 # Metal4 lines to the bottom edge, from pads under the switches, each under the column named
 PORT_LINE = 0.3
-PAD_WIDTH = 1.0
+PAD_WIDTH = 0.6
 PAD_SPACE = 0.3
+ARRAY_PAD = 1.0
 PAD_HEIGHT = 0.5
 GRID_STEP = 0.05
 LEFTMOST = 1.6
 KEEP = 0.75
-# Columns from the left. In HG the trim switches and top_cm stand under the array's top plate
-# ports, and top_sum under its sum port.
-COLUMNS = {
-    "hg": ("ref", "top_cm", "trim3", "trim2", "hold", "dummy", "trim1", "trim0", "in_cm", "in", "da", "da_cm",
-           "top_sum", "reset"),
-    "lg": ("in_cm", "in", "da", "da_cm", "ref", "hold", "dummy", "top_cm", "top_sum", "reset"),
+# Switches as the netlist names them: size, drain, gate, source
+SWITCHES = {
+    "XMin_n": ("tgn", "vin", "phia", "bs"), "XMin_p": ("tgp", "vin", "phiab", "bs"),
+    "XMin_cm": ("swn", "bs", "phib", "vcm"),
+    "XMref_p": ("tgp", "vrefp", "dac", "ref"), "XMref_n": ("swn", "vrefn", "dac", "ref"),
+    "XMda_n": ("tgn", "ref", "phia", "bd"), "XMda_p": ("tgp", "ref", "phiab", "bd"),
+    "XMda_cm": ("swn", "bd", "phib", "vcm"),
+    "XMtop_cm": ("swn", "top", "phi1e", "vcm"), "XMtop_sum": ("swn", "top", "phi2e", "sum"),
+    "XMreset": ("rstn", "sum", "rst", "out"),
+    "XMhold_n": ("holdn", "out", "hold", "vo"), "XMhold_p": ("holdp", "out", "holdb", "vo"),
+    "XMhold_dn": ("holddn", "vo", "holdb", "vo"), "XMhold_dp": ("holddp", "vo", "hold", "vo"),
+}
+
+# Rows from the top (the p row first), columns from the left. The C_s and C_dac switches stand side
+# by side under the array's bottom plate ports, and top_sum under its sum port.
+ROWS = {
+    "hg": (("XMref_p", "XMin_p", "XMda_p", "XMtrim3_cm", "XMtrim2_cm", "XMtrim1_cm", "XMtrim0_cm", "XMhold_p",
+            "XMhold_dp"),
+           ("XMref_n", "XMin_n", "XMda_n", "XMtrim3", "XMtrim2", "XMtrim1", "XMtrim0", "XMhold_n", "XMhold_dn"),
+           ("XMtop_cm", "XMin_cm", "XMda_cm", None, None, None, None, "XMreset", "XMtop_sum")),
+    "lg": ((None, "XMin_p", "XMda_p", None, "XMref_p", "XMhold_p", "XMhold_dp", None, None, None),
+           ("XMin_cm", "XMin_n", "XMda_n", "XMda_cm", "XMref_n", "XMhold_n", "XMhold_dn", "XMtop_cm", "XMtop_sum",
+            "XMreset")),
 }
 
 UPWARD = ("vrefp", "phiab")
 
 # The bottom plates' pads stand over their switches and jog in Metal4 to the array's ports, the
 # one whose port is further right lower
-JOGGED = {"bd": "da_cm", "bs": "in_cm"}
+JOGGED = {"bd": "XMda_cm", "bs": "XMin_cm"}
 JOG_STEP = 0.6
-PORT_COLUMNS = {"vin": "in", "phia": "in", "phiab": "in", "phib": "in_cm", "vcm": "da_cm", "vrefp": "ref",
-                "vrefn": "ref", "dac": "ref", "hold": "hold", "holdb": "hold", "vo": "dummy", "phi1e": "top_cm",
-                "phi2e": "top_sum", "rst": "reset", "trim0": "trim0", "trim1": "trim1", "trim2": "trim2",
-                "trim3": "trim3"}
+PORT_COLUMNS = {"vin": "XMin_n", "phia": "XMin_n", "phiab": "XMin_p", "phib": "XMin_cm", "vcm": "XMda_cm",
+                "vrefp": "XMref_p", "vrefn": "XMref_n", "dac": "XMref_n", "hold": "XMhold_n", "holdb": "XMhold_p",
+                "vo": "XMhold_dn", "phi1e": "XMtop_cm", "phi2e": "XMtop_sum", "rst": "XMreset",
+                "trim0": "XMtrim0", "trim1": "XMtrim1", "trim2": "XMtrim2", "trim3": "XMtrim3"}
 
 # gaps
 BOTTOM = 1.0             # bottom edge to the comparator, for the latch line
@@ -87,7 +105,8 @@ class Pads:
 
 
 class Switches(Stack):
-    """The stack of the switch rows, whose lines of one net may run over each other."""
+    """The stack of the switch rows. Lines keep to a grid of the line pitch where their pins allow,
+    so that they pack across a column, and lines of one net may lie on each other."""
 
     def _column(self, net, lows, highs, low, high):
         start = snap(max(max(lows), self.left) + VIA_HALF)
@@ -95,9 +114,12 @@ class Switches(Stack):
         if stop < start:
             return None
         middle = (start + stop) / 2
+        on_grid = [snap(k * PITCH) for k in range(int(start / PITCH) - 1, int(stop / PITCH) + 2)
+                   if start - 1e-6 <= k * PITCH <= stop + 1e-6]
         steps = int(round((stop - start) / GRID))
-        for x in sorted((snap(start + k * GRID) for k in range(steps + 1)), key=lambda x: abs(x - middle)):
-            if all(line.net == net or line.high + LINE < low or high + LINE < line.low
+        rest = sorted((snap(start + k * GRID) for k in range(steps + 1)), key=lambda x: abs(x - middle))
+        for x in sorted(on_grid, key=lambda x: abs(x - middle)) + rest:
+            if all((line.net == net and abs(line.x - x) < 1e-6) or line.high + LINE < low or high + LINE < line.low
                    or abs(line.x - x) >= PITCH - 1e-6 for line in self.lines):
                 self.lines.append(Line(net, x, low, high))
                 return x
@@ -199,37 +221,31 @@ class Modulator:
                    [gate] * device["ng"], [source if index % 2 else drain for index in range(device["ng"] + 1)])
 
     def switches(self):
-        """The modulator's own transistors in a p row over an n row, in columns across the cell.
-
-        A p-device stands over the n-device that shares its nets, and the C_s and C_dac switches
-        mirror each other about the middle of their four columns.
-        """
-        columns = list(COLUMNS[self.modulator])
-        p = [(self.mos("XMin_p", "tgp", "vin", "phiab", "bs"), "in"),
-             (self.mos("XMda_p", "tgp", "ref", "phiab", "bd"), "da"),
-             (self.mos("XMref_p", "tgp", "vrefp", "dac", "ref"), "ref"),
-             (self.mos("XMhold_p", "holdp", "out", "holdb", "vo"), "hold"),
-             (self.mos("XMhold_dp", "holddp", "vo", "hold", "vo"), "dummy")]
-        n = [(self.mos("XMin_cm", "swn", "bs", "phib", "vcm"), "in_cm"),
-             (self.mos("XMin_n", "tgn", "vin", "phia", "bs"), "in"),
-             (self.mos("XMda_n", "tgn", "ref", "phia", "bd"), "da"),
-             (self.mos("XMda_cm", "swn", "bd", "phib", "vcm"), "da_cm"),
-             (self.mos("XMref_n", "swn", "vrefn", "dac", "ref"), "ref"),
-             (self.mos("XMhold_n", "holdn", "out", "hold", "vo"), "hold"),
-             (self.mos("XMhold_dn", "holddn", "vo", "holdb", "vo"), "dummy"),
-             (self.mos("XMtop_cm", "swn", "top", "phi1e", "vcm"), "top_cm"),
-             (self.mos("XMtop_sum", "swn", "top", "phi2e", "sum"), "top_sum"),
-             (self.mos("XMreset", "rstn", "sum", "rst", "out"), "reset")]
+        """The modulator's own transistors in rows of columns across the cell, a p row over one or
+        two n rows. A device stands over the devices of the other rows that share its nets."""
+        devices = dict(SWITCHES)
         for bit in range(self.trim_bits):
-            n.append((self.mos(f"XMtrim{bit}", "trimn", f"t{bit}", f"trim{bit}", "top"), f"trim{bit}"))
-            p.append((self.mos(f"XMtrim{bit}_cm", "trimp", f"t{bit}", f"trim{bit}", "vcm"), f"trim{bit}"))
-
-        # each device's tracks and straps run across its whole column, less a line's space at the sides
-        self.pitch = (WIDTH - 4 * MARGIN) / len(columns)
-        self.columns = {column: 2 * MARGIN + (index + 0.5) * self.pitch for index, column in enumerate(columns)}
-        rows = [[(Reach(device, snap((self.pitch - device.width) / 2 - COLUMN_SPACE)), columns.index(column))
-                 for device, column in row] for row in (p, n)]
-        return rows, len(columns)
+            devices[f"XMtrim{bit}"] = ("trimn", f"t{bit}", f"trim{bit}", "top")
+            devices[f"XMtrim{bit}_cm"] = ("trimp", f"t{bit}", f"trim{bit}", "vcm")
+        rows = ROWS[self.modulator]
+        count = len(rows[0])
+        self.pitch = (WIDTH - 4 * MARGIN) / count
+        self.places = {name: 2 * MARGIN + (index + 0.5) * self.pitch
+                       for row in rows for index, name in enumerate(row) if name}
+        missing = sorted(set(devices) - set(self.places))
+        if missing:
+            raise LayoutError(f"{self.name}: no place for {', '.join(missing)}")
+        placed = []
+        for row in rows:
+            if len(row) != count:
+                raise LayoutError(f"{self.name}: rows of {len(row)} and {count} columns")
+            placed.append([])
+            for index, name in enumerate(row):
+                if name:
+                    device = self.mos(name, *devices[name])
+                    # tracks and straps run across the whole column, less a line's space at the sides
+                    placed[-1].append((Reach(device, snap((self.pitch - device.width) / 2 - COLUMN_SPACE)), index))
+        return placed, count
 
     def footer(self, array_x):
         """Pads of the nets that leave downward: sum and out over the OTA's inputs, each port under
@@ -248,7 +264,7 @@ class Modulator:
         for net in nets:
             if net not in MODULATOR_PORTS[self.modulator] and net not in JOGGED:
                 continue
-            wanted = self.columns[PORT_COLUMNS.get(net) or JOGGED[net]]
+            wanted = self.places[PORT_COLUMNS.get(net) or JOGGED[net]]
             for step in range(800):
                 x = snap(wanted + (step + 1) // 2 * GRID_STEP * (1 if step % 2 else -1))
                 if LEFTMOST <= x <= WIDTH - LEFTMOST and \
@@ -264,7 +280,7 @@ class Modulator:
         """Pads over the switches: the array's ports, and the ports that only p-devices use, which
         leave in Metal4 over the switches rather than between the n-devices."""
         if getattr(self, "_header", None) is None:
-            pads = {net: (array_x + box.center().x, PAD_WIDTH) for net, (_, box) in self.array_ports.items()
+            pads = {net: (array_x + box.center().x, ARRAY_PAD) for net, (_, box) in self.array_ports.items()
                     if net not in ("vss", *JOGGED)}
             kept = [self.ota_ports[name][1].center().x for name in ("inp", "inn", "out", "ibias")]
             kept += [self.comparator_ports[name][1].center().x for name in ("inp", "inn", "outp")]
@@ -277,14 +293,14 @@ class Modulator:
         cell = canvas.layout.create_cell(f"{self.name}_switches")
         outer, canvas.top = canvas.top, cell
         try:
-            (p, n), count = self.switches()
+            rows, count = self.switches()
             self.header_pads = Pads(self.header(array_x), "n")
             self.footer_pads = Pads(self.footer(array_x), "p")
             rail_top = TapRow("ntap1", "vdd", rail=True)
             well_row = TapRow("ntap1", "vdd")
             rail_bottom = TapRow("ptap1", "vss", rail=True)
-            elements = [self.header_pads, rail_top, Columns(p, count, well="n"), well_row,
-                        Columns(n, count), rail_bottom, self.footer_pads]
+            elements = [self.header_pads, rail_top, Columns(rows[0], count, well="n"), well_row,
+                        *[Columns(row, count) for row in rows[1:]], rail_bottom, self.footer_pads]
             stack = Switches(canvas, WIDTH, elements, {}, margin=MARGIN)
             stack.run()
             self.rows = {element: origin for element, origin in zip(elements, stack.origins)}
@@ -502,6 +518,7 @@ class Modulator:
             for rail, y in rails:
                 if rail == net:
                     self.canvas.via("Metal2", "Metal4", x, y, rows=2)
+                    self.rect("Metal3", x - PAD[0] / 2, y - PAD[1], x + PAD[0] / 2, y + PAD[1])
             self.label("Metal4", db.DBox(line.left, 0, line.right, 0.6), net)
 
     def hold(self, ota_y, ota_height, switches_y):
@@ -510,7 +527,7 @@ class Modulator:
         x0 = snap(HOLD_RIGHT - side)
         y0 = snap(ota_y + (ota_height - side) / 2)
         self.canvas.place(self.canvas.pcell("cmim", w=f"{side:g}u", l=f"{side:g}u"), x0, y0)
-        middle = y0 + side / 2
+        middle = snap(y0 + side / 2)
         self.rect("Metal5", x0 + side, middle - 1.0, WIDTH - 0.1, middle + 1.0)
         self.via("Metal4", "Metal5", SUPPLY_X["vss"], middle)
         x, _ = self.landing(self.footer_pads, "vo", switches_y)
