@@ -28,7 +28,7 @@ SUPPLY_X = {"vdd": 0.4, "vss": WIDTH - 0.4}
 
 # Metal4 lines to the bottom edge, from pads under the switches, each under the column named
 PORT_LINE = 0.3
-PAD_WIDTH = 0.6
+PAD_WIDTH = 1.0
 PAD_SPACE = 0.3
 ARRAY_PAD = 1.0
 PAD_HEIGHT = 0.5
@@ -48,23 +48,26 @@ SWITCHES = {
     "XMhold_dn": ("holddn", "vo", "holdb", "vo"), "XMhold_dp": ("holddp", "vo", "hold", "vo"),
 }
 
-# Rows from the top (the p row first), columns from the left. The C_s and C_dac switches stand side
-# by side under the array's bottom plate ports, and top_sum under its sum port.
+# Rows from the top (the p row first), columns from the left, the C_s and C_dac switches side by side
 ROWS = {
-    "hg": (("XMref_p", "XMin_p", "XMda_p", "XMtrim3_cm", "XMtrim2_cm", "XMtrim1_cm", "XMtrim0_cm", "XMhold_p",
-            "XMhold_dp"),
-           ("XMref_n", "XMin_n", "XMda_n", "XMtrim3", "XMtrim2", "XMtrim1", "XMtrim0", "XMhold_n", "XMhold_dn"),
-           ("XMtop_cm", "XMin_cm", "XMda_cm", None, None, None, None, "XMreset", "XMtop_sum")),
+    "hg": (("XMref_p", "XMtrim3_cm", "XMtrim2_cm", "XMhold_dp", "XMtrim1_cm", "XMtrim0_cm", "XMhold_p", "XMin_p",
+            "XMda_p", None),
+           ("XMref_n", "XMtrim3", "XMtrim2", "XMhold_dn", "XMtrim1", "XMtrim0", "XMhold_n", "XMin_n", "XMda_n", None),
+           ("XMtop_cm", None, None, None, None, None, "XMreset", "XMin_cm", "XMda_cm", "XMtop_sum")),
     "lg": ((None, "XMin_p", "XMda_p", None, "XMref_p", "XMhold_p", "XMhold_dp", None, None, None),
            ("XMin_cm", "XMin_n", "XMda_n", "XMda_cm", "XMref_n", "XMhold_n", "XMhold_dn", "XMtop_cm", "XMtop_sum",
             "XMreset")),
 }
 
+# Column edges where they are not even: the HG trim switches stand under the array's trim ports
+# (t3, t2, t1 and t0 at 10, 14, 22 and 26 um), top_cm under its top port and top_sum under sum
+EDGES = {"hg": (2.0, 8.0, 12.0, 16.0, 20.0, 24.0, 28.0, 32.0, 36.0, 40.0, 46.0)}
+
 UPWARD = ("vrefp", "phiab")
 
-# The bottom plates' pads stand over their switches and jog in Metal4 to the array's ports, the
-# one whose port is further right lower
+# The bottom plates' pads stand over their switches and jog in Metal5 to the array's ports
 JOGGED = {"bd": "XMda_cm", "bs": "XMin_cm"}
+JOG_FIRST = 0.8
 JOG_STEP = 0.6
 PORT_COLUMNS = {"vin": "XMin_n", "phia": "XMin_n", "phiab": "XMin_p", "phib": "XMin_cm", "vcm": "XMda_cm",
                 "vrefp": "XMref_p", "vrefn": "XMref_n", "dac": "XMref_n", "hold": "XMhold_n", "holdb": "XMhold_p",
@@ -75,7 +78,7 @@ PORT_COLUMNS = {"vin": "XMin_n", "phia": "XMin_n", "phiab": "XMin_p", "phib": "X
 BOTTOM = 1.0             # bottom edge to the comparator, for the latch line
 BELOW_OTA = 2.0          # OTA to comparator: out, vcm, cmp and ibias change layer here
 ABOVE_OTA = 1.2          # OTA to the switches: vcmo changes layer here
-UNDER_ARRAY = 2.2        # header pads to the array's bottom edge
+UNDER_ARRAY = 3.2        # header pads to the array's bottom edge
 SWITCH_GAP = 1.0
 COLUMN_SPACE = 0.2
 
@@ -127,21 +130,19 @@ class Switches(Stack):
 
 
 class Columns(Band):
-    """Devices on one baseline, each in its own column of the cell, so that a device stands over
-    the devices of the other rows that share its nets."""
+    """Devices on one baseline, each centred in its own column of the cell, so that a device stands
+    over the devices of the other rows that share its nets."""
 
-    def __init__(self, placed, count, well="p"):
+    def __init__(self, placed, spans, well="p"):
         super().__init__([device for device, _ in placed], well=well)
         self.placed = placed
-        self.count = count
+        self.spans = spans
 
     def draw(self, canvas, left, right, y):
-        pitch = (right - left - 4 * MARGIN) / self.count
         pins = []
         for device, column in self.placed:
-            if device.width > pitch:
-                raise LayoutError(f"{device.name} is {device.width:.2f} um wide, more than a column of {pitch:.2f} um")
-            pins += device.draw(left + 2 * MARGIN + column * pitch + (pitch - device.width) / 2, y)
+            low, high = self.spans[column]
+            pins += device.draw(left + (low + high - device.width) / 2, y)
         return pins
 
 
@@ -229,9 +230,12 @@ class Modulator:
             devices[f"XMtrim{bit}_cm"] = ("trimp", f"t{bit}", f"trim{bit}", "vcm")
         rows = ROWS[self.modulator]
         count = len(rows[0])
-        self.pitch = (WIDTH - 4 * MARGIN) / count
-        self.places = {name: 2 * MARGIN + (index + 0.5) * self.pitch
-                       for row in rows for index, name in enumerate(row) if name}
+        edges = EDGES.get(self.modulator) or [2 * MARGIN + index * (WIDTH - 4 * MARGIN) / count
+                                               for index in range(count + 1)]
+        if len(edges) != count + 1:
+            raise LayoutError(f"{self.name}: {len(edges) - 1} column spans for {count} columns")
+        spans = list(zip(edges, edges[1:]))
+        self.places = {name: sum(spans[index]) / 2 for row in rows for index, name in enumerate(row) if name}
         missing = sorted(set(devices) - set(self.places))
         if missing:
             raise LayoutError(f"{self.name}: no place for {', '.join(missing)}")
@@ -243,9 +247,12 @@ class Modulator:
             for index, name in enumerate(row):
                 if name:
                     device = self.mos(name, *devices[name])
+                    room = spans[index][1] - spans[index][0]
+                    if device.width > room:
+                        raise LayoutError(f"{name} is {device.width:.2f} um wide, more than its column of {room:.2f} um")
                     # tracks and straps run across the whole column, less a line's space at the sides
-                    placed[-1].append((Reach(device, snap((self.pitch - device.width) / 2 - COLUMN_SPACE)), index))
-        return placed, count
+                    placed[-1].append((Reach(device, snap((room - device.width) / 2 - COLUMN_SPACE)), index))
+        return placed, spans
 
     def footer(self, array_x):
         """Pads of the nets that leave downward: sum and out over the OTA's inputs, each port under
@@ -293,14 +300,14 @@ class Modulator:
         cell = canvas.layout.create_cell(f"{self.name}_switches")
         outer, canvas.top = canvas.top, cell
         try:
-            rows, count = self.switches()
+            rows, spans = self.switches()
             self.header_pads = Pads(self.header(array_x), "n")
             self.footer_pads = Pads(self.footer(array_x), "p")
             rail_top = TapRow("ntap1", "vdd", rail=True)
             well_row = TapRow("ntap1", "vdd")
             rail_bottom = TapRow("ptap1", "vss", rail=True)
-            elements = [self.header_pads, rail_top, Columns(rows[0], count, well="n"), well_row,
-                        *[Columns(row, count) for row in rows[1:]], rail_bottom, self.footer_pads]
+            elements = [self.header_pads, rail_top, Columns(rows[0], spans, well="n"), well_row,
+                        *[Columns(row, spans) for row in rows[1:]], rail_bottom, self.footer_pads]
             stack = Switches(canvas, WIDTH, elements, {}, margin=MARGIN)
             stack.run()
             self.rows = {element: origin for element, origin in zip(elements, stack.origins)}
@@ -405,12 +412,15 @@ class Modulator:
                 continue
             x, y = self.landing(self.header_pads, net, switches_y)
             if net in JOGGED:
-                level = y + JOG_STEP * (self.jog_order(array_x, switches_y).index(net) + 1)
+                # in Metal5, over the Metal4 uprights of the other ports
+                level = y + JOG_FIRST + JOG_STEP * list(JOGGED).index(net)
                 self.via("Metal3", "Metal4", x, y)
-                self.vertical("Metal4", x, y - 0.1, level + PORT_LINE / 2)
-                self.rect("Metal4", min(x, port.center().x) - PORT_LINE / 2, level - PORT_LINE / 2,
+                self.vertical("Metal4", x, y - 0.1, level + 0.1)
+                self.via("Metal4", "Metal5", x, level)
+                self.via("Metal4", "Metal5", port.center().x, level)
+                self.rect("Metal5", min(x, port.center().x) - PORT_LINE / 2, level - PORT_LINE / 2,
                           max(x, port.center().x) + PORT_LINE / 2, level + PORT_LINE / 2)
-                self.rect("Metal4", port.left, level - PORT_LINE / 2, port.right, array_y + 0.5)
+                self.rect("Metal4", port.left, level - 0.1, port.right, array_y + 0.5)
             elif layer == "Metal4":
                 self.via("Metal3", "Metal4", x, y)
                 self.rect("Metal4", min(x - PORT_LINE / 2, port.left), y - 0.1, max(x + PORT_LINE / 2, port.right),
@@ -421,23 +431,6 @@ class Modulator:
                 self.rect("Metal3", min(x, middle) - VIA_HALF, y - 0.1, max(x, middle) + VIA_HALF, y + 0.1)
                 self.via("Metal3", "TopMetal2", middle, y, pads=("Metal4",))
                 self.rect("TopMetal2", port.left, y - 1.0, port.right, array_y + 0.5)
-
-    def jog_order(self, array_x, switches_y):
-        """The jogged nets from the lowest up, in an order where no jog crosses another's uprights."""
-        import itertools
-
-        ends = {net: (self.landing(self.header_pads, net, switches_y)[0],
-                      array_x + self.array_ports[net][1].center().x) for net in JOGGED}
-        for order in itertools.permutations(JOGGED):
-            def crosses(lower, upper):
-                # the upper jog's pad upright reaches past the lower jog, the lower's port upright past the upper
-                low_span = sorted(ends[lower])
-                high_span = sorted(ends[upper])
-                return low_span[0] - 0.6 < ends[upper][0] < low_span[1] + 0.6 or \
-                    high_span[0] - 0.6 < ends[lower][1] < high_span[1] + 0.6
-            if not any(crosses(order[i], order[j]) for i in range(len(order)) for j in range(i + 1, len(order))):
-                return list(order)
-        raise LayoutError("the bottom plates' jogs cross in every order")
 
     def upward(self, switches_y):
         for net in UPWARD:
