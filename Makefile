@@ -73,7 +73,8 @@ dc-paths: | $(INSTALLED)
 	$(PYTHON) -m menos dcpath
 
 ARRAYS := build/gds/cap_array_hg.gds build/gds/cap_array_lg.gds
-DRAWN := build/gds/ota.gds build/gds/comparator.gds $(ARRAYS)
+MODULATORS := build/gds/modulator_hg.gds build/gds/modulator_lg.gds
+DRAWN := build/gds/ota.gds build/gds/ota_lg.gds build/gds/comparator.gds $(ARRAYS) $(MODULATORS)
 
 layout: $(DRAWN)
 
@@ -88,6 +89,18 @@ build/gds/comparator.gds: $(COMPARATOR_SIZES) menos/layout/comparator.py menos/l
 build/gds/cap_array_%.gds: cells/channel_sizes.toml specs/channel.toml menos/layout/cap_array.py menos/layout/pcells.py menos/netlist.py menos/spec.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) -m menos.layout.cap_array --cell $*
+
+# The LG OTA from the OTA generator, under its own cell name
+build/gds/ota_lg.gds: cells/ota_lg_sizes.toml menos/layout/ota.py menos/layout/pcells.py menos/layout/modulator.py menos/sizes.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) -m menos.layout.modulator --cell ota_lg
+
+# Each modulator builds its array, OTA and comparator through their generators and places them
+build/gds/modulator_%.gds: cells/channel_sizes.toml $(SIZES) cells/ota_lg_sizes.toml $(COMPARATOR_SIZES) specs/channel.toml \
+  menos/layout/modulator.py menos/layout/cap_array.py menos/layout/ota.py menos/layout/comparator.py menos/layout/pcells.py \
+  menos/netlist.py menos/sizes.py menos/spec.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) -m menos.layout.modulator --cell $*
 
 # The committed pictures in doc/pictures, drawn by KLayout's LayoutView from the built arrays
 layout-pictures: $(ARRAYS)

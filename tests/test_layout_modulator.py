@@ -26,35 +26,37 @@ def built(request, tmp_path_factory):
     return request.param, read(out), width, count
 
 
-@pytest.mark.xfail(strict=True, reason="the HG switch stack finds no free Metal3 line for every net yet")
-def test_hg_builds(tmp_path):
-    modulator.build("hg", out=tmp_path / "modulator_hg.gds")
-
-
-def test_lg_builds_within_the_column(tmp_path):
-    width, height, count = modulator.build("lg", out=tmp_path / "modulator_lg.gds")
+def test_builds_within_the_column(built):
+    cell, layout, width, _ = built
+    assert [top.name for top in layout.top_cells()] == [f"modulator_{cell}"]
     assert width <= modulator.WIDTH
-    layout = read(tmp_path / "modulator_lg.gds")
-    assert [cell.name for cell in layout.top_cells()] == ["modulator_lg"]
-    assert layout.top_cell().dbbox().width() <= 48.0 + 1e-6
+    box = layout.top_cell().dbbox()
+    assert (box.left, box.right) == (0, 48.0)
 
 
-def test_lg_ports_labelled_on_metal(tmp_path, unlabelled):
-    modulator.build("lg", out=tmp_path / "modulator_lg.gds")
-    layout = read(tmp_path / "modulator_lg.gds")
-    assert unlabelled(layout, netlist.MODULATOR_PORTS["lg"]) == []
+def test_every_port_labelled_on_metal_in_the_top_cell(built, unlabelled):
+    cell, layout, _, _ = built
+    assert unlabelled(layout, netlist.MODULATOR_PORTS[cell]) == []
+    assert unlabelled(layout, ["cmpb"]) == ["cmpb"]
 
 
-def test_lg_places_its_cells_as_instances(tmp_path):
-    modulator.build("lg", out=tmp_path / "modulator_lg.gds")
-    layout = read(tmp_path / "modulator_lg.gds")
+def test_cells_placed_as_instances(built):
+    cell, layout, _, _ = built
     children = {layout.cell(index).name for index in layout.top_cell().each_child_cell()}
-    assert {"cap_array_lg", "ota_lg", "comparator"} <= children
+    assert {f"cap_array_{cell}", netlist.MODULATOR_OTAS[cell], "comparator"} <= children
 
 
-def test_lg_count_matches_the_netlist(tmp_path):
-    _, _, count = modulator.build("lg", out=tmp_path / "modulator_lg.gds")
-    assert count == netlist_count("lg") == 67
+def test_count_matches_the_netlist(built):
+    cell, _, _, count = built
+    assert count == netlist_count(cell) == {"hg": 80, "lg": 67}[cell]
+    assert count <= netlist.MODULATOR_SHARES[cell]
+
+
+def test_trim_switches_only_in_hg(built):
+    cell, layout, _, _ = built
+    labels = {shape.text_string for index in layout.layer_indexes()
+              for shape in layout.top_cell().shapes(index).each() if shape.is_text()}
+    assert ({f"trim{bit}" for bit in range(4)} <= labels) == (cell == "hg")
 
 
 def test_shares_fit_the_channel_budget():
@@ -62,17 +64,18 @@ def test_shares_fit_the_channel_budget():
     assert sum(netlist.MODULATOR_SHARES.values()) + netlist.CHANNEL_DEVICES_COUNT <= netlist.DEVICE_BUDGET
 
 
-def test_count_at_the_share_is_accepted(tmp_path, monkeypatch):
-    monkeypatch.setitem(modulator.MODULATOR_SHARES, "lg", 67)
-    _, _, count = modulator.build("lg", out=tmp_path / "modulator_lg.gds")
-    assert count == 67
+@pytest.mark.parametrize("cell,count", [("hg", 80), ("lg", 67)])
+def test_count_at_the_share_is_accepted(tmp_path, monkeypatch, cell, count):
+    monkeypatch.setitem(modulator.MODULATOR_SHARES, cell, count)
+    assert modulator.build(cell, out=tmp_path / "modulator.gds")[2] == count
 
 
-def test_count_just_past_the_share_is_refused(tmp_path, monkeypatch):
-    monkeypatch.setitem(modulator.MODULATOR_SHARES, "lg", 66)
-    with pytest.raises(LayoutError, match="holds 67 transistors, over its share of 66"):
-        modulator.build("lg", out=tmp_path / "modulator_lg.gds")
-    assert not (tmp_path / "modulator_lg.gds").exists()
+@pytest.mark.parametrize("cell,count", [("hg", 80), ("lg", 67)])
+def test_count_just_past_the_share_is_refused(tmp_path, monkeypatch, cell, count):
+    monkeypatch.setitem(modulator.MODULATOR_SHARES, cell, count - 1)
+    with pytest.raises(LayoutError, match=f"holds {count} transistors, over its share of {count - 1}"):
+        modulator.build(cell, out=tmp_path / "modulator.gds")
+    assert not (tmp_path / "modulator.gds").exists()
 
 
 def test_count_is_one_gate_per_finger():

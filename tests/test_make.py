@@ -57,7 +57,8 @@ def test_make_installs_the_packages_and_builds_every_netlist_and_layout(tmp_path
     assert "pip install" in result.stdout
     for name in NETLISTS:
         assert (copy / "cells" / name).read_text() == (ROOT / "cells" / name).read_text(), name
-    for name in ("ota.gds", "comparator.gds", "cap_array_hg.gds", "cap_array_lg.gds"):
+    for name in ("ota.gds", "ota_lg.gds", "comparator.gds", "cap_array_hg.gds", "cap_array_lg.gds",
+                 "modulator_hg.gds", "modulator_lg.gds"):
         assert (copy / "build" / "gds" / name).stat().st_size > 0, name
 
     again = make()
