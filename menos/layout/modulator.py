@@ -26,15 +26,6 @@ COMPARATOR_SIZES = ROOT / "cells" / "comparator_sizes.toml"
 EDGE = 0.6
 SUPPLY_X = {"vdd": 0.4, "vss": WIDTH - 0.4}
 
-# Metal4 lines to the bottom edge, from pads under the switches, each under the column named
-PORT_LINE = 0.3
-PAD_WIDTH = 1.0
-PAD_SPACE = 0.3
-ARRAY_PAD = 1.0
-PAD_HEIGHT = 0.5
-GRID_STEP = 0.05
-LEFTMOST = 1.6
-KEEP = 0.75
 # Switches as the netlist names them: size, drain, gate, source
 SWITCHES = {
     "XMin_n": ("tgn", "vin", "phia", "bs"), "XMin_p": ("tgp", "vin", "phiab", "bs"),
@@ -48,7 +39,8 @@ SWITCHES = {
     "XMhold_dn": ("holddn", "vo", "holdb", "vo"), "XMhold_dp": ("holddp", "vo", "hold", "vo"),
 }
 
-# Rows from the top (the p row first), columns from the left, the C_s and C_dac switches side by side
+# Rows from the top (the p row first) and columns from the left. The C_s and C_dac switches stand
+# side by side with the same devices in the same rows.
 ROWS = {
     "hg": (("XMref_p", "XMtrim3_cm", "XMtrim2_cm", "XMhold_dp", "XMtrim1_cm", "XMtrim0_cm", "XMhold_p", "XMin_p",
             "XMda_p", None),
@@ -58,29 +50,37 @@ ROWS = {
            ("XMin_cm", "XMin_n", "XMda_n", "XMda_cm", "XMref_n", "XMhold_n", "XMhold_dn", "XMtop_cm", "XMtop_sum",
             "XMreset")),
 }
+COLUMN_SPACE = 0.2
 
-# Column edges where they are not even: the HG trim switches stand under the array's trim ports
-# (t3, t2, t1 and t0 at 10, 14, 22 and 26 um), top_cm under its top port and top_sum under sum
+# Column edges where they are not even. In HG each trim switch pair stands under its port of the
+# array (t3, t2, t1 and t0 at 10, 14, 22 and 26 um), so that t_k runs straight down to both.
 EDGES = {"hg": (2.0, 8.0, 12.0, 16.0, 20.0, 24.0, 28.0, 32.0, 36.0, 40.0, 46.0)}
 
+# Pads over and under the switches. A port's pad stands under the column of the switch named, and
+# the ports that only p-devices use leave upward, so that their lines do not cross the n rows.
+PAD_WIDTH = 1.0
+PAD_SPACE = 0.3
+PAD_HEIGHT = 0.5
+PAD_STEP = 0.05
+PAD_INSET = 1.6
+KEEP = 0.75              # pad to a line that changes layer over or under the OTA
+PORT_COLUMNS = {"vin": "XMin_n", "phia": "XMin_n", "phiab": "XMin_p", "phib": "XMin_cm", "vcm": "XMda_cm",
+                "vrefp": "XMref_p", "vrefn": "XMref_n", "dac": "XMref_n", "hold": "XMhold_n", "holdb": "XMhold_p",
+                "vo": "XMhold_dn", "phi1e": "XMtop_cm", "phi2e": "XMtop_sum", "rst": "XMreset",
+                "trim0": "XMtrim0", "trim1": "XMtrim1", "trim2": "XMtrim2", "trim3": "XMtrim3"}
 UPWARD = ("vrefp", "phiab")
 
 # The bottom plates' pads stand over their switches and jog in Metal5 to the array's ports
 JOGGED = {"bd": "XMda_cm", "bs": "XMin_cm"}
 JOG_FIRST = 0.8
 JOG_STEP = 0.6
-PORT_COLUMNS = {"vin": "XMin_n", "phia": "XMin_n", "phiab": "XMin_p", "phib": "XMin_cm", "vcm": "XMda_cm",
-                "vrefp": "XMref_p", "vrefn": "XMref_n", "dac": "XMref_n", "hold": "XMhold_n", "holdb": "XMhold_p",
-                "vo": "XMhold_dn", "phi1e": "XMtop_cm", "phi2e": "XMtop_sum", "rst": "XMreset",
-                "trim0": "XMtrim0", "trim1": "XMtrim1", "trim2": "XMtrim2", "trim3": "XMtrim3"}
 
-# gaps
+# lines and gaps
+PORT_LINE = 0.3
 BOTTOM = 1.0             # bottom edge to the comparator, for the latch line
 BELOW_OTA = 2.0          # OTA to comparator: out, vcm, cmp and ibias change layer here
 ABOVE_OTA = 1.2          # OTA to the switches: vcmo changes layer here
 UNDER_ARRAY = 3.2        # header pads to the array's bottom edge
-SWITCH_GAP = 1.0
-COLUMN_SPACE = 0.2
 
 # hold capacitor over the OTA, its Metal5 plate on vss at the right edge
 HOLD_RIGHT = WIDTH - 0.905
@@ -235,7 +235,8 @@ class Modulator:
         if len(edges) != count + 1:
             raise LayoutError(f"{self.name}: {len(edges) - 1} column spans for {count} columns")
         spans = list(zip(edges, edges[1:]))
-        self.places = {name: sum(spans[index]) / 2 for row in rows for index, name in enumerate(row) if name}
+        self.spans = {name: spans[index] for row in rows for index, name in enumerate(row) if name}
+        self.places = {name: (low + high) / 2 for name, (low, high) in self.spans.items()}
         missing = sorted(set(devices) - set(self.places))
         if missing:
             raise LayoutError(f"{self.name}: no place for {', '.join(missing)}")
@@ -263,7 +264,6 @@ class Modulator:
                                                        for name in ("inp", "inn", "outp"))]
         kept.append(self.ota_ports["ibias"][1].center().x)
         kept += [x for x, _ in self.header(array_x).values()]
-        kept += [x for net, (x, _) in self.header(array_x).items() if net in UPWARD]
         return self.spread(pads, [net for net in PORT_COLUMNS if net not in UPWARD], kept)
 
     def spread(self, pads, nets, kept):
@@ -273,8 +273,8 @@ class Modulator:
                 continue
             wanted = self.places[PORT_COLUMNS.get(net) or JOGGED[net]]
             for step in range(800):
-                x = snap(wanted + (step + 1) // 2 * GRID_STEP * (1 if step % 2 else -1))
-                if LEFTMOST <= x <= WIDTH - LEFTMOST and \
+                x = snap(wanted + (step + 1) // 2 * PAD_STEP * (1 if step % 2 else -1))
+                if PAD_INSET <= x <= WIDTH - PAD_INSET and \
                         all(abs(x - other) >= (PAD_WIDTH + width) / 2 + PAD_SPACE for other, width in pads.values()) \
                         and all(abs(x - other) >= KEEP for other in kept):
                     pads[net] = (x, PAD_WIDTH)
@@ -287,7 +287,7 @@ class Modulator:
         """Pads over the switches: the array's ports, and the ports that only p-devices use, which
         leave in Metal4 over the switches rather than between the n-devices."""
         if getattr(self, "_header", None) is None:
-            pads = {net: (array_x + box.center().x, ARRAY_PAD) for net, (_, box) in self.array_ports.items()
+            pads = {net: (array_x + box.center().x, PAD_WIDTH) for net, (_, box) in self.array_ports.items()
                     if net not in ("vss", *JOGGED)}
             kept = [self.ota_ports[name][1].center().x for name in ("inp", "inn", "out", "ibias")]
             kept += [self.comparator_ports[name][1].center().x for name in ("inp", "inn", "outp")]
@@ -302,6 +302,10 @@ class Modulator:
         try:
             rows, spans = self.switches()
             self.header_pads = Pads(self.header(array_x), "n")
+            for bit in range(self.trim_bits):
+                low, high = self.spans[f"XMtrim{bit}"]
+                if not low + PAD_WIDTH / 2 <= self.header_pads.pads[f"t{bit}"][0] <= high - PAD_WIDTH / 2:
+                    raise LayoutError(f"the array's port t{bit} is not over the column of XMtrim{bit}")
             self.footer_pads = Pads(self.footer(array_x), "p")
             rail_top = TapRow("ntap1", "vdd", rail=True)
             well_row = TapRow("ntap1", "vdd")
