@@ -78,8 +78,8 @@ class CostError(RuntimeError):
     pass
 
 
-def digest(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:12]
+def digest(*paths):
+    return hashlib.sha256(b"".join(Path(path).read_bytes() for path in paths)).hexdigest()[:12]
 
 
 def check_netlist(variant, netlist, gds):
@@ -332,7 +332,9 @@ def channel_summary(runs, deck, references):
         "logic_sha": digest(LOGIC),
         "ota_sha": digest(ROOT / "cells/ota.spice"),
         "comparator_sha": digest(ROOT / "cells/comparator.spice"),
-        "channel_sha": digest(ROOT / "cells/channel.spice"),
+        # the channel with the modulators and the LG OTA that it instantiates
+        "channel_sha": digest(*(ROOT / f"cells/{name}.spice" for name in
+                                ("ota_lg", "modulator_hg", "modulator_lg", "channel"))),
     }
     return [dict(shared, reference=label, reference_s_per_us=f"{rate(done):.3f}",
                  ratio=f"{rate(runs) / rate(done):.3f}")
