@@ -40,7 +40,8 @@ trim-sizes: | $(INSTALLED)
 sizing-check: netlist | $(INSTALLED)
 	$(PYTHON) -m menos.sizing.check
 
-netlist: cells/ota.spice cells/ota_lg.spice cells/comparator.spice cells/cap_array_hg.spice cells/cap_array_lg.spice cells/channel.spice
+netlist: cells/ota.spice cells/ota_lg.spice cells/comparator.spice cells/cap_array_hg.spice cells/cap_array_lg.spice \
+  cells/modulator_hg.spice cells/modulator_lg.spice cells/channel.spice
 
 cells/ota.spice: $(SIZES) menos/templates/ota.spice.j2 menos/netlist.py menos/sizes.py | $(INSTALLED)
 	$(PYTHON) -m menos netlist --cell ota
@@ -54,8 +55,11 @@ cells/comparator.spice: $(COMPARATOR_SIZES) menos/templates/comparator.spice.j2 
 cells/cap_array_%.spice: cells/channel_sizes.toml specs/channel.toml menos/templates/cap_array.spice.j2 menos/netlist.py menos/spec.py | $(INSTALLED)
 	$(PYTHON) -m menos netlist --cell cap_array_$*
 
+cells/modulator_%.spice: cells/channel_sizes.toml specs/channel.toml menos/templates/modulator.spice.j2 menos/netlist.py menos/sizes.py menos/spec.py | $(INSTALLED)
+	$(PYTHON) -m menos netlist --cell modulator_$*
+
 # The channel counts the transistors of the OTA and comparator netlists it instantiates
-cells/channel.spice: $(CHANNEL_SIZES) cells/ota.spice cells/ota_lg.spice cells/comparator.spice menos/templates/channel.spice.j2 menos/templates/cap_array.spice.j2 menos/netlist.py menos/sizes.py menos/spec.py | $(INSTALLED)
+cells/channel.spice: $(CHANNEL_SIZES) cells/ota.spice cells/ota_lg.spice cells/comparator.spice menos/templates/channel.spice.j2 menos/templates/modulator.spice.j2 menos/templates/cap_array.spice.j2 menos/templates/ota.spice.j2 menos/netlist.py menos/sizes.py menos/spec.py | $(INSTALLED)
 	$(PYTHON) -m menos netlist --cell channel
 
 # A few pixels through the schematic channel at tt, held to the cycle model (the INV fault's test)
@@ -71,7 +75,8 @@ dc-paths: | $(INSTALLED)
 	$(PYTHON) -m menos dcpath
 
 ARRAYS := build/gds/cap_array_hg.gds build/gds/cap_array_lg.gds
-DRAWN := build/gds/ota.gds build/gds/ota_lg.gds build/gds/comparator.gds $(ARRAYS)
+MODULATORS := build/gds/modulator_hg.gds build/gds/modulator_lg.gds
+DRAWN := build/gds/ota.gds build/gds/ota_lg.gds build/gds/comparator.gds $(ARRAYS) $(MODULATORS)
 
 layout: $(DRAWN)
 
@@ -90,6 +95,13 @@ build/gds/comparator.gds: $(COMPARATOR_SIZES) menos/layout/comparator.py menos/l
 build/gds/cap_array_%.gds: cells/channel_sizes.toml specs/channel.toml menos/layout/cap_array.py menos/layout/pcells.py menos/netlist.py menos/spec.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) -m menos.layout.cap_array --cell $*
+
+# Each modulator builds its array, OTA and comparator through their generators and places them
+build/gds/modulator_%.gds: cells/channel_sizes.toml $(SIZES) cells/ota_lg_sizes.toml $(COMPARATOR_SIZES) specs/channel.toml \
+  menos/layout/modulator.py menos/layout/cap_array.py menos/layout/ota.py menos/layout/comparator.py menos/layout/pcells.py \
+  menos/netlist.py menos/sizes.py menos/spec.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) -m menos.layout.modulator --cell $*
 
 # The committed pictures in doc/pictures, drawn by KLayout's LayoutView from the built arrays
 layout-pictures: $(ARRAYS)

@@ -10,7 +10,6 @@ from . import KIT, ROOT
 from .netlist import CELLS
 
 
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="menos")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -43,10 +42,14 @@ def main(argv=None):
             parser.error("--sizes and --out need exactly one --cell")
         for cell in cells:
             array = cell.startswith("cap_array_")
-            sizes_path = args.sizes or ROOT / "cells" / f"{'channel' if array else cell}_sizes.toml"
+            modulator = cell.startswith("modulator_")
+            sizes_path = args.sizes or ROOT / "cells" / f"{'channel' if array or modulator else cell}_sizes.toml"
             out = args.out or ROOT / "cells" / f"{cell}.spice"
             if array:
                 render.render_cap_array(cell.removeprefix("cap_array_"), sizes_path,
+                                        ROOT / "specs" / "channel.toml", out)
+            elif modulator:
+                render.render_modulator(cell.removeprefix("modulator_"), sizes_path,
                                         ROOT / "specs" / "channel.toml", out)
             elif cell == "channel":
                 render.render_channel(sizes_path, ROOT / "specs" / "channel.toml", out)
