@@ -1,7 +1,9 @@
 conversion of two calibration pixels and a 16-pixel ramp of (v_r - v_s) through one channel, after a search of the G trim code
 .include $ROOT/benches/channel_logic.spice
 .param vcm=1.65 dvref=0.4 iref=5u
-.option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 klu
+* abstol 10 pA: at 1 pA one Monte Carlo draw (seed 29 at tt) stopped on 'Timestep too small'
+* in a comparator decision just after a latch edge
+.option method=trap reltol=1e-3 abstol=1e-11 vntol=1e-6 klu
 
 * search = 1 in the trim search, 0 in the conversion at trim code code3..code0
 .param search=1 code0=0 code1=0 code2=0 code3=1
