@@ -520,8 +520,13 @@ were made on 2026-12-20 on the same kind of machine, on the commits they name.
 In the run of commit 266e611 pytest took 233 s on 8 workers (881 passed, 2 listed misses), the
 spec check of signoff 1975 s and its fault check 197 s (three faults, each on a patched and a clean
 copy). DRC, LVS and extraction of the two arrays added about 10 s. The conversion bench's sample 29
-at tt aborted with "Timestep too small" at 0.999 us, just after a latch edge; its rows are pending,
-so the verdict stayed OPEN (doc/design.rst, section Listed misses).
+at tt aborted with "Timestep too small" at 0.999 us, just after a latch edge, in a comparator
+decision. Its rows are pending, so the verdict stayed OPEN. The arrays' move into subcircuits had
+changed the Monte Carlo draw of that seed. Its deck, rerun alone to 1.3 us, also stopped there, and
+it ran through with method=gear, with rshunt = 1e12 and with abstol = 1e-11 in place of 1e-12.
+The bench now takes abstol = 1e-11 (commit 2849ebf). Whole 25 us runs of the two decks with that
+change alone gave, at tt, error_pct_fs 0.0082% (0.0075% before) and gain_error_pct 0.0191%
+(0.0189%), and in sample 29 error_pct_fs 0.0081%, with cal_ok = 1 and trim code 8 in both.
 
 In the run of commit 8aa6c14 pytest took 221 s on 8 workers (727 passed, 2 listed misses), the
 spec check of signoff 1680 s and its fault check 220 s, and nothing else ran on the machine. The
