@@ -350,12 +350,15 @@ Layout), which brought the mean back to that of the schematic.
 The channel
 -----------
 
-cells/channel.spice holds one channel: the HG and LG modulators, each with its OTA, capacitors,
-switches, hold capacitor and comparator, the clock inverters they share and the bias branch.
-menos.netlist renders it from menos/templates/channel.spice.j2 with the switch and bias sizes of
-cells/channel_sizes.toml, the LG OTA of cells/ota_lg_sizes.toml and the capacitor units of
-specs/channel.toml (``make netlist``). The HG OTA and the comparators are the cells ota and
-comparator. Until the channel sizer exists the switch and bias sizes are set in the sizes file
+cells/channel.spice holds one channel: the HG and LG modulators, the clock inverters they share
+and the bias branch. Each modulator is a cell of its own (cells/modulator_hg.spice,
+cells/modulator_lg.spice) with its capacitor array, OTA, switches, hold capacitor and comparator.
+menos.netlist renders them from menos/templates/channel.spice.j2 and modulator.spice.j2 with the
+switch and bias sizes of cells/channel_sizes.toml and the capacitor units of specs/channel.toml
+(``make netlist``). The OTAs, the comparator and the arrays are the cells ota, ota_lg, comparator,
+cap_array_hg and cap_array_lg, each in a file of its own, and every deck takes the list
+``menos.netlist.cell_netlists()``, which defines each cell before the cells that use it. Until the
+channel sizer exists the switch and bias sizes are set in the sizes file
 itself, and only its [trim] table comes from a sizer (G trim bank below).
 
 The pins are those of the plan, in this order:

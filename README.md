@@ -7,11 +7,13 @@ multiple sampling. MENOS turns a channel specification (specs/channel.toml) into
 sg13_hv_nmos, sg13_hv_pmos and cap_cmim devices, draws their layouts with KLayout and the kit's PCells,
 and signs them off.
 
-This release holds two cells of the modulator, each sized from gm/ID tables with its netlist,
-layout and bench: the integrator OTA (a folded cascode with an NMOS input pair) and the latched
-comparator (a double-tail comparator of 14 single-finger devices, each half inside a guard ring).
-The two capacitor arrays of the modulators, cap_array_hg and cap_array_lg, are drawn and signed off
-as cells of their own. It also holds the netlist of a whole channel (schematic only), its conversion bench with the digital part as XSPICE models, the
+This release holds the cells of the two modulators, each sized from gm/ID tables with its netlist,
+layout and bench: the integrator OTAs ota and ota_lg (folded cascodes with an NMOS input pair) and
+the latched comparator (a double-tail comparator of 14 single-finger devices, each half inside a
+guard ring). The two capacitor arrays, cap_array_hg and cap_array_lg, and the two modulators,
+modulator_hg and modulator_lg, which place the array, the OTA and the comparator with their
+switches, are drawn and signed off as cells of their own. It also holds the netlist of a whole
+channel (schematic only), its conversion bench with the digital part as XSPICE models, the
 same logic in Verilog, and the cycle model and reconstruction of the two modulators
 (doc/design.rst).
 
@@ -40,8 +42,8 @@ and a worker that needs one while another worker sweeps waits for it.
 OTAs and the comparator from specs/channel.toml and rewrites cells/ota_sizes.toml,
 cells/ota_lg_sizes.toml and cells/comparator_sizes.toml. It also sizes the G trim bank from the
 specification and the kit and rewrites the [trim] table of cells/channel_sizes.toml, which `make
-trim-sizes` does alone. Each cell's netlist template and layout generator read its one sizes file. The channel netlist renders the LG OTA from its sizes file as
-the subcircuit ota_lg, since it has no cell of its own. `make sizing-check`
+trim-sizes` does alone. Each cell's netlist template and layout generator read its one sizes
+file, and the LG OTA is the cell ota_lg, drawn by the OTA's generator from its own sizes file. `make sizing-check`
 compares the sizers' predictions with simulations of the sized schematics, including a 30-sample
 Monte Carlo of the comparator's offset, and rewrites doc/sizing_check.inc.
 
