@@ -1264,6 +1264,66 @@ the schematic, with a sigma of 17.5 mV (``signoff sim signoff/channel.toml compa
 --samples 30`` at commit 50d33b4, in the branch that made the change). The ranges of the CI run are in the
 comparator's Figures above.
 
+The modulator cells
+~~~~~~~~~~~~~~~~~~~
+
+menos.layout.modulator draws modulator_hg and modulator_lg (``python3 -m menos.layout.modulator
+--cell hg|lg``). It builds the array, the OTA (ota, or ota_lg from cells/ota_lg_sizes.toml) and
+the comparator through their own generators and places them as instances. The array sits at the
+top with its ports on its bottom edge. Below it a switch block holds one p row over one or two n
+rows, in columns, so that each p-device stands over the n-devices it shares nets with. The HG trim
+switches stand under the array's t0 to t3 ports. The OTA follows, then the comparator, mirrored so
+that its inputs face the OTA's output. The hold capacitor (a kit cmim of 11.495 um) sits over the
+OTA. Every pin of the modulator runs in Metal4 to the bottom edge and is labelled there, latch on
+Metal3, with vdd up the left edge and vss up the right.
+
+The generator counts the gates over diffusion of the flattened cell, instances included, which is
+what extraction finds, and refuses a modulator over its share of the channel's 160 transistors. The
+shares are 160 less the 9 clock inverter and bias devices of the channel, split in proportion to
+the netlist counts: 82 for HG and 69 for LG. tests/test_layout_modulator.py holds a count at the
+share (drawn) and one past it (refused) for both.
+
+``signoff run signoff/channel.toml --only drc,lvs,pex`` passes DRC, LVS and extraction (parasitics
+"rc") of both, on the branch that drew them (commit 6a52d87):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size (um)
+     - transistors (layout, extracted, netlist)
+     - share
+     - extracted wiring
+   * - modulator_hg
+     - 48.00 x 238.93
+     - 80, 80, 80
+     - 82
+     - 970.2 fF
+   * - modulator_lg
+     - 48.00 x 206.81
+     - 67, 67, 67
+     - 69
+     - 796.9 fF
+   * - ota_lg
+     - 48.00 x 68.25
+     - 38
+     -
+     - 269.0 fF
+
+The modulator has no differential path of its own. The C_s and C_dac switch columns are alike and
+stand side by side, but their lines are not: extracted bs carries 110 fF and bd 86 fF in HG, and bs
+also reaches the trim bank. The hold capacitor over the OTA's p half adds capacitance to those nodes,
+which no bench has simulated yet. The modulators' rings are those of the OTA and the comparator,
+which are placed unchanged; the guard ring table has no rows for the modulator cells, because the
+rule's schematic reader does not take the cap_cmim calls of the modulator netlist.
+
+The LG OTA is the cell ota_lg, drawn by the OTA's generator from its sizes file, with its own
+bench benches/ota_lg_ac.sp (the ota_ac deck with the LG network, held to it line by line by
+tests/test_ota_lg_bench.py, since signoff runs one deck for one cell) and the project's rows
+ota_lg_dc_gain and ota_lg_dc_gain_mismatch at the specification's 60 dB. ``signoff sim
+signoff/channel.toml ota_lg_ac`` on the extracted cell gave 82.52 dB at tt, 82.23 dB at ss_hot and
+82.44 dB at ff_cold, and 81.99 to 82.91 dB over 30 samples at tt (commit f1bf399).
+
 Against the VASE paper
 ----------------------
 
