@@ -127,6 +127,7 @@ cell_of = $(basename $(notdir $(1)))
 # The guard ring rule on every drawn cell, each with its schematic where cells/ has one
 guard-rings: layout
 	$(PYTHON_EXE) rules/guard_rings.py --table rules/guard_rings.toml \
+	  $(foreach gds,$(DRAWN),$(addprefix --library ,$(wildcard cells/$(call cell_of,$(gds)).spice))) \
 	  $(foreach gds,$(DRAWN),$(call cell_of,$(gds))=$(gds)$(addprefix :,$(wildcard cells/$(call cell_of,$(gds)).spice)))
 
 # Regenerating the vectors rewrites the committed file, so it is not part of the main job

@@ -1314,8 +1314,11 @@ The modulator has no differential path of its own. The C_s and C_dac switch colu
 stand side by side, but their lines are not: extracted bs carries 110 fF and bd 86 fF in HG, and bs
 also reaches the trim bank. The hold capacitor over the OTA's p half adds capacitance to those nodes,
 which no bench has simulated yet. The modulators' rings are those of the OTA and the comparator,
-which are placed unchanged; the guard ring table has no rows for the modulator cells, because the
-rule's schematic reader does not take the cap_cmim calls of the modulator netlist.
+placed unchanged, and the guard ring table holds them again for each modulator (Xota.XMin1 and so
+on). The rule reads the modulator's schematic with the cell netlists it calls (``--library``),
+passes over the cap_cmim calls, since it extracts no capacitor from the layout either, and finds
+the devices in the flattened modulator. ``make guard-rings`` passes all 13 groups of the seven drawn
+cells.
 
 The LG OTA is the cell ota_lg, drawn by the OTA's generator from its sizes file, with its own
 bench benches/ota_lg_ac.sp (the ota_ac deck with the LG network, held to it line by line by

@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+import tempfile
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -22,10 +23,18 @@ LAYERS = {
     "ThickGateOx": (44, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
 }
 REQUIRED = ("Activ", "GatPoly", "Cont", "Metal1")
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
-STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1",
+         "TopVia2", "TopMetal2")
+CAPACITORS = ("CAP_CMIM",)
 LABEL_DATATYPES = (2, 25)
 MODELS = {"SG13_HV_NMOS": "n", "SG13_HV_PMOS": "p"}
 TAPS = {"ptap": "n", "ntap": "p"}
@@ -57,6 +66,13 @@ class Found:
 
 
 # table
+
+def device_key(name):
+    """A device's name as the flattened schematic gives it: Xota.XMin1 is OTA.XMIN1."""
+    parts = name.split(".")
+    parts = [part[1:] if part[:1] in "xX" else part for part in parts[:-1]] + parts[-1:]
+    return ".".join(parts).upper()
+
 
 def read_table(path):
     try:
@@ -92,7 +108,7 @@ def read_table(path):
         if not isinstance(devices, list) or not devices or not all(isinstance(name, str) and name.strip()
                                                                    for name in devices):
             raise RuleError(f"{where}: devices must be a list of device names")
-        if len({name.upper() for name in devices}) != len(devices):
+        if len({device_key(name) for name in devices}) != len(devices):
             raise RuleError(f"{where}: a device is named twice")
         if row["tap"] not in TAPS:
             raise RuleError(f"{where}: tap {row['tap']!r} is neither ptap nor ntap")
@@ -110,10 +126,18 @@ def read_table(path):
 class Transistors(db.NetlistSpiceReaderDelegate):
     """Reads the kit's X calls of sg13_hv_nmos and sg13_hv_pmos as three-terminal MOS devices."""
 
+    def __init__(self):
+        super().__init__()
+        self.with_capacitors = set()
+
     def wants_subcircuit(self, name):
-        return name.upper() in MODELS
+        return name.upper() in MODELS or name.upper() in CAPACITORS
 
     def element(self, circuit, element, name, model, value, nets, parameters):
+        if element == "X" and model.upper() in CAPACITORS:
+            # the rule extracts no capacitor from the layout either
+            self.with_capacitors.add(circuit.name)
+            return True
         if element != "X" or model.upper() not in MODELS:
             return super().element(circuit, element, name, model, value, nets, parameters)
         if len(nets) != 4:
@@ -134,26 +158,36 @@ class Transistors(db.NetlistSpiceReaderDelegate):
         return True
 
 
-def read_schematic(path, cell):
-    if not Path(path).is_file():
-        raise RuleError(f"schematic {path} is missing")
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise RuleError(f"schematic {path}: {error.strerror}") from error
+def read_schematic(path, cell, library=()):
+    """The cell's subcircuit, flattened, with the subcircuits it calls from the library files."""
+    texts = []
+    for source in [*[item for item in library if Path(item).resolve() != Path(path).resolve()], path]:
+        if not Path(source).is_file():
+            raise RuleError(f"schematic {source} is missing")
+        try:
+            texts.append(Path(source).read_text(errors="replace"))
+        except OSError as error:
+            raise RuleError(f"schematic {source}: {error.strerror}") from error
+    text = "\n".join(texts)
     lines = [line.split()[0].lower() for line in text.splitlines() if line.strip()]
     if lines.count(".subckt") != lines.count(".ends"):
         raise RuleError(f"schematic {path}: {lines.count('.subckt')} .subckt lines but {lines.count('.ends')} .ends")
     netlist = db.Netlist()
-    try:
-        netlist.read(str(path), db.NetlistSpiceReader(Transistors()))
-    except RuntimeError as error:
-        raise RuleError(f"schematic {path}: {str(error).splitlines()[0]}") from error
+    reader = Transistors()
+    with tempfile.TemporaryDirectory(prefix="guard-rings-") as folder:
+        joined = Path(folder) / Path(path).name
+        joined.write_text(text)
+        try:
+            netlist.read(str(joined), db.NetlistSpiceReader(reader))
+        except RuntimeError as error:
+            raise RuleError(f"schematic {path}: {str(error).splitlines()[0]}") from error
     circuit = netlist.circuit_by_name(cell.upper())
     if circuit is None:
         raise RuleError(f"schematic {path} has no subcircuit {cell}")
     for subcircuit in circuit.each_subcircuit():
         called = subcircuit.circuit_ref()
+        if called.name in reader.with_capacitors:
+            continue
         if not any(True for _ in called.each_device()) and not any(True for _ in called.each_subcircuit()):
             raise RuleError(f"schematic {path}: {subcircuit.name} calls {subcircuit.circuit_ref().name}, "
                             f"which holds no devices")
@@ -453,7 +487,7 @@ def read_layout(path, cell_name):
     return layout, cell
 
 
-def check_cell(cell_name, gds, schematic_path, groups):
+def check_cell(cell_name, gds, schematic_path, groups, library=()):
     layout, cell = read_layout(gds, cell_name)
     if schematic_path is not None and not schematic_path.is_file():
         raise RuleError(f"schematic {schematic_path} is missing")
@@ -462,7 +496,7 @@ def check_cell(cell_name, gds, schematic_path, groups):
         return 0
     if schematic_path is None:
         raise RuleError(f"{cell_name}: the table has groups for it but no schematic was given")
-    schematic, circuit = read_schematic(schematic_path, cell_name)
+    schematic, circuit = read_schematic(schematic_path, cell_name, library)
     extraction = Extraction(layout, cell)
     if extraction.circuit is None:
         raise RuleError(f"{cell_name}: no circuit was extracted from {gds}")
@@ -481,7 +515,7 @@ def check_cell(cell_name, gds, schematic_path, groups):
         print(f"{cell_name}: {group.name} ({group.tap} ring to {group.supply})")
         found, lost = [], []
         for name in group.devices:
-            key = name.upper()
+            key = device_key(name)
             device = known.get(key)
             if device is None:
                 lost.append(f"{name} is not in {schematic_path}")
@@ -510,7 +544,7 @@ def check_cell(cell_name, gds, schematic_path, groups):
         if lost:
             failed += 1
             continue
-        members = {name.upper() for name in group.devices}
+        members = {device_key(name) for name in group.devices}
         others = [Found(name, region) for name, region in everyone.items() if name.upper() not in members]
         if not judge(extraction, group, found, others):
             failed += 1
@@ -530,6 +564,8 @@ def parse_cell(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Guard ring rule on built GDS cells.")
     parser.add_argument("--table", type=Path, required=True, help="guard ring table (TOML)")
+    parser.add_argument("--library", type=Path, action="append", default=[],
+                        help="schematic that defines subcircuits the cells call (repeatable)")
     parser.add_argument("cells", nargs="+", metavar="CELL=GDS[:SCHEMATIC]")
     args = parser.parse_args(argv)
 
@@ -549,7 +585,7 @@ def main(argv=None):
         for name, (gds, schematic) in cells.items():
             mine = [group for group in groups if group.cell == name]
             total += len(mine)
-            failed += check_cell(name, gds, schematic, mine)
+            failed += check_cell(name, gds, schematic, mine, args.library)
     except RuleError as error:
         print(f"guard rings: error: {error}")
         return 2

@@ -57,6 +57,19 @@ def verdicts(output):
     return found
 
 
+def table_of(cells, folder):
+    """The committed table cut down to the rows of the cells given."""
+    import tomllib
+
+    rows = [row for row in tomllib.loads(TABLE.read_text())["groups"] if row["cell"] in cells]
+    path = folder / "table.toml"
+    path.write_text("".join(
+        f'[[groups]]\ncell = "{row["cell"]}"\ngroup = "{row["group"]}"\n'
+        f'devices = [{", ".join(chr(34) + name + chr(34) for name in row["devices"])}]\n'
+        f'tap = "{row["tap"]}"\nsupply = "{row["supply"]}"\n\n' for row in rows))
+    return path
+
+
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("guard_rings")
@@ -267,7 +280,7 @@ def committed(tmp_path_factory):
     ota.build(ota.SIZES, folder / "ota.gds")
     ota.build(ROOT / "cells/ota_lg_sizes.toml", folder / "ota_lg.gds", cell="ota_lg")
     comparator.build(comparator.SIZES, folder / "comparator.gds")
-    code, output = run_standalone(TABLE, *(f"{cell}={folder / cell}.gds:{ROOT / 'cells' / cell}.spice"
+    code, output = run_standalone(table_of(CELLS, folder), *(f"{cell}={folder / cell}.gds:{ROOT / 'cells' / cell}.spice"
                                            for cell in CELLS))
     return code, output, verdicts(output), folder
 
@@ -329,7 +342,7 @@ def test_guard_ring_removed_fault_fails(tmp_path, committed, patch, cell, group,
 
     gds = {name: folder / f"{name}.gds" for name in CELLS}
     gds[cell] = tmp_path / f"{cell}.gds"
-    code, output = run(TABLE, *(f"{name}={gds[name]}:{ROOT / 'cells' / name}.spice" for name in CELLS))
+    code, output = run(table_of(CELLS, tmp_path), *(f"{name}={gds[name]}:{ROOT / 'cells' / name}.spice" for name in CELLS))
     assert code == 1, output
     assert verdicts(output)[group].startswith(verdict), output
     assert sum(found.startswith("fail") for found in verdicts(output).values()) == 1, output
@@ -349,3 +362,40 @@ def test_make_target_checks_every_drawn_cell():
         schematic = ROOT / "cells" / f"{cell}.spice"
         expected = f"{cell}={gds}:cells/{cell}.spice" if schematic.is_file() else f"{cell}={gds}"
         assert expected in command.split(), command
+
+
+# cells that place the OTA and the comparator as instances
+
+@pytest.mark.parametrize("name, key", [("XMin1", "XMIN1"), ("Xota.XMin1", "OTA.XMIN1"),
+                                       ("Xa.Xcmp.XMtail", "A.CMP.XMTAIL"), ("xcmp.xmtop", "CMP.XMTOP")])
+def test_table_names_follow_the_flattened_schematic(name, key):
+    assert rule.device_key(name) == key
+
+
+def test_modulator_schematic_reads_with_its_library():
+    from menos import netlist
+
+    library = netlist.cell_netlists()
+    _, circuit = rule.read_schematic(ROOT / "cells/modulator_hg.spice", "modulator_hg", library)
+    names = {device.name for device in circuit.each_device()}
+    assert {"OTA.XMIN1", "OTA.XMIN2", "CMP.XMCLKN", "CMP.XMLATP2", "XMTOP_SUM"} <= names
+    with pytest.raises(rule.RuleError, match="calls"):
+        rule.read_schematic(ROOT / "cells/modulator_hg.spice", "modulator_hg")
+
+
+def test_committed_modulator_rings_pass(tmp_path):
+    from menos.layout import modulator
+
+    modulator.build("lg", out=tmp_path / "modulator_lg.gds")
+    library = []
+    for path in ("ota", "ota_lg", "comparator", "cap_array_lg"):
+        library += ["--library", str(ROOT / "cells" / f"{path}.spice")]
+    output = io.StringIO()
+    with contextlib.redirect_stdout(output):
+        code = rule.main(["--table", str(table_of(["modulator_lg"], tmp_path)), *library,
+                          f"modulator_lg={tmp_path / 'modulator_lg.gds'}:{ROOT / 'cells/modulator_lg.spice'}"])
+    found = verdicts(output.getvalue())
+    assert set(found) == {("modulator_lg", group) for group in ("OTA input pair", "comparator n devices",
+                                                                 "comparator p devices", "comparator input pair")}
+    assert set(found.values()) == {"pass"}, output.getvalue()
+    assert code == 0, output.getvalue()
