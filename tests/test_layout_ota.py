@@ -62,7 +62,7 @@ def test_top_cell_is_ota(drawn):
 def test_fits_the_column(drawn):
     box = drawn.top_cell().dbbox()
     assert box.width() <= ota.WIDTH + 1e-9
-    assert box.height() < 100
+    assert box.height() < 85
 
 
 def test_every_port_labelled_on_metal_in_top_cell(drawn, unlabelled):
@@ -88,12 +88,23 @@ def test_input_pair_alone_in_its_ring():
     [ring] = [part for part in parts(ota.SIZES) if getattr(part, "ring", None)]
     assert ring.ring == "vss"
     assert {row.name.split("_")[0] for row in ring.devices} == {"min"}
-    assert {device.name for device in ring.beside} == {"mnb2", "mnb3"}
+
+
+def test_ring_takes_the_load_beside_it_in_order():
+    elements = parts(ota.SIZES)
+    [ring] = [part for part in elements if getattr(part, "ring", None)]
+    beside = [device.name for device in ring.beside]
+    assert beside[:4] == ["mnc1", "mnm_0", "mnc2", "mtail"]
+    assert ring.width <= ota.WIDTH - 2 * ota.MARGIN
+    above = elements[elements.index(ring) - 1]
+    assert ring.width + above.devices[0].width + ring.gap > ota.WIDTH - 2 * ota.MARGIN
 
 
 def test_bias_beside_the_ring_moves_out_when_too_long(cases):
-    [ring] = [part for part in parts(cases / "layout/bias_longest.toml") if getattr(part, "ring", None)]
-    assert ring.beside == []
+    elements = parts(cases / "layout/bias_longest.toml")
+    [ring] = [part for part in elements if getattr(part, "ring", None)]
+    assert "mnb3" not in {device.name for device in ring.beside}
+    assert [device.name for device in elements[elements.index(ring) - 1].devices] == ["mnb3"]
     assert {row.name.split("_")[0] for row in ring.devices} == {"min"}
 
 
@@ -112,7 +123,8 @@ def test_pair_rows_keep_a_common_centroid(count):
 @pytest.mark.parametrize("name,drains,source", [("min", ("f1", "f2"), "tail"), ("mps", ("f1", "f2"), "vdd"),
                                                 ("mnm", ("y1", "y2"), "vss")])
 def test_committed_pairs_drawn_common_centroid(name, drains, source):
-    rows = [row for part in parts(ota.SIZES) for row in getattr(part, "devices", [])
+    rows = [row for part in parts(ota.SIZES)
+            for row in [*getattr(part, "devices", []), *getattr(part, "beside", [])]
             if row.name.startswith(name + "_")]
     assert len(rows) == 1
     order = fingers_of(rows[0], source)

@@ -132,24 +132,23 @@ def elements(canvas, d):
              *single(canvas, "mpb3", d["mpb3"], "vbnc", "vbp", "vdd", room)]
     upper = [Band(band, well="n") for band in flow(mpc[:1] + mps + mpc[1:] + pbias, room)]
 
-    # n-channel half: n bias, tail and cascode mirror, then the input pair in its ring
-    load = [*single(canvas, "mnb1", d["mnb1"], "vbp", "ibias", "vss", room),
-            *single(canvas, "mnb0", d["mnb0"], "ibias", "ibias", "vss", room),
-            *single(canvas, "mtail", d["mtail"], "tail", "ibias", "vss", room),
-            *single(canvas, "mnc1", d["mnc"], "x1", "vbnc", "y1", room),
+    # n-channel half: the input pair in its ring, with as many of the others beside it as fit
+    load = [*single(canvas, "mnc1", d["mnc"], "x1", "vbnc", "y1", room),
             *pair(canvas, "mnm", d["mnm"], ("y1", "y2"), ("x1", "x1"), "vss", room),
-            *single(canvas, "mnc2", d["mnc"], "out", "vbnc", "y2", room)]
+            *single(canvas, "mnc2", d["mnc"], "out", "vbnc", "y2", room),
+            *single(canvas, "mtail", d["mtail"], "tail", "ibias", "vss", room),
+            *single(canvas, "mnb0", d["mnb0"], "ibias", "ibias", "vss", room),
+            *single(canvas, "mnb1", d["mnb1"], "vbp", "ibias", "vss", room),
+            *single(canvas, "mnb2", d["mnb2"], "vbpc", "ibias", "vss", room),
+            *single(canvas, "mnb3", d["mnb3"], "vbnc", "vbnc", "vss", room)]
     ring_room = room - 2 * (RING + RING_CLEAR)
     inputs = pair(canvas, "min", d["min"], ("f1", "f2"), ("inp", "inn"), "tail", ring_room, bottom=True)
     if len(inputs) != 1:
         raise LayoutError(f"the input pair needs {len(inputs)} rows; its ring holds one")
-    cascode_bias = [*single(canvas, "mnb2", d["mnb2"], "vbpc", "ibias", "vss", room),
-                    *single(canvas, "mnb3", d["mnb3"], "vbnc", "vbnc", "vss", room)]
-    ring = Band(inputs, ring="vss", beside=cascode_bias)
-    if ring.width <= room:
-        lower = [Band(band) for band in flow(load, room)] + [ring]
-    else:
-        lower = [Band(band) for band in flow(load + cascode_bias, room)] + [Band(inputs, ring="vss")]
+    beside = 0
+    while beside < len(load) and Band(inputs, ring="vss", beside=load[:beside + 1]).width <= room:
+        beside += 1
+    lower = [Band(band) for band in flow(load[beside:], room)] + [Band(inputs, ring="vss", beside=load[:beside])]
 
     return [TapRow("ntap1", "vdd", rail=True), *upper, TapRow("ntap1", "vdd"), *lower,
             TapRow("ptap1", "vss", rail=True)]
