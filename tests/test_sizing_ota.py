@@ -94,7 +94,7 @@ def test_unknown_modulator_fails(tables):
 @pytest.mark.parametrize("modulator", ["hg", "lg"])
 def test_fingers_within_the_budget(designs, modulator):
     devices = designs[modulator].devices
-    assert ota.finger_count(devices) <= ota.FINGER_BUDGET == 44
+    assert ota.finger_count(devices) <= ota.FINGER_BUDGET == 30
     for name in ota.PAIRED:
         assert devices[name].ng % 2 == 0
     for dev in devices.values():
@@ -102,42 +102,65 @@ def test_fingers_within_the_budget(designs, modulator):
 
 
 def test_finger_budget_just_past_the_limit():
-    at_limit = {"min": ota.Device("nmos", 40.0, 0.6, 4), "mtail": ota.Device("nmos", 36.0, 2.0, 36)}
-    assert ota.check_finger_budget(at_limit) == 44
-    over = dict(at_limit, mtail=ota.Device("nmos", 37.0, 2.0, 37))
-    with pytest.raises(ota.FingerBudgetError, match="45 fingers"):
+    at_limit = {"min": ota.Device("nmos", 40.0, 0.6, 4), "mtail": ota.Device("nmos", 22.0, 2.0, 22)}
+    assert ota.check_finger_budget(at_limit) == 30
+    over = dict(at_limit, mtail=ota.Device("nmos", 23.0, 2.0, 23))
+    with pytest.raises(ota.FingerBudgetError, match="31 fingers"):
         ota.check_finger_budget(over)
 
 
 def test_sizer_over_the_budget_names_the_count(tables, monkeypatch):
-    # the old 6 um fingers would need about three times the budget
-    monkeypatch.setattr(ota, "FINGER_MAX_UM", 6.0)
-    with pytest.raises(ota.FingerBudgetError, match=r"the OTA has \d+ fingers, more than its budget of 44"):
+    # the earlier 20 um fingers take more than 30
+    monkeypatch.setattr(ota, "FINGER_MAX_UM", 20.0)
+    with pytest.raises(ota.FingerBudgetError, match=r"the OTA has \d+ fingers, more than its budget of 30"):
         ota.OtaSizer(Spec.read(SPEC), tables).size()
 
 
-@pytest.mark.parametrize("width,paired,count", [(20.0, False, 1), (20.05, False, 2), (20.0, True, 2),
-                                                (40.05, True, 4), (60.0, False, 3)])
+@pytest.mark.parametrize("width,paired,count", [(35.0, False, 1), (35.05, False, 2), (35.0, True, 2),
+                                                (70.05, True, 4), (105.0, False, 3)])
 def test_fewest_fingers_at_the_width_limit(width, paired, count):
     assert ota.fingers(width, paired)[0] == count
 
 
-def test_narrow_finger_gain_against_op(tmp_path):
-    # a 3.3 um and a 15.95 um finger of sg13_hv_pmos at L = 1 um, gate and drain as a source's
-    wide, narrow = 15.95, 3.3
+@pytest.mark.parametrize("modulator", ["hg", "lg"])
+def test_narrow_finger_gain_against_op(tmp_path, modulator):
+    # the committed source finger and the mpb1 finger of sg13_hv_pmos at L = 1 um, gate and drain as a source's
+    devices, _ = sizes.read(ROOT / "cells" / ota.SIZES_FILES[modulator])
+    source, reference = devices["mps"], devices["mpb1"]
+    wide, narrow = source["w"] / source["ng"], reference["w"]
     for corner_name in ota.CORNERS:
         corner = corners.get(corner_name)
         deck = "\n".join([
             "narrow and wide pmos fingers", f".lib cornerMOShv.lib {corner.mos_lib}", f".temp {corner.temp}",
             "vg g 0 -0.85", "vd d 0 -0.5",
-            f"x1 d g 0 0 sg13_hv_pmos w={narrow}u l=1u ng=1", f"x2 d g 0 0 sg13_hv_pmos w={wide}u l=1u ng=1",
+            f"x1 d g 0 0 sg13_hv_pmos w={narrow}u l=1u ng=1", f"x2 d g 0 0 sg13_hv_pmos w={wide:g}u l=1u ng=1",
             ".control", "op", "print @n.x1.nsg13_hv_pmos[ids] @n.x2.nsg13_hv_pmos[ids]", ".endc", ".end"])
         figures = spice.parse_figures(spice.ngspice(deck, tmp_path / corner_name))
         simulated = (figures["@n.x2.nsg13_hv_pmos[ids]"] / wide) / (figures["@n.x1.nsg13_hv_pmos[ids]"] / narrow)
-        devices = {"mps": ota.Device("pmos", 4 * wide, 1.0, 4), "mpb1": ota.Device("pmos", narrow, 1.0, 1)}
-        predicted = ota.Design(devices, 5.0, Spec.read(SPEC), None).narrow_gain(corner_name)
+        sized = {"mps": ota.Device("pmos", source["w"], 1.0, source["ng"]),
+                 "mpb1": ota.Device("pmos", narrow, 1.0, 1)}
+        predicted = ota.Design(sized, 5.0, Spec.read(SPEC), None).narrow_gain(corner_name)
         assert predicted == pytest.approx(simulated, rel=0.003)
         assert abs(simulated - 1) > 0.015
+
+
+@pytest.mark.parametrize("modulator", ["hg", "lg"])
+def test_nmos_fingers_copy_by_width_against_op(tmp_path, modulator):
+    # the tail and mnb1 fingers against a copy of the reference diode's finger, on the diode's gate
+    devices, ibias_ua = sizes.read(ROOT / "cells" / ota.SIZES_FILES[modulator])
+    widths = {name: devices[name]["w"] / devices[name]["ng"] for name in ("mnb0", "mtail", "mnb1")}
+    for corner_name in ota.CORNERS:
+        corner = corners.get(corner_name)
+        deck = ["wide and narrow nmos fingers at l = 2 um", f".lib cornerMOShv.lib {corner.mos_lib}",
+                f".temp {corner.temp}", f"iref 0 g {ibias_ua / devices['mnb0']['ng']:g}u",
+                "vd d 0 0.9", f"xd g g 0 0 sg13_hv_nmos w={widths['mnb0']:g}u l=2u ng=1"]
+        deck += [f"x{name} d g 0 0 sg13_hv_nmos w={width:g}u l=2u ng=1" for name, width in widths.items()]
+        deck += [".control", "op", "print " + " ".join(f"@n.x{name}.nsg13_hv_nmos[ids]" for name in widths),
+                 ".endc", ".end"]
+        figures = spice.parse_figures(spice.ngspice("\n".join(deck), tmp_path / corner_name))
+        density = {name: figures[f"@n.x{name}.nsg13_hv_nmos[ids]"] / width for name, width in widths.items()}
+        for name in ("mtail", "mnb1"):
+            assert density[name] / density["mnb0"] == pytest.approx(1.0, abs=0.012), f"{name} at {corner_name}"
 
 
 def test_sources_keep_up_with_the_tail(design):

@@ -22,14 +22,18 @@ CHOICES = {
 }
 IBIAS_UA = 5.0
 UNIT_UA = 2.5
-FINGER_MAX_UM = 20.0
+FINGER_MAX_UM = 35.0
 FINGER_STEP_UM = 0.05
-FINGER_BUDGET = 44
+FINGER_BUDGET = 30
 
 # Devices drawn twice in the netlist, and those of them interdigitated as pairs, which take an
 # even finger count a side to keep a common centroid
 HALVES = ("min", "mps", "mpc", "mnc", "mnm")
 PAIRED = ("min", "mps", "mnm")
+
+# The cascodes take an even count too, so that their drains on x1 and out are inner strips shared
+# by two fingers. A single XMnc finger doubles its drain area on out and slowed tau by 0.6% at ss_hot.
+EVEN = PAIRED + ("mpc", "mnc")
 
 # Cascode gate diodes; their width and length come from the tables
 BIAS_DIODES = {"mpb2": "pmos", "mnb3": "nmos"}
@@ -149,11 +153,11 @@ class OtaSizer:
             kind, length, gm_id = CHOICES[name]
             corner_table = self.tables["ss_hot"] if name == "min" else table
             density = corner_table.lookup(kind, "ID_W", l=length, vds=vds[name], gm_id=gm_id)
-            count, width = fingers(current / density, paired=name in PAIRED)
+            count, width = fingers(current / density, paired=name in EVEN)
             devices[name] = Device(kind, width, length, count)
 
-        # Bias mirrors from unit fingers of UNIT_UA. The cascode bias branches run at half a unit,
-        # from devices twice as long.
+        # Bias mirrors from unit fingers of UNIT_UA, the reference diode one finger of two units'
+        # width. The cascode bias branches run at half a unit, from devices twice as long.
         unit = {}
         for family in ("mtail", "mps"):
             kind, length, gm_id = CHOICES[family]
@@ -161,7 +165,7 @@ class OtaSizer:
             unit[family] = FINGER_STEP_UM * round(UNIT_UA * 1e-6 / density / FINGER_STEP_UM)
         nmos, pmos = CHOICES["mtail"][1], CHOICES["mps"][1]
         reference = int(round(IBIAS_UA / UNIT_UA))
-        devices["mnb0"] = Device("nmos", round(unit["mtail"] * reference, 4), nmos, reference)
+        devices["mnb0"] = Device("nmos", round(unit["mtail"] * reference, 4), nmos, 1)
         devices["mnb1"] = Device("nmos", unit["mtail"], nmos, 1)
         devices["mnb2"] = Device("nmos", unit["mtail"], 2 * nmos, 1)
 
