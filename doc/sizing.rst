@@ -87,43 +87,75 @@ Each device gets a length and a gm/ID, chosen once:
      - the NMOS has an Early voltage of 10 V at 1 um, so the mirror takes 2 um
 
 The bias branches are built from unit fingers of 2.5 uA, 3.7 um wide for the NMOS at L = 2 um and
-3.3 um for the PMOS at L = 1 um. The reference diode XMnb0 is two of them and XMnb1 one, so that
-ratio is a whole number of fingers. The sizer raises the tail by one unit of current at a time
+3.3 um for the PMOS at L = 1 um. The reference diode XMnb0 carries two units in one finger of twice
+the width, and XMnb1 is one unit finger. The sizer raises the tail by one unit of current at a time
 until the worst-corner tau is below 5.8 ns divided by the gm margin of 1.1, and the worst-corner
 settling time, gaps included, is below the 62.5 ns of the integrator_settling row divided by the
 same margin (56.8 ns). The feedback factor and the load are those of the modulator's integration
-phase, with C_f = 0.9 pF, C_s = 0.9 pF in HG and 0.45 pF in LG, C_dac = 0.6 pF, 50 fF on the
-summing node and 0.26 pF on the output (the 0.2 pF residue hold capacitor of the second review,
-the comparator and the wiring).
+phase, with C_f = 0.9 pF, C_s = 0.9 pF in HG and 0.45 pF in LG, C_dac = 0.6 pF, 50 fF on the summing
+node and 0.26 pF on the output (the 0.2 pF residue hold capacitor of the second review, the
+comparator and the wiring).
 
 Tau sets the HG tail at 22 units (55 uA). The LG integrator has the larger feedback factor (0.44
 against 0.36), so its tau is met at 17 units, but the sizer then predicts a settling time, mostly
-slewing, within 10% of the row's 62.5 ns at ss_hot. The settling row judges the slower modulator,
-so the settling goal takes the LG tail to 18 units (45 uA, 88.2 uA in all at ff_cold against its 90 uA).
+slewing, within 10% of the row's 62.5 ns at ss_hot. The settling row judges the slower modulator, so
+the settling goal takes the LG tail to 18 units (45 uA, 87.8 uA in all at ff_cold against its
+90 uA).
 
 Fingers
 ~~~~~~~
 
 Magic extracts one transistor per finger, and every extracted transistor costs CI time, so the
-plan (Architecture, section CI budget) allows the whole channel about 160 of them. The sizer gives
-each device the fewest fingers of at most 20 um and refuses a design with more than 44 fingers in
-all, both halves of each differential device counted. The refusal (FingerBudgetError) names the
-count. The input pair, the folding sources and the mirror are drawn as interdigitated pairs, so
-they take an even finger count a side, which keeps their common centroid. The two halves of every
-differential branch are one entry of the sizes file and so identical.
+plan (Architecture, section CI budget) takes each OTA toward 30 of them and the whole channel to
+about 160. The sizer gives each device the fewest fingers of at most 35 um and refuses a design
+with more than 30 fingers in all, both halves of each differential device counted. The refusal
+(FingerBudgetError) names the count. The input pair, the folding sources and the mirror are drawn
+as interdigitated pairs, so they take an even finger count a side, which keeps their common
+centroid. The cascodes take an even count too, so that their drains on x1 and out are inner strips
+shared by two fingers. One XMnc finger of 23.4 um has twice the drain area on out, and the ota_ac
+bench on the HG schematic at ss_hot gave tau 5.566 ns with it against 5.530 ns with two. The two
+halves of every differential branch are one entry of the sizes file and so identical.
 
-The tail and the folding sources copy their unit finger by width, in 4 or 5 fingers of 13 to
-17 um, because whole-number ratios would take 22 and 19 fingers a device in HG. The current per um
-of the NMOS at L = 2 um changes by less than 1% between fingers of 3.7 and 20 um. The PMOS at
+The tail and the folding sources copy their unit finger by width, in 2 or 3 fingers of 26 to
+33 um, because whole-number ratios would take 22 and 19 fingers a device in HG. The reference
+diode is one finger of 7.4 um, which the tail and XMnb1 copy by width too. The current per um of
+the NMOS at L = 2 um depends a little on the finger width, and an .op of single fingers on the
+diode's gate, each against a finger as wide as the diode's, gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - finger
+     - tt
+     - ss_hot
+     - ff_cold
+   * - HG tail, 27.15 um
+     - -0.04%
+     - +0.28%
+     - -0.48%
+   * - LG tail, 33.3 um
+     - -0.61%
+     - -0.21%
+     - -1.13%
+   * - XMnb1, 3.7 um
+     - +0.02%
+     - -0.37%
+     - +0.61%
+
+The sizer leaves this out, and tests/test_sizing_ota.py holds each copy within 1.2%. The PMOS at
 L = 1 um carries more per um in a narrow finger, 1 + a/w times as much as a wide one, with
 a = 0.083, 0.121 and 0.174 um at ss_hot, tt and ff_cold (fitted to .op of single fingers 2 to
-20 um wide, within 0.1%). A source finger of 13 to 16 um thus carries 2 to 4% less per um than the
+20 um wide, within 0.1%). A source finger of 26 to 32 um thus carries 2 to 5% less per um than the
 3.3 um mpb1 finger it copies, and the sizer scales the source current by that ratio
-(Design.narrow_gain). tests/test_sizing_ota.py holds the ratio within 0.3% of an .op of the two
-fingers at each corner. Without it the sources carried less on the schematic than predicted and
-the ota_step bench settled later at ss_hot, in exploratory runs that were not recorded.
+(Design.narrow_gain). The committed source fingers lie beyond the widths of the fit, and
+tests/test_sizing_ota.py holds the ratio within 0.3% of an .op of each of them against the mpb1
+finger at each corner. Without the ratio the sources carried less on the schematic than
+predicted and the ota_step bench settled later at ss_hot, in exploratory runs that were not
+recorded.
 
-The finger counts of the sized OTAs (the generated block below has their widths):
+The finger counts of the sized OTAs, from ``python3 -m menos sizes`` at commit 6e302fe (the
+generated block below has their widths), and those of the earlier rule (fingers of at most 20 um,
+the reference diode in two unit fingers, no more than 44 fingers):
 
 .. list-table::
    :header-rows: 1
@@ -131,36 +163,71 @@ The finger counts of the sized OTAs (the generated block below has their widths)
    * - devices
      - HG fingers
      - LG fingers
+     - HG, earlier rule
+     - LG, earlier rule
    * - input pair XMin1, XMin2
+     - 2 + 2
+     - 2 + 2
      - 4 + 4
      - 4 + 4
    * - folding sources XMps1, XMps2
+     - 2 + 2
+     - 2 + 2
      - 4 + 4
      - 4 + 4
    * - PMOS cascodes XMpc1, XMpc2
+     - 2 + 2
+     - 2 + 2
      - 3 + 3
      - 2 + 2
    * - NMOS cascodes XMnc1, XMnc2
+     - 2 + 2
+     - 2 + 2
      - 2 + 2
      - 1 + 1
    * - mirror XMnm1, XMnm2
      - 2 + 2
      - 2 + 2
+     - 2 + 2
+     - 2 + 2
    * - tail XMtail
+     - 3
+     - 2
      - 5
      - 4
-   * - bias, XMnb0 two and the six others one each
+   * - bias, one finger each (XMnb0 two with the earlier rule)
+     - 7
+     - 7
      - 8
      - 8
    * - in all
+     - 30
+     - 29
      - 43
      - 38
 
-The layout generator draws the HG OTA 48 um wide and 64.6 um tall. The folding sources sit between
-the PMOS cascodes, the tail and the mirror share one row, and the input pair stands alone in its
-ptap guard ring with the two cascode bias devices beside the ring. Magic extracts 43 transistors
-from it, one per finger, in the sign-off run ``signoff run signoff/channel.toml`` of commit 2333858
-(build/signoff/channel/netlists/ota.spice), where the ota cell passes DRC, LVS and extraction.
+Widths and gate areas are those of the earlier rule, so the Pelgrom mismatch of every device is
+unchanged. At two fingers a side a pair is drawn A BB A, which keeps the common centroid, but the
+A half (XMin1, XMps1 and XMnm1) then has its two drain strips at the ends, unshared, and the B
+half one shared strip in the middle. f1 and y1 carry about twice the drain junction of f2 and y2,
+which moves no DC figure. The wider fingers cost some speed that the tables (single fingers of
+10 um) do not show. On the HG schematic at ss_hot the ota_ac bench gives tau 5.530 ns against
+5.486 ns with the earlier fingers. Taking the new fingers into the earlier netlist one device at
+a time, the input pair in 2 fingers a side adds 0.029 ns, the reference diode in one finger
+0.016 ns and the tail in 3 fingers 0.013 ns, while XMpc in 2 fingers instead of 3 takes 0.013 ns
+off. In the schematic channel at ss_hot, ``python3 -m menos.settling_tail --corner ss_hot`` gives
+HG's tail a time constant of 11.6 ns against 11.5 ns with the earlier fingers, and HG takes
+98.94% of each cycle's input charge against 98.96%. The sizer's settling prediction moves from
+52.068 to 52.073 ns at ss_hot.
+
+The layout generator draws the HG OTA 48 um wide and 83.65 um tall, against 64.6 um with the
+earlier fingers. The folding sources sit between the PMOS cascodes. The input pair stands alone
+in its ptap guard ring, and the cascode mirror, the tail and the NMOS bias stand beside the ring
+in that order as far as the column allows. The rest (XMnb2 and XMnb3 in HG) forms a short band
+above the ring. The tall devices thus share the ring's band instead of adding one of their own.
+Magic extracts 30 transistors from it, one per finger (``signoff extract signoff/channel.toml
+ota`` at commit 6e302fe), and the ota cell passes DRC, LVS and extraction there
+(``signoff run signoff/channel.toml --only drc,lvs,pex``). The LG sizes draw 48 um by 78.5 um.
 
 Two rules come from simulation of the sized schematic rather than from the equations.
 
@@ -209,8 +276,9 @@ Predicted figures
 The generated block below holds the sizes of the HG and the LG OTA, their figures at each corner,
 the goals at their worst corners and the prediction for the halved tail. It is written by
 ``make sizing-check`` (which runs ``python3 -m menos.sizing.check``) at the commit it names. The
-block of commit 2333858 was written with ``--jobs 2``, which runs two of the comparator's offset
-samples at a time instead of four.
+block of commit 6e302fe was written with ``python3 -m menos.sizing.check --jobs 2``, which runs
+two of the comparator's offset samples at a time instead of four, and took 3 minutes on 8 cores
+that other runs shared.
 
 .. include:: sizing_check.inc
 
@@ -223,20 +291,21 @@ leaves out. The LG OTA runs on copies of the benches with its own sampling capac
 1.1 pF on the summing node of ota_ac), and its ota_step drive falls by 2 V, C_f/C_s times the
 1 V output step.
 
-- The open-loop unity-gain frequency is predicted 5 to 9% high. Half of the signal passes the
+- The open-loop unity-gain frequency is predicted 6 to 10% high. Half of the signal passes the
   mirror, whose pole lies near 100 MHz, so the sizer solves the crossing with that doublet
   (menos.equations.unity_gain_hz), as the hand calculation of menos.opcheck does. Without it the
   prediction read 20 to 33% high.
-- tau is predicted 5 to 8% short. The input pair of 4 fingers of 14 um has 2% less gm on the
-  schematic at tt than the earlier 10 fingers of 5.6 um at the same current, which the tables
-  (single fingers of 10 um) do not show. The rest of the difference was not traced.
-- The 1/f density at 1 kHz is predicted 17 to 20% high. The sizer adds the flicker of the sources
+- tau is predicted 5 to 10% short. Part of it comes from the fingers, which the tables (single
+  fingers of 10 um) do not show. An input pair of 4 fingers of 14 um had 2% less gm on the
+  schematic at tt than 10 fingers of 5.6 um at the same current, and the fingers of 26 to 33 um
+  slow tau by another 1% (see Fingers above). The rest of the difference was not traced.
+- The 1/f density at 1 kHz is predicted 16 to 20% high. The sizer adds the flicker of the sources
   and the mirror devices with the same weight as the input pair's.
 - The settling time is the prediction without the 4 ns of non-overlap gaps against the ota_step
   bench, which steps the output by 1 V from vcm - 0.5 V. The equation slews over the step plus
   the output's first move the wrong way (0.4 V for the HG capacitors, a hand figure held in
-  tests/test_equations.py) and then settles linearly. It is 2 to 3% short in HG and 4 to 5% short
-  in LG.
+  tests/test_equations.py) and then settles linearly. It is 1.5 to 2.5% short in HG and 3 to 5%
+  short in LG.
 - The slew rate is the tail-starved output current over the effective load, against the rise of
   the ota_step output through its first 0.5 V. The output swing is where the cascodes leave
   saturation, against the ota_swing bench, which moves the output with the loop closed at DC and
@@ -259,8 +328,9 @@ them, since the noise row is on the HG path.
 On the extracted layout
 -----------------------
 
-``signoff sim signoff/channel.toml ota_ac --corner tt,ss_hot,ff_cold`` on the extracted HG OTA of
-commit 2333858 (43 transistors), 30 mismatch samples at each corner, gave:
+``signoff sim signoff/channel.toml ota_ac --corner tt,ss_hot,ff_cold -j 2`` on the extracted HG OTA
+of commit 6e302fe (30 transistors) gave these figures at each corner, and over 30 mismatch samples
+at each corner the ranges in parentheses:
 
 .. list-table::
    :header-rows: 1
@@ -271,25 +341,34 @@ commit 2333858 (43 transistors), 30 mismatch samples at each corner, gave:
      - phase margin (deg)
      - OTA current (uA)
    * - tt
-     - 82.0 to 83.1
-     - 4.69 to 4.94
-     - 73.9 to 76.7
-     - 99.5 to 113.6
+     - 82.49 (81.64 to 83.07)
+     - 4.88 (4.71 to 5.09)
+     - 75.2 (73.6 to 76.6)
+     - 105.5 (97.0 to 114.8)
    * - ss_hot
-     - 81.8 to 82.8
-     - 5.39 to 5.66
-     - 74.7 to 77.0
-     - 99.6 to 111.9
+     - 82.23 (81.47 to 82.75)
+     - 5.60 (5.42 to 5.81)
+     - 75.7 (74.3 to 76.9)
+     - 104.6 (97.1 to 112.6)
    * - ff_cold
-     - 81.8 to 83.2
-     - 4.02 to 4.27
-     - 72.8 to 76.0
-     - 99.4 to 115.9
+     - 82.38 (81.42 to 83.04)
+     - 4.20 (4.04 to 4.40)
+     - 74.4 (72.6 to 76.1)
+     - 106.8 (97.0 to 117.6)
 
-The OTA current exceeds its 110 uA budget in a few samples, because the mismatch of the 5 uA
-reference diode scales every mirror. The channel's supply row has 120 uA of margin for this. tau
-stays below its 5.8 ns goal at ss_hot in every sample, with 2.4% to spare in the slowest. The LG
-OTA has no layout yet, so it has no extracted figures.
+The same command on the 43 transistors of the earlier fingers (the sizes and generator of commit
+266e611) gave tau 4.81, 5.52 and 4.14 ns at tt, ss_hot and ff_cold, 5.39 to 5.66 ns over the samples
+at ss_hot, and the other corner figures of the table within 0.5%. The fewer and wider fingers thus
+slow the extracted OTA by 1.5% at ss_hot, and the slowest sample there (5.808 ns) lies 0.1% past the
+5.8 ns goal, where the earlier layout kept 2.4% to spare. No row judges tau itself. The
+integrator_settling row on the channel judges the settling that follows from it.
+
+The mismatch spread did not change. With ``--corner tt --samples 300`` the sigma of the OTA
+current is 3.65 uA against 3.83 uA with the earlier fingers, that of tau 0.071 against 0.069 ns
+and that of the DC gain 0.27 dB for both. The OTA current exceeds its 110 uA budget in a few
+samples, because the mismatch of the 5 uA reference diode scales every mirror. The channel's
+supply row has 120 uA of margin for this. The LG OTA is not a cell on this page's commit, so it
+has no extracted figures here.
 
 The halved tail
 ---------------

@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from menos import ROOT
+from menos import ROOT, sizes
 from menos.layout import comparator, ota
 
 RULE = ROOT / "rules" / "guard_rings.py"
@@ -235,7 +235,9 @@ def test_bad_schematic_fails(drawn, schematic, message):
     ("no_cont", "layer Cont 6/0 is missing"),
 ])
 def test_bad_gds_fails(drawn, gds, message):
-    code, output = run(CASES / "rings.toml", case(drawn, gds))
+    # A process that has loaded the kit's PCells rebuilds the stripped Cont from the GDS's PCell
+    # context, so the rule reads these cases in a process of its own.
+    code, output = run_standalone(CASES / "rings.toml", case(drawn, gds))
     assert code == 2, output
     assert message in output
 
@@ -273,8 +275,9 @@ def committed(tmp_path_factory):
 def test_ota_input_pair_ring_passes(committed):
     _, output, found, _ = committed
     assert found[("ota", "input pair")] == "pass", output
+    fingers = sizes.read(ROOT / "cells" / "ota_sizes.toml")[0]["min"]["ng"]
     for device in ("XMin1", "XMin2"):
-        assert re.search(rf"{device} sg13_hv_nmos at .*, 4 fingers", output), output
+        assert re.search(rf"{device} sg13_hv_nmos at .*, {fingers} fingers", output), output
 
 
 def test_comparator_input_pair_ring_passes(committed):

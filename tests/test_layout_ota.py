@@ -7,6 +7,7 @@ from menos import ROOT, sizes
 from menos.layout import ota
 from menos.layout.pcells import Canvas, LayoutError
 from menos.netlist import render_ota
+from menos.sizing import ota as sizer
 
 PORTS = {"vdd", "vss", "inp", "inn", "out", "ibias"}
 PAIRS = {"min", "mps", "mpc", "mnc", "mnm"}
@@ -82,6 +83,10 @@ def test_one_drawn_transistor_per_finger(cases, tmp_path, case):
     path = ota.SIZES if case == "committed" else cases / case
     layout = draw(path, tmp_path / "ota.gds")
     assert gates(layout).count() == netlist_fingers(path)
+
+
+def test_committed_ota_within_the_finger_budget(drawn):
+    assert gates(drawn).count() <= sizer.FINGER_BUDGET
 
 
 def test_input_pair_alone_in_its_ring():

@@ -95,7 +95,8 @@ def test_unknown_modulator_fails(tables):
 def test_fingers_within_the_budget(designs, modulator):
     devices = designs[modulator].devices
     assert ota.finger_count(devices) <= ota.FINGER_BUDGET == 30
-    for name in ota.PAIRED:
+    assert set(ota.PAIRED) | {"mpc", "mnc"} <= set(ota.EVEN)
+    for name in ota.EVEN:
         assert devices[name].ng % 2 == 0
     for dev in devices.values():
         assert dev.w / dev.ng <= ota.FINGER_MAX_UM + 1e-9

@@ -170,8 +170,9 @@ class OtaSizer:
         devices["mnb2"] = Device("nmos", unit["mtail"], 2 * nmos, 1)
 
         # The tail and the sources copy their unit by width, in fingers several times wider. The
-        # NMOS at L = 2 um changes its ID/W by under 1% between fingers of 3.7 and 20 um. The PMOS
-        # changes by 3%, which Design.currents takes into account (PMOS_NARROW_UM).
+        # NMOS at L = 2 um changes its ID/W by at most 1.2% between fingers of 3.7 and 33 um, which
+        # is left out. The PMOS changes by 2 to 5%, which Design.currents takes into account
+        # (PMOS_NARROW_UM).
         count, width = fingers(units * unit["mtail"])
         devices["mtail"] = Device("nmos", width, nmos, count)
         devices["mpb1"] = Device("pmos", unit["mps"], pmos, 1)
