@@ -465,7 +465,8 @@ operating point of the conversion bench singular at those nodes and, through the
 moved a little charge to the summing node (Calibration below). The NMOS switches are the kit's
 narrowest too, 0.3 um by 0.45 um. The bank adds 8 transistors and the hold dummies below 4 more.
 To make room, the DAC mux lost the NMOS half of its vrefp gate and the two inverters that drove
-it, so the channel holds 156 of its 160.
+it, so the channel held 156 of its 160. The OTAs in fewer fingers (Sizing of the OTA and the
+comparator, section Fingers) bring it to 134.
 
 The kit scales every MIM together at its corners, so G moves only with mismatch and with the
 systematic error of the OTAs' finite gain. menos.sizing.trim (``make trim-sizes``, also run by
