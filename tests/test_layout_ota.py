@@ -116,7 +116,8 @@ def test_one_drawn_transistor_per_finger(cases, tmp_path, case):
 
 
 def test_committed_ota_within_the_finger_budget(drawn):
-    assert gates(drawn).count() <= sizer.FINGER_BUDGET
+    _, layout = drawn
+    assert gates(layout).count() <= sizer.FINGER_BUDGET
 
 
 def test_input_pair_alone_in_its_ring():
