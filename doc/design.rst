@@ -1281,35 +1281,44 @@ Metal3, with vdd up the left edge and vss up the right.
 The generator counts the gates over diffusion of the flattened cell, instances included, which is
 what extraction finds, and refuses a modulator over its share of the channel's 160 transistors. The
 shares are 160 less the 9 clock inverter and bias devices of the channel, split in proportion to
-the netlist counts: 82 for HG and 69 for LG. tests/test_layout_modulator.py holds a count at the
+the netlist counts of the first drawing (80 and 67): 82 for HG and 69 for LG. tests/test_layout_modulator.py holds a count at the
 share (drawn) and one past it (refused) for both.
 
 ``signoff run signoff/channel.toml --only drc,lvs,pex`` passes DRC, LVS and extraction (parasitics
-"rc") of both, on the branch that drew them (commit 6a52d87):
+"rc") of both, and of every other drawn cell, at commit 267f2ed, after both OTAs went down to 30
+fingers or fewer:
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - size (um)
-     - transistors (layout, extracted, netlist)
+     - transistors (layout and netlist)
      - share
      - extracted wiring
    * - modulator_hg
-     - 48.00 x 238.93
-     - 80, 80, 80
+     - 48.00 x 258.62
+     - 67
      - 82
-     - 970.2 fF
+     - 1040.1 fF
    * - modulator_lg
-     - 48.00 x 206.81
-     - 67, 67, 67
+     - 48.00 x 217.06
+     - 58
      - 69
-     - 796.9 fF
-   * - ota_lg
-     - 48.00 x 68.25
-     - 38
+     - 814.5 fF
+   * - ota (HG)
+     - 48.00 x 83.65
+     - 30
      -
-     - 269.0 fF
+     - 317.7 fF
+   * - ota_lg
+     - 48.00 x 78.50
+     - 29
+     -
+     - 275.1 fF
+
+The shares were set while the modulators held 80 and 67 transistors, before the finger reduction;
+they now leave 15 and 11 to spare. The channel holds 134 transistors of its 160.
 
 The modulator has no differential path of its own. The C_s and C_dac switch columns are alike and
 stand side by side, but their lines are not: extracted bs carries 110 fF and bd 86 fF in HG, and bs

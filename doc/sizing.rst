@@ -7,9 +7,8 @@ the pin ibias and sets every bias. Each modulator has its own OTA of this design
 integrator and current budget (110 uA in HG, 90 uA in LG, from the sections [ota_hg] and [ota_lg]
 of specs/channel.toml). ``make sizes`` sizes both from the gm/ID tables. It writes the HG OTA to
 cells/ota_sizes.toml, the one file that the netlist template and the layout generator both read,
-and the LG OTA to cells/ota_lg_sizes.toml. The LG OTA goes into the channel netlist as the
-subcircuit ota_lg (``menos.netlist.render_ota(path, name="ota_lg")``), and has no cell or layout
-of its own yet.
+and the LG OTA to cells/ota_lg_sizes.toml, which the cell ota_lg (cells/ota_lg.spice and
+build/gds/ota_lg.gds, drawn by the same generator) reads in the same way.
 
 The gm/ID tables
 ----------------
