@@ -6,11 +6,12 @@ import hashlib
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,6 +23,10 @@ KIT = "ihp-sg13g2"
 DECK = ROOT / "benches/integrator_cost.sp"
 OUT = ROOT / "build/ci_cost"
 GDS = ROOT / "build/gds/ota.gds"
+BEFORE_GDS = ROOT / "build/ci_cost/ota_before.gds"
+EXTRACTED = ROOT / "build/extracted"
+LAYOUTS = ROOT / "build/gds"
+MODULATORS = ("modulator_hg", "modulator_lg")
 
 CONVERSION = ROOT / "benches/conversion.sp"
 POST = ROOT / "benches/conversion.py"
@@ -33,7 +38,9 @@ NETLISTS = {
     "schematic": ROOT / "cells/ota.spice",
     "c": ROOT / "build/extracted/ota.spice",
     "rc": ROOT / "build/ci_cost/ota_rc.spice",
+    "before": ROOT / "build/ci_cost/ota_before_c.spice",
 }
+BEFORE_AFTER = ("schematic", "before", "c")
 SOLVERS = ("sparse", "klu")
 SOLVER_LINE = {
     "sparse": "Using SPARSE 1.3 as Direct Linear Solver",
@@ -55,7 +62,13 @@ INCLUDE = re.compile(r"^\.include\s+\S*ota\.spice\s*$", re.IGNORECASE | re.MULTI
 TRAN = re.compile(r"^(\s*tran\s+\S+\s+)(\S+)(.*)$", re.IGNORECASE | re.MULTILINE)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 PIXELS = re.compile(r"^let pixels = (\d+)\s*$", re.MULTILINE)
-SEARCH = re.compile(r"^let search_pixels = \d+\s*$", re.MULTILINE)
+SEARCH = re.compile(r"^let search_pixels = (\d+)\s*$", re.MULTILINE)
+CONTROL_TRAN = re.compile(r"^\s*tran\s.*$", re.IGNORECASE | re.MULTILINE)
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)(.*)$", re.IGNORECASE)
+
+# MOS devices of the kit, and its other subcircuits, which hold no transistor
+MOS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
+PASSIVES = {"cap_cmim", "cap_rfcmim", "rppd", "rsil", "rhigh"}
 ENDC = re.compile(r"^\.endc\s*$", re.IGNORECASE | re.MULTILINE)
 KLU_OPTION = re.compile(r"^\.option\b.*\bklu\b", re.IGNORECASE | re.MULTILINE)
 
@@ -66,12 +79,22 @@ let timepoints = length(time)
 print timepoints
 """
 
+# end of the trim search, printed right after its transient
+SEARCH_LENGTH = """let search_time_us = time[length(time)-1]*1e6
+print search_time_us
+let search_timepoints = length(time)
+print search_timepoints
+"""
+CONVERSION_FIGURES = ("idd_ua", "error_nominal_pct_fs", "error_pct_fs", "trim_code", "cal_ok")
+
 COLUMNS = ("variant", "solver", "sim_us", "timepoints", "runs", "cpu_s", "wall_s", "cpu_s_per_us",
-           "least_s_per_us", "greatest_s_per_us", "step_v", "residue_v", "netlist", "netlist_sha", "deck_sha")
-CHANNEL_COLUMNS = ("bench", "corner", "solver", "sim_us", "timepoints", "runs", "cpu_s", "wall_s", "cpu_s_per_us",
-                   "least_s_per_us", "greatest_s_per_us", "idd_ua", "error_nominal_pct_fs", "reference",
+           "least_s_per_us", "greatest_s_per_us", "transistors", "fingers", "step_v", "residue_v", "netlist",
+           "netlist_sha", "deck_sha")
+CHANNEL_COLUMNS = ("bench", "modulators", "corner", "solver", "sim_us", "timepoints", "runs", "cpu_s", "wall_s",
+                   "cpu_s_per_us", "least_s_per_us", "greatest_s_per_us", "transistors", "fingers", "idd_ua",
+                   "error_nominal_pct_fs", "error_pct_fs", "gain_error_pct", "trim_code", "cal_ok", "reference",
                    "reference_s_per_us", "ratio", "deck_sha", "logic_sha", "ota_sha", "comparator_sha",
-                   "channel_sha")
+                   "channel_sha", "modulator_sha")
 
 
 class CostError(RuntimeError):
@@ -93,6 +116,105 @@ def check_netlist(variant, netlist, gds):
         raise CostError(f"{variant}: {netlist} is older than {gds}")
 
 
+def ports(path):
+    """Name and ports of the first subcircuit of a netlist, its continuation lines joined."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    for line in text.splitlines():
+        match = SUBCKT.match(line.strip())
+        if match:
+            return [match.group(1).lower(), *match.group(2).lower().split()]
+    raise CostError(f"{path} holds no .subckt line")
+
+
+def modulator_cells(extracted=EXTRACTED, layouts=LAYOUTS, cells=CELLS):
+    """The channel's cell netlists with both modulators taken from extraction, each checked against
+    its layout and against the ports of its schematic."""
+    replaced = {}
+    for name in MODULATORS:
+        path = Path(extracted) / f"{name}.spice"
+        check_netlist(name, path, Path(layouts) / f"{name}.gds")
+        schematic = ROOT / f"cells/{name}.spice"
+        if ports(path) != ports(schematic):
+            raise CostError(f"{path}: subcircuit {' '.join(ports(path))} differs from {schematic}'s")
+        replaced[name] = path
+    return [replaced.get(Path(cell).stem, cell) for cell in cells]
+
+
+def logical_lines(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def expand(text, base):
+    """The deck's text with every .include read in, relative to base."""
+    parts = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = Path(words[1]) if Path(words[1]).is_absolute() else Path(base) / words[1]
+            if not path.is_file():
+                raise CostError(f"included netlist {path} is missing")
+            parts.append(expand(path.read_text(), path.parent))
+        else:
+            parts.append(line)
+    return "\n".join(parts)
+
+
+def transistors(text, base):
+    """Transistors of a deck as the simulator holds them, and their fingers (ng)."""
+    circuits, top, inside, control = {}, [], None, False
+    for line in logical_lines(expand(text, base)):
+        lower = line.lower()
+        if lower.startswith(".control"):
+            control = True
+        elif lower.startswith(".endc"):
+            control = False
+        elif control:
+            continue
+        elif lower.startswith(".subckt"):
+            inside = lower.split()[1]
+            circuits[inside] = []
+        elif lower.startswith(".ends"):
+            inside = None
+        elif lower[0] in "xm":
+            (top if inside is None else circuits[inside]).append(lower.split())
+
+    def count(instances, path):
+        devices, fingers = 0, 0
+        for words in instances:
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            names = [word for word in words if "=" not in word]
+            cell = names[5] if words[0].startswith("m") else names[-1]
+            try:
+                multiple = int(float(values.get("m", 1)))
+                ng = int(float(values.get("ng", 1)))
+            except ValueError:
+                raise CostError(f"{words[0]} in {path}: m or ng is not a number") from None
+            if cell in MOS:
+                devices += multiple
+                fingers += multiple * ng
+            elif cell in circuits:
+                if cell in path:
+                    raise CostError(f"subcircuit {cell} instantiates itself")
+                inner = count(circuits[cell], (*path, cell))
+                devices += multiple * inner[0]
+                fingers += multiple * inner[1]
+            elif cell not in PASSIVES:
+                raise CostError(f"{words[0]} in {'/'.join(path) or 'the deck'}: unknown subcircuit {cell}")
+        return devices, fingers
+
+    return count(top, ())
+
+
 def run_deck(text, netlist, solver, tstop_us):
     """Point the deck at one OTA netlist, set the stop time and the solver."""
     if len(INCLUDE.findall(text)) != 1:
@@ -108,20 +230,27 @@ def run_deck(text, netlist, solver, tstop_us):
 
 
 def conversion_deck(text, header):
-    """The conversion deck with its models and cells, and the length of the run printed at its end.
-    The trim search is left out, since it runs the same channel at the same rate."""
+    """The conversion deck as committed, trim search included, with its models and cells, and the
+    length of the search and of the conversion printed after each transient."""
     title, _, body = text.replace("$ROOT", str(ROOT)).partition("\n")
     pixels = PIXELS.findall(body)
     if len(pixels) != 1:
         raise CostError("the conversion deck needs exactly one 'let pixels = N' line")
-    if len(SEARCH.findall(body)) != 1:
+    search = SEARCH.findall(body)
+    if len(search) != 1:
         raise CostError("the conversion deck needs exactly one 'let search_pixels = N' line")
-    body = SEARCH.sub("let search_pixels = 0", body)
+    if int(search[0]) < 1:
+        raise CostError("the conversion deck has no trim search, 'let search_pixels' must be 1 or more")
+    trans = list(CONTROL_TRAN.finditer(body))
+    if len(trans) != 2:
+        raise CostError("the conversion deck needs exactly two 'tran' lines, the search and the conversion")
+    cut = trans[0].end() + 1
+    body = body[:cut] + SEARCH_LENGTH + body[cut:]
     if len(ENDC.findall(body)) != 1:
         raise CostError("the conversion deck needs exactly one '.endc' line")
     body = ENDC.sub(lambda match: RUN_LENGTH + match.group(0), body)
     solver = "klu" if KLU_OPTION.search(body) else "sparse"
-    return f"{title}\n{header}{body}", int(pixels[0]), solver
+    return f"{title}\n{header}{body}", int(pixels[0]), int(search[0]), solver
 
 
 def spiceinit(kit_path):
@@ -180,24 +309,83 @@ def judge(log, solver, tstop_us):
     return figures
 
 
-def judge_conversion(log, data, solver, pixels):
-    """Length of a conversion run whose log is sane and whose data file holds every pixel."""
+def judge_conversion(log, data, solver, pixels, search):
+    """Length of a search and conversion run whose log is sane and whose data file holds every pixel.
+    The simulated time and the time points are those of both transients."""
     # one pixel a microsecond
-    figures = judge_log(log, solver, float(pixels), ("sim_time_us", "timepoints"))
+    figures = judge_log(log, solver, float(pixels), ("sim_time_us", "timepoints", "search_time_us",
+                                                      "search_timepoints"))
+    if abs(figures["search_time_us"] - search) > 1e-3 * search:
+        raise CostError(f"the trim search stopped at {figures['search_time_us']} us, not {search} us")
+    if figures["search_timepoints"] < 2:
+        raise CostError("the trim search has no time points")
     try:
-        conversion.read(data, pixels=pixels)
+        conversion.read(data, pixels=pixels, search=search)
     except (conversion.ConversionError, ValueError) as err:
         raise CostError(f"data file: {err}") from None
-    return figures
+    return {"sim_time_us": figures["sim_time_us"] + figures["search_time_us"],
+            "timepoints": figures["timepoints"] + figures["search_timepoints"]}
 
 
 def judge_post(output):
-    figures = numbers(parse_figures(output), ("idd_ua", "error_nominal_pct_fs"))
+    """Figures of the post script. A failed calibration is a figure too (cal_ok = 0), and then
+    gain_error_pct must be absent."""
+    text = parse_figures(output)
+    figures = numbers(text, CONVERSION_FIGURES)
     if figures["idd_ua"] <= 0:
         raise CostError(f"idd_ua = {figures['idd_ua']} is not positive")
-    if figures["error_nominal_pct_fs"] < 0:
-        raise CostError(f"error_nominal_pct_fs = {figures['error_nominal_pct_fs']} is negative")
+    for name in ("error_nominal_pct_fs", "error_pct_fs"):
+        if figures[name] < 0:
+            raise CostError(f"{name} = {figures[name]} is negative")
+    if figures["cal_ok"] not in (0, 1):
+        raise CostError(f"cal_ok = {figures['cal_ok']} is neither 0 nor 1")
+    if figures["trim_code"] not in range(16):
+        raise CostError(f"trim_code = {figures['trim_code']} is no code of the 4-bit bank")
+    if figures["cal_ok"] == 1:
+        figures.update(numbers(text, ("gain_error_pct",)))
+    elif "gain_error_pct" in text:
+        raise CostError("gain_error_pct is given although the calibration failed")
     return figures
+
+
+RUNNING = set()
+RUNNING_LOCK = threading.Lock()
+
+
+def stop_all():
+    with RUNNING_LOCK:
+        for process in RUNNING:
+            process.kill()
+
+
+def run_child(command, folder, env, timeout):
+    """Run one child and return its exit code, output and its own CPU seconds (user and system).
+    wait4 gives the rusage of that child alone, so children may run side by side."""
+    with open(folder / "child.out", "w") as out:
+        process = subprocess.Popen(command, cwd=folder, env=env, stdin=subprocess.DEVNULL, stdout=out,
+                                   stderr=subprocess.STDOUT, text=True)
+    with RUNNING_LOCK:
+        RUNNING.add(process)
+    expired = threading.Event()
+
+    def expire():
+        expired.set()
+        process.kill()
+
+    timer = threading.Timer(timeout, expire)
+    timer.start()
+    start = time.monotonic()
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        timer.cancel()
+        with RUNNING_LOCK:
+            RUNNING.discard(process)
+    wall = time.monotonic() - start
+    process.returncode = os.waitstatus_to_exitcode(status)
+    output = (folder / "child.out").read_text(errors="replace")
+    (folder / "child.out").unlink()
+    return process.returncode, output, usage.ru_utime + usage.ru_stime, wall, expired.is_set()
 
 
 def run_ngspice(folder, text, label, timeout):
@@ -215,22 +403,12 @@ def run_ngspice(folder, text, label, timeout):
     (folder / "run.sp").write_text(text)
     env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
 
-    # one child at a time, so the RUSAGE_CHILDREN delta is this run's own
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    start = time.monotonic()
-    try:
-        result = subprocess.run([exe, "-b", "run.sp"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise CostError(f"{label}: ngspice ran past {timeout} s") from None
-    wall = time.monotonic() - start
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-    log = result.stdout + result.stderr
+    code, log, cpu, wall, timed_out = run_child([exe, "-b", "run.sp"], folder, env, timeout)
     (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise CostError(f"{label}: ngspice exited with {result.returncode}, see {folder / 'run.log'}")
+    if timed_out:
+        raise CostError(f"{label}: ngspice ran past {timeout} s")
+    if code != 0:
+        raise CostError(f"{label}: ngspice exited with {code}, see {folder / 'run.log'}")
     if cpu <= 0:
         raise CostError(f"{label}: no CPU time was recorded")
     return log, cpu, wall
@@ -239,25 +417,26 @@ def run_ngspice(folder, text, label, timeout):
 def measure(deck, variant, netlist, solver, tstop_us, out, timeout):
     folder = out / f"{variant}_{solver}"
     text = run_deck(deck.read_text(), netlist.resolve(), solver, tstop_us)
+    devices, fingers = transistors(text, deck.parent)
     log, cpu, wall = run_ngspice(folder, text, f"{variant} {solver}", timeout)
     try:
         figures = judge(log, solver, tstop_us)
     except CostError as err:
         raise CostError(f"{variant} {solver}: {err}, see {folder / 'run.log'}") from None
-    return dict(figures, cpu_s=cpu, wall_s=wall)
+    return dict(figures, cpu_s=cpu, wall_s=wall, transistors=devices, fingers=fingers)
 
 
-def measure_channel(deck, out, timeout):
-    label = f"conversion {CORNER}"
-    folder = out / f"conversion_{CORNER}"
-    text, pixels, solver = conversion_deck(deck.read_text(), opcheck.header(corners.get(CORNER), CELLS))
+def measure_channel(deck, out, timeout, modulators="schematic", cells=CELLS):
+    label = f"conversion {CORNER}" if modulators == "schematic" else f"conversion {modulators} {CORNER}"
+    folder = out / (f"conversion_{CORNER}" if modulators == "schematic" else f"conversion_{modulators}_{CORNER}")
+    text, pixels, search, solver = conversion_deck(deck.read_text(), opcheck.header(corners.get(CORNER), cells))
+    devices, fingers = transistors(text, ROOT)
     log, cpu, wall = run_ngspice(folder, text, label, timeout)
     try:
-        figures = judge_conversion(log, folder / "conversion.dat", solver, pixels)
+        figures = judge_conversion(log, folder / "conversion.dat", solver, pixels, search)
     except CostError as err:
         raise CostError(f"{label}: {err}, see {folder}") from None
 
-    # The post script is a child as well, so it runs only after the CPU time of ngspice is taken.
     try:
         post = subprocess.run([sys.executable, str(POST), str(folder)], cwd=ROOT, stdin=subprocess.DEVNULL,
                               capture_output=True, text=True, timeout=timeout)
@@ -270,7 +449,7 @@ def measure_channel(deck, out, timeout):
         figures.update(judge_post(post.stdout))
     except CostError as err:
         raise CostError(f"{label}: post script: {err}, see {folder / 'post.log'}") from None
-    return dict(figures, solver=solver, cpu_s=cpu, wall_s=wall)
+    return dict(figures, solver=solver, cpu_s=cpu, wall_s=wall, transistors=devices, fingers=fingers)
 
 
 def median(values):
@@ -300,6 +479,8 @@ def spread(label, runs):
         "cpu_s_per_us": f"{rate(runs):.3f}",
         "least_s_per_us": f"{min(cpu) / sim_us:.3f}",
         "greatest_s_per_us": f"{max(cpu) / sim_us:.3f}",
+        "transistors": f"{runs[0]['transistors']}",
+        "fingers": f"{runs[0]['fingers']}",
     }
 
 
@@ -317,17 +498,23 @@ def summary(variant, solver, runs, deck, netlist):
     }
 
 
-def channel_summary(runs, deck, references):
-    """Rows of the conversion runs, one for each integrator they are compared with (label: runs)."""
+def channel_summary(runs, deck, references, modulators="schematic", cells=CELLS):
+    """Rows of the conversion runs, one for each deck they are compared with (label: runs)."""
     if len({run["solver"] for run in runs}) != 1:
-        raise CostError("conversion: repeated runs used different solvers")
+        raise CostError(f"conversion {modulators}: repeated runs used different solvers")
+    first = runs[0]
     shared = {
         "bench": "conversion",
+        "modulators": modulators,
         "corner": CORNER,
-        "solver": runs[0]["solver"],
-        **spread("conversion", runs),
-        "idd_ua": f"{runs[0]['idd_ua']:.3f}",
-        "error_nominal_pct_fs": f"{runs[0]['error_nominal_pct_fs']:.4f}",
+        "solver": first["solver"],
+        **spread(f"conversion {modulators}", runs),
+        "idd_ua": f"{first['idd_ua']:.3f}",
+        "error_nominal_pct_fs": f"{first['error_nominal_pct_fs']:.4f}",
+        "error_pct_fs": f"{first['error_pct_fs']:.4f}",
+        "gain_error_pct": f"{first['gain_error_pct']:.4f}" if first["cal_ok"] == 1 else "none",
+        "trim_code": f"{first['trim_code']:.0f}",
+        "cal_ok": f"{first['cal_ok']:.0f}",
         "deck_sha": digest(deck),
         "logic_sha": digest(LOGIC),
         "ota_sha": digest(ROOT / "cells/ota.spice"),
@@ -335,6 +522,7 @@ def channel_summary(runs, deck, references):
         # the channel with the modulators and the LG OTA that it instantiates
         "channel_sha": digest(*(ROOT / f"cells/{name}.spice" for name in
                                 ("ota_lg", "modulator_hg", "modulator_lg", "channel"))),
+        "modulator_sha": digest(*(cell for cell in cells if Path(cell).stem in MODULATORS)),
     }
     return [dict(shared, reference=label, reference_s_per_us=f"{rate(done):.3f}",
                  ratio=f"{rate(runs) / rate(done):.3f}")
@@ -357,23 +545,76 @@ def write(path, columns, rows):
         writer.writerows(rows)
 
 
+def interleaved(runs, channels, repeat, measure_one, measure_conversion):
+    """Every deck in turn, round after round, one run at a time."""
+    for _ in range(repeat):
+        for key in runs:
+            measure_one(key)
+        for modulators in channels:
+            measure_conversion(modulators)
+
+
+def side_by_side(runs, channels, repeat, reference_repeat, measure_one, measure_conversion):
+    """The integrator decks in one lane and each channel in a lane of its own, all at once. A lane that
+    fails stops the others."""
+    stopping = threading.Event()
+    failures = []
+
+    def lane(steps):
+        for step in steps:
+            if stopping.is_set():
+                return
+            try:
+                step()
+            except BaseException as err:
+                # the runs killed below fail as well, so only the first failure is reported
+                with RUNNING_LOCK:
+                    failures.append(err)
+                stopping.set()
+                stop_all()
+                raise
+
+    lanes = [[(lambda key=key: measure_one(key)) for _ in range(reference_repeat) for key in runs]]
+    lanes += [[(lambda name=name: measure_conversion(name)) for _ in range(repeat)] for name in channels]
+    with ThreadPoolExecutor(max_workers=len(lanes)) as pool:
+        futures = [pool.submit(lane, steps) for steps in lanes]
+    for future in futures:
+        future.exception()
+    if failures:
+        raise failures[0]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--deck", type=Path, default=DECK)
     parser.add_argument("--variant", action="append", choices=list(NETLISTS),
-                        help="OTA netlist to run (repeatable, default all three, or schematic with --channel)")
+                        help="OTA netlist to run (repeatable, default schematic, c and rc, or schematic with "
+                             "--channel)")
     parser.add_argument("--solver", action="append", choices=SOLVERS,
                         help="linear solver (repeatable, default both)")
     parser.add_argument("--netlist", action="append", default=[], metavar="VARIANT=PATH",
                         help="another netlist for a variant")
     parser.add_argument("--gds", type=Path, default=GDS, help="layout the extracted netlists must be newer than")
+    parser.add_argument("--before-after", action="store_true",
+                        help="the schematic OTA, the OTA extracted before the finger reduction (before) and the "
+                             "current one (c)")
+    parser.add_argument("--before-gds", type=Path, default=BEFORE_GDS,
+                        help="layout the netlist of variant before was extracted from")
     parser.add_argument("--tstop-us", type=float, default=4.0)
     parser.add_argument("--repeat", type=int, default=3, help="runs of each variant, interleaved")
     parser.add_argument("--out", type=Path, default=OUT)
     parser.add_argument("--timeout", type=float, default=3600.0)
     parser.add_argument("--channel", action="store_true",
                         help=f"also run the conversion deck on the schematic channel at {CORNER}, interleaved")
+    parser.add_argument("--extracted-channel", action="store_true",
+                        help="with --channel, and also on the channel with both modulators as extracted")
+    parser.add_argument("--extracted", type=Path, default=EXTRACTED, help="folder of the extracted modulators")
+    parser.add_argument("--layouts", type=Path, default=LAYOUTS, help="folder of the modulators' layouts")
     parser.add_argument("--conversion-deck", type=Path, default=CONVERSION)
+    parser.add_argument("--side-by-side", action="store_true",
+                        help="run the integrator decks and each channel at once, each in its own lane")
+    parser.add_argument("--reference-repeat", type=int,
+                        help="with --side-by-side, runs of each integrator deck (default --repeat)")
     args = parser.parse_args(argv)
 
     netlists = dict(NETLISTS)
@@ -386,9 +627,20 @@ def main(argv=None):
         parser.error("--tstop-us must be at least 1, the deck measures the residue of a whole pixel")
     if args.repeat < 1:
         parser.error("--repeat must be at least 1")
-    variants = args.variant or (["schematic"] if args.channel else list(NETLISTS))
+    reference_repeat = args.repeat if args.reference_repeat is None else args.reference_repeat
+    if reference_repeat < 1:
+        parser.error("--reference-repeat must be at least 1")
+    if reference_repeat != args.repeat and not args.side_by_side:
+        parser.error("--reference-repeat needs --side-by-side, interleaved rounds run every deck alike")
+    channel = args.channel or args.extracted_channel
+    if args.before_after:
+        if args.variant:
+            parser.error("--before-after sets the variants itself")
+        variants = list(BEFORE_AFTER)
+    else:
+        variants = args.variant or (["schematic"] if channel else ["schematic", "c", "rc"])
     solvers = args.solver or list(SOLVERS)
-    if args.channel and "schematic" not in variants:
+    if channel and "schematic" not in variants:
         parser.error("--channel needs the schematic integrator in the same run, its rate is the reference")
 
     # results of an earlier run must not outlive a failed one
@@ -399,40 +651,64 @@ def main(argv=None):
         if not args.deck.is_file():
             raise CostError(f"deck {args.deck} is missing")
         for variant in variants:
-            check_netlist(variant, netlists[variant], args.gds)
-        if args.channel:
+            check_netlist(variant, netlists[variant], args.before_gds if variant == "before" else args.gds)
+        channels = {}
+        if channel:
             for path in (args.conversion_deck, POST, LOGIC, *CELLS):
                 if not path.is_file():
                     raise CostError(f"{path} is missing")
+            channels["schematic"] = CELLS
+        if args.extracted_channel:
+            channels["extracted"] = modulator_cells(args.extracted, args.layouts)
+
         runs = {(variant, solver): [] for variant in variants for solver in solvers}
-        channel_runs = []
-        for repeat in range(args.repeat):
-            for (variant, solver), done in runs.items():
-                done.append(measure(args.deck, variant, netlists[variant], solver, args.tstop_us,
-                                    args.out, args.timeout))
-                print(f"run {repeat + 1} of {variant} {solver}: {rate(done[-1:]):.3f} s/us", flush=True)
-            if args.channel:
-                channel_runs.append(measure_channel(args.conversion_deck, args.out, args.timeout))
-                print(f"run {repeat + 1} of conversion {CORNER} {channel_runs[-1]['solver']}: "
-                      f"{rate(channel_runs[-1:]):.3f} s/us", flush=True)
+        channel_runs = {name: [] for name in channels}
+
+        def measure_one(key):
+            variant, solver = key
+            done = runs[key]
+            done.append(measure(args.deck, variant, netlists[variant], solver, args.tstop_us, args.out,
+                                args.timeout))
+            print(f"run {len(done)} of {variant} {solver}: {rate(done[-1:]):.3f} s/us", flush=True)
+
+        def measure_conversion(name):
+            done = channel_runs[name]
+            done.append(measure_channel(args.conversion_deck, args.out, args.timeout, name, channels[name]))
+            label = "conversion" if name == "schematic" else f"conversion {name}"
+            print(f"run {len(done)} of {label} {CORNER} {done[-1]['solver']}: {rate(done[-1:]):.3f} s/us",
+                  flush=True)
+
+        if args.side_by_side:
+            side_by_side(runs, channels, args.repeat, reference_repeat, measure_one, measure_conversion)
+        else:
+            interleaved(runs, channels, args.repeat, measure_one, measure_conversion)
+
         rows = [summary(variant, solver, done, args.deck, netlists[variant])
                 for (variant, solver), done in runs.items()]
         channel_rows = []
-        if args.channel:
-            references = {f"schematic {solver}": runs[("schematic", solver)] for solver in solvers}
-            channel_rows = channel_summary(channel_runs, args.conversion_deck, references)
+        references = {f"schematic {solver}": runs[("schematic", solver)] for solver in solvers}
+        for name, done in channel_runs.items():
+            compared = dict(references)
+            if name != "schematic":
+                compared["schematic channel"] = channel_runs["schematic"]
+            channel_rows += channel_summary(done, args.conversion_deck, compared, name, channels[name])
     except CostError as err:
         print(f"ci_cost: {err}", file=sys.stderr)
         return 1
 
-    print(table(rows))
+    print(table(rows, ("variant", "solver", "sim_us", "timepoints", "runs", "cpu_s", "wall_s", "cpu_s_per_us",
+                       "least_s_per_us", "greatest_s_per_us", "transistors", "fingers", "residue_v")))
     args.out.mkdir(parents=True, exist_ok=True)
     write(args.out / "rates.csv", COLUMNS, rows)
     if channel_rows:
         print()
-        print(table(channel_rows, ("bench", "corner", "solver", "sim_us", "timepoints", "runs", "cpu_s", "wall_s",
-                                   "cpu_s_per_us", "least_s_per_us", "greatest_s_per_us", "reference",
-                                   "reference_s_per_us", "ratio")))
+        print(table(channel_rows, ("bench", "modulators", "corner", "solver", "sim_us", "timepoints", "runs",
+                                   "cpu_s", "wall_s", "cpu_s_per_us", "least_s_per_us", "greatest_s_per_us",
+                                   "reference", "reference_s_per_us", "ratio")))
+        print()
+        print(table([row for row in channel_rows if row["reference"] == channel_rows[0]["reference"]],
+                    ("modulators", "transistors", "fingers", "idd_ua", "error_nominal_pct_fs", "error_pct_fs",
+                     "gain_error_pct", "trim_code", "cal_ok")))
         write(args.out / "channel.csv", CHANNEL_COLUMNS, channel_rows)
     return 0
 
