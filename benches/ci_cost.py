@@ -361,9 +361,10 @@ def stop_all():
 def run_child(command, folder, env, timeout):
     """Run one child and return its exit code, output and its own CPU seconds (user and system).
     wait4 gives the rusage of that child alone, so children may run side by side."""
-    with open(folder / "child.out", "w") as out:
+    # two files, so that stderr can't split a figure line of stdout
+    with open(folder / "child.out", "w") as out, open(folder / "child.err", "w") as err:
         process = subprocess.Popen(command, cwd=folder, env=env, stdin=subprocess.DEVNULL, stdout=out,
-                                   stderr=subprocess.STDOUT, text=True)
+                                   stderr=err, text=True)
     with RUNNING_LOCK:
         RUNNING.add(process)
     expired = threading.Event()
@@ -383,8 +384,9 @@ def run_child(command, folder, env, timeout):
             RUNNING.discard(process)
     wall = time.monotonic() - start
     process.returncode = os.waitstatus_to_exitcode(status)
-    output = (folder / "child.out").read_text(errors="replace")
-    (folder / "child.out").unlink()
+    output = "".join((folder / name).read_text(errors="replace") for name in ("child.out", "child.err"))
+    for name in ("child.out", "child.err"):
+        (folder / name).unlink()
     return process.returncode, output, usage.ru_utime + usage.ru_stime, wall, expired.is_set()
 
 
