@@ -350,12 +350,15 @@ Layout), which brought the mean back to that of the schematic.
 The channel
 -----------
 
-cells/channel.spice holds one channel: the HG and LG modulators, each with its OTA, capacitors,
-switches, hold capacitor and comparator, the clock inverters they share and the bias branch.
-menos.netlist renders it from menos/templates/channel.spice.j2 with the switch and bias sizes of
-cells/channel_sizes.toml, the LG OTA of cells/ota_lg_sizes.toml and the capacitor units of
-specs/channel.toml (``make netlist``). The HG OTA and the comparators are the cells ota and
-comparator. Until the channel sizer exists the switch and bias sizes are set in the sizes file
+cells/channel.spice holds one channel: the HG and LG modulators, the clock inverters they share
+and the bias branch. Each modulator is a cell of its own (cells/modulator_hg.spice,
+cells/modulator_lg.spice) with its capacitor array, OTA, switches, hold capacitor and comparator.
+menos.netlist renders them from menos/templates/channel.spice.j2 and modulator.spice.j2 with the
+switch and bias sizes of cells/channel_sizes.toml and the capacitor units of specs/channel.toml
+(``make netlist``). The OTAs, the comparator and the arrays are the cells ota, ota_lg, comparator,
+cap_array_hg and cap_array_lg, each in a file of its own, and every deck takes the list
+``menos.netlist.cell_netlists()``, which defines each cell before the cells that use it. Until the
+channel sizer exists the switch and bias sizes are set in the sizes file
 itself, and only its [trim] table comes from a sizer (G trim bank below).
 
 The pins are those of the plan, in this order:
@@ -464,7 +467,8 @@ operating point of the conversion bench singular at those nodes and, through the
 moved a little charge to the summing node (Calibration below). The NMOS switches are the kit's
 narrowest too, 0.3 um by 0.45 um. The bank adds 8 transistors and the hold dummies below 4 more.
 To make room, the DAC mux lost the NMOS half of its vrefp gate and the two inverters that drove
-it, so the channel holds 156 of its 160.
+it, so the channel held 156 of its 160. The OTAs in fewer fingers (Sizing of the OTA and the
+comparator, section Fingers) bring it to 134.
 
 The kit scales every MIM together at its corners, so G moves only with mismatch and with the
 systematic error of the OTAs' finite gain. menos.sizing.trim (``make trim-sizes``, also run by
@@ -1260,6 +1264,69 @@ reach equally far either side of the middle. In the extracted comparator dp and 
 the schematic, with a sigma of 17.5 mV (``signoff sim signoff/channel.toml comparator --corner tt
 --samples 30`` at commit 50d33b4, in the branch that made the change). The ranges of the CI run are in the
 comparator's Figures above.
+
+The modulator cells
+~~~~~~~~~~~~~~~~~~~
+
+menos.layout.modulator draws modulator_hg and modulator_lg (``python3 -m menos.layout.modulator
+--cell hg|lg``). It builds the array, the OTA (ota, or ota_lg from cells/ota_lg_sizes.toml) and
+the comparator through their own generators and places them as instances. The array sits at the
+top with its ports on its bottom edge. Below it a switch block holds one p row over one or two n
+rows, in columns, so that each p-device stands over the n-devices it shares nets with. The HG trim
+switches stand under the array's t0 to t3 ports. The OTA follows, then the comparator, mirrored so
+that its inputs face the OTA's output. The hold capacitor (a kit cmim of 11.495 um) sits over the
+OTA. Every pin of the modulator runs in Metal4 to the bottom edge and is labelled there, latch on
+Metal3, with vdd up the left edge and vss up the right.
+
+The generator counts the gates over diffusion of the flattened cell, instances included, which is
+what extraction finds, and refuses a modulator over its share of the channel's 160 transistors. The
+shares are 160 less the 9 clock inverter and bias devices of the channel, split in proportion to
+the netlist counts: 82 for HG and 69 for LG. tests/test_layout_modulator.py holds a count at the
+share (drawn) and one past it (refused) for both.
+
+``signoff run signoff/channel.toml --only drc,lvs,pex`` passes DRC, LVS and extraction (parasitics
+"rc") of both, on the branch that drew them (commit 6a52d87):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size (um)
+     - transistors (layout, extracted, netlist)
+     - share
+     - extracted wiring
+   * - modulator_hg
+     - 48.00 x 238.93
+     - 80, 80, 80
+     - 82
+     - 970.2 fF
+   * - modulator_lg
+     - 48.00 x 206.81
+     - 67, 67, 67
+     - 69
+     - 796.9 fF
+   * - ota_lg
+     - 48.00 x 68.25
+     - 38
+     -
+     - 269.0 fF
+
+The modulator has no differential path of its own. The C_s and C_dac switch columns are alike and
+stand side by side, but their lines are not: extracted bs carries 110 fF and bd 86 fF in HG, and bs
+also reaches the trim bank. The hold capacitor over the OTA's p half adds capacitance to those nodes,
+which no bench has simulated yet. The modulators' rings are those of the OTA and the comparator,
+placed unchanged, and the guard ring table holds them again for each modulator (Xota.XMin1 and so
+on). The rule reads the modulator's schematic with the cell netlists it calls (``--library``),
+passes over the cap_cmim calls, since it extracts no capacitor from the layout either, and finds
+the devices in the flattened modulator. ``make guard-rings`` passes all 13 groups of the seven drawn
+cells.
+
+The LG OTA is the cell ota_lg, drawn by the OTA's generator from its sizes file, with its own
+bench benches/ota_lg_ac.sp (the ota_ac deck with the LG network, held to it line by line by
+tests/test_ota_lg_bench.py, since signoff runs one deck for one cell) and the project's rows
+ota_lg_dc_gain and ota_lg_dc_gain_mismatch at the specification's 60 dB. ``signoff sim
+signoff/channel.toml ota_lg_ac`` on the extracted cell gave 82.52 dB at tt, 82.23 dB at ss_hot and
+82.44 dB at ff_cold, and 81.99 to 82.91 dB over 30 samples at tt (commit f1bf399).
 
 Against the VASE paper
 ----------------------
