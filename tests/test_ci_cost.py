@@ -2,6 +2,7 @@ import csv
 import importlib.util
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -795,8 +796,13 @@ def test_transistors_refuse_what_they_cannot_count(tmp_path, old, new, match):
 
 
 def test_transistors_of_the_decks():
+    # 10 transmission gates with their inverters, 40 single-finger devices, around the OTA cell
+    ota = (ROOT / "cells/ota.spice").read_text()
+    devices = ota.count(" sg13_hv_")
+    fingers = sum(int(count) for count in re.findall(r" ng=(\d+)", ota))
+    assert devices == 18 and fingers >= devices
     integrator = ci_cost.run_deck(DECK.read_text(), ROOT / "cells/ota.spice", "klu", 4.0)
-    assert ci_cost.transistors(integrator, DECK.parent) == (58, 83)
+    assert ci_cost.transistors(integrator, DECK.parent) == (40 + devices, 40 + fingers)
     channel = ci_cost.conversion_deck(CONVERSION.read_text(), ci_cost.opcheck.header(
         ci_cost.corners.get("tt"), ci_cost.CELLS))[0]
     assert ci_cost.transistors(channel, ROOT)[0] == 111
