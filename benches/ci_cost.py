@@ -419,7 +419,10 @@ def run_ngspice(folder, text, label, timeout):
 def measure(deck, variant, netlist, solver, tstop_us, out, timeout):
     folder = out / f"{variant}_{solver}"
     text = run_deck(deck.read_text(), netlist.resolve(), solver, tstop_us)
-    devices, fingers = transistors(text, deck.parent)
+    try:
+        devices, fingers = transistors(text, deck.parent)
+    except CostError as err:
+        raise CostError(f"{variant} {solver}: {err}") from None
     log, cpu, wall = run_ngspice(folder, text, f"{variant} {solver}", timeout)
     try:
         figures = judge(log, solver, tstop_us)
@@ -432,7 +435,10 @@ def measure_channel(deck, out, timeout, modulators="schematic", cells=CELLS):
     label = f"conversion {CORNER}" if modulators == "schematic" else f"conversion {modulators} {CORNER}"
     folder = out / (f"conversion_{CORNER}" if modulators == "schematic" else f"conversion_{modulators}_{CORNER}")
     text, pixels, search, solver = conversion_deck(deck.read_text(), opcheck.header(corners.get(CORNER), cells))
-    devices, fingers = transistors(text, ROOT)
+    try:
+        devices, fingers = transistors(text, ROOT)
+    except CostError as err:
+        raise CostError(f"{label}: {err}") from None
     log, cpu, wall = run_ngspice(folder, text, label, timeout)
     try:
         figures = judge_conversion(log, folder / "conversion.dat", solver, pixels, search)

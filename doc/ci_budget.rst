@@ -8,7 +8,8 @@ needs per simulated microsecond. The plan (MENOS architecture, section CI budget
 a ratio to the schematic integrator deck, and records that CI does not fit on 2 cores. This page
 holds the measured rate of one switched-capacitor integrator of the HG modulator, the first budget
 made from it (for 2 cores, kept as it was), the comparator's cost, the rate of the schematic
-channel, the comparison that decides whether the conversion deck may take xtrtol 7, and the wall
+channel, the comparison that decides whether the conversion deck may take xtrtol 7, the rate of
+the channel with the extracted modulators and the projection of CI made from it, and the wall
 time of whole CI runs with the processor they ran on.
 
 The integrator bench
@@ -346,8 +347,9 @@ that is 30 x 16 us x 11.1 s/us, 89 CPU minutes, and 133 CPU minutes once the run
 table below was made from the first measurement and for 33 runs, so it is high by about a third.
 The two calibration pixels added since make the run 18 us, and the trim search of 6 us before
 them makes it 24 us, the plan's budget, about 133 CPU minutes at that rate. benches/ci_cost.py
-times the conversion alone (it sets ``let search_pixels = 0``), since the search runs the same
-channel with the same clocks. The search now takes seven pixels, two converted freely for the fit
+then timed the conversion alone (it set ``let search_pixels = 0``), since the search runs the same
+channel with the same clocks. It now times the deck whole, search included (The extracted channel,
+below). The search now takes seven pixels, two converted freely for the fit
 of G at code 0 and five held, so the run is 25 us (Design, section Calibration).
 
 What one CI run then costs for the conversion bench, at this rate and at tt only (signoff runs
@@ -450,6 +452,284 @@ with every bench at trtol 1, and the conversion bench is the largest of them. Un
 converges with xtrtol 7 passes this comparison, the budget for the extracted channel must be made
 at trtol 1, and the other levers (fewer fingers in each OTA, single NMOS switches where the node
 stays near vcm, shared clock inverters) must bring it under 120 minutes.
+
+The extracted channel
+---------------------
+
+``--extracted-channel`` runs benches/conversion.sp as committed, the trim search of 7 us and the
+conversion of 18 us, on two channels at tt. One is the schematic channel. In the other the
+subcircuits modulator_hg and modulator_lg are the netlists that ``signoff extract
+signoff/channel.toml modulator_hg modulator_lg`` writes to build/extracted with parasitics "rc".
+They are flat and hold their OTA, comparator and capacitor array, so only the channel's own clock
+inverters and bias branch (9 devices) stay as drawn in the schematic. Each extracted netlist must be
+newer than its layout in build/gds and have the name and ports of its schematic, or the command
+stops. The deck prints the length of the search right after its transient, and a run is counted
+only if the search stopped at 7 us, the conversion at 18 us, and the data file holds every search
+pixel, the trim line and every pixel. The post script must print ``idd_ua``, both errors, the trim
+code and ``cal_ok``, and ``gain_error_pct`` exactly when ``cal_ok`` is 1. A failed calibration is
+written as ``cal_ok`` = 0 and does not stop the command, because the rate is still sound.
+
+With ``--side-by-side`` the integrator deck runs in one lane (``--reference-repeat`` times) and
+each channel in a lane of its own, all at once, one ngspice thread each. The CPU time of each run
+is that of its own ngspice process, taken from wait4. The transistor count is that of the deck as
+the simulator holds it. In the schematic one instance counts once and its fingers (ng) are given
+beside it, while the extracted netlists hold one device per finger.
+
+Every run below is at tt with trtol 1, since the conversion deck failed the xtrtol 7 comparison
+above, so no run with xtrtol 7 was made. Both runs were made on this machine (lscpu: Intel(R)
+Xeon(R) Processor @ 2.00GHz, 8 cores, one thread each, under KVM), the slower of the two kinds,
+with ngspice-45, while other jobs shared it.
+
+The first run was made on 2026-12-20 from 23:06 to 23:29 UTC on commit 985a60e, with the OTAs as
+they were before the finger reduction. The layouts were drawn with ``make layout`` and extracted
+with signoff on the same commit. The one-minute load average lay between 2.5 and 8.2::
+
+    PDK_ROOT=/opt/pdk python3 benches/ci_cost.py --extracted-channel --side-by-side --repeat 1 --reference-repeat 9
+
+The second run was made from 23:31 to 23:53 UTC on commit cf4f144, which holds both OTAs in 30
+fingers or fewer, with layouts and extraction redone on that commit. It also timed the integrator
+deck on the OTA extracted before and after the reduction. The load average lay between 4.0
+and 8.3, higher than in the first run, and every rate of that run came out higher except the
+extracted channel's::
+
+    PDK_ROOT=/opt/pdk python3 benches/ci_cost.py --before-after --extracted-channel --side-by-side --repeat 1 --reference-repeat 9
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 12 10 10 10 10 10
+
+   * - deck, commit
+     - transistors (fingers)
+     - time points
+     - CPU s
+     - CPU s per us
+     - to integrator, KLU
+     - to integrator, Sparse
+     - to schematic channel
+   * - integrator, schematic OTA, 4 us, 985a60e (KLU, Sparse)
+     - 58 (83)
+     - 5807
+     - 9.57, 11.29
+     - 2.393, 2.822
+     - 1
+     - 1
+     -
+   * - conversion, schematic channel, 25 us, 985a60e
+     - 111 (156)
+     - 74620
+     - 329.9
+     - 13.20
+     - 5.52
+     - 4.68
+     - 1
+   * - conversion, extracted modulators, 25 us, 985a60e
+     - 156
+     - 77688
+     - 1351.1
+     - 54.05
+     - 22.59
+     - 19.15
+     - 4.10
+   * - integrator, schematic OTA, 4 us, cf4f144 (KLU, Sparse)
+     - 58 (70)
+     - 5794
+     - 13.75, 14.08
+     - 3.438, 3.521
+     - 1
+     - 1
+     -
+   * - conversion, schematic channel, 25 us, cf4f144
+     - 111 (134)
+     - 74725
+     - 434.6
+     - 17.38
+     - 5.06
+     - 4.94
+     - 1
+   * - conversion, extracted modulators, 25 us, cf4f144
+     - 134
+     - 77818
+     - 1287.4
+     - 51.49
+     - 14.98
+     - 14.63
+     - 2.96
+
+The integrator rows are the median of 9 runs, which spread from 1.95 to 3.19 s/us in the first run
+and from 1.85 to 4.06 s/us in the second. Each channel ran once. The extracted channel takes about
+4% more time points than the schematic one, so nearly all of its cost is spent at each time point.
+With the finger reduction its ratio to the schematic channel fell from 4.10 to 2.96 and its ratio
+to the integrator deck from 22.6 to 15.0, while the extracted devices fell by 14%, from 156 to 134.
+
+Both channels convert, as the post script shows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - channel, commit
+     - idd_ua
+     - error_nominal_pct_fs
+     - error_pct_fs
+     - gain_error_pct
+     - trim code
+     - cal_ok
+   * - schematic, 985a60e
+     - 239.782
+     - 0.2480
+     - 0.0082
+     - 0.0191
+     - 8
+     - 1
+   * - extracted modulators, 985a60e
+     - 241.600
+     - 1.3929
+     - 0.1562
+     - 0.1045
+     - 11
+     - 1
+   * - schematic, cf4f144
+     - 239.567
+     - 0.2508
+     - 0.0083
+     - 0.0170
+     - 8
+     - 1
+   * - extracted modulators, cf4f144
+     - 241.551
+     - 1.6022
+     - 100 (no calibration)
+     -
+     - 10
+     - 0
+
+The parasitics of the extracted modulators lower G by enough that the search picks code 11 or 10
+in place of 8, and the error before calibration grows from 0.25% to 1.4% and 1.6% of full scale.
+On commit cf4f144 the calibration then fails its own trim check: the step from code 7 to 8 is
+1.269 LSB, more than 25% from one LSB. In the search of both runs code 8 adds about 50.3 mV to
+the HG residue of pixel 2, and codes 1, 2 and 4 add about 43.0 mV together, so the step from 7 to
+8 is 7.1 mV (first run) and 7.3 mV (second run) against about 6.1 mV a code. The MSB is heavy on
+both extracted layouts, and only the first stayed inside the 25%. Until the bank's weights hold on the extracted
+modulator, the conversion row will fail on the extracted channel.
+
+The OTA before and after the finger reduction
+---------------------------------------------
+
+In the second run the integrator deck ran on the schematic OTA, on the OTA extracted on commit
+985a60e (build/ci_cost/ota_before_c.spice, from ``signoff extract signoff/channel.toml ota``, kept
+with a copy of its layout) and on the OTA extracted on commit cf4f144, both with parasitics "c".
+``--before-after`` selects these three and checks each netlist against its own layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTA netlist
+     - transistors in the deck
+     - CPU s per us, KLU
+     - CPU s per us, Sparse
+     - to schematic, KLU
+   * - schematic
+     - 58 (70 fingers)
+     - 3.438
+     - 3.521
+     - 1
+   * - extracted before, 43 devices in the OTA
+     - 83
+     - 5.182
+     - 5.010
+     - 1.51
+   * - extracted after, 30 devices in the OTA
+     - 70
+     - 4.085
+     - 4.478
+     - 1.19
+
+So the finger reduction takes a fifth of the integrator deck's time (KLU), with 13 devices fewer
+in its 83.
+
+Projection of CI at trtol 1
+---------------------------
+
+Each bench is costed at the plan's simulated time and at the rate of its deck in the second run:
+the extracted channel for the channel's benches and faults, the schematic channel for the own
+tests of the two logic faults, and the integrator deck (Sparse) for the comparator rows as above.
+The settle and noise benches are not written yet, so they take the channel's rate. One run of
+ota_ac or ota_lg_ac at tt takes about 1 CPU s on either OTA netlist (python3 with
+menos.opcheck.run_bench on commit cf4f144, 0.9 to 1.1 s including Python), so the 66 runs of
+both rows add about a minute. The serial part (install, build, pytest on 8 workers, DRC, LVS and
+extraction of eight cells) is the plan's 10 minutes. The wall time is the serial part plus the CPU
+time over 8 cores, and the faster machine (AMD EPYC) is taken at 93/218 of the slower one's time, the ratio of the CPU
+time of the same run of commit 0c989c6 on both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - item
+     - simulated us
+     - s per us
+     - CPU minutes
+     - share
+   * - conversion, 33 x 25 us
+     - 825
+     - 51.49
+     - 708
+     - 51%
+   * - settle, 33 x 2 us
+     - 66
+     - 51.49
+     - 57
+     - 4%
+   * - noise, 33 x 21 us
+     - 693
+     - 51.49
+     - 595
+     - 43%
+   * - ota_tail_halved, 6 x 2 us
+     - 12
+     - 51.49
+     - 10
+     - 0.7%
+   * - inv_polarity_inverted and g_trim_out_of_range, 4 x 6 us
+     - 24
+     - 17.38
+     - 7
+     - 0.5%
+   * - comparator rows, 90 runs
+     - 260 of the integrator deck
+     - 3.52
+     - 15
+     - 1.1%
+   * - ota_ac and ota_lg_ac rows, 66 runs
+     - (ac)
+     -
+     - 1
+     - 0.1%
+   * - all benches
+     -
+     -
+     - 1393
+     - 100%
+
+That is 10 + 1393/8 = 184 minutes on the slower machine and about 79 on the faster one, past the
+120 minutes on the slower machine, where no change can land, and past the 60 minutes on both.
+The rates of the second run are high because of the load. Taken as ratios to the references of the
+first run, the extracted channel would run at 36 s/us (15.0 times 2.393) or 39 s/us (2.96 times
+13.20), and CI would take 131 or 142 minutes on the slower machine and 56 or 61 on the faster one.
+Either way it is past 120 minutes at trtol 1. The conversion bench alone runs in 5 rounds of
+8 runs, 107 minutes at the measured rate, so the serial part and the conversion set a floor near
+two hours, whatever the other benches cost.
+
+To get under 120 minutes on the slower machine the CPU time of the benches must fall to about
+880 minutes, so the extracted channel must run at about 32 s/us at this load, 38% below the
+measured rate. xtrtol 7 cuts a third where a deck passes the comparison, so the conversion deck
+must first converge with it (its abort at tt comes right after a comparator latch edge),
+and the noise and settle benches must be written so that they pass it. With every bench at
+xtrtol 7 the projection falls to about 127 minutes at the measured rate and to 92 to 99 at the
+rates scaled from the first run. The remaining levers of the plan come on top: single NMOS switches
+where the node stays near vcm and clock inverters shared per phase in the modulators, each of which
+removes transistors from every run, and "c" in place of "rc" on the modulators, which took about
+a sixth of the OTA's time in the first measurement on this page but changes what the sign-off
+extracts and so is the plan's decision.
 
 Wall time of the whole run
 --------------------------

@@ -606,7 +606,7 @@ def test_missing_conversion_deck_fails(tmp_path):
 
 
 @pytest.mark.slow
-def test_conversion_deck_that_ngspice_rejects_reports_no_rate(tmp_path, needs_ngspice):
+def test_conversion_deck_with_an_unknown_subcircuit_reports_no_rate(tmp_path, needs_ngspice):
     deck = tmp_path / "conversion.sp"
     deck.write_text(edited(CONVERSION.read_text(), "+ channel_logic\n", "+ nokit_logic\n"))
     out = tmp_path / "out"
@@ -614,7 +614,7 @@ def test_conversion_deck_that_ngspice_rejects_reports_no_rate(tmp_path, needs_ng
                  "--out", out)
     assert_no_rate(result, out)
     assert "conversion" not in result.stdout
-    assert "conversion tt" in result.stderr
+    assert "conversion tt" in result.stderr and "nokit_logic" in result.stderr
 
 
 # One pixel through the channel, which the post script refuses, since it wants 18; the run still
