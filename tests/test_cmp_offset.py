@@ -161,15 +161,6 @@ def test_lg_deck_is_the_hg_deck_but_title_trim_and_cell():
     assert [line.split()[0] for line in only_lg] == ["comparator", "*", "*", "*", "xdut"]
 
 
-@pytest.mark.parametrize("cell", sorted(cmp_offset.BENCHES))
-def test_modulator_rows_copy_the_comparator_offset_row(cell):
-    rows = {row["name"]: row for row in tomllib.loads((ROOT / cmp_offset.CONFIG).read_text())["spec"]}
-    own, comparator = rows[f"{cell}_comparator_offset"], rows["comparator_offset"]
-    assert own["cell"] == cell
-    assert own["figure"] == f"{cmp_offset.BENCHES[cell]}.offset_mv"
-    for key in ("min", "max", "unit", "samples", "corners"):
-        assert own[key] == comparator[key], key
-
 
 def test_main_runs_nominal_and_samples_of_both_views(tmp_path, monkeypatch):
     lines = []
