@@ -3,8 +3,9 @@ comparator input offset inside the HG modulator, with its integrator in reset
 * comparator compares it with vcm through the modulator's own wiring. vcmo is stepped by bisection
 * until the latch edge decides either way, and the offset is out - vcm at that point.
 .param vcm=1.65 dvref=0.4 iref=5u vin=0
-* abstol 10 pA: at 1 pA one Monte Carlo draw (seed 1 at tt) stopped on 'Timestep too small' at
-* ibias just after the latch edge
+* abstol 10 pA and steps of at most 20 ps. With 1 pA a draw of HG (seed 1 at tt) stopped on
+* 'Timestep too small' at ibias just after the latch edge, and with 100 ps steps a draw of LG
+* (seed 5) did, and the threshold moved by 4 mV between trap and gear. At 20 ps both agree.
 .option abstol=1e-11
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -52,7 +53,7 @@ dowhile step < 13
   let trip = (low + high) / 2
   alterparam vin = $&trip
   reset
-  tran 0.1n 12n
+  tran 0.02n 12n
   let decided = v(cmp) - 0.5 * v(vdd)
   meas tran vdecided find decided at=11n
   let above = v(xdut.out) - v(vcm)
