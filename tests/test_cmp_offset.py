@@ -156,9 +156,9 @@ def test_lg_deck_is_the_hg_deck_but_title_trim_and_cell():
     lg = deck_lines(ROOT / "benches/modulator_lg_offset.sp")
     only_hg = [line for line in hg if line not in lg]
     only_lg = [line for line in lg if line not in hg]
-    assert [line.split()[0] for line in only_hg] == ["comparator", "*", "*", "*", "vtrim0", "vtrim1",
-                                                     "vtrim2", "vtrim3", "xdut"]
-    assert [line.split()[0] for line in only_lg] == ["comparator", "*", "*", "*", "xdut"]
+    assert [line.split()[0] for line in only_hg] == ["comparator", "*", "vtrim0", "vtrim1", "vtrim2",
+                                                     "vtrim3", "xdut"]
+    assert [line.split()[0] for line in only_lg] == ["comparator", "*", "xdut"]
 
 
 
