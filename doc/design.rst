@@ -1330,6 +1330,50 @@ passes over the cap_cmim calls, since it extracts no capacitor from the layout e
 the devices in the flattened modulator. ``make guard-rings`` passes all 13 groups of the seven drawn
 cells.
 
+The comparator's offset inside the modulator is measured by benches/modulator_offset.sp (and
+benches/modulator_lg_offset.sp): the modulator runs with rst and hold closed, so the OTA holds out
+at vcmo plus its offset, the plates at vcm and the trim bits clear, and a bisection of vcmo (13
+steps over 0.5 V either side, one latch edge each, time steps of at most 20 ps) finds the
+comparator's threshold and prints offset_mv = v(out) - v(vcm) there. ``python3 -m menos.cmp_offset
+--cell modulator_hg`` runs it through ``signoff sim`` at tt over 30 samples on the extracted
+modulator and on the schematic and fails when the two means differ by more than 3 mV, a fifth of
+the comparator's sigma of about 17 mV, which the first comparator layout (-28.6 mV) would have
+failed by far. At commit 3ea649a on this machine (Intel Xeon at 2.0 GHz, 8 cores, shared with other
+runs) it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - modulator_hg at tt
+     - mean of 30 samples (mV)
+     - sigma (mV)
+     - without mismatch (mV)
+   * - extracted
+     - +9.25
+     - 19.71
+     - +5.11
+   * - schematic
+     - +10.41
+     - 18.16
+     - +8.65
+   * - difference
+     - -1.15
+     -
+     - -3.54
+
+The mean sits about 8 mV above that of the comparator alone, because the latch edge kicks out down
+(15.9 mV on the schematic, 6.8 mV extracted, where the wiring on out holds it), and the threshold
+follows the kick. The 3 mV figure is weaker than it reads: a sample of the extracted modulator and
+the same sample of the schematic take different mismatch draws, so the difference of the two means
+has a standard error of about 4.9 mV, which the script prints. About 300 samples a view would bring
+it to 1.6 mV. The comparator cell's own comparison above (+1.3 against +1.6 mV) shares this. The LG
+modulator has no result with the final decks; with 100 ps steps its means were +9.34 mV extracted
+and +11.34 mV on the schematic (29 samples, one stopped). No row judges these benches, since 180
+extracted runs of them would add about 200 CPU minutes to a CI run already past its budget. The
+comparator's outputs load unevenly in a real decision flop: 10 fF on cmp alone moved the threshold
+from about +8 to +69 mV in the schematic at tt, so the flop must load cmp and cmpb alike or be
+buffered.
+
 The LG OTA is the cell ota_lg, drawn by the OTA's generator from its sizes file, with its own
 bench benches/ota_lg_ac.sp (the ota_ac deck with the LG network, held to it line by line by
 tests/test_ota_lg_bench.py, since signoff runs one deck for one cell) and the project's rows
