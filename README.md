@@ -73,7 +73,11 @@ schematic netlists, and the rule finds them in the GDS on its own. `make centroi
 centroid of each capacitor group of both arrays and the error of C_s/C_f and C_dac/C_f under a linear
 gradient, and fails past its tolerance. `make cap-check` has signoff extract the arrays and compares
 each group's extracted capacitance with a hand calculation from the drawn MIM. `make
-layout-pictures` rewrites the pictures of the arrays in doc/pictures.
+layout-pictures` rewrites the pictures of the arrays in doc/pictures. `python3 -m menos.cmp_offset
+--cell modulator_hg` holds the mean offset of the comparator inside the extracted modulator to that of
+the schematic over 30 samples at tt, and `python3 benches/ci_cost.py --extracted-channel
+--side-by-side` times the conversion deck on the channel with the extracted modulators beside the
+schematic channel and the integrator deck (doc/ci_budget.rst).
 
 ## Tools
 
