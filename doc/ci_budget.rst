@@ -806,7 +806,17 @@ changed the Monte Carlo draw of that seed. Its deck, rerun alone to 1.3 us, also
 it ran through with method=gear, with rshunt = 1e12 and with abstol = 1e-11 in place of 1e-12.
 The bench now takes abstol = 1e-11 (commit 2849ebf). Whole 25 us runs of the two decks with that
 change alone gave, at tt, error_pct_fs 0.0082% (0.0075% before) and gain_error_pct 0.0191%
-(0.0189%), and in sample 29 error_pct_fs 0.0081%, with cal_ok = 1 and trim code 8 in both.
+(0.0189%), and in sample 29 error_pct_fs 0.0081%, with cal_ok = 1 and trim code 8 in both. It did
+not make the deck robust. In the clean-clone run of commit 2819299, after the OTAs were resized,
+sample 28 at tt stopped the same way at 14.124 us, so one conversion run in about 30 still gives no
+value. Both rows are pending, so the run stayed OPEN, but the deck needs a real cure before the rows
+can pass.
+
+The clean-clone ``bash .ci/run`` of commit 2819299 (CI=true, empty HOME, this Intel Xeon at
+2.0 GHz with 8 cores, nothing else running) took 2659 s wall and 15835 s CPU: pytest 302 s on 8
+workers (1022 passed, 2 listed misses), the guard ring rule on seven cells, DRC, LVS and extraction
+of seven cells in about a minute, the spec check 2096 s (the conversion bench 33 times, ota_ac and
+ota_lg_ac 33 times each, the comparator 90 times) and the fault check 210 s.
 
 In the run of commit 8aa6c14 pytest took 221 s on 8 workers (727 passed, 2 listed misses), the
 spec check of signoff 1680 s and its fault check 220 s, and nothing else ran on the machine. The
