@@ -310,3 +310,111 @@ class Table:
         if out not in figures:
             raise TableError(f"unknown figure {out!r}; choose from {', '.join(figures)}")
         return figures[out]()
+
+
+# Switch tables: a closed switch with both ends at one node voltage and its bulk on its rail, the
+# gate driven to the corner's vdd (NMOS) or to 0 (PMOS). The lengths are those the switches use.
+SWITCH_LENGTHS = {"nmos": 0.45, "pmos": 0.4}
+SWITCH_STEP = 0.02
+SWITCH_VDS = 0.01
+SWITCH_QUANTITIES = ("ids", "cgg", "cjd", "cjs")
+
+
+def switch_deck(corner):
+    """On-conductance and capacitances of both switches over the node voltage, 0 to vdd."""
+    stop = round(corner.vdd, 2)
+    lines = [f"switch tables at {corner.name}",
+             f".lib cornerMOShv.lib {corner.mos_lib}",
+             f".temp {corner.temp}",
+             f"vsupply vdd 0 {corner.vdd}",
+             "vnode s 0 0",
+             f"vdrain d s {SWITCH_VDS}",
+             f"xn d vdd s 0 {MODELS['nmos']} w={WIDTH_UM}u l={SWITCH_LENGTHS['nmos']}u ng=1",
+             f"xp d 0 s vdd {MODELS['pmos']} w={WIDTH_UM}u l={SWITCH_LENGTHS['pmos']}u ng=1",
+             ".control",
+             "save " + " ".join(f"@n.x{k[0]}.n{MODELS[k]}[{q}]" for k in MODELS for q in SWITCH_QUANTITIES),
+             f"dc vnode 0 {stop - SWITCH_VDS} {SWITCH_STEP}",
+             "set filetype=binary", "write switch.raw", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def build_switch(corner_name, workdir=None):
+    """Per um of width: on-conductance, gate capacitance and both junctions, over the node voltage."""
+    from spicelib import RawRead
+
+    corner = corners.get(corner_name)
+    workdir = Path(workdir or TABLES / corner.name)
+    spice.ngspice(switch_deck(corner), workdir, name="switch")
+    raw = RawRead(str(workdir / "switch.raw"))
+    names = raw.get_trace_names()
+    volts = _grid(0.0, round(corner.vdd, 2) - SWITCH_VDS, SWITCH_STEP)
+    frames = []
+    for kind, model in MODELS.items():
+        data = {q: np.abs(_trace(raw, names, f"x{kind[0]}.n{model}", q)) for q in SWITCH_QUANTITIES}
+        if any(len(v) != len(volts) for v in data.values()):
+            raise TableError(f"{kind} switch sweep has the wrong number of points")
+        frames.append(pd.DataFrame({
+            "v": volts, "device": kind,
+            "g_on": data["ids"] / SWITCH_VDS / WIDTH_UM,
+            "c_gate": data["cgg"] / WIDTH_UM,
+            "c_junction": (data["cjd"] + data["cjs"]) / WIDTH_UM,
+        }))
+    table = pd.concat(frames, ignore_index=True)
+    table["corner"] = corner.name
+    return table
+
+
+def switch_path_for(corner_name):
+    return TABLES / f"{corner_name}.switch.pkl"
+
+
+def load_switch(corner_name, rebuild=False):
+    """The corner's switch table from build/gmid, swept again if it is missing or unreadable."""
+    path = switch_path_for(corner_name)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(TABLES / "sweep.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not rebuild and path.is_file():
+            try:
+                return SwitchTable(pd.read_pickle(path))
+            except Exception:
+                pass
+        table = build_switch(corner_name)
+        partial = path.with_suffix(".partial")
+        table.to_pickle(partial)
+        os.replace(partial, path)
+        return SwitchTable(pd.read_pickle(path))
+
+
+class SwitchTable:
+    """A closed switch's figures per um of width at a node voltage, from one corner's sweep."""
+
+    COLUMNS = ("g_on", "c_gate", "c_junction")
+
+    def __init__(self, frame):
+        if not isinstance(frame, pd.DataFrame):
+            raise TableError("switch table is not a table")
+        missing = [c for c in ("v", "device", *self.COLUMNS) if c not in frame.columns]
+        if missing:
+            raise TableError(f"switch table lacks the columns {', '.join(missing)}")
+        if not np.isfinite(frame[["v", *self.COLUMNS]].to_numpy(dtype=float)).all():
+            raise TableError("switch table holds values that are not finite")
+        self.frame = frame
+        self.curves = {}
+        for kind in MODELS:
+            group = frame[frame["device"] == kind].sort_values("v")
+            if len(group) < 2:
+                raise TableError(f"switch table has no {kind} sweep")
+            self.curves[kind] = group
+
+    def lookup(self, kind, quantity, v):
+        """quantity per um of width at node voltage v; a voltage outside the sweep raises."""
+        if kind not in self.curves:
+            raise TableError(f"no switch of kind {kind!r}")
+        if quantity not in self.COLUMNS:
+            raise TableError(f"no switch quantity {quantity!r}")
+        curve = self.curves[kind]
+        low, high = curve["v"].iloc[0], curve["v"].iloc[-1]
+        if not low - 1e-9 <= v <= high + 1e-9:
+            raise TableError(f"{v:.3f} V lies outside the {kind} switch sweep ({low:g} to {high:g} V)")
+        return float(np.interp(v, curve["v"], curve[quantity]))
