@@ -9,7 +9,9 @@ MIN_FINGER_UM = 0.3
 GRID_UM = 0.01
 OTA_DEVICES = ("mnb0", "mnb1", "mnb2", "mpb1", "mpb2", "mpb3", "mnb3",
                "mtail", "min", "mps", "mpc", "mnc", "mnm")
-CHANNEL_DEVICES = ("tgn", "tgp", "holdn", "holdp", "holddn", "holddp", "swn", "trimn", "trimp", "rstn", "invn", "invp", "mbn", "mbp")
+SWITCH_DEVICES = ("input_n", "input_p", "plate_cm", "ref_p", "ref_n", "dac_n", "dac_p", "top_cm", "top_sum", "invn",
+                  "invp")
+CHANNEL_DEVICES = SWITCH_DEVICES + ("holdn", "holdp", "holddn", "holddp", "trimn", "trimp", "rstn", "mbn", "mbp")
 COMPARATOR_DEVICES = ("mclkn", "mclkp", "mtail", "min", "mreset", "mtop", "mlatp", "mlatn", "mdrive")
 
 

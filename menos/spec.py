@@ -19,6 +19,7 @@ SECTIONS = {
                    "max_current_ua", "output_load_ff", "latch_edge_ns", "offset_sigmas"],
     "reconstruction": ["lg_error_pct_fs", "hg_residue_range_v"],
     "trim": ["bits", "range_sigmas", "step_tolerance"],
+    "switches": ["settle_goal_ns", "tau_share", "edge_goal_ns"],
 }
 
 
@@ -37,6 +38,7 @@ class Spec:
     comparator: dict
     reconstruction: dict
     trim: dict
+    switches: dict
 
     @classmethod
     def read(cls, path):

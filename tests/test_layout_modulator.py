@@ -98,7 +98,7 @@ def test_missing_sizes_file_fails(tmp_path):
 
 def test_garbled_sizes_file_fails(tmp_path):
     path = tmp_path / "sizes.toml"
-    path.write_text(SIZES.read_text().replace("[device.tgn]", "[device.tgn"))
+    path.write_text(SIZES.read_text().replace("[device.input_n]", "[device.input_n"))
     with pytest.raises(sizes.SizesError, match="not valid TOML"):
         modulator.build("lg", sizes_path=path, out=tmp_path / "modulator_lg.gds")
 

@@ -211,10 +211,10 @@ def test_missing_device_is_named(tmp_path):
 
 
 def test_missing_value_is_named(tmp_path):
-    text = SIZES.read_text().replace("[device.tgp]\nmodel = \"sg13_hv_pmos\"\nw = 4\n",
-                                     "[device.tgp]\nmodel = \"sg13_hv_pmos\"\n")
+    text = SIZES.read_text().replace("[device.input_p]\nmodel = \"sg13_hv_pmos\"\nw = 4\n",
+                                     "[device.input_p]\nmodel = \"sg13_hv_pmos\"\n")
     (tmp_path / "s.toml").write_text(text)
-    with pytest.raises(sizes.SizesError, match="tgp: w must be a number"):
+    with pytest.raises(sizes.SizesError, match="input_p: w must be a number"):
         render(sizes_path=tmp_path / "s.toml")
 
 

@@ -28,12 +28,12 @@ SUPPLY_X = {"vdd": 0.4, "vss": WIDTH - 0.4}
 
 # Switches as the netlist names them: size, drain, gate, source
 SWITCHES = {
-    "XMin_n": ("tgn", "vin", "phia", "bs"), "XMin_p": ("tgp", "vin", "phiab", "bs"),
-    "XMin_cm": ("swn", "bs", "phib", "vcm"),
-    "XMref_p": ("tgp", "vrefp", "dac", "ref"), "XMref_n": ("swn", "vrefn", "dac", "ref"),
-    "XMda_n": ("tgn", "ref", "phia", "bd"), "XMda_p": ("tgp", "ref", "phiab", "bd"),
-    "XMda_cm": ("swn", "bd", "phib", "vcm"),
-    "XMtop_cm": ("swn", "top", "phi1e", "vcm"), "XMtop_sum": ("swn", "top", "phi2e", "sum"),
+    "XMin_n": ("input_n", "vin", "phia", "bs"), "XMin_p": ("input_p", "vin", "phiab", "bs"),
+    "XMin_cm": ("plate_cm", "bs", "phib", "vcm"),
+    "XMref_p": ("ref_p", "vrefp", "dac", "ref"), "XMref_n": ("ref_n", "vrefn", "dac", "ref"),
+    "XMda_n": ("dac_n", "ref", "phia", "bd"), "XMda_p": ("dac_p", "ref", "phiab", "bd"),
+    "XMda_cm": ("plate_cm", "bd", "phib", "vcm"),
+    "XMtop_cm": ("top_cm", "top", "phi1e", "vcm"), "XMtop_sum": ("top_sum", "top", "phi2e", "sum"),
     "XMreset": ("rstn", "sum", "rst", "out"),
     "XMhold_n": ("holdn", "out", "hold", "vo"), "XMhold_p": ("holdp", "out", "holdb", "vo"),
     "XMhold_dn": ("holddn", "vo", "holdb", "vo"), "XMhold_dp": ("holddp", "vo", "hold", "vo"),

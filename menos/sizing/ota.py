@@ -22,7 +22,7 @@ CHOICES = {
 }
 IBIAS_UA = 5.0
 UNIT_UA = 2.5
-FINGER_MAX_UM = 35.0
+FINGER_MAX_UM = 40.0
 FINGER_STEP_UM = 0.05
 FINGER_BUDGET = 30
 
@@ -132,7 +132,8 @@ class OtaSizer:
         section = self.spec.ota(self.modulator)
         margin = section["gm_margin"]
         goals = {"tau_ns": section["max_tau_ns"] / margin,
-                 "settle_ns": corners.row_limit("integrator_settling") / margin}
+                 "settle_ns": min(corners.row_limit("integrator_settling") / margin,
+                                  self.spec.switches["settle_goal_ns"])}
         for units in range(2, most_units + 1):
             design = self._design(units)
             table = {c: design.figures(c) for c in CORNERS}
@@ -246,6 +247,9 @@ class Design:
         self.units = None
         self.section = spec.ota(modulator)
         self.c_sample = spec.c_sample(modulator)
+        # Closed-loop tau that the switches add at each corner. Until they are sized, they are
+        # taken at the share of the OTA's own tau that the switch sizer holds them to.
+        self.switch_tau = None
 
     @staticmethod
     def drain_voltages(vdd, vcm, vgs_in=0.75):
@@ -344,6 +348,7 @@ class Design:
                                          spec.capacitors["summing_parasitic_ff"] * 1e-15)
         load = equations.effective_load(spec.c_output, spec.c_feedback, beta)
         tau = equations.closed_loop_tau(load, beta, gm_in)
+        switches = self.switch_taus(corner)
         c_gbw = spec.c_output + spec.c_feedback * (1 - beta)
         gbw = equations.gbw_hz(gm_in, c_gbw)
         c_fold = 2.0 / 3.0 * op["mpc"]["cgg"] + 0.5 * (op["min"]["cgg"] + op["mps"]["cgg"]) / 3.0
@@ -355,7 +360,7 @@ class Design:
         step = self.section["step_v"]
         kick = equations.feedthrough_kick(step, spec.c_feedback, self.c_sample,
                                           spec.c_dac + c_sum_parasitic, spec.c_output)
-        settle = equations.settling_time(step, self.section["settle_error"], tau, slew,
+        settle = equations.settling_time(step, self.section["settle_error"], tau + switches, slew,
                                          2.0 * i["min"] / gm_in, beta,
                                          dead_time=spec.clock["gap_ns"] * 1e-9, kick=kick)
         # the cascode diodes hold the mirror drains at V_MIRROR and the folding nodes V_SOURCE below vdd
@@ -385,6 +390,7 @@ class Design:
             "mirror_pole_mhz": mirror / 1e6,
             "pm_deg": phase,
             "slew_v_us": slew / 1e6,
+            "switch_tau_ns": switches * 1e9,
             "settle_ns": settle * 1e9,
             "swing_low_v": low,
             "swing_high_v": high,
@@ -399,13 +405,26 @@ class Design:
             "current_ua": 1e6 * (2 * i["mps"] + i["bias"]),
         }
 
+    def switch_taus(self, corner):
+        """Time constant the switches add at a corner: the sized switches' worst path, or the share
+        of the OTA's own tau that the switch sizer allows them (the tail as designed)."""
+        if self.switch_tau is not None:
+            return self.switch_tau[corner]
+        op = self.operating_point(corner)
+        c_in = 2.0 / 3.0 * op["min"]["cgg"]
+        beta = equations.feedback_factor(self.spec.c_feedback, self.c_sample, self.spec.c_dac, c_in,
+                                         self.spec.capacitors["summing_parasitic_ff"] * 1e-15)
+        load = equations.effective_load(self.spec.c_output, self.spec.c_feedback, beta)
+        return self.spec.switches["tau_share"] * equations.closed_loop_tau(load, beta, op["min"]["gm"])
+
     def goals(self):
         """Each goal of the specification against its worst corner: (figure, corner, value, goal, met)."""
         spec = self.section
         table = {c: self.figures(c) for c in CORNERS}
         rows = []
         for figure, sense, goal in (("tau_ns", "max", spec["max_tau_ns"]),
-                                    ("settle_ns", "max", corners.row_limit("integrator_settling")),
+                                    ("settle_ns", "max", min(corners.row_limit("integrator_settling"),
+                                                             self.spec.switches["settle_goal_ns"])),
                                     ("dc_gain_db", "min", spec["dc_gain_goal_db"]),
                                     ("current_ua", "max", spec["max_current_ua"])):
             corner, value = worst({c: table[c][figure] for c in CORNERS}, sense)

@@ -52,3 +52,11 @@ hg_residue_range_v = 0.7
 bits = 4
 range_sigmas = 4.5
 step_tolerance = 0.25
+
+# Switches and clock inverters. Every switch path of the integration and sampling phases keeps its
+# time constant within tau_share of the OTA's closed-loop tau at each corner, and the OTAs are sized
+# so that the settling of a 1 V step, switches included, meets settle_goal_ns at the worst corner.
+[switches]
+settle_goal_ns = 50.0
+tau_share = 0.2
+edge_goal_ns = 1.0

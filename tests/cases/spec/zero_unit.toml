@@ -53,3 +53,11 @@ max_current_ua = 10.0
 output_load_ff = 10.0
 latch_edge_ns = 0.2
 offset_sigmas = 4.5
+
+# Switches and clock inverters. Every switch path of the integration and sampling phases keeps its
+# time constant within tau_share of the OTA's closed-loop tau at each corner, and the OTAs are sized
+# so that the settling of a 1 V step, switches included, meets settle_goal_ns at the worst corner.
+[switches]
+settle_goal_ns = 50.0
+tau_share = 0.2
+edge_goal_ns = 1.0
