@@ -16,7 +16,9 @@ def main(argv=None):
     sizes = commands.add_parser("sizes", help="OTA, comparator and trim bank sizes from the channel "
                                               "specification, the gm/ID tables and the kit")
     sizes.add_argument("--spec", default=str(ROOT / "specs" / "channel.toml"))
-    sizes.add_argument("--out", default=str(ROOT / "cells"), help="folder for the sizes files")
+    sizes.add_argument("--out", default=str(ROOT / "cells"),
+                       help="folder for the sizes files; the sizers' reports go to its reports folder, "
+                            "or to build/sizing for cells/")
     netlist = commands.add_parser("netlist", help="render cells/CELL.spice from cells/CELL_sizes.toml")
     netlist.add_argument("--cell", choices=CELLS, action="append",
                          help="one cell (repeatable); every cell when left out")
@@ -71,39 +73,57 @@ def main(argv=None):
     return 0
 
 
+def reports_folder(folder):
+    """Where the sizers' reports of a sizes folder go: build/sizing for cells/, which holds only
+    committed files, and the folder's own reports folder for any other."""
+    folder = Path(folder)
+    if folder.resolve() == (ROOT / "cells").resolve():
+        return ROOT / "build" / "sizing"
+    return folder / "reports"
+
+
 def size_all(spec_path, folder):
-    """Every sizes file into folder, or none of them when an input is missing or a sizer fails."""
+    """Every sizes file into folder and every report into its reports folder, or none of them when
+    an input is missing or a sizer fails."""
     from .sizing import comparator, ota, trim
     from .spec import Spec, SpecError
     from .spice import SpiceError, kit_dir
 
     folder = Path(folder)
+    reports = reports_folder(folder)
     channel = folder / "channel_sizes.toml"
     try:
-        if folder.exists() and not folder.is_dir():
-            raise FileExistsError(f"{folder} is not a folder")
+        for place in (folder, reports):
+            if place.exists() and not place.is_dir():
+                raise FileExistsError(f"{place} is not a folder")
         bank = trim.size(Spec.read(spec_path), trim.Kit.read(kit_dir(KIT)))
         channel_text = trim.edited(channel, bank, template=ROOT / "cells" / "channel_sizes.toml")
     except (OSError, SpecError, SpiceError, trim.TrimError) as err:
         raise SystemExit(f"menos sizes: {err}; no sizes file was written") from err
 
-    # The sizers write into a staging folder, so that one which fails leaves folder as it was
+    # The sizers write into a staging folder, so that one which fails leaves folder and reports as they were
     created = not folder.exists()
     folder.mkdir(parents=True, exist_ok=True)
     unmet = []
     try:
         with tempfile.TemporaryDirectory(dir=folder, prefix=".sizes-") as staging:
             staging = Path(staging)
-            for run in (lambda: ota.main(spec_path, staging),
-                        lambda: comparator.main(spec_path, staging / "comparator_sizes.toml")):
+            staged_reports = staging / "reports"
+            for run in (lambda: ota.main(spec_path, staging, reports=staged_reports),
+                        lambda: comparator.main(spec_path, staging / "comparator_sizes.toml",
+                                                reports=staged_reports)):
                 try:
                     run()
                 except SystemExit as err:
                     unmet.append(str(err))
             (staging / channel.name).write_text(channel_text)
-            for path in sorted(staging.iterdir()):
-                os.replace(path, folder / path.name)
-                print(f"wrote {folder / path.name}")
+            moves = [(path, folder) for path in sorted(staging.iterdir()) if path != staged_reports]
+            if staged_reports.is_dir():
+                reports.mkdir(parents=True, exist_ok=True)
+                moves += [(path, reports) for path in sorted(staged_reports.iterdir())]
+            for path, place in moves:
+                os.replace(path, place / path.name)
+                print(f"wrote {place / path.name}")
     except BaseException:
         if created and not any(folder.iterdir()):
             folder.rmdir()

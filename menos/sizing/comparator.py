@@ -2,6 +2,7 @@
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 from scipy.optimize import brentq
 
@@ -308,7 +309,7 @@ class Design:
         return "\n".join(report_lines(self.devices, {c: self.figures(c) for c in CORNERS}, self.goals(), 19))
 
 
-def main(spec_path=None, out=None, rebuild=False):
+def main(spec_path=None, out=None, rebuild=False, reports=None):
     from .. import ROOT, sizes
     from . import ota
 
@@ -317,7 +318,7 @@ def main(spec_path=None, out=None, rebuild=False):
     design = ComparatorSizer(spec, tables, ota.OtaSizer(spec, tables).size()).size()
     text = design.report()
     print(text)
-    report = ROOT / "build" / "sizing" / "comparator.txt"
+    report = Path(reports or ROOT / "build" / "sizing") / "comparator.txt"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(text + "\n")
     sizes.write(out or ROOT / "cells" / "comparator_sizes.toml", design.devices, None,

@@ -450,8 +450,9 @@ def settling_verdict(settle_ns, limit_ns):
 SIZES_FILES = {"hg": "ota_sizes.toml", "lg": "ota_lg_sizes.toml"}
 
 
-def main(spec_path=None, folder=None, rebuild=False):
-    """Size the HG and the LG OTA into ota_sizes.toml and ota_lg_sizes.toml of cells/ or folder."""
+def main(spec_path=None, folder=None, rebuild=False, reports=None):
+    """Size the HG and the LG OTA into ota_sizes.toml and ota_lg_sizes.toml of cells/ or folder,
+    with their reports in build/sizing or reports."""
     from .. import ROOT, gmid, sizes
 
     spec = Spec.read(spec_path or ROOT / "specs" / "channel.toml")
@@ -462,7 +463,7 @@ def main(spec_path=None, folder=None, rebuild=False):
         design = OtaSizer(spec, tables, modulator=modulator).size()
         text = design.report()
         print(f"{modulator.upper()} OTA\n{text}\n")
-        report = ROOT / "build" / "sizing" / name.replace("_sizes.toml", ".txt")
+        report = Path(reports or ROOT / "build" / "sizing") / name.replace("_sizes.toml", ".txt")
         report.parent.mkdir(parents=True, exist_ok=True)
         report.write_text(text + "\n")
         sizes.write(Path(folder or ROOT / "cells") / name, design.devices, design.ibias_ua,

@@ -42,19 +42,22 @@ and a worker that needs one while another worker sweeps waits for it.
 OTAs and the comparator from specs/channel.toml and rewrites cells/ota_sizes.toml,
 cells/ota_lg_sizes.toml and cells/comparator_sizes.toml. It also sizes the G trim bank from the
 specification and the kit and rewrites the [trim] table of cells/channel_sizes.toml, which `make
-trim-sizes` does alone. Each cell's netlist template and layout generator read its one sizes
-file, and the LG OTA is the cell ota_lg, drawn by the OTA's generator from its own sizes file. `make sizing-check`
-compares the sizers' predictions with simulations of the sized schematics, including a 30-sample
-Monte Carlo of the comparator's offset, and rewrites doc/sizing_check.inc.
+trim-sizes` does alone. The sizers' reports (ota.txt, ota_lg.txt and comparator.txt) go to
+build/sizing, because cells/ holds only committed files. Each cell's netlist template and layout
+generator read its one sizes file, and the LG OTA is the cell ota_lg, drawn by the OTA's generator
+from its own sizes file. `make sizing-check` compares the sizers' predictions with simulations of
+the sized schematics, including a 30-sample Monte Carlo of the comparator's offset, and rewrites
+doc/sizing_check.inc.
 
-`python3 -m menos sizes --out FOLDER` writes the four sizes files into another folder instead
-and leaves cells/ as it is. The folder is made when it does not exist. A folder without a
-channel_sizes.toml gets a copy of the committed one, whose switch, clock inverter and bias devices
-have no sizer yet, with the [trim] table written anew, and a folder that has one keeps its devices
-and gets a new [trim] table. The specification, the kit and the channel's sizes file are read before
-anything is written, so a missing or broken input is refused and the folder stays as it was. The
-sizers write into a staging folder first, so a sizer that fails leaves nothing behind either. Goals
-that are not met fail the command once every file is written.
+`python3 -m menos sizes --out FOLDER` writes the four sizes files into another folder instead and
+the sizers' reports into FOLDER/reports, and leaves cells/ and build/sizing as they are. The folder
+is made when it does not exist. A folder without a channel_sizes.toml gets a copy of the committed
+one, whose switch, clock inverter and bias devices have no sizer yet, with the [trim] table written
+anew, and a folder that has one keeps its devices and gets a new [trim] table. The specification,
+the kit and the channel's sizes file are read before anything is written, so a missing or broken
+input is refused and the folder stays as it was. The sizers write their sizes files and reports
+into a staging folder first, so a sizer that fails leaves nothing behind either. Goals that are not
+met fail the command once every file is written.
 
 `make rtl-check` runs the channel's digital logic (rtl/) in Icarus Verilog against vectors from the
 cycle model, and `make vectors` rewrites those vectors (tests/cases/logic_vectors.txt). `make test`
