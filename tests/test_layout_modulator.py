@@ -78,6 +78,41 @@ def test_count_just_past_the_share_is_refused(tmp_path, monkeypatch, cell, count
     assert not (tmp_path / "modulator.gds").exists()
 
 
+# The drawn cell spans exactly the 48 um column, which the built cells above pass. A column
+# narrowed to 47.99 um leaves it just past the limit.
+
+@pytest.mark.parametrize("cell", ["hg", "lg"])
+def test_a_modulator_just_past_the_column_is_refused_and_writes_nothing(tmp_path, monkeypatch, cell):
+    monkeypatch.setattr(modulator, "WIDTH", 47.99)
+    with pytest.raises(LayoutError, match=f"modulator_{cell} is 48.00 um wide, over the column's 47.99 um"):
+        modulator.build(cell, out=tmp_path / "modulator.gds")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_a_refused_modulator_removes_an_older_gds(tmp_path, monkeypatch):
+    out = tmp_path / "modulator_lg.gds"
+    modulator.build("lg", out=out)
+    monkeypatch.setattr(modulator, "WIDTH", 47.99)
+    assert modulator.main(["--cell", "lg", "--out", str(out)]) == 1
+    assert list(tmp_path.iterdir()) == []
+
+    # the same for a refusal before the width check
+    out.write_text("older layout")
+    monkeypatch.setitem(modulator.MODULATOR_SHARES, "lg", 57)
+    with pytest.raises(LayoutError, match="over its share"):
+        modulator.build("lg", out=out)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_an_accepted_modulator_replaces_an_older_gds(tmp_path):
+    out = tmp_path / "modulator_lg.gds"
+    out.write_text("older layout")
+    modulator.build("lg", out=out)
+    layout = read(out)
+    assert [top.name for top in layout.top_cells()] == ["modulator_lg"]
+    assert list(tmp_path.iterdir()) == [out]
+
+
 def test_count_is_one_gate_per_finger():
     layout = db.Layout()
     top = layout.create_cell("top")

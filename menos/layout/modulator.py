@@ -1,6 +1,7 @@
 """Layout of the HG and LG modulators around their array, OTA and comparator cells."""
 
 import argparse
+import os
 import sys
 import tempfile
 from pathlib import Path
@@ -397,10 +398,14 @@ class Modulator:
         missing = [net for net in MODULATOR_PORTS[self.modulator] if net not in self.pins]
         if missing:
             raise LayoutError(f"{self.name}: ports {', '.join(missing)} are not labelled")
-        canvas.write(out)
         box = canvas.top.dbbox()
         if box.width() > WIDTH + 1e-6:
             raise LayoutError(f"{self.name} is {box.width():.2f} um wide, over the column's {WIDTH:g} um")
+
+        # written under another name first, so that an interrupted write leaves no GDS at out
+        partial = Path(out).with_name(f".{Path(out).name}")
+        canvas.write(partial)
+        os.replace(partial, out)
         return box.width(), box.height(), count
 
     def array_side(self, array_x, array_y, switches_y):
@@ -550,8 +555,13 @@ def transistors(layout, cell):
 
 def build(modulator, sizes_path=SIZES, spec_path=SPEC, out=None, ota_sizes=None,
           comparator_sizes=COMPARATOR_SIZES):
-    """Write one modulator's GDS; returns its width and height in um and its transistor count."""
-    out = out or ROOT / "build" / "gds" / f"modulator_{modulator}.gds"
+    """Write one modulator's GDS; returns its width and height in um and its transistor count.
+
+    An older GDS at out is removed first, so that a modulator that is refused leaves none that
+    sign-off could take for its layout.
+    """
+    out = Path(out or ROOT / "build" / "gds" / f"modulator_{modulator}.gds")
+    out.unlink(missing_ok=True)
     cell = Modulator(modulator, sizes_path, spec_path, ota_sizes, comparator_sizes)
     return cell.build(out)
 
