@@ -344,8 +344,10 @@ decides about twice as late as the schematic (0.95 ns at tt in the sizing compar
 has a mean of +1.3 mV at tt, +0.9 mV at ss_hot and +2.6 mV at ff_cold, with a sigma of 17.0 to
 17.9 mV (16.2 mV on the schematic at tt in the sizing comparison). The first layout placed the
 lines of outp and outn, and of dp and dn, unevenly, and gave a mean of about -28 mV (commit
-3867a02). The comparator redrawn inside its guard rings routes the two halves alike (section
-Layout), which brought the mean back to that of the schematic.
+3867a02). The comparator redrawn inside its guard rings routes the two halves alike, which brought
+the mean back near the schematic's. The two views take different mismatch draws, so with 30 samples
+each the comparison resolves only a difference beyond about 9 mV (section The comparator in its
+rings).
 
 The channel
 -----------
@@ -1260,10 +1262,17 @@ The redraw also routes the two halves alike. The n latch, the drivers and the in
 in Metal2 out to both uprights. dp and dn share one track, cut between them, and the channel tracks
 reach equally far either side of the middle. In the extracted comparator dp and dn now carry
 6.84 fF each (8.61 and 9.46 fF before), and outp and outn 11.43 and 11.49 fF (11.44 and
-13.58 fF). The mean offset over 30 samples at tt went from -28.6 mV to +1.3 mV, against +1.6 mV on
-the schematic, with a sigma of 17.5 mV (``signoff sim signoff/channel.toml comparator --corner tt
---samples 30`` at commit 50d33b4, in the branch that made the change). The ranges of the CI run are in the
-comparator's Figures above.
+13.58 fF). The mean offset over 30 samples at tt went from -28.6 mV to +1.3 mV, with a sigma of
+17.5 mV (``signoff sim signoff/channel.toml comparator --corner tt --samples 30`` at commit 50d33b4,
+in the branch that made the change). The ranges of the CI run are in the comparator's Figures above.
+
+The schematic's mean over 30 samples at tt is +1.6 mV, and its sigma in the sizing comparison
+16.2 mV. A sample of the extracted cell and the same sample of the schematic take different mismatch
+draws, so the two means are not paired. Their difference of -0.3 mV has a standard error of
+sqrt(17.5^2/30 + 16.2^2/30), about 4.4 mV, worked out from the two sigmas with no further run. So
+the comparison shows only that the views differ by less than about 9 mV (two standard errors), and
+a smaller difference between them cannot be resolved with 30 samples. The move of about 30 mV from
+the first layout's -28.6 mV is far beyond that.
 
 The modulator cells
 ~~~~~~~~~~~~~~~~~~~
@@ -1366,7 +1375,8 @@ The mean sits about 8 mV above that of the comparator alone, because the latch e
 follows the kick. The 3 mV figure is weaker than it reads: a sample of the extracted modulator and
 the same sample of the schematic take different mismatch draws, so the difference of the two means
 has a standard error of about 4.9 mV, which the script prints. About 300 samples a view would bring
-it to 1.6 mV. The comparator cell's own comparison above (+1.3 against +1.6 mV) shares this. The LG
+it to 1.6 mV. The comparator cell's own comparison (+1.3 against +1.6 mV, section The comparator
+in its rings) is limited in the same way, with a standard error of about 4.4 mV. The LG
 modulator has no result with the final decks; with 100 ps steps its means were +9.34 mV extracted
 and +11.34 mV on the schematic (29 samples, one stopped). No row judges these benches, since 180
 extracted runs of them would add about 200 CPU minutes to a CI run already past its budget. The
