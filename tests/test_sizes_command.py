@@ -230,7 +230,8 @@ def test_a_sizer_that_fails_leaves_no_file(tmp_path, sizers, monkeypatch):
     (tmp_path / "old" / "ota_sizes.toml").write_text("stale\n")
     (tmp_path / "old" / "reports" / "ota.txt").write_text("old report\n")
     before = snapshot(BUILD_REPORTS)
-    for folder, left in ((tmp_path / "new", None), (tmp_path / "old", {"ota_sizes.toml": "stale\n", "reports": "folder"})):
+    old = {"ota_sizes.toml": "stale\n", "reports": "folder"}
+    for folder, left in ((tmp_path / "new", None), (tmp_path / "old", old)):
         with pytest.raises(RuntimeError, match="no tail length"):
             sizes("--out", folder)
         assert (contents(folder) if folder.exists() else None) == left
