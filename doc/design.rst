@@ -1215,7 +1215,10 @@ around p-devices) that holds every device of the group and no other device, cont
 on each of its four sides, and that Metal1 on the group's supply through the metal alone. Gaps of
 up to 0.20 um in the tap are closed first, just under the kit's smallest Activ space (Act.b,
 0.21 um), so every gap that DRC allows counts as open. A missing or unreadable GDS, schematic or
-table, a device it cannot find and an unknown column all fail. ``make guard-rings`` at commit
+table, a device it cannot find and an unknown column all fail, and so does a table row whose devices
+are not a list of names. The rule reads the kit's high-voltage MOS and its cmim from the schematic.
+An M card naming a kit MOS, and an X call of any other kit model (rhigh or sg13_lv_nmos, for
+example), are refused rather than skipped. ``make guard-rings`` at commit
 0469423 passes all four groups:
 
 .. list-table::

@@ -139,6 +139,10 @@ class Transistors(db.NetlistSpiceReaderDelegate):
             self.with_capacitors.add(circuit.name)
             return True
         if element != "X" or model.upper() not in MODELS:
+            # The kit's MOS models are subcircuits, so an M card naming one is a netlist error that
+            # the reader would otherwise take for a four-terminal MOS
+            if model.upper() in MODELS:
+                self.error(f"{element}{name}: {model.lower()} is a subcircuit of the kit and needs an X call")
             return super().element(circuit, element, name, model, value, nets, parameters)
         if len(nets) != 4:
             self.error(f"{element}{name}: {model} needs four nodes, got {len(nets)}")

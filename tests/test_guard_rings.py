@@ -224,6 +224,9 @@ def test_p_device_in_ptap_group_fails(drawn):
     ("unknown_column.toml", "unknown column layer"),
     ("missing_column.toml", "missing column supply"),
     ("bad_tap.toml", "is neither ptap nor ntap"),
+    ("empty_devices.toml", "row 1: devices must be a list of device names"),
+    ("devices_not_a_list.toml", "row 1: devices must be a list of device names"),
+    ("blank_device.toml", "row 1: devices must be a list of device names"),
 ])
 def test_bad_table_fails(drawn, table, message):
     code, output = run(CASES / table, case(drawn, "present"))
@@ -235,11 +238,24 @@ def test_bad_table_fails(drawn, table, message):
     ("missing.spice", "is missing"),
     ("garbled.spice", "needs w and l"),
     ("truncated.spice", ".ends"),
+    ("m_card.spice", "MMA: sg13_hv_nmos is a subcircuit of the kit and needs an X call"),
 ])
 def test_bad_schematic_fails(drawn, schematic, message):
     code, output = run(CASES / "rings.toml", case(drawn, "present", CASES / schematic))
     assert code == 2, output
     assert message in output
+
+
+# The rule reads the kit's high-voltage MOS and its cmim. Any other kit device is an X call of a
+# subcircuit that no file defines, which is refused rather than skipped, since the rule cannot say
+# where its devices lie.
+
+@pytest.mark.parametrize("schematic, call", [("kit_resistor.spice", "R1 calls RHIGH"),
+                                             ("lv_device.spice", "ML calls SG13_LV_NMOS")])
+def test_an_x_call_of_another_kit_model_is_refused(drawn, schematic, call):
+    code, output = run(CASES / "rings.toml", case(drawn, "present", CASES / schematic))
+    assert code == 2, output
+    assert f"{call}" in output and "which holds no devices" in output
 
 
 @pytest.mark.parametrize("gds, message", [
