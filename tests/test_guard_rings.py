@@ -255,7 +255,7 @@ def test_bad_schematic_fails(drawn, schematic, message):
 def test_an_x_call_of_another_kit_model_is_refused(drawn, schematic, call):
     code, output = run(CASES / "rings.toml", case(drawn, "present", CASES / schematic))
     assert code == 2, output
-    assert f"{call}" in output and "which holds no devices" in output
+    assert call in output and "which holds no devices" in output
 
 
 @pytest.mark.parametrize("gds, message", [
