@@ -85,7 +85,7 @@ def reports_folder(folder):
 def size_all(spec_path, folder):
     """Every sizes file into folder and every report into its reports folder, or none of them when
     an input is missing or a sizer fails."""
-    from .sizing import comparator, ota, trim
+    from .sizing import comparator, ota, switches, trim
     from .spec import Spec, SpecError
     from .spice import SpiceError, kit_dir
 
@@ -109,13 +109,21 @@ def size_all(spec_path, folder):
         with tempfile.TemporaryDirectory(dir=folder, prefix=".sizes-") as staging:
             staging = Path(staging)
             staged_reports = staging / "reports"
-            for run in (lambda: ota.main(spec_path, staging, reports=staged_reports),
+            designs = {}
+            for run in (lambda: ota.main(spec_path, staging, reports=staged_reports, designs=designs),
                         lambda: comparator.main(spec_path, staging / "comparator_sizes.toml",
                                                 reports=staged_reports)):
                 try:
                     run()
                 except SystemExit as err:
                     unmet.append(str(err))
+            # The switches are sized for the OTAs just sized, against their share of each one's tau
+            if set(designs) == set(switches.MODULATORS):
+                try:
+                    channel_text = switches.main(spec_path, designs, vars(bank), channel_text,
+                                                 reports=staged_reports)
+                except switches.SwitchError as err:
+                    unmet.append(f"switches: {err}")
             (staging / channel.name).write_text(channel_text)
             moves = [(path, folder) for path in sorted(staging.iterdir()) if path != staged_reports]
             if staged_reports.is_dir():

@@ -317,7 +317,7 @@ class Table:
 SWITCH_LENGTHS = {"nmos": 0.45, "pmos": 0.4}
 SWITCH_STEP = 0.02
 SWITCH_VDS = 0.01
-SWITCH_QUANTITIES = ("ids", "cgg", "cjd", "cjs")
+SWITCH_QUANTITIES = ("ids", "cgg", "cjd", "cjs", "vth")
 
 
 def switch_deck(corner):
@@ -358,6 +358,7 @@ def build_switch(corner_name, workdir=None):
             "g_on": data["ids"] / SWITCH_VDS / WIDTH_UM,
             "c_gate": data["cgg"] / WIDTH_UM,
             "c_junction": (data["cjd"] + data["cjs"]) / WIDTH_UM,
+            "vth": data["vth"],
         }))
     table = pd.concat(frames, ignore_index=True)
     table["corner"] = corner.name
@@ -389,7 +390,7 @@ def load_switch(corner_name, rebuild=False):
 class SwitchTable:
     """A closed switch's figures per um of width at a node voltage, from one corner's sweep."""
 
-    COLUMNS = ("g_on", "c_gate", "c_junction")
+    COLUMNS = ("g_on", "c_gate", "c_junction", "vth")
 
     def __init__(self, frame):
         if not isinstance(frame, pd.DataFrame):
@@ -408,7 +409,7 @@ class SwitchTable:
             self.curves[kind] = group
 
     def lookup(self, kind, quantity, v):
-        """quantity per um of width at node voltage v; a voltage outside the sweep raises."""
+        """quantity per um of width (vth in V) at node voltage v; a voltage outside the sweep raises."""
         if kind not in self.curves:
             raise TableError(f"no switch of kind {kind!r}")
         if quantity not in self.COLUMNS:

@@ -19,7 +19,7 @@ SECTIONS = {
                    "max_current_ua", "output_load_ff", "latch_edge_ns", "offset_sigmas"],
     "reconstruction": ["lg_error_pct_fs", "hg_residue_range_v"],
     "trim": ["bits", "range_sigmas", "step_tolerance"],
-    "switches": ["settle_goal_ns", "tau_share", "edge_goal_ns"],
+    "switches": ["settle_goal_ns", "tau_share", "edge_goal_ns", "injection_goal_mv"],
 }
 
 

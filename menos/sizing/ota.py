@@ -469,14 +469,14 @@ def settling_verdict(settle_ns, limit_ns):
 SIZES_FILES = {"hg": "ota_sizes.toml", "lg": "ota_lg_sizes.toml"}
 
 
-def main(spec_path=None, folder=None, rebuild=False, reports=None):
+def main(spec_path=None, folder=None, rebuild=False, reports=None, designs=None):
     """Size the HG and the LG OTA into ota_sizes.toml and ota_lg_sizes.toml of cells/ or folder,
-    with their reports in build/sizing or reports."""
+    with their reports in build/sizing or reports. designs, when given, receives each Design."""
     from .. import ROOT, gmid, sizes
 
     spec = Spec.read(spec_path or ROOT / "specs" / "channel.toml")
     tables = {corner: gmid.load(corner, rebuild=rebuild) for corner in CORNERS}
-    designs = {}
+    designs = {} if designs is None else designs
     unmet = []
     for modulator, name in SIZES_FILES.items():
         design = OtaSizer(spec, tables, modulator=modulator).size()

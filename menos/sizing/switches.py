@@ -196,6 +196,10 @@ class SwitchSizer:
     def excess(self, sizes):
         return sum(max(0.0, tau / allowed - 1.0) for tau, allowed in self.taus(sizes).values())
 
+    def injection_ok(self, sizes):
+        goal = self.spec.switches["injection_goal_mv"]
+        return all(costs(self.spec, self.tables[c], c, sizes)["injection_mv"] <= goal for c in CORNERS)
+
     @staticmethod
     def gate_area(sizes):
         return sum(dev.w * dev.l for name, dev in sizes.devices().items() if name not in INVERTER)
@@ -209,7 +213,7 @@ class SwitchSizer:
             best = None
             for group in GROUPS:
                 wider = Sizes(dict(sizes.groups, **{group: sizes.groups[group] * STEP}))
-                if wider.groups[group] > FINGERS * MOST_UM:
+                if wider.groups[group] > FINGERS * MOST_UM or not self.injection_ok(wider):
                     continue
                 gain = (excess - self.excess(wider)) / (self.gate_area(wider) - self.gate_area(sizes))
                 if gain > 0 and (best is None or gain > best[0]):
@@ -276,3 +280,82 @@ def worst_taus(sizer, sizes):
         modulator = by_case[name]
         out[modulator][corner] = max(out[modulator][corner], tau)
     return out
+
+
+def costs(spec, table, corner, sizes):
+    """What width costs at one corner. The top plate switches open on nodes at vcm, and half of
+    their channel charge (gate capacitance times overdrive) stays on the top plates or reaches the
+    summing node, so each adds a fixed offset to every cycle's charge on C_f. The bottom plate
+    switches open after them and leave no charge in the integrator. The PMOS of the input and DAC
+    gates load the phiab inverter."""
+    devices = sizes.devices()
+    vdd = corners.get(corner).vdd
+    vcm = spec.supply["vcm"]
+    gate = {name: table.lookup(dev.kind, "c_gate", vcm) * dev.w for name, dev in devices.items()}
+    overdrive = max(0.0, vdd - vcm - table.lookup("nmos", "vth", vcm))
+    offset = {name: gate[name] * overdrive / 2 / spec.c_feedback for name in ("top_cm", "top_sum")}
+    cycles = 2 * spec.clock["cms_cycles"]
+    load = phiab_load(table, corner, devices)
+    return {"gate_ff": {n: c * 1e15 for n, c in gate.items()},
+            "offset_mv": {n: v * 1e3 for n, v in offset.items()},
+            "injection_mv": sum(offset.values()) * cycles * 1e3,
+            "phiab_load_ff": load * 1e15,
+            "phiab_edge_ns": inverter_edge(table, corner, devices, load) * 1e9}
+
+
+def report(spec, sizer, sizes, designs):
+    """Sizes, the slowest path and its share of the OTA's tau, the settling prediction with the
+    switches, the halved-tail prediction and the costs, at each corner."""
+    lines = ["device     model          w/um     l/um  ng"]
+    for name, dev in sizes.devices().items():
+        lines.append(f"{name:10s} {MODELS[dev.kind]:13s} {dev.w:8.2f} {dev.l:6.2f} {dev.ng:3d}")
+    taus = sizer.taus(sizes)
+    worst = worst_taus(sizer, sizes)
+    lines += ["", "slowest path                 " + "".join(f"{c:>10s}" for c in CORNERS)]
+    for modulator in MODULATORS:
+        names = [case.name for case in sizer.cases if case.modulator == modulator]
+        slowest = [max(names, key=lambda n: taus[(n, c)][0]) for c in CORNERS]
+        lines.append(f"{modulator} switch tau_ns              " + "".join(f"{worst[modulator][c] * 1e9:10.3f}" for c in CORNERS))
+        lines.append(f"{modulator} share of OTA tau           " + "".join(
+            f"{worst[modulator][c] / sizer.ota_taus[modulator][c]:10.3f}" for c in CORNERS))
+        lines.append(f"{modulator} slowest                    " + "".join(f"{n[len(modulator) + 1:]:>10.10s}" for n in slowest))
+    lines += ["", "settling of a 1 V step (ns)  " + "".join(f"{c:>10s}" for c in CORNERS)]
+    for modulator in MODULATORS:
+        design = designs[modulator]
+        design.switch_tau = worst[modulator]
+        lines.append(f"{modulator} OTA and switches           " + "".join(
+            f"{design.figures(c)['settle_ns']:10.3f}" for c in CORNERS))
+        lines.append(f"{modulator} halved tail                " + "".join(
+            f"{design.figures(c, tail_scale=0.5)['settle_ns']:10.3f}" for c in CORNERS))
+    lines += ["", "cost                         " + "".join(f"{c:>10s}" for c in CORNERS)]
+    table_costs = {c: costs(spec, sizer.tables[c], c, sizes) for c in CORNERS}
+    for name in ("top_cm", "top_sum"):
+        lines.append(f"{name} offset_mv per cycle      "[:29] + "".join(
+            f"{table_costs[c]['offset_mv'][name]:10.3f}" for c in CORNERS))
+    lines.append("residue offset_mv per pixel " + "".join(f"{table_costs[c]['injection_mv']:10.3f}" for c in CORNERS))
+    lines.append("phiab load_ff               " + "".join(f"{table_costs[c]['phiab_load_ff']:10.1f}" for c in CORNERS))
+    lines.append("phiab edge_ns               " + "".join(f"{table_costs[c]['phiab_edge_ns']:10.3f}" for c in CORNERS))
+    return "\n".join(lines)
+
+
+def size_channel(spec, designs, trim, switch_tables=None):
+    """Sized switches for the OTA designs {modulator: Design}, with their sizer."""
+    from .. import gmid
+
+    tables = switch_tables or {c: gmid.load_switch(c) for c in CORNERS}
+    sizer = SwitchSizer(spec, tables, ota_taus(designs), design_gains(spec, trim))
+    return sizer, sizer.size()
+
+
+def main(spec_path, designs, trim, channel_text, reports=None):
+    """The channel sizes file's text with the switches sized for designs, and their report."""
+    from .. import ROOT
+
+    spec = Spec.read(spec_path)
+    sizer, sizes = size_channel(spec, designs, trim)
+    text = report(spec, sizer, sizes, designs)
+    print(f"Switches\n{text}\n")
+    path = Path(reports or ROOT / "build" / "sizing") / "switches.txt"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text + "\n")
+    return edited(channel_text, sizes)

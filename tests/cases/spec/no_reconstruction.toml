@@ -61,3 +61,4 @@ offset_sigmas = 4.5
 settle_goal_ns = 50.0
 tau_share = 0.2
 edge_goal_ns = 1.0
+injection_goal_mv = 50.0
