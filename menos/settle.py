@@ -21,10 +21,10 @@ PIXEL_NS = CYCLES * CYCLE_NS
 
 # Clock edges within a cycle, in ns, as the conversion bench times them
 PHI1E = (2.0, 59.5)
-PHI1D = (2.5, 60.5)
+PHI1D = (2.0, 60.5)
 PHI2E = (64.5, 121.5)
 PHI2D = (64.5, 122.5)
-LATCH = (123.5, 163.5)
+LATCH = (123.5, 164.0)
 RST = (2.0, 59.5)
 HOLD = (875.5, 997.5)
 DAC_AT = 10.0
@@ -275,19 +275,19 @@ def deck(gains, vcm):
     def fixed(rise, fall):
         return lambda cycle: (rise, fall)
 
-    # phase 1 and rst start high, so that every capacitor node has a DC path in the operating point
+    # phase 1 (phi1e and phia) and rst start high, and hold starts closed until phase 1 of cycle 0
+    # ends, so that every capacitor node has a DC path in the operating point
     phi1e = _clock(starts, pixels, fixed(*PHI1E))
-    phi1d = _clock(starts, pixels, fixed(*PHI1D))
     phi2e = _clock(starts, pixels, fixed(*PHI2E))
-    phi2d = _clock(starts, pixels, fixed(*PHI2D))
     phia = _clock(starts, pixels, lambda c: PHI1D if c < 4 else PHI2D)
     phib = _clock(starts, pixels, lambda c: PHI2D if c < 4 else PHI1D)
     latch = _clock(starts, pixels, fixed(*LATCH))
     rst = _clock(starts, pixels, fixed(*RST), cycles=[0])
     hold = _clock(starts, pixels, lambda c: (HOLD[0] - 7 * CYCLE_NS, HOLD[1] - 7 * CYCLE_NS), cycles=[7])
-    for points in (phi1e, phi1d, rst, hold):
+    for points in (phi1e, phia, rst):
         points[0] = (0.0, "{vdd}")
         points[1] = (points[1][0], "{vdd}")
+    hold[:1] = [(0.0, "{vdd}"), (PHI1E[1], "{vdd}"), (PHI1E[1] + EDGE, "0")]
 
     def dac(modulator):
         def level(pixel, cycle):
@@ -350,7 +350,7 @@ class Step:
     settle_ns: float     # from the half period's start to the last entry into the band
     amplitude_v: float   # final value less the value at the half period's start
     held_mv: float       # value at the end of the normal phase less the final value
-    drift_uv: float      # move over the last DRIFT_NS of the stretched phase
+    drift_uv: float      # span over the last DRIFT_NS of the stretched phase
 
 
 def read_windows(path):
@@ -371,6 +371,8 @@ def read_windows(path):
             raise SettleError(f"{path}: unread line {line!r}") from err
         if not all(math.isfinite(t) for t in times) or not times[0] < times[1] < times[2]:
             raise SettleError(f"{path}: unread line {line!r}")
+        if any(w.name == words[2] for w in windows):
+            raise SettleError(f"{path}: step {words[2]} is named twice")
         windows.append(Window(words[1], words[2], *times))
     if not windows:
         raise SettleError(f"{path} names no step")
@@ -432,16 +434,21 @@ def _last_entry(time, values, start, end, final, band):
             break
     if last is None:
         return 0.0
+    # The output can cross its final value between two points, so it enters by the band's edge on
+    # the side it comes from
     (t0, v0), (t1, v1) = points[last], points[last + 1]
-    e0, e1 = error(t0, v0), error(t1, v1)
-    return t0 + (t1 - t0) * (e0 - band) / (e0 - e1) - start
+    edge = final + (band if v0 > final else -band)
+    return t0 + (t1 - t0) * (v0 - edge) / (v0 - v1) - start
 
 
 def step(time, outputs, window, band_mv=BAND_MV):
     values = outputs[window.modulator]
     band = band_mv * 1e-3
     final = _at(time, values, window.end)
-    drift = abs(final - _at(time, values, window.end - DRIFT_NS)) * 1e6
+    # the span, not the two ends, so that a ripple or a kick inside the last DRIFT_NS counts
+    first, last = bisect.bisect_right(time, window.end - DRIFT_NS), bisect.bisect_left(time, window.end)
+    tail = values[first:last] + [_at(time, values, window.end - DRIFT_NS), final]
+    drift = (max(tail) - min(tail)) * 1e6
     if drift >= DRIFT_UV:
         raise SettleError(f"{window.name}: the output still moves {drift:.1f} uV over the last "
                           f"{DRIFT_NS:g} ns of the stretched phase, so it gives no final value")
