@@ -354,7 +354,7 @@ def build_switch(corner_name, workdir=None):
         if any(len(v) != len(volts) for v in data.values()):
             raise TableError(f"{kind} switch sweep has the wrong number of points")
         frames.append(pd.DataFrame({
-            "v": volts, "device": kind,
+            "v": volts, "device": kind, "l": SWITCH_LENGTHS[kind],
             "g_on": data["ids"] / SWITCH_VDS / WIDTH_UM,
             "c_gate": data["cgg"] / WIDTH_UM,
             "c_junction": (data["cjd"] + data["cjs"]) / WIDTH_UM,
@@ -368,17 +368,29 @@ def switch_path_for(corner_name):
     return TABLES / f"{corner_name}.switch.pkl"
 
 
+def _switch_current(frame, corner):
+    """Whether a cached switch table was swept at this corner with today's lengths and voltages."""
+    if "corner" not in frame.columns or "l" not in frame.columns or (frame["corner"] != corner.name).any():
+        return False
+    top = _grid(0.0, round(corner.vdd, 2) - SWITCH_VDS, SWITCH_STEP)[-1]
+    return all(set(group["l"]) == {SWITCH_LENGTHS.get(kind)} and np.isclose(group["v"].max(), top)
+               for kind, group in frame.groupby("device"))
+
+
 def load_switch(corner_name, rebuild=False):
-    """The corner's switch table from build/gmid, swept again if it is missing or unreadable."""
+    """The corner's switch table from build/gmid, swept again if it is missing, unreadable or outdated."""
+    corner = corners.get(corner_name)
     path = switch_path_for(corner_name)
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(TABLES / "sweep.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if not rebuild and path.is_file():
             try:
-                return SwitchTable(pd.read_pickle(path))
+                table = SwitchTable(pd.read_pickle(path))
             except Exception:
-                pass
+                table = None
+            if table is not None and _switch_current(table.frame, corner):
+                return table
         table = build_switch(corner_name)
         partial = path.with_suffix(".partial")
         table.to_pickle(partial)
