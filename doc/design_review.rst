@@ -10,7 +10,10 @@ T1 to T5, with the figures in their rows, come from one reviewer who read the ch
 only the requirements and the plan (Design review of the channel plan, Review of the plan change
 after the first cells). Where the part a finding concerns is not built yet, the rule
 is written into its row of signoff/pending, and the test that will cover it is marked as not yet
-written.
+written. Findings W1 to W5 come from one reviewer who read the requirements, the whole plan and
+its change after the modulator cells (Design review of the channel plan, Review of the plan change
+after the modulator cells), and the rows of W2 to W4, which are still open, name the part that
+will cover them.
 
 .. list-table::
    :header-rows: 1
@@ -211,6 +214,71 @@ written.
        the reach of the end codes); the kit's smallest MIM sets the LSB, so the bank reaches
        -1.91% to +1.67% against the 0.43% needed (Design, section G trim bank); the
        g_trim_out_of_range fault in ``signoff run``
+   * - W1
+     - phi2e is high for 57 ns, and in cycle 7 the hold opens as it falls. A settle_ns of 62 ns
+       counted from the phase edge with a 5.8 ns tail leaves the output 2.4 mV (0.24%) from its
+       final value when the hold opens, and the row passes. A window with no end takes in the latch
+       kick (5.3 mV at ss_hot) 59 ns after the edge, and every OTA fails.
+     - high
+     - settle_ns counts from the start of the integration half period, 62.5 ns into the cycle, to
+       the last entry into the 1 mV band. The final value is read at the end of a stretched copy of
+       cycle 7 with no latch edge inside it, where the output must move less than 10 uV over the
+       last 50 ns. The project's settle_in_phase rows hold the same figure to 59 ns, where phi2e
+       starts to fall, and the locked rows stay at 62.5 ns.
+     - tests/test_settle.py: test_settle_time_just_inside_and_past_each_row (58.8, 59.2, 62.3
+       and 62.7 ns, rising and falling), test_the_worse_modulator_sets_settle_ns and
+       test_the_worse_step_of_a_modulator_counts (both orders),
+       test_a_drift_just_under_10_uv_passes, test_a_stretched_phase_still_moving_fails,
+       test_a_kick_after_the_phase_end_leaves_held_alone, test_an_overshoot_gives_the_last_entry,
+       test_the_stretched_cycle_moves_only_the_edges_of_phase_2 and
+       test_no_latch_edge_lies_inside_a_window; the settle_in_phase and settle_in_phase_mismatch
+       rows on settle.settle_ns in signoff/channel.toml
+   * - W2
+     - Running every channel bench on signoff's full netlist at three corners as well adds 144 us,
+       110 to 124 CPU minutes, so CI takes 102 to 108 minutes at 24 s/us, and 166 to 184 minutes
+       if the channel layout lands at today's rate. Twenty noise pixels at 160 uV give 1.4e-3 to
+       2e-3 spurious failures per CI run, not 1e-3.
+     - high
+     - The extraction comparison runs at tt in CI, and at three corners when the layout or the
+       extraction script changes. The rate target becomes about 21.5 s/us, the levers land before
+       the channel's layout, and the noise bench takes its pixel count from the chi-square bound
+       (22 to 23 pixels at 160 uV).
+     - open. The CI budget issue will cover it by running the extraction comparison at tt in CI
+       and giving its measured cost in CI budget.
+   * - W3
+     - Two trnoise runs of 20 pixels differ by about 33 uV at random, against 10 uV, a tenth of the
+       noise margin, so the extraction comparison agrees at all three corners about 1% of the time.
+     - high
+     - The noise bench is compared with repeatable noise (trrandom, or one noise file read by both
+       runs), pixel by pixel.
+     - open. The noise bench does not exist yet, and its comparison with repeatable noise, pixel by
+       pixel, will cover it. The rule stands in the cms_noise row of signoff/pending.
+   * - W4
+     - An extracted trim step of 1.20 LSB passes a check at 25%. One LSB unit varies by 0.87%, so
+       the step from code 7 to 8 has a sigma of 3.4% of an LSB, and at least one of 30 samples
+       passes 1.25 LSB with a chance of 89%, which gives cal_ok = 0 in every CI run. The sizer runs
+       before any layout exists, so it cannot check extracted weights.
+     - medium
+     - A build step after extraction holds the extracted steps within 10% of an LSB, or the LSB
+       unit is made larger.
+     - open. The channel cell's trim step check after extraction will cover it, with the
+       conversion rows over 30 samples on the extracted channel. That check is not written yet.
+   * - W5
+     - At 3.135 V the OTA swings from 0.63 to 2.47 V, 0.82 V from vcm. A step ending 1 V above vcm
+       needs 2.65 V, where ota_swing finds the gain 20 dB down, so the bench times a clipped step
+       or fails for lack of swing.
+     - medium
+     - The steps run from vcm - 0.5 V to vcm + 0.5 V and back. In the far-end runs the hold
+       capacitor still holds a residue at the far end of the range (HG clipped by the previous LG
+       pixel, LG at about -0.78 V), so the OTA restores 1.2 V or more before it takes the 1 V
+       step.
+     - benches/settle.py prints the amplitude of every step beside its settle time, and
+       tests/test_settle.py holds it (test_every_step_prints_its_amplitude_with_its_sign reads
+       1.0000 V and -1.0000 V for 1 V steps and -0.82 V for a clipped one). In the cycle model
+       every step starts 0.5 V from vcm and is exactly 1 V (test_every_step_is_exactly_1_v), and
+       each modulator steps up, back and from a far residue
+       (test_each_modulator_steps_up_back_and_from_a_far_residue). No row judges the amplitude,
+       so a clipped step on the channel shows only in the printed figures.
 
 Trim search
 -----------
