@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 OTA_KEYS = ["max_current_ua", "dc_gain_goal_db", "max_tau_ns", "gm_margin", "step_v", "settle_error",
-            "slew_budget_ns"]
+            "slew_budget_ns", "settle_goal_ns"]
 MODULATORS = ("hg", "lg")
 SECTIONS = {
     "clock": ["f_clk_mhz", "osr", "cms_cycles", "gap_ns"],
@@ -19,7 +19,7 @@ SECTIONS = {
                    "max_current_ua", "output_load_ff", "latch_edge_ns", "offset_sigmas"],
     "reconstruction": ["lg_error_pct_fs", "hg_residue_range_v"],
     "trim": ["bits", "range_sigmas", "step_tolerance"],
-    "switches": ["settle_goal_ns", "tau_share", "edge_goal_ns", "injection_goal_mv"],
+    "switches": ["tau_share", "edge_goal_ns", "injection_goal_mv"],
 }
 
 

@@ -3,9 +3,9 @@ import tomllib
 import numpy as np
 import pytest
 
-from menos import ROOT, corners, gmid, spice
+from menos import sizes, ROOT, corners, gmid, spice
 
-SWITCHES = ("tgn", "tgp", "holdn", "holdp", "holddn", "holddp", "swn", "rstn")
+SWITCHES = sizes.SWITCH_DEVICES + ("holdn", "holdp", "holddn", "holddp", "rstn")
 
 
 @pytest.fixture(scope="module")

@@ -22,9 +22,9 @@ CHOICES = {
 }
 IBIAS_UA = 5.0
 UNIT_UA = 2.5
-FINGER_MAX_UM = 40.0
+FINGER_MAX_UM = 35.0
 FINGER_STEP_UM = 0.05
-FINGER_BUDGET = 30
+FINGER_BUDGET = 34
 
 # Devices drawn twice in the netlist, and those of them interdigitated as pairs, which take an
 # even finger count a side to keep a common centroid
@@ -133,7 +133,7 @@ class OtaSizer:
         margin = section["gm_margin"]
         goals = {"tau_ns": section["max_tau_ns"] / margin,
                  "settle_ns": min(corners.row_limit("integrator_settling") / margin,
-                                  self.spec.switches["settle_goal_ns"])}
+                                  section["settle_goal_ns"])}
         for units in range(2, most_units + 1):
             design = self._design(units)
             table = {c: design.figures(c) for c in CORNERS}
@@ -424,7 +424,7 @@ class Design:
         rows = []
         for figure, sense, goal in (("tau_ns", "max", spec["max_tau_ns"]),
                                     ("settle_ns", "max", min(corners.row_limit("integrator_settling"),
-                                                             self.spec.switches["settle_goal_ns"])),
+                                                             spec["settle_goal_ns"])),
                                     ("dc_gain_db", "min", spec["dc_gain_goal_db"]),
                                     ("current_ua", "max", spec["max_current_ua"])):
             corner, value = worst({c: table[c][figure] for c in CORNERS}, sense)

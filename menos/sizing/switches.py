@@ -284,21 +284,23 @@ def worst_taus(sizer, sizes):
 
 def costs(spec, table, corner, sizes):
     """What width costs at one corner. The top plate switches open on nodes at vcm, and half of
-    their channel charge (gate capacitance times overdrive) stays on the top plates or reaches the
-    summing node, so each adds a fixed offset to every cycle's charge on C_f. The bottom plate
-    switches open after them and leave no charge in the integrator. The PMOS of the input and DAC
-    gates load the phiab inverter."""
+    their channel charge (gate capacitance times overdrive, an upper bound) stays on the top plates
+    or reaches the summing node, so each adds a fixed charge to every cycle. The loop takes it as an
+    input offset of that charge over C_s, largest in LG, which calibration removes but which moves
+    the input range. The bottom plate switches open after them and leave no charge in the
+    integrator. The PMOS of the input and DAC gates load the phiab inverter."""
     devices = sizes.devices()
     vdd = corners.get(corner).vdd
     vcm = spec.supply["vcm"]
     gate = {name: table.lookup(dev.kind, "c_gate", vcm) * dev.w for name, dev in devices.items()}
     overdrive = max(0.0, vdd - vcm - table.lookup("nmos", "vth", vcm))
     offset = {name: gate[name] * overdrive / 2 / spec.c_feedback for name in ("top_cm", "top_sum")}
-    cycles = 2 * spec.clock["cms_cycles"]
+    charge = sum(gate[name] * overdrive / 2 for name in ("top_cm", "top_sum"))
+    smallest = min(spec.c_sample(m) for m in MODULATORS)
     load = phiab_load(table, corner, devices)
     return {"gate_ff": {n: c * 1e15 for n, c in gate.items()},
             "offset_mv": {n: v * 1e3 for n, v in offset.items()},
-            "injection_mv": sum(offset.values()) * cycles * 1e3,
+            "injection_mv": charge / smallest * 1e3,
             "phiab_load_ff": load * 1e15,
             "phiab_edge_ns": inverter_edge(table, corner, devices, load) * 1e9}
 
@@ -332,7 +334,7 @@ def report(spec, sizer, sizes, designs):
     for name in ("top_cm", "top_sum"):
         lines.append(f"{name} offset_mv per cycle      "[:29] + "".join(
             f"{table_costs[c]['offset_mv'][name]:10.3f}" for c in CORNERS))
-    lines.append("residue offset_mv per pixel " + "".join(f"{table_costs[c]['injection_mv']:10.3f}" for c in CORNERS))
+    lines.append("input offset_mv per cycle   " + "".join(f"{table_costs[c]['injection_mv']:10.3f}" for c in CORNERS))
     lines.append("phiab load_ff               " + "".join(f"{table_costs[c]['phiab_load_ff']:10.1f}" for c in CORNERS))
     lines.append("phiab edge_ns               " + "".join(f"{table_costs[c]['phiab_edge_ns']:10.3f}" for c in CORNERS))
     return "\n".join(lines)

@@ -32,3 +32,4 @@ gm_margin = 1.10
 step_v = 1.0
 settle_error = 1e-3
 slew_budget_ns = 15.0
+settle_goal_ns = 50.0

@@ -33,6 +33,7 @@ gm_margin = 1.10
 step_v = 1.0
 settle_error = 1e-3
 slew_budget_ns = 15.0
+settle_goal_ns = 50.0
 
 [ota_lg]
 max_current_ua = 90.0
@@ -42,6 +43,7 @@ gm_margin = 1.10
 step_v = 1.0
 settle_error = 1e-3
 slew_budget_ns = 15.0
+settle_goal_ns = 48.0
 
 # Latched comparator of each modulator, judged at its worst corner
 [comparator]
@@ -65,9 +67,9 @@ step_tolerance = 0.25
 
 # Switches and clock inverters. Every switch path of the integration and sampling phases keeps its
 # time constant within tau_share of the OTA's closed-loop tau at each corner, and the OTAs are sized
-# so that the settling of a 1 V step, switches included, meets settle_goal_ns at the worst corner.
+# so that the settling of a 1 V step, switches included, meets their settle_goal_ns at the worst
+# corner.
 [switches]
-settle_goal_ns = 50.0
 tau_share = 0.2
 edge_goal_ns = 1.0
-injection_goal_mv = 50.0
+injection_goal_mv = 80.0
