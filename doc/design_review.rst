@@ -223,7 +223,7 @@ will cover them.
      - settle_ns counts from the start of the integration half period, 62.5 ns into the cycle, to
        the last entry into the 1 mV band. The final value is read at the end of a stretched copy of
        cycle 7 with no latch edge inside it, where the output must move less than 10 uV over the
-       last 50 ns. The project's settle_in_phase rows hold the same figure to 59 ns, where phi2e
+       last 50 ns. The project's integrator_settling_in_phase rows hold the same figure to 59 ns, where phi2e
        starts to fall, and the locked rows stay at 62.5 ns.
      - tests/test_settle.py: test_settle_time_just_inside_and_past_each_row (58.8, 59.2, 62.3
        and 62.7 ns, rising and falling), test_the_worse_modulator_sets_settle_ns and
@@ -231,7 +231,7 @@ will cover them.
        test_a_drift_just_under_10_uv_passes, test_a_stretched_phase_still_moving_fails,
        test_a_kick_after_the_phase_end_leaves_held_alone, test_an_overshoot_gives_the_last_entry,
        test_the_stretched_cycle_moves_only_the_edges_of_phase_2 and
-       test_no_latch_edge_lies_inside_a_window; the settle_in_phase and settle_in_phase_mismatch
+       test_no_latch_edge_lies_inside_a_window; the integrator_settling_in_phase and integrator_settling_in_phase_mismatch
        rows on settle.settle_ns in signoff/channel.toml
    * - W2
      - Running every channel bench on signoff's full netlist at three corners as well adds 144 us,

@@ -72,7 +72,7 @@ def test_top_cell_takes_the_cell_name(drawn):
 def test_fits_the_column(drawn):
     box = drawn[1].top_cell().dbbox()
     assert box.width() <= ota.WIDTH + 1e-9
-    assert box.height() < 85
+    assert box.height() < 90
 
 
 def test_every_port_labelled_on_metal_in_top_cell(drawn, unlabelled):

@@ -211,8 +211,7 @@ def test_missing_device_is_named(tmp_path):
 
 
 def test_missing_value_is_named(tmp_path):
-    text = SIZES.read_text().replace("[device.input_p]\nmodel = \"sg13_hv_pmos\"\nw = 4\n",
-                                     "[device.input_p]\nmodel = \"sg13_hv_pmos\"\n")
+    text = re.sub(r"(\[device\.input_p\]\nmodel = \"sg13_hv_pmos\"\n)w = [\d.]+\n", r"\1", SIZES.read_text())
     (tmp_path / "s.toml").write_text(text)
     with pytest.raises(sizes.SizesError, match="input_p: w must be a number"):
         render(sizes_path=tmp_path / "s.toml")

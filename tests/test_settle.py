@@ -19,7 +19,7 @@ SWING_V = 0.82
 
 PROJECT = ROOT / "signoff/channel.toml"
 ROWS = {"integrator_settling": corners.row_limit("integrator_settling"),
-        "settle_in_phase": corners.row_limit("settle_in_phase", path=PROJECT)}
+        "integrator_settling_in_phase": corners.row_limit("integrator_settling_in_phase", path=PROJECT)}
 
 
 def approach(settle_ns, up=True, step_v=1.0, tau_ns=6.0, tail_v=0.1, slew_v_ns=0.1):
@@ -102,8 +102,8 @@ def refused(folder, message):
 # the rows
 
 def test_both_rows_judge_settle_ns():
-    assert ROWS == {"integrator_settling": 62.5, "settle_in_phase": 59.0}
-    for path, row in ((corners.LIMITS, "integrator_settling"), (PROJECT, "settle_in_phase")):
+    assert ROWS == {"integrator_settling": 62.5, "integrator_settling_in_phase": 59.0}
+    for path, row in ((corners.LIMITS, "integrator_settling"), (PROJECT, "integrator_settling_in_phase")):
         entries = {entry["name"]: entry for entry in tomllib.loads(path.read_text())["spec"]}
         assert entries[row]["figure"] == "settle.settle_ns"
     assert settle.PHASE_END_NS == 59.0 and settle.HALF_NS == 62.5
@@ -116,7 +116,7 @@ def test_settle_time_just_inside_and_past_each_row(tmp_path, up, settle_ns, in_p
     write_run(tmp_path, [("hg", "hg_step", approach(settle_ns, up)), ("lg", "lg_step", approach(45.0, up))])
     figures = passed(tmp_path)
     assert figures["settle_ns"] == pytest.approx(settle_ns, abs=0.05)
-    assert (figures["settle_ns"] <= ROWS["settle_in_phase"]) == in_phase
+    assert (figures["settle_ns"] <= ROWS["integrator_settling_in_phase"]) == in_phase
     assert (figures["settle_ns"] <= ROWS["integrator_settling"]) == in_half
 
 

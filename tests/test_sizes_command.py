@@ -7,7 +7,7 @@ import pytest
 
 import menos
 from menos import ROOT, cli, gmid, netlist
-from menos.sizing import comparator, ota
+from menos.sizing import comparator, ota, switches
 from menos.sizing import trim as sizer
 from menos.spec import Spec
 
@@ -24,7 +24,7 @@ def sizers(monkeypatch):
     one-line report each."""
     calls = []
 
-    def size_otas(spec_path, folder, reports):
+    def size_otas(spec_path, folder, reports, designs=None):
         calls.append("ota")
         reports.mkdir(parents=True, exist_ok=True)
         for name in ota.SIZES_FILES.values():
@@ -89,7 +89,7 @@ def test_an_empty_existing_folder_gets_the_committed_channel_devices(tmp_path, s
 def test_unmet_goals_fail_once_every_file_is_written(tmp_path, sizers, monkeypatch):
     size_otas = ota.main
 
-    def unmet(spec_path, folder, reports):
+    def unmet(spec_path, folder, reports, designs=None):
         size_otas(spec_path, folder, reports)
         raise SystemExit("sizing leaves goals unmet: HG dc_gain_db at ss_hot")
 
@@ -154,7 +154,12 @@ def fake_designs(monkeypatch):
         def size(self):
             return FakeDesign("comparator")
 
+    def size_switches(spec_path, designs, trim, channel_text, reports=None):
+        (reports / "switches.txt").write_text("fake switches report\n")
+        return channel_text
+
     monkeypatch.setattr(gmid, "load", lambda corner, rebuild=False: None)
+    monkeypatch.setattr(switches, "main", size_switches)
     monkeypatch.setattr(ota, "OtaSizer", OtaSizer)
     monkeypatch.setattr(comparator, "ComparatorSizer", ComparatorSizer)
 
@@ -164,7 +169,8 @@ def test_the_sizers_write_their_reports_where_they_are_told(tmp_path, fake_desig
     assert sizes("--out", tmp_path / "new") == 0
     assert contents(tmp_path / "new" / "reports") == {"comparator.txt": "fake comparator report\n",
                                                       "ota.txt": "fake hg OTA report\n",
-                                                      "ota_lg.txt": "fake lg OTA report\n"}
+                                                      "ota_lg.txt": "fake lg OTA report\n",
+                                                      "switches.txt": "fake switches report\n"}
     assert snapshot(BUILD_REPORTS) == before
 
 

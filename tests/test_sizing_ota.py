@@ -47,8 +47,8 @@ def test_goals_met_at_their_worst_corners(designs, modulator):
 
 
 def test_lg_tail_set_by_settling(designs, tables):
-    # one unit less still meets tau with the margin but settles too slowly for it
-    limit = 62.5 / 1.1
+    # one unit less still meets tau with the margin but settles too slowly for LG's goal
+    limit = 48.0
     sizer = ota.OtaSizer(Spec.read(SPEC), tables, modulator="lg")
     lower = sizer._design(designs["lg"].units - 1)
     assert max(lower.figures(c)["tau_ns"] for c in ota.CORNERS) <= 5.8 / 1.1
@@ -59,12 +59,12 @@ def test_lg_tail_set_by_settling(designs, tables):
 @pytest.mark.parametrize("modulator", ["hg", "lg"])
 def test_settling_goal_met(designs, modulator):
     rows = {row[0]: row for row in designs[modulator].goals()}
-    assert rows["settle_ns"][3] == 62.5 and rows["settle_ns"][4]
+    assert rows["settle_ns"][3] == {"hg": 50.0, "lg": 48.0}[modulator] and rows["settle_ns"][4]
 
 
 def test_each_modulator_within_its_own_current(designs):
     hg, lg = ({row[0]: row for row in designs[m].goals()}["current_ua"] for m in ("hg", "lg"))
-    assert hg[3] == 110 and lg[3] == 90
+    assert hg[3] == 135 and lg[3] == 120
     assert lg[2] < hg[2]
 
 
@@ -94,7 +94,7 @@ def test_unknown_modulator_fails(tables):
 @pytest.mark.parametrize("modulator", ["hg", "lg"])
 def test_fingers_within_the_budget(designs, modulator):
     devices = designs[modulator].devices
-    assert ota.finger_count(devices) <= ota.FINGER_BUDGET == 30
+    assert ota.finger_count(devices) <= ota.FINGER_BUDGET == 34
     assert set(ota.PAIRED) | {"mpc", "mnc"} <= set(ota.EVEN)
     for name in ota.EVEN:
         assert devices[name].ng % 2 == 0
@@ -103,17 +103,17 @@ def test_fingers_within_the_budget(designs, modulator):
 
 
 def test_finger_budget_just_past_the_limit():
-    at_limit = {"min": ota.Device("nmos", 40.0, 0.6, 4), "mtail": ota.Device("nmos", 22.0, 2.0, 22)}
-    assert ota.check_finger_budget(at_limit) == 30
-    over = dict(at_limit, mtail=ota.Device("nmos", 23.0, 2.0, 23))
-    with pytest.raises(ota.FingerBudgetError, match="31 fingers"):
+    at_limit = {"min": ota.Device("nmos", 40.0, 0.6, 4), "mtail": ota.Device("nmos", 26.0, 2.0, 26)}
+    assert ota.check_finger_budget(at_limit) == 34
+    over = dict(at_limit, mtail=ota.Device("nmos", 27.0, 2.0, 27))
+    with pytest.raises(ota.FingerBudgetError, match="35 fingers"):
         ota.check_finger_budget(over)
 
 
 def test_sizer_over_the_budget_names_the_count(tables, monkeypatch):
-    # the earlier 20 um fingers take more than 30
+    # the earlier 20 um fingers take more than 34
     monkeypatch.setattr(ota, "FINGER_MAX_UM", 20.0)
-    with pytest.raises(ota.FingerBudgetError, match=r"the OTA has \d+ fingers, more than its budget of 30"):
+    with pytest.raises(ota.FingerBudgetError, match=r"the OTA has \d+ fingers, more than its budget of 34"):
         ota.OtaSizer(Spec.read(SPEC), tables).size()
 
 
