@@ -89,25 +89,36 @@ The bias branches are built from unit fingers of 2.5 uA, 3.7 um wide for the NMO
 3.3 um for the PMOS at L = 1 um. The reference diode XMnb0 carries two units in one finger of twice
 the width, and XMnb1 is one unit finger. The sizer raises the tail by one unit of current at a time
 until the worst-corner tau is below 5.8 ns divided by the gm margin of 1.1, and the worst-corner
-settling time, gaps included, is below the 62.5 ns of the integrator_settling row divided by the
-same margin (56.8 ns). The feedback factor and the load are those of the modulator's integration
-phase, with C_f = 0.9 pF, C_s = 0.9 pF in HG and 0.45 pF in LG, C_dac = 0.6 pF, 50 fF on the summing
-node and 0.26 pF on the output (the 0.2 pF residue hold capacitor of the second review, the
-comparator and the wiring).
+settling time of a 1 V step, gaps and switches included, is below the OTA's settle_goal_ns in
+specs/channel.toml (50 ns for HG and 48 ns for LG, against the 62.5 ns of the integrator_settling
+row). The switches add their own time constant to the OTA's in the linear part of the settling.
+Until they are sized, the OTA sizer takes them at their share of the OTA's tau (tau_share, 0.2),
+which the switch sizer then holds them to (Switches below). The feedback factor and the load are
+those of the modulator's integration phase, with C_f = 0.9 pF, C_s = 0.9 pF in HG and 0.45 pF in
+LG, C_dac = 0.6 pF, 50 fF on the summing node and 0.26 pF on the output (the 0.2 pF residue hold
+capacitor of the second review, the comparator and the wiring).
 
-Tau sets the HG tail at 22 units (55 uA). The LG integrator has the larger feedback factor (0.44
-against 0.36), so its tau is met at 17 units, but the sizer then predicts a settling time, mostly
-slewing, within 10% of the row's 62.5 ns at ss_hot. The settling row judges the slower modulator, so
-the settling goal takes the LG tail to 18 units (45 uA, 87.8 uA in all at ff_cold against its
-90 uA).
+The settling goal sets both tails: 27 units in HG (67.5 uA, 129 uA in all at ff_cold against its
+135 uA) and 24 units in LG (60 uA, 111 uA against 120 uA). Before the settle bench existed, tau
+and a goal of 56.8 ns without the switches had set them at 22 and 18 units (106 and 88 uA). The
+settle bench then showed that the channel settled in 104.6 ns at ss_hot, mostly from the switches
+(Switches below), and that with every switch four times wider and eight times for the top plate
+switch, the old OTAs still took 59 ns there. Each OTA's current budget in specs/channel.toml was
+raised by 25 and 30 uA for this, out of the plan's margin of 120 uA, and the channel draws about
+300 uA, inside the row's 400 uA but past our goal of 250 uA. The LG goal sits 2 ns under HG's
+because the prediction reads LG 4% short at ss_hot.
 
 Fingers
 ~~~~~~~
 
 Magic extracts one transistor per finger, and every extracted transistor costs CI time, so the
 plan (Architecture, section CI budget) takes each OTA toward 30 of them and the whole channel to
-about 160. The sizer gives each device the fewest fingers of at most 35 um and refuses a design
-with more than 30 fingers in all, both halves of each differential device counted. The refusal
+160. The sizer gives each device the fewest fingers of at most 35 um and refuses a design with
+more than 34 fingers in all, both halves of each differential device counted. The budget was 30
+until the settling goal took the HG folding sources to 78.4 um, which needs two fingers a side
+more. Fingers of 40 um would have kept 30, but their PMOS then lie more than 20 um from the
+nearest n-well tie, which the kit's latch-up rule LU.a refuses. The HG modulator now holds 76 of
+its share of 82 transistors and the channel 145 of 160. The refusal
 (FingerBudgetError) names the count. The input pair, the folding sources and the mirror are drawn
 as interdigitated pairs, so they take an even finger count a side, which keeps their common
 centroid. The cascodes take an even count too, so that their drains on x1 and out are inner strips
@@ -369,14 +380,172 @@ samples, because the mismatch of the 5 uA reference diode scales every mirror. T
 supply row has 120 uA of margin for this. The LG OTA is not a cell on this page's commit, so it
 has no extracted figures here.
 
+Switches
+--------
+
+Every switch of the modulators' charge paths is sized by menos.sizing.switches, which ``make
+sizes`` runs after the OTA sizer and which rewrites the switches' block of
+cells/channel_sizes.toml. The hold, reset and trim switches and the bias devices are set by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - devices
+     - path
+   * - input
+     - input_n, input_p (XMin_n, XMin_p)
+     - vin to the C_s bottom plate, in the sampling phase and in the integration phase with INV
+   * - plate
+     - plate_cm (XMin_cm, XMda_cm)
+     - both bottom plates to vcm
+   * - ref
+     - ref_p, ref_n (XMref_p, XMref_n)
+     - vrefp or vrefn to the DAC mux
+   * - dac
+     - dac_n, dac_p (XMda_n, XMda_p)
+     - the DAC mux to the C_dac bottom plate
+   * - top_cm, top_sum
+     - XMtop_cm, XMtop_sum
+     - the top plates to vcm (sampling) and to the summing node (integration)
+   * - inverter
+     - invn, invp
+     - phiab and holdb, shared by both modulators
+
+Each phase's charge passes a bottom plate switch and a top plate switch in series with its
+capacitor, so a phase has two branches, (R_s + R_top) C_s and (R_dac + R_top) C_dac. The sizer takes
+the time constant of a phase as the mean of the two weighted by the charge each carries, which is
+the first moment of the charge that reaches the summing node, and adds it to the OTA's closed-loop
+tau in the linear part of the settling. The resistances come from switch tables that menos.gmid
+sweeps beside the gm/ID tables: a 10 um switch at its length with both ends at one node voltage,
+its bulk on its rail and its gate at the corner's vdd (or 0), over the node voltage in 20 mV
+steps. Unlike the gm/ID tables they hold the body effect, which more than doubles the NMOS
+resistance near vcm. At ss_hot a 2 um NMOS reads 3.6 kOhm at vcm and a 4 um PMOS 3.1 kOhm at vrefp.
+
+The cases are the steps of the settle bench in cycle 7 (1 V up and down, the input at vcm -/+ 0.733 V
+in HG and 1.467 V in LG with the DAC giving the rest), the normal integration phase of cycles 0 to
+3 at the same charge, and the sampling phase. The sizer starts every group at 1 um and widens, by
+10% at a time, the group that removes the most excess over the limit per um2 of gate, until every
+case at every corner is within tau_share (0.2) of its OTA's tau. A transmission gate keeps its PMOS
+twice as wide as its NMOS, and a device takes at most two fingers of 12 um, since every finger is
+one extracted transistor. The top plate switches are widened only while their channel charge stays
+within injection_goal_mv (below). The phiab inverter then takes the narrowest width whose 10 to 90%
+edge, 2.2 R C into the PMOS gates of both modulators' input and DAC gates at its weaker device's
+mid-rail resistance, is within 1 ns at every corner.
+
+Width has its price. The top plate switches open on nodes at vcm, and half of their channel charge
+stays on the top plates or reaches the summing node, a fixed charge in every cycle. The loop takes it
+as an input offset, which calibration removes with each modulator's V_cm but which moves the input
+range. The sizer bounds it by the gate capacitance times the overdrive at vcm, half of it, for both
+top switches, over the LG C_s, and holds it within injection_goal_mv (80 mV, the 8% of LG's full
+scale that the conversion ramp leaves unused). The bottom plate switches open after the top ones and
+leave nothing in the integrator. The PMOS gates load the phiab inverter, which the sizer widens
+with them. The hold switch, whose charge does follow the residue (see doc/design.rst, The channel),
+and the comparator's input are not changed.
+
+The sizer's report (build/sizing/switches.txt, ``make sizes`` at the commit of this page):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - HG slowest switch path (ns), share of the OTA's tau
+     - 0.576, 0.157
+     - 0.853, 0.199
+     - 0.384, 0.124
+   * - LG slowest switch path (ns), share of the OTA's tau
+     - 0.372, 0.116
+     - 0.564, 0.150
+     - 0.254, 0.093
+   * - top plate charge as an input offset of LG, per cycle (mV)
+     - 52.4
+     - 34.5
+     - 72.2
+   * - phiab load (fF) and edge (ns)
+     - 124, 0.67
+     - 119, 0.94
+     - 130, 0.48
+
+It gives input_n 11.95 um (input_p 23.9 um in two fingers), plate_cm 11.95 um, ref_n and dac_n
+6.75 um (their PMOS 13.5 um), top_cm and top_sum 19.2 um in two fingers and the inverter 4.2 and
+8.4 um, against 2 um for every NMOS switch and 4 um for every PMOS before, and 1 and 2 um for the
+inverter. The input offset bound is an upper bound, since the gate capacitance holds the overlaps.
+The conversion bench at ff_cold on the sized schematic (``signoff sim signoff/channel.toml conversion
+--schematic --corner ff_cold --samples 0``) calibrated to 0.117% of full scale with the top plate
+switches at 19.2 um, against 0.069% before, and read 5.67% before calibration.
+
+The switch tail before and after
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+settle_ns of the settle bench, the worse of HG and LG, on the schematic channel. The first three
+lines were run with ngspice, one thread each, on scratch copies of the cell netlists of commit
+301fba7 with the switch widths scaled, under the settle deck of commit e032630 at ss_hot. The last
+two are the sized OTAs and switches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - switches, OTAs
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 2 and 4 um, OTAs of 22 and 18 units
+     - 67.6
+     - 104.6 (held 32 mV off)
+     - 46.5
+   * - every switch 2 times wider
+     -
+     - 75.6
+     -
+   * - every switch 4 times wider
+     -
+     - 62.3
+     -
+   * - 4 times wider, the top plate switch 8 times
+     -
+     - 59.4
+     -
+   * - the same, both OTAs' currents 1.25 times
+     -
+     - 48.8
+     -
+   * - sized switches and OTAs (sizer's prediction)
+     - 43.0
+     - 48.3
+     - 38.9
+   * - sized switches and OTAs (bench)
+     - 39.0
+     - 48.6
+     - 30.9
+
+At ss_hot the old channel held its residue 32 mV from its final value when phi2e fell, 3% of the
+step, and the old OTAs alone, with the switches out of the way, still took 59 ns. The sized
+channel's figures are those of ``signoff sim signoff/channel.toml settle --schematic`` (doc/design.rst,
+The settle bench).
+
+The prediction agrees with the bench within 15% at tt (HG 43.0 against 37.7 ns, LG 42.3 against
+39.0 ns) and ss_hot (48.3 against 46.8 ns, 46.5 against 48.6 ns), but reads 26 to 29% long at
+ff_cold (38.6 against 30.0 ns, 38.9 against 30.9 ns). There the loop is underdamped (the sizer's
+phase margin is 71.6 degrees), and the output approaches its final value with an overshoot of 20 to
+40 mV, faster than the first-order tail of the prediction. tests/test_settle_prediction.py holds the
+three corners to 15% and lists ff_cold as a miss. It also holds settle_hg_ns at tt within 25% of a
+hand calculation that takes the envelope of the two-pole loop (32.4 ns against 37.7 ns), so that a
+halved slew rate or a doubled tau shows.
+
 The halved tail
 ---------------
 
-The fault ota_tail_halved halves the tail width in cells/ota_sizes.toml. The sizer predicts (in
-the generated block above) that the settling of a 1 V step then takes 80, 88 and 73 ns at tt,
-ss_hot and ff_cold, against the 62.5 ns of the integrator_settling row, so the row should catch it
-at every corner. For the LG OTA with its tail halved it predicts 85, 92 and 78 ns. The settling
-bench that will check this comes with the channel.
+The fault ota_tail_halved halves the tail width in cells/ota_sizes.toml, which both the OTA's
+netlist and its layout read, and its build renders and redraws every cell that holds the HG OTA.
+With the sized switches, the switch sizer's report predicts 69.1, 77.2 and 62.1 ns at tt, ss_hot
+and ff_cold against the 62.5 ns of the integrator_settling row, so the row should catch it at tt
+and ss_hot, and the prediction at ff_cold lies 0.4 ns inside the limit. The prediction reads
+26 to 29% long at ff_cold (Switches), so the bench is likely to pass the fault there. The row fails
+as soon as one corner fails, so the fault is caught at tt and ss_hot. The result of ``signoff run``
+is in doc/ci_budget.rst.
 
 Sizing of the comparator
 ------------------------

@@ -24,7 +24,7 @@ IBIAS_UA = 5.0
 UNIT_UA = 2.5
 FINGER_MAX_UM = 35.0
 FINGER_STEP_UM = 0.05
-FINGER_BUDGET = 34
+FINGER_BUDGET = 40
 
 # Devices drawn twice in the netlist, and those of them interdigitated as pairs, which take an
 # even finger count a side to keep a common centroid

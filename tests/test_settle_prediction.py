@@ -1,0 +1,108 @@
+import math
+import subprocess
+import sys
+
+import pytest
+
+from menos import ROOT, corners, gmid, netlist, opcheck, settle, spice
+from menos.sizing import ota, switches
+from menos.spec import Spec
+
+SPEC = ROOT / "specs" / "channel.toml"
+
+# The sizer's settling prediction, OTA and switches together, against the bench at each corner
+TOLERANCE = 0.15
+
+# The HG integrator at tt by hand, from the sizer's report of the OTA (build/sizing/ota.txt) and the
+# switches (build/sizing/switches.txt) for the committed sizes
+TAU_NS = 3.674           # closed-loop tau, C_eff / (beta gm) with beta 0.360 and C_eff 0.836 pF
+PHASE_MARGIN_DEG = 72.9
+SWITCH_TAU_NS = 0.576    # slowest switch path, the back step
+SLEW_V_US = 73.7
+GM_ID = 18.5             # input pair, so its linear range is 2 / (gm/ID)
+BETA = 0.360
+KICK_V = 0.31            # first move of the output the wrong way, as the bench shows it
+DEAD_NS = 2.5            # half period start to phase 2
+
+
+def hand_settle_ns():
+    """Slewing until the pair's input is within its linear range, then a linear tail whose OTA part
+    decays with the envelope of the two-pole loop: the non-dominant pole sits tan(PM) times the
+    crossover above it, so the closed-loop poles decay at half that pole, 2 tau / tan(PM)."""
+    linear_v = 2 / GM_ID / BETA
+    slewing = (1.0 + KICK_V - linear_v) / SLEW_V_US * 1e3
+    envelope = 2 * TAU_NS / math.tan(math.radians(PHASE_MARGIN_DEG))
+    linear = (envelope + SWITCH_TAU_NS) * math.log(linear_v / 1e-3)
+    return DEAD_NS + slewing + linear
+
+
+def test_the_hand_figure():
+    # 2.5 + 13.7 ns of slewing + (2.26 + 0.58) ns x ln(300)
+    assert hand_settle_ns() == pytest.approx(32.4, abs=0.2)
+
+
+@pytest.fixture(scope="module")
+def predicted():
+    """{corner: {modulator: ns}} from the OTA sizer with the sized switches' slowest paths."""
+    spec = Spec.read(SPEC)
+    tables = {c: gmid.load(c) for c in ota.CORNERS}
+    designs = {m: ota.OtaSizer(spec, tables, modulator=m).size() for m in switches.MODULATORS}
+    sizer, sized = switches.size_channel(spec, designs, netlist.trim_table(ROOT / "cells/channel_sizes.toml"))
+    worst = switches.worst_taus(sizer, sized)
+    out = {c: {} for c in ota.CORNERS}
+    for modulator, design in designs.items():
+        design.switch_tau = worst[modulator]
+        for corner in ota.CORNERS:
+            out[corner][modulator] = design.figures(corner)["settle_ns"]
+    return out
+
+
+def bench(corner, folder):
+    lines = settle.DECK.read_text().splitlines()
+    header = opcheck.header(corners.get(corner), netlist.cell_netlists())
+    spice.ngspice(lines[0] + "\n" + header + "\n".join(lines[1:]) + "\n", folder, name="settle", timeout=1800)
+    result = subprocess.run([sys.executable, str(ROOT / "benches/settle.py"), str(folder)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return spice.parse_figures(result.stdout)
+
+
+# One class a corner, so that pytest-xdist runs the three benches side by side
+@pytest.mark.slow
+class TestTt:
+    @pytest.fixture(scope="class")
+    def figures(self, tmp_path_factory):
+        return bench("tt", tmp_path_factory.mktemp("settle_tt"))
+
+    def test_against_the_hand_calculation(self, figures, needs_ngspice):
+        # within 25% either way, so that a halved slew rate or a doubled tau shows
+        assert figures["settle_hg_ns"] == pytest.approx(hand_settle_ns(), rel=0.25)
+
+    @pytest.mark.parametrize("modulator", ["hg", "lg"])
+    def test_against_the_prediction(self, figures, predicted, modulator):
+        assert predicted["tt"][modulator] == pytest.approx(figures[f"settle_{modulator}_ns"], rel=TOLERANCE)
+
+
+@pytest.mark.slow
+class TestSsHot:
+    @pytest.fixture(scope="class")
+    def figures(self, tmp_path_factory):
+        return bench("ss_hot", tmp_path_factory.mktemp("settle_ss_hot"))
+
+    @pytest.mark.parametrize("modulator", ["hg", "lg"])
+    def test_against_the_prediction(self, figures, predicted, modulator):
+        assert predicted["ss_hot"][modulator] == pytest.approx(figures[f"settle_{modulator}_ns"], rel=TOLERANCE)
+
+
+@pytest.mark.slow
+class TestFfCold:
+    @pytest.fixture(scope="class")
+    def figures(self, tmp_path_factory):
+        return bench("ff_cold", tmp_path_factory.mktemp("settle_ff_cold"))
+
+    # Listed miss: the loop is underdamped at ff_cold (phase margin 71.6 degrees), and the output
+    # approaches with an overshoot faster than the first-order tail of the prediction
+    @pytest.mark.xfail(strict=True, reason="the prediction reads 26 to 29% long at ff_cold (doc/sizing.rst, Switches)")
+    @pytest.mark.parametrize("modulator", ["hg", "lg"])
+    def test_against_the_prediction(self, figures, predicted, modulator):
+        assert predicted["ff_cold"][modulator] == pytest.approx(figures[f"settle_{modulator}_ns"], rel=TOLERANCE)

@@ -38,9 +38,11 @@ sizing or a layout) run once. Every test runs ngspice, Icarus and KLayout in its
 folder, so workers share no run folder. The gm/ID tables in build/gmid are swept once and shared,
 and a worker that needs one while another worker sweeps waits for it.
 
-`make sizes` sweeps the gm/ID tables of every corner into build/gmid (once), sizes the HG and LG
-OTAs and the comparator from specs/channel.toml and rewrites cells/ota_sizes.toml,
-cells/ota_lg_sizes.toml and cells/comparator_sizes.toml. It also sizes the G trim bank from the
+`make sizes` sweeps the gm/ID tables and the switch tables of every corner into build/gmid (once),
+sizes the HG and LG OTAs and the comparator from specs/channel.toml and rewrites cells/ota_sizes.toml,
+cells/ota_lg_sizes.toml and cells/comparator_sizes.toml. It then sizes the modulators' switches and
+the phiab clock inverter for those OTAs (menos.sizing.switches) and rewrites the switches' block of
+cells/channel_sizes.toml. It also sizes the G trim bank from the
 specification and the kit and rewrites the [trim] table of cells/channel_sizes.toml, which `make
 trim-sizes` does alone. The sizers' reports (ota.txt, ota_lg.txt and comparator.txt) go to
 build/sizing, because cells/ holds only committed files. Each cell's netlist template and layout
@@ -52,8 +54,9 @@ doc/sizing_check.inc.
 `python3 -m menos sizes --out FOLDER` writes the four sizes files into another folder instead and
 the sizers' reports into FOLDER/reports, and leaves cells/ and build/sizing as they are. The folder
 is made when it does not exist. A folder without a channel_sizes.toml gets a copy of the committed
-one, whose switch, clock inverter and bias devices have no sizer yet, with the [trim] table written
-anew, and a folder that has one keeps its devices and gets a new [trim] table. The specification,
+one, whose hold, reset, trim switch and bias devices have no sizer, with the switches' block and the
+[trim] table written anew, and a folder that has one keeps those devices and gets a new switches'
+block and [trim] table. A channel_sizes.toml without the switches' marker lines fails the command. The specification,
 the kit and the channel's sizes file are read before anything is written, so a missing or broken
 input is refused and the folder stays as it was. The sizers write their sizes files and reports
 into a staging folder first, so a sizer that fails leaves nothing behind either. Goals that are not
@@ -66,7 +69,9 @@ the schematic channel at tt with the XSPICE logic and holds its codes, counts an
 cycle model (about a minute). `make trim-check` runs the trim search of the conversion bench on the
 schematic channel at tt and checks every step of the G trim bank (under a minute). `make dc-paths`
 lists every node without a DC path in the state each bench starts from, and fails on any.
-`python3 -m menos.settling_tail --corner NAME` shows how much of each cycle's input charge the HG
+benches/settle.sp, the settle bench, is generated: `python3 -m menos.settle --write` rewrites it
+from the specification and the [trim] table, and `signoff sim signoff/channel.toml settle
+--schematic` runs it. `python3 -m menos.settling_tail --corner NAME` shows how much of each cycle's input charge the HG
 integrator takes at a corner, and `python3 -m menos.xtrtol` runs the conversion bench at trtol 1
 and with `set xtrtol=7` at the three corners and reports whether they agree (doc/ci_budget.rst).
 
