@@ -486,17 +486,87 @@ def design_gains(spec_path=ROOT / "specs" / "channel.toml", sizes_path=ROOT / "c
     return Gains.from_design(spec, netlist.trim_table(sizes_path)), spec.supply["vcm"]
 
 
+EXTRACTED = ROOT / "build" / "extracted"
+LAYOUTS = ROOT / "build" / "gds"
+MODULATORS = ("modulator_hg", "modulator_lg")
+
+
+def extracted_cells(extracted=EXTRACTED, layouts=LAYOUTS):
+    """The channel's cell netlists with both modulators as signoff extracts them (``signoff extract
+    signoff/channel.toml modulator_hg modulator_lg``), each newer than its layout."""
+    replaced = {}
+    for name in MODULATORS:
+        path, gds = Path(extracted) / f"{name}.spice", Path(layouts) / f"{name}.gds"
+        if not path.is_file() or not gds.is_file():
+            raise SettleError(f"{path} or {gds} is missing")
+        if path.stat().st_mtime <= gds.stat().st_mtime:
+            raise SettleError(f"{path} is older than {gds}")
+        replaced[name] = path
+    return [replaced.get(cell.stem, cell) for cell in netlist.cell_netlists()]
+
+
+def run(corner, folder, seed=None, extracted=False):
+    """The deck at one corner (with the mismatch of seed) on the schematic channel or on the channel
+    with its modulators extracted, and its steps and worst times."""
+    from . import corners, opcheck, spice
+
+    cells = extracted_cells() if extracted else netlist.cell_netlists()
+    lines = DECK.read_text().splitlines()
+    header = opcheck.header(corners.get(corner), cells, seed)
+    spice.ngspice(lines[0] + "\n" + header + "\n".join(lines[1:]) + "\n", folder, name="settle", timeout=7200)
+    time, outputs = read_data(Path(folder) / DATA)
+    return figures(time, outputs, read_windows(Path(folder) / WINDOWS))
+
+
+def _one(job):
+    corner, seed, extracted, folder = job
+    try:
+        steps, worst = run(corner, folder, seed, extracted)
+    except Exception as err:  # a run that fails is reported and counted, never skipped
+        return corner, seed, None, str(err)
+    return corner, seed, (steps, worst), None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m menos.settle")
     parser.add_argument("--write", action="store_true", help=f"rewrite {DECK.relative_to(ROOT)}")
+    parser.add_argument("--run", action="store_true", help="run the deck and print its figures")
+    parser.add_argument("--corner", default="tt", help="corners, with commas between them")
+    parser.add_argument("--seeds", default=None, help="mismatch seeds FIRST-LAST, none for no mismatch")
+    parser.add_argument("--extracted", action="store_true", help="the modulators as extracted")
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--out", default=str(ROOT / "build" / "settle"))
     args = parser.parse_args(argv)
-    gains, vcm = design_gains()
-    text = deck(gains, vcm)
-    if args.write:
-        DECK.write_text(text)
-    else:
-        sys.stdout.write(text)
-    return 0
+    if not args.run:
+        gains, vcm = design_gains()
+        text = deck(gains, vcm)
+        if args.write:
+            DECK.write_text(text)
+        else:
+            sys.stdout.write(text)
+        return 0
+
+    from concurrent.futures import ProcessPoolExecutor
+
+    seeds = [None]
+    if args.seeds:
+        first, _, last = args.seeds.partition("-")
+        seeds = list(range(int(first), int(last or first) + 1))
+    view = "extracted" if args.extracted else "schematic"
+    jobs = [(corner, seed, args.extracted, Path(args.out) / view / f"{corner}_{seed or 'nominal'}")
+            for corner in args.corner.split(",") for seed in seeds]
+    failed = 0
+    with ProcessPoolExecutor(max(1, args.jobs)) as pool:
+        for corner, seed, result, error in pool.map(_one, jobs):
+            if error:
+                failed += 1
+                print(f"{view} {corner} seed {seed}: failed: {error}")
+                continue
+            steps, worst = result
+            print(f"{view} {corner} seed {seed}: settle_ns {max(worst.values()):.3f} hg {worst['hg']:.3f} "
+                  f"lg {worst['lg']:.3f} " + " ".join(f"{s.name} {s.settle_ns:.2f}/{s.amplitude_v:.4f}/"
+                                                      f"{s.held_mv:.3f}" for s in steps), flush=True)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

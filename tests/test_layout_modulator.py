@@ -48,7 +48,7 @@ def test_cells_placed_as_instances(built):
 
 def test_count_matches_the_netlist(built):
     cell, _, _, count = built
-    assert count == netlist_count(cell) == {"hg": 76, "lg": 64}[cell]
+    assert count == netlist_count(cell) == {"hg": 81, "lg": 68}[cell]
     assert count <= netlist.MODULATOR_SHARES[cell]
 
 
@@ -64,13 +64,13 @@ def test_shares_fit_the_channel_budget():
     assert sum(netlist.MODULATOR_SHARES.values()) + netlist.CHANNEL_DEVICES_COUNT <= netlist.DEVICE_BUDGET
 
 
-@pytest.mark.parametrize("cell,count", [("hg", 76), ("lg", 64)])
+@pytest.mark.parametrize("cell,count", [("hg", 81), ("lg", 68)])
 def test_count_at_the_share_is_accepted(tmp_path, monkeypatch, cell, count):
     monkeypatch.setitem(modulator.MODULATOR_SHARES, cell, count)
     assert modulator.build(cell, out=tmp_path / "modulator.gds")[2] == count
 
 
-@pytest.mark.parametrize("cell,count", [("hg", 76), ("lg", 64)])
+@pytest.mark.parametrize("cell,count", [("hg", 81), ("lg", 68)])
 def test_count_just_past_the_share_is_refused(tmp_path, monkeypatch, cell, count):
     monkeypatch.setitem(modulator.MODULATOR_SHARES, cell, count - 1)
     with pytest.raises(LayoutError, match=f"holds {count} transistors, over its share of {count - 1}"):

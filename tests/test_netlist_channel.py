@@ -113,7 +113,7 @@ def test_committed_modulators_match_their_sources(modulator):
     line = re.search(rf"^\.subckt modulator_{modulator} (.*)$", text, re.MULTILINE).group(1)
     assert tuple(line.split())[:14] == netlist.MODULATOR_PORTS[modulator][:14]
     assert netlist.transistor_count(f"modulator_{modulator}", text, *netlist.cell_netlists()[:5]) == \
-        {"hg": 76, "lg": 64}[modulator]
+        {"hg": 81, "lg": 68}[modulator]
 
 
 def test_committed_lg_ota_matches_its_sizes():

@@ -15,12 +15,12 @@ TOLERANCE = 0.15
 
 # The HG integrator at tt by hand, from the sizer's report of the OTA (build/sizing/ota.txt) and the
 # switches (build/sizing/switches.txt) for the committed sizes
-TAU_NS = 3.674           # closed-loop tau, C_eff / (beta gm) with beta 0.360 and C_eff 0.836 pF
-PHASE_MARGIN_DEG = 72.9
-SWITCH_TAU_NS = 0.576    # slowest switch path, the back step
-SLEW_V_US = 73.7
+TAU_NS = 3.933           # closed-loop tau, C_eff / (beta gm) with beta 0.345 and C_eff 0.954 pF
+PHASE_MARGIN_DEG = 73.9
+SWITCH_TAU_NS = 0.613    # slowest switch path, the back step
+SLEW_V_US = 71.8
 GM_ID = 18.5             # input pair, so its linear range is 2 / (gm/ID)
-BETA = 0.360
+BETA = 0.345
 KICK_V = 0.31            # first move of the output the wrong way, as the bench shows it
 DEAD_NS = 2.5            # half period start to phase 2
 
@@ -37,8 +37,8 @@ def hand_settle_ns():
 
 
 def test_the_hand_figure():
-    # 2.5 + 13.7 ns of slewing + (2.26 + 0.58) ns x ln(300)
-    assert hand_settle_ns() == pytest.approx(32.4, abs=0.2)
+    # 2.5 ns + 13.7 ns of slewing + (2.27 + 0.61) ns x ln(313)
+    assert hand_settle_ns() == pytest.approx(33.0, abs=0.2)
 
 
 @pytest.fixture(scope="module")

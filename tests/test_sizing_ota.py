@@ -64,7 +64,7 @@ def test_settling_goal_met(designs, modulator):
 
 def test_each_modulator_within_its_own_current(designs):
     hg, lg = ({row[0]: row for row in designs[m].goals()}["current_ua"] for m in ("hg", "lg"))
-    assert hg[3] == 135 and lg[3] == 120
+    assert hg[3] == 150 and lg[3] == 135
     assert lg[2] < hg[2]
 
 
@@ -94,7 +94,7 @@ def test_unknown_modulator_fails(tables):
 @pytest.mark.parametrize("modulator", ["hg", "lg"])
 def test_fingers_within_the_budget(designs, modulator):
     devices = designs[modulator].devices
-    assert ota.finger_count(devices) <= ota.FINGER_BUDGET == 34
+    assert ota.finger_count(devices) <= ota.FINGER_BUDGET == 40
     assert set(ota.PAIRED) | {"mpc", "mnc"} <= set(ota.EVEN)
     for name in ota.EVEN:
         assert devices[name].ng % 2 == 0
@@ -103,17 +103,17 @@ def test_fingers_within_the_budget(designs, modulator):
 
 
 def test_finger_budget_just_past_the_limit():
-    at_limit = {"min": ota.Device("nmos", 40.0, 0.6, 4), "mtail": ota.Device("nmos", 26.0, 2.0, 26)}
-    assert ota.check_finger_budget(at_limit) == 34
-    over = dict(at_limit, mtail=ota.Device("nmos", 27.0, 2.0, 27))
-    with pytest.raises(ota.FingerBudgetError, match="35 fingers"):
+    at_limit = {"min": ota.Device("nmos", 40.0, 0.6, 4), "mtail": ota.Device("nmos", 32.0, 2.0, 32)}
+    assert ota.check_finger_budget(at_limit) == 40
+    over = dict(at_limit, mtail=ota.Device("nmos", 33.0, 2.0, 33))
+    with pytest.raises(ota.FingerBudgetError, match="41 fingers"):
         ota.check_finger_budget(over)
 
 
 def test_sizer_over_the_budget_names_the_count(tables, monkeypatch):
-    # the earlier 20 um fingers take more than 34
+    # the earlier 20 um fingers take more than 40
     monkeypatch.setattr(ota, "FINGER_MAX_UM", 20.0)
-    with pytest.raises(ota.FingerBudgetError, match=r"the OTA has \d+ fingers, more than its budget of 34"):
+    with pytest.raises(ota.FingerBudgetError, match=r"the OTA has \d+ fingers, more than its budget of 40"):
         ota.OtaSizer(Spec.read(SPEC), tables).size()
 
 

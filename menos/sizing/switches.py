@@ -284,11 +284,13 @@ def worst_taus(sizer, sizes):
 
 def costs(spec, table, corner, sizes):
     """What width costs at one corner. The top plate switches open on nodes at vcm, and half of
-    their channel charge (gate capacitance times overdrive, an upper bound) stays on the top plates
-    or reaches the summing node, so each adds a fixed charge to every cycle. The loop takes it as an
-    input offset of that charge over C_s, largest in LG, which calibration removes but which moves
-    the input range. The bottom plate switches open after them and leave no charge in the
-    integrator. The PMOS of the input and DAC gates load the phiab inverter."""
+    their channel charge (gate capacitance times overdrive) stays on the top plates or reaches the
+    summing node, so each adds a fixed charge to every cycle. The loop takes it as an input offset
+    of that charge over C_s, largest in LG, which calibration removes but which moves the input
+    range. The estimate leaves out the clock's feedthrough through the overlaps, which the settle
+    bench shows adding about half as much again. The bottom plate switches open after them and
+    leave no charge in the integrator. The PMOS of the input and DAC gates load the phiab
+    inverter."""
     devices = sizes.devices()
     vdd = corners.get(corner).vdd
     vcm = spec.supply["vcm"]
