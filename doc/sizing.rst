@@ -98,15 +98,20 @@ those of the modulator's integration phase, with C_f = 0.9 pF, C_s = 0.9 pF in H
 LG, C_dac = 0.6 pF, 50 fF on the summing node and 0.26 pF on the output (the 0.2 pF residue hold
 capacitor of the second review, the comparator and the wiring).
 
-The settling goal sets both tails: 27 units in HG (67.5 uA, 129 uA in all at ff_cold against its
-135 uA) and 24 units in LG (60 uA, 111 uA against 120 uA). Before the settle bench existed, tau
+The settling goal sets both tails: 30 units in HG (75 uA, 143 uA in all at ff_cold against its
+150 uA) and 27 units in LG (67.5 uA, 129 uA against 135 uA). Before the settle bench existed, tau
 and a goal of 56.8 ns without the switches had set them at 22 and 18 units (106 and 88 uA). The
 settle bench then showed that the channel settled in 104.6 ns at ss_hot, mostly from the switches
 (Switches below), and that with every switch four times wider and eight times for the top plate
-switch, the old OTAs still took 59 ns there. Each OTA's current budget in specs/channel.toml was
-raised by 25 and 30 uA for this, out of the plan's margin of 120 uA, and the channel draws about
-300 uA, inside the row's 400 uA but past our goal of 250 uA. The LG goal sits 2 ns under HG's
-because the prediction reads LG 4% short at ss_hot.
+switch, the old OTAs still took 59 ns there. The first sizing against the new goal used the
+specification's old parasitics (50 fF on the summing node and 30 fF of output wiring) and settled
+in 48.6 ns at ss_hot on the schematic but 61.9 ns with the modulators extracted. The extracted
+modulator_hg holds 114 fF of wiring on the summing node and the top plates, about 30 fF of switch
+junctions there, and 135 fF of wiring on out, so specs/channel.toml now takes 150 fF and 135 fF,
+which lowers beta from 0.360 to 0.345 and raises the load from 0.84 to 0.95 pF. Each OTA's current
+budget in specs/channel.toml was raised by 40 and 45 uA for this, out of the plan's margin of
+120 uA, and the channel draws about 330 uA, inside the row's 400 uA but past our goal of 250 uA.
+The LG goal sits 2 ns under HG's because the first prediction read LG 4% short at ss_hot.
 
 Fingers
 ~~~~~~~
@@ -114,11 +119,13 @@ Fingers
 Magic extracts one transistor per finger, and every extracted transistor costs CI time, so the
 plan (Architecture, section CI budget) takes each OTA toward 30 of them and the whole channel to
 160. The sizer gives each device the fewest fingers of at most 35 um and refuses a design with
-more than 34 fingers in all, both halves of each differential device counted. The budget was 30
-until the settling goal took the HG folding sources to 78.4 um, which needs two fingers a side
-more. Fingers of 40 um would have kept 30, but their PMOS then lie more than 20 um from the
-nearest n-well tie, which the kit's latch-up rule LU.a refuses. The HG modulator now holds 76 of
-its share of 82 transistors and the channel 145 of 160. The refusal
+more than 40 fingers in all, both halves of each differential device counted. The budget was 30
+until the settling goal took the HG OTA to 30 tail units, whose folding sources (87.2 um), tail
+(111 um) and input pair (76.6 um) take 39 fingers. Fingers of 40 um would have kept fewer, but
+their PMOS then lie more than 20 um from the nearest n-well tie, which the kit's latch-up rule LU.a
+refuses. What bounds the fingers is now each modulator's share of the channel's 160 transistors:
+the HG modulator holds 81 of its 82, the LG one 68 of its 69, and the channel 158 of 160. The
+refusal
 (FingerBudgetError) names the count. The input pair, the folding sources and the mirror are drawn
 as interdigitated pairs, so they take an even finger count a side, which keeps their common
 centroid. The cascodes take an even count too, so that their drains on x1 and out are inner strips
@@ -453,37 +460,43 @@ The sizer's report (build/sizing/switches.txt, ``make sizes`` at the commit of t
      - ss_hot
      - ff_cold
    * - HG slowest switch path (ns), share of the OTA's tau
-     - 0.576, 0.157
-     - 0.853, 0.199
-     - 0.384, 0.124
+     - 0.613, 0.156
+     - 0.910, 0.198
+     - 0.407, 0.122
    * - LG slowest switch path (ns), share of the OTA's tau
-     - 0.372, 0.116
-     - 0.564, 0.150
-     - 0.254, 0.093
-   * - top plate charge as an input offset of LG, per cycle (mV)
-     - 52.4
-     - 34.5
-     - 72.2
+     - 0.389, 0.116
+     - 0.592, 0.151
+     - 0.264, 0.093
+   * - top plate channel charge as an input offset of LG, per cycle (mV)
+     - 47.7
+     - 31.4
+     - 65.8
    * - phiab load (fF) and edge (ns)
-     - 124, 0.67
-     - 119, 0.94
-     - 130, 0.48
+     - 117, 0.69
+     - 112, 0.97
+     - 122, 0.50
 
-It gives input_n 11.95 um (input_p 23.9 um in two fingers), plate_cm 11.95 um, ref_n and dac_n
-6.75 um (their PMOS 13.5 um), top_cm and top_sum 19.2 um in two fingers and the inverter 4.2 and
-8.4 um, against 2 um for every NMOS switch and 4 um for every PMOS before, and 1 and 2 um for the
-inverter. The input offset bound is an upper bound, since the gate capacitance holds the overlaps.
-The conversion bench at ff_cold on the sized schematic (``signoff sim signoff/channel.toml conversion
---schematic --corner ff_cold --samples 0``) calibrated to 0.117% of full scale with the top plate
-switches at 19.2 um, against 0.069% before, and read 5.67% before calibration.
+It gives input_n 10.85 um (input_p 21.7 um in two fingers), plate_cm 10.85 um, ref_n and dac_n
+6.75 um (their PMOS 13.5 um), top_cm and top_sum 17.5 um in two fingers and the inverter 3.8 and
+7.6 um, against 2 um for every NMOS switch and 4 um for every PMOS before, and 1 and 2 um for the
+inverter. The channel-charge estimate misses the clock's feedthrough through the overlaps. The
+settle bench shows the whole: each cycle's step reads 36 mV short going up and 36 mV long going
+down at tt on the schematic (0.964 and -1.036 V), 36 mV at the residue in both modulators, against
+24 mV estimated, and 50 mV at ff_cold. Before, with 2 um top plate switches, it was 4.5 mV. In LG
+that is an input offset of 72 mV at tt and 100 mV at ff_cold, past the 80 mV goal that the estimate
+was held to. The conversion bench's ramp still calibrates within the row (doc/ci_budget.rst, the
+wall time of the last whole run), because the loop takes a fixed charge per cycle as an offset,
+which each modulator's V_cm removes.
 
 The switch tail before and after
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-settle_ns of the settle bench, the worse of HG and LG, on the schematic channel. The first three
-lines were run with ngspice, one thread each, on scratch copies of the cell netlists of commit
-301fba7 with the switch widths scaled, under the settle deck of commit e032630 at ss_hot. The last
-two are the sized OTAs and switches.
+settle_ns of the settle bench, the worse of HG and LG. The first five lines were run with ngspice,
+one thread each, on scratch copies of the cell netlists of commit 301fba7 with the switch widths or
+the OTA currents scaled, under the settle deck of commit e032630 at ss_hot, and no command in the
+repository reproduces them. The others are ``python3 -m menos.settle --run --corner
+tt,ss_hot,ff_cold``, with ``--extracted`` for the channel with both modulators as signoff extracts
+them ("rc"), at commit 9677b56.
 
 .. list-table::
    :header-rows: 1
@@ -492,59 +505,68 @@ two are the sized OTAs and switches.
      - tt
      - ss_hot
      - ff_cold
-   * - 2 and 4 um, OTAs of 22 and 18 units
+   * - 2 and 4 um, OTAs of 22 and 18 units, schematic
      - 67.6
      - 104.6 (held 32 mV off)
      - 46.5
-   * - every switch 2 times wider
+   * - every switch 2 times wider, schematic
      -
      - 75.6
      -
-   * - every switch 4 times wider
+   * - every switch 4 times wider, schematic
      -
      - 62.3
      -
-   * - 4 times wider, the top plate switch 8 times
+   * - 4 times wider, the top plate switch 8 times, schematic
      -
      - 59.4
      -
-   * - the same, both OTAs' currents 1.25 times
+   * - the same, both OTAs' currents 1.25 times, schematic
      -
      - 48.8
      -
-   * - sized switches and OTAs (sizer's prediction)
-     - 43.0
-     - 48.3
-     - 38.9
-   * - sized switches and OTAs (bench)
-     - 39.0
-     - 48.6
-     - 30.9
+   * - sized, schematic
+     - 35.0
+     - 42.9
+     - 31.8
+   * - sized, modulators extracted
+     - 42.2
+     - 53.7
+     - 34.0
+   * - sized, the sizer's prediction (HG, LG)
+     - 44.2, 41.6
+     - 49.9, 46.1
+     - 39.5, 38.0
 
 At ss_hot the old channel held its residue 32 mV from its final value when phi2e fell, 3% of the
-step, and the old OTAs alone, with the switches out of the way, still took 59 ns. The sized
-channel's figures are those of ``signoff sim signoff/channel.toml settle --schematic`` (doc/design.rst,
-The settle bench).
+step, and the old OTAs alone, with the switches out of the way, still took 59 ns there.
 
-The prediction agrees with the bench within 15% at tt (HG 43.0 against 37.7 ns, LG 42.3 against
-39.0 ns) and ss_hot (48.3 against 46.8 ns, 46.5 against 48.6 ns), but reads 26 to 29% long at
-ff_cold (38.6 against 30.0 ns, 38.9 against 30.9 ns). There the loop is underdamped (the sizer's
-phase margin is 71.6 degrees), and the output approaches its final value with an overshoot of 20 to
-40 mV, faster than the first-order tail of the prediction. tests/test_settle_prediction.py holds the
-three corners to 15% and lists ff_cold as a miss. It also holds settle_hg_ns at tt within 25% of a
-hand calculation that takes the envelope of the two-pole loop (32.4 ns against 37.7 ns), so that a
+The prediction takes the extracted parasitics, so it is held to the channel with the extracted
+modulators. It agrees within 15% at tt (HG 44.2 against 42.2 ns, LG 41.6 against 41.1 ns) and ss_hot
+(49.9 against 53.7 ns, 46.1 against 50.6 ns), and reads 16% long at ff_cold (39.5 against 34.0 ns,
+38.0 against 32.7 ns). There the loop is underdamped (the sizer's phase margin is 72.7 degrees), and
+the output approaches its final value with an overshoot, faster than the first-order tail of the
+prediction. tests/test_settle_prediction.py holds the three corners to 15% against these extracted
+figures, recorded in tests/cases/settle/extracted.toml with the sizes they were run with, and lists
+ff_cold as a miss. It also runs the schematic at tt and holds settle_hg_ns within 25% of a hand
+calculation that takes the envelope of the two-pole loop (33.0 ns against 35.0 ns), so that a
 halved slew rate or a doubled tau shows.
+
+On the channel with the extracted modulators the HG step at ss_hot takes 53.7 ns, past the 50 ns
+we aimed for, though inside both rows (62.5 and 59 ns). The HG OTA cannot take more current, since
+its modulator holds 81 of its 82 transistors, so the remaining lever is the wiring of out, the
+summing node and the top plates in the modulator layouts.
 
 The halved tail
 ---------------
 
 The fault ota_tail_halved halves the tail width in cells/ota_sizes.toml, which both the OTA's
 netlist and its layout read, and its build renders and redraws every cell that holds the HG OTA.
-With the sized switches, the switch sizer's report predicts 69.1, 77.2 and 62.1 ns at tt, ss_hot
-and ff_cold against the 62.5 ns of the integrator_settling row, so the row should catch it at tt
-and ss_hot, and the prediction at ff_cold lies 0.4 ns inside the limit. The prediction reads
-26 to 29% long at ff_cold (Switches), so the bench is likely to pass the fault there. The row fails
-as soon as one corner fails, so the fault is caught at tt and ss_hot. The result of ``signoff run``
+With the sized switches, the switch sizer's report predicts 70.9, 79.7 and 63.4 ns at tt, ss_hot
+and ff_cold against the 62.5 ns of the integrator_settling row, so the row should catch it at every
+corner. The prediction reads 16% long at ff_cold and takes the extracted parasitics, while the row
+runs on the schematic until the channel is drawn, so the bench may pass the fault at ff_cold. The
+row fails as soon as one corner fails. The result of ``signoff run``
 is in doc/ci_budget.rst.
 
 Sizing of the comparator

@@ -1,6 +1,8 @@
+import hashlib
 import math
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -9,6 +11,7 @@ from menos.sizing import ota, switches
 from menos.spec import Spec
 
 SPEC = ROOT / "specs" / "channel.toml"
+RECORD = ROOT / "tests" / "cases" / "settle" / "extracted.toml"
 
 # The sizer's settling prediction, OTA and switches together, against the bench at each corner
 TOLERANCE = 0.15
@@ -67,42 +70,43 @@ def bench(corner, folder):
     return spice.parse_figures(result.stdout)
 
 
-# One class a corner, so that pytest-xdist runs the three benches side by side
 @pytest.mark.slow
-class TestTt:
-    @pytest.fixture(scope="class")
-    def figures(self, tmp_path_factory):
-        return bench("tt", tmp_path_factory.mktemp("settle_tt"))
-
-    def test_against_the_hand_calculation(self, figures, needs_ngspice):
-        # within 25% either way, so that a halved slew rate or a doubled tau shows
-        assert figures["settle_hg_ns"] == pytest.approx(hand_settle_ns(), rel=0.25)
-
-    @pytest.mark.parametrize("modulator", ["hg", "lg"])
-    def test_against_the_prediction(self, figures, predicted, modulator):
-        assert predicted["tt"][modulator] == pytest.approx(figures[f"settle_{modulator}_ns"], rel=TOLERANCE)
+def test_settle_at_tt_against_the_hand_calculation(tmp_path, needs_ngspice):
+    figures = bench("tt", tmp_path)
+    # within 25% either way, so that a halved slew rate or a doubled tau shows
+    assert figures["settle_hg_ns"] == pytest.approx(hand_settle_ns(), rel=0.25)
 
 
-@pytest.mark.slow
-class TestSsHot:
-    @pytest.fixture(scope="class")
-    def figures(self, tmp_path_factory):
-        return bench("ss_hot", tmp_path_factory.mktemp("settle_ss_hot"))
+def recorded():
+    """The settle bench on the channel with its modulators extracted, as recorded with the digest
+    of the sizes files it ran with; a record of other sizes must be run again."""
+    record = tomllib.loads(RECORD.read_text())
+    if record["sizes_digest"] != sizes_digest():
+        pytest.fail(f"{RECORD.name} was run with other sizes; run "
+                    "python3 -m menos.settle --run --extracted --corner tt,ss_hot,ff_cold again")
+    return record["settle_ns"]
 
-    @pytest.mark.parametrize("modulator", ["hg", "lg"])
-    def test_against_the_prediction(self, figures, predicted, modulator):
-        assert predicted["ss_hot"][modulator] == pytest.approx(figures[f"settle_{modulator}_ns"], rel=TOLERANCE)
+
+def sizes_digest():
+    paths = [ROOT / "cells" / name for name in ("ota_sizes.toml", "ota_lg_sizes.toml", "channel_sizes.toml")]
+    return hashlib.sha256(b"".join(path.read_bytes() for path in paths)).hexdigest()[:12]
 
 
 @pytest.mark.slow
-class TestFfCold:
-    @pytest.fixture(scope="class")
-    def figures(self, tmp_path_factory):
-        return bench("ff_cold", tmp_path_factory.mktemp("settle_ff_cold"))
+@pytest.mark.parametrize("corner,modulator", [
+    ("tt", "hg"), ("tt", "lg"), ("ss_hot", "hg"), ("ss_hot", "lg"),
+    # Listed miss: the loop is underdamped at ff_cold and approaches with an overshoot faster than
+    # the first-order tail of the prediction
+    pytest.param("ff_cold", "hg", marks=pytest.mark.xfail(strict=True, reason="the prediction reads 16% long at ff_cold")),
+    pytest.param("ff_cold", "lg", marks=pytest.mark.xfail(strict=True, reason="the prediction reads 16% long at ff_cold")),
+])
+def test_prediction_against_the_extracted_bench(predicted, corner, modulator):
+    assert predicted[corner][modulator] == pytest.approx(recorded()[corner][modulator], rel=TOLERANCE)
 
-    # Listed miss: the loop is underdamped at ff_cold (phase margin 71.6 degrees), and the output
-    # approaches with an overshoot faster than the first-order tail of the prediction
-    @pytest.mark.xfail(strict=True, reason="the prediction reads 26 to 29% long at ff_cold (doc/sizing.rst, Switches)")
-    @pytest.mark.parametrize("modulator", ["hg", "lg"])
-    def test_against_the_prediction(self, figures, predicted, modulator):
-        assert predicted["ff_cold"][modulator] == pytest.approx(figures[f"settle_{modulator}_ns"], rel=TOLERANCE)
+
+def test_a_record_of_other_sizes_is_refused(monkeypatch, tmp_path):
+    stale = tmp_path / "extracted.toml"
+    stale.write_text(RECORD.read_text().replace(sizes_digest(), "000000000000"))
+    monkeypatch.setattr(sys.modules[__name__], "RECORD", stale)
+    with pytest.raises(pytest.fail.Exception, match="other sizes"):
+        recorded()
