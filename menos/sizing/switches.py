@@ -174,7 +174,7 @@ class SwitchSizer:
         for modulator in MODULATORS:
             for corner in CORNERS:
                 tau = ota_taus.get(modulator, {}).get(corner)
-                if not isinstance(tau, float) or not tau > 0:
+                if not isinstance(tau, float) or not math.isfinite(tau) or tau <= 0:
                     raise SwitchError(f"no OTA tau for {modulator} at {corner}")
         self.spec = spec
         self.tables = switch_tables
@@ -206,10 +206,10 @@ class SwitchSizer:
 
     def size(self, most_steps=400):
         sizes = Sizes({group: SMALLEST_UM for group in GROUPS})
-        for _ in range(most_steps):
-            excess = self.excess(sizes)
-            if excess <= 0:
-                break
+        steps = 0
+        while (excess := self.excess(sizes)) > 0:
+            if steps == most_steps:
+                raise SwitchError(f"the switches do not meet their share of tau in {most_steps} steps")
             best = None
             for group in GROUPS:
                 wider = Sizes(dict(sizes.groups, **{group: sizes.groups[group] * STEP}))
@@ -221,8 +221,7 @@ class SwitchSizer:
             if best is None:
                 raise SwitchError("no switch can be widened further, and a path is still too slow")
             sizes = best[1]
-        else:
-            raise SwitchError(f"the switches do not meet their share of tau in {most_steps} steps")
+            steps += 1
         sizes.groups = {g: device("nmos", w).w for g, w in sizes.groups.items()}
         sizes.inverter = self.inverter(sizes)
         return sizes
