@@ -1510,6 +1510,14 @@ goes away:
      - reason
    * - tests/test_modulator.py::test_printed_1_against_the_model
      - printed equation (1) of the VASE paper does not match the model (see above)
+   * - tests/test_switches.py::test_one_grid_step_narrower_inverter_misses
+     - menos.sizing.switches widens the phiab inverter in steps of 10%, so the width it gives is not
+       the narrowest on the 0.05 um grid that meets the 1 ns edge goal (doc/sizing.rst, Switches)
+   * - tests/test_settle_prediction.py::test_prediction_against_the_extracted_bench[ff_cold-hg] and
+       [ff_cold-lg]
+     - the sizer's settling prediction reads 16% long at ff_cold, where the underdamped loop
+       approaches its final value faster than the prediction's first-order tail (doc/sizing.rst,
+       Switches)
    * - tests/test_rtl.py::test_hg_clipped_low_is_flagged
      - the low end of HG gives D_F = 1, which the count cannot tell from an input inside the range,
        so the logic does not flag it and the reconstruction takes LG (see Digital logic)

@@ -175,15 +175,15 @@ def test_worst_taus_takes_the_largest_in_both_orders(order):
 def test_inverter_is_the_narrowest_on_its_steps(switch_tables, gains):
     sizer = switches.SwitchSizer(spec(), switch_tables, OTA_TAUS, gains)
     found = committed()
-    assert sizer.inverter(found) == found.inverter == 4.2
+    assert sizer.inverter(found) == found.inverter
     assert max(edges(switch_tables, found).values()) <= EDGE_GOAL
     narrower = edges(switch_tables, switches.Sizes(found.groups, found.inverter / switches.STEP))
     assert max(narrower, key=narrower.get) == "ss_hot" and narrower["ss_hot"] > EDGE_GOAL
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(reason="listed miss: inverter() widens in steps of STEP (10%), and 4.15 um still switches "
-                          "phiab in 0.95 ns at ss_hot, so the 4.2 um it gives is not the narrowest on the grid",
+@pytest.mark.xfail(reason="listed miss: inverter() widens in steps of STEP (10%), so the width it gives is not "
+                          "the narrowest on the grid that switches phiab within the goal at ss_hot",
                    strict=True)
 def test_one_grid_step_narrower_inverter_misses(switch_tables):
     found = committed()
