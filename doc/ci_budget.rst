@@ -731,6 +731,42 @@ removes transistors from every run, and "c" in place of "rc" on the modulators, 
 a sixth of the OTA's time in the first measurement on this page but changes what the sign-off
 extracts and so is the plan's decision.
 
+The settle bench
+----------------
+
+benches/settle.sp simulates 7.8 us a run: six pixels, each with its cycle 7 stretched by 300 ns. It
+has no XSPICE device, so it keeps the default trtol, and it runs at reltol 1e-4, since it resolves
+1 mV of a 1 V step. Its four rows (integrator_settling and integrator_settling_in_phase, at three
+corners and over 30 samples at tt) share 33 runs, and the ota_tail_halved fault reruns the
+three-corner row on a faulty and a clean copy, 6 runs more. That is 304 us a CI run, against the 66
+and 12 us the plan allowed for settle and its fault with runs of 2 us. The plan's runs of 2 us would
+hold one step each; the bench needs six pixels of 1.3 us for the three steps of each modulator.
+
+Measured on commit 9677b56, this Intel Xeon at 2.0 GHz with 8 cores, eight ngspice runs sharing it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - CPU s per simulated us
+     - to the integrator deck
+   * - benches/integrator_cost.sp, schematic, KLU (``python3 benches/ci_cost.py --variant schematic
+       --solver klu --repeat 3``)
+     - 3.55
+     - 1
+   * - settle on the schematic channel (``python3 -m menos.settle --run``)
+     - 18.6 to 20.5
+     - 5.2 to 5.8
+   * - settle on the channel with both modulators extracted ("rc", ``--extracted``)
+     - 55 to 60
+     - 15.6 to 17.0
+
+On the schematic the 39 runs take about 100 CPU minutes, some 13 minutes of a CI run on 8 cores.
+Once the rows move onto the extracted channel they would take about 300 CPU minutes at today's
+rate of the extracted modulators, which the levers of the CI budget issue must bring down with
+the rest. The normal pixel beside each stretched one, which the plan's "copy" suggests, would add
+6 us a run, 77% more.
+
 Wall time of the whole run
 --------------------------
 
