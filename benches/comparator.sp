@@ -3,7 +3,7 @@ comparator decision time, offset, kickback and supply current at 8 MHz
 * output resistance and load (rsrc, csrc), from the comparator sizer's report at ss_hot. inn is vcm.
 * The trip point is found by bisection in this run, so the small overdrives are taken from the
 * comparator's own threshold and hold in every mismatch sample.
-.param rsrc=2.5k csrc=0.31p cout=10f vin=0
+.param rsrc=2.04k csrc=0.50p cout=10f vin=0
 vdd vdd 0 {vdd}
 vss vss 0 0
 vcm inn 0 1.65

@@ -1,7 +1,7 @@
 ota_ac open-loop gain, unity-gain frequency and loop phase margin in the HG integrator network
 * The inductor closes the loop at DC only, so the OTA biases itself at any offset. The test source
 * vinj sits between the summing node and the inverting input, so the common mode stays at vcm.
-.param cf=0.9p csum=1.55p cload=0.26p iref=5u
+.param cf=0.9p csum=1.65p cload=0.365p iref=5u
 vdd vdd 0 {vdd}
 vss vss 0 0
 vcm inp 0 1.65

@@ -1,5 +1,5 @@
 ota_noise OTA noise in the HG integration phase, static
-.param cf=0.9p cs=0.9p cdac=0.6p cp=0.05p cload=0.26p iref=5u
+.param cf=0.9p cs=0.9p cdac=0.6p cp=0.15p cload=0.365p iref=5u
 vdd vdd 0 {vdd}
 vss vss 0 0
 vcm inp 0 dc 1.65 ac 1

@@ -1,7 +1,7 @@
 ota_step settling of a 1 V output step in the HG integration phase
 * A -1 V step behind the sampling capacitor moves the output from vcm - 0.5 V to vcm + 0.5 V.
 * The inductor and vofs set the starting point at DC and are open on the nanosecond scale.
-.param cf=0.9p cs=0.9p cdac=0.6p cp=0.05p cload=0.26p iref=5u
+.param cf=0.9p cs=0.9p cdac=0.6p cp=0.15p cload=0.365p iref=5u
 vdd vdd 0 {vdd}
 vss vss 0 0
 vcm inp 0 1.65

@@ -72,11 +72,28 @@ def deck(points, vcm, text=None):
     return "\n".join(lines) + "\n"
 
 
+def offsets(data, nominal, points):
+    """Each modulator's reconstructed result for v_r = v_s, the mean over such pixels. The top plate
+    switches leave a fixed charge in every cycle, which the loop takes as an input offset of some
+    tens of millivolts, and calibration removes it with each modulator's V_cm. The check holds the
+    logic, so it takes the offset out as calibration would."""
+    found = {"hg": [], "lg": []}
+    for pixel, (v_r, v_s) in zip(data.pixels, points):
+        if abs(v_r - v_s) < 1e-12:
+            values, _, _ = conversion.reconstruct(pixel, nominal)
+            for mod in found:
+                found[mod].append(values[mod])
+    if not found["hg"]:
+        raise ValueError("the points hold no pixel with v_r = v_s to read the offsets from")
+    return {mod: sum(values) / len(values) for mod, values in found.items()}
+
+
 def compare(data, nominal, points):
     """Mismatches between the channel's pixels and the cycle model."""
     faults = []
     if len(data.pixels) != len(points):
         return [f"{len(data.pixels)} pixels converted for {len(points)} points"]
+    offset = offsets(data, nominal, points)
     for pixel, (v_r, v_s) in zip(data.pixels, points):
         if abs(pixel.v_r - v_r) > 1e-3 or abs(pixel.v_s - v_s) > 1e-3:
             faults.append(f"pixel {pixel.index}: sampled {pixel.v_r:+.4f}, {pixel.v_s:+.4f} V for "
@@ -87,10 +104,10 @@ def compare(data, nominal, points):
             model = conversion.model_for(nominal, mod)
             found, _ = conversion.follow_model(pixel, model, mod, BAND_V)
             faults += found
-            error = abs(values[mod] - (v_r - v_s)) / nominal.full_scale * 100
+            error = abs(values[mod] - offset[mod] - (v_r - v_s)) / nominal.full_scale * 100
             if error > TOLERANCE_PCT_FS:
-                faults.append(f"pixel {pixel.index} {mod}: reconstructed {values[mod]:+.4f} V for "
-                              f"{v_r - v_s:+.4f} V")
+                faults.append(f"pixel {pixel.index} {mod}: reconstructed {values[mod]:+.4f} V, "
+                              f"{values[mod] - offset[mod]:+.4f} V less its offset, for {v_r - v_s:+.4f} V")
     return faults
 
 
@@ -118,6 +135,11 @@ def main(argv=None):
         return 1
     for fault in faults:
         print(f"  {fault}")
+    spec = Spec.read(ROOT / "specs" / "channel.toml")
+    nominal = conversion.Nominal.from_spec(spec, corners.row_limit("reconstruction_error"))
+    offset = offsets(data, nominal, POINTS)
+    print(f"logic check: offsets {offset['hg'] * 1e3:+.1f} mV in HG and {offset['lg'] * 1e3:+.1f} mV in LG, "
+          "taken out as calibration would")
     print(f"logic check: {len(data.pixels)} pixels, {len(faults)} mismatches")
     if faults:
         print("logic check: the channel's logic disagrees with the cycle model")

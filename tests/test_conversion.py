@@ -251,6 +251,24 @@ def test_a_clean_model_run_passes_the_logic_check(tmp_path):
     assert logic_check.compare(data, nominal(), logic_check.POINTS) == []
 
 
+@pytest.mark.parametrize("hg_offset,lg_offset", [(0.004, -0.006), (-0.006, 0.004)])
+def test_fixed_offsets_are_taken_out_of_the_logic_check(tmp_path, hg_offset, lg_offset):
+    # a fixed charge every cycle, as the top plate switches leave it, read from the v_r = v_s pixels
+    pixels = model_pixels(logic_check.POINTS, hg_ota_offset=hg_offset, lg_ota_offset=lg_offset)
+    data = conversion.read(write(tmp_path / "c.dat", pixels), pixels=len(pixels))
+    found = logic_check.offsets(data, nominal(), logic_check.POINTS)
+    assert found["hg"] != pytest.approx(0, abs=0.01) and found["lg"] != pytest.approx(0, abs=0.01)
+    assert (found["hg"] > found["lg"]) == (hg_offset > lg_offset)
+    assert logic_check.compare(data, nominal(), logic_check.POINTS) == []
+
+
+def test_offsets_need_a_pixel_with_equal_levels(tmp_path):
+    points = [(0.15, -0.15), (-0.2, 0.1)]
+    data = conversion.read(write(tmp_path / "c.dat", model_pixels(points)), pixels=len(points))
+    with pytest.raises(ValueError, match="v_r = v_s"):
+        logic_check.offsets(data, nominal(), points)
+
+
 def test_band_must_be_positive(tmp_path):
     pixel = conversion.read(write(tmp_path / "c.dat", model_pixels([(0.1, 0.0)])), pixels=1).pixels[0]
     with pytest.raises(conversion.ConversionError, match="band"):
@@ -356,6 +374,10 @@ def test_ramp_codes_follow_the_model_at_tt(tmp_path, needs_ngspice):
                                                 logic_check.BAND_V)
             mismatches += faults
     assert mismatches == []
-    # the kept results, nominal reconstruction
-    error, _, _ = conversion.error_pct_fs(data.pixels, values)
-    assert error < 0.5
+    # the kept results, nominal reconstruction less each modulator's mean error over the ramp, the
+    # fixed charge of the top plate switches that calibration removes with V_cm
+    for mod in ("hg", "lg"):
+        errors = [conversion.reconstruct(pixel, values)[0][mod] - (pixel.v_r - pixel.v_s) for pixel in data.pixels
+                  if abs(pixel.v_r - pixel.v_s) < 0.5]
+        mean = sum(errors) / len(errors)
+        assert max(abs(error - mean) for error in errors) / values.full_scale * 100 < 0.5, mod

@@ -18,7 +18,7 @@ def measured(tmp_path_factory):
 
 def test_bench_capacitors_match_the_hand_calculation():
     text = BENCH.read_text()
-    assert ".param cf=0.9p csum=1.55p cload=0.26p" in text
+    assert ".param cf=0.9p csum=1.65p cload=0.365p" in text
 
 
 def test_dc_gain_hand_against_bench(measured):

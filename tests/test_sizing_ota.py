@@ -81,7 +81,7 @@ def test_lg_feedback_factor_by_hand(designs):
     for modulator, c_s in (("hg", 0.9e-12), ("lg", 0.45e-12)):
         design = designs[modulator]
         c_in = 2.0 / 3.0 * design.operating_point("tt")["min"]["cgg"]
-        expected = 0.9e-12 / (0.9e-12 + c_s + 0.6e-12 + c_in + 0.05e-12)
+        expected = 0.9e-12 / (0.9e-12 + c_s + 0.6e-12 + c_in + 0.15e-12)
         assert design.figures("tt")["beta"] == pytest.approx(expected, rel=1e-9)
         assert design.spec.beta_and_load(c_in, modulator)[0] == pytest.approx(expected, rel=1e-9)
 
@@ -239,7 +239,7 @@ def test_lg_bench_copies_take_the_lg_sampling_capacitor(tmp_path):
     decks = check.benches(Spec.read(SPEC), "lg", tmp_path)
     assert check.parameters(decks["step"])[1]["cs"] == "4.5e-13"
     assert check.parameters(decks["noise"])[1]["cs"] == "4.5e-13"
-    assert check.parameters(decks["ac"])[1]["csum"] == "1.1e-12"
+    assert check.parameters(decks["ac"])[1]["csum"] == "1.2e-12"
     assert check.parameters(decks["ac"])[1]["cf"] == "9e-13"
     assert "vdrv drv 0 pwl(0 1.65 10n 1.65 10.05n -0.35)" in decks["step"].read_text()
     assert check.benches(Spec.read(SPEC), "hg", tmp_path) == check.BENCHES

@@ -155,7 +155,7 @@ def test_netlist_bank_gives_the_sized_g():
 def test_trim_switches_fit_the_device_budget():
     text = (ROOT / "cells" / "channel.spice").read_text()
     count = netlist.transistor_count("channel", text, *netlist.cell_netlists()[:-1])
-    assert count == 134 <= netlist.DEVICE_BUDGET
+    assert count == 158 <= netlist.DEVICE_BUDGET
 
 
 def test_netlist_refuses_a_sizes_file_without_its_bank(tmp_path):
