@@ -1365,8 +1365,9 @@ the netlist counts of the first drawing (80 and 67): 82 for HG and 69 for LG. te
 share (drawn) and one past it (refused) for both.
 
 ``signoff run signoff/channel.toml --only drc,lvs,pex`` passes DRC, LVS and extraction (parasitics
-"rc") of both, and of every other drawn cell, at commit 267f2ed, after both OTAs went down to 30
-fingers or fewer:
+"rc") of both, and of every other drawn cell, at commit 75284f0, with the switches and OTAs sized
+for the settle bench (doc/sizing.rst, Switches). The switch rows are taller than before, since the
+widest switches take fingers of up to 12 um:
 
 .. list-table::
    :header-rows: 1
@@ -1377,28 +1378,32 @@ fingers or fewer:
      - share
      - extracted wiring
    * - modulator_hg
-     - 48.00 x 258.62
-     - 67
+     - 48.00 x 282.23
+     - 81
      - 82
-     - 1040.1 fF
+     - 1173 fF, 813 resistors
    * - modulator_lg
-     - 48.00 x 217.06
-     - 58
+     - 48.00 x 241.52
+     - 68
      - 69
-     - 814.5 fF
+     - 971.9 fF, 542 resistors
    * - ota (HG)
-     - 48.00 x 83.65
-     - 30
+     - 48.00 x 82.70
+     - 39
      -
-     - 317.7 fF
+     - 359.3 fF
    * - ota_lg
-     - 48.00 x 78.50
-     - 29
+     - 48.00 x 87.25
+     - 34
      -
-     - 275.1 fF
+     - 365.4 fF
+
+The modulators together are 523.75 um high, so the channel will not meet its stretch row of
+500 um. At commit 267f2ed, before the settle bench, they were 48.00 x 258.62 and 48.00 x 217.06 um
+with 67 and 58 transistors.
 
 The shares were set while the modulators held 80 and 67 transistors, before the finger reduction;
-they now leave 15 and 11 to spare. The channel holds 134 transistors of its 160.
+they now leave 1 to spare each. The channel holds 158 transistors of its 160.
 
 The modulator has no differential path of its own. The C_s and C_dac switch columns are alike and
 stand side by side, but their lines are not: extracted bs carries 110 fF and bd 86 fF in HG, and bs
