@@ -15,7 +15,8 @@ modulator_hg and modulator_lg, which place the array, the OTA and the comparator
 switches, are drawn and signed off as cells of their own. It also holds the netlist of a whole
 channel (schematic only), its conversion bench with the digital part as XSPICE models, the
 same logic in Verilog, and the cycle model and reconstruction of the two modulators
-(doc/design.rst).
+(doc/design.rst). The settle bench steps each integrator of the channel by 1 V in cycle 7, and the
+modulators' switches and clock inverter are sized against it (doc/sizing.rst, Switches).
 
 ## Getting started
 
