@@ -182,9 +182,11 @@ will cover them.
        it integrates, and the settle bench steps cycle 7 with the hold closed. The window is stated
        as 875 ns, and the residue buffer of the next release reads within it or alternates two hold
        capacitors.
-     - not yet written (settle bench stepping cycle 7, and a run with the previous residue at the
-       far end of the range). The hold capacitor so far exists only as the 0.2 pF load in
-       specs/channel.toml and in the load of the OTA sizer.
+     - benches/settle.sp steps cycle 7 of both modulators with the hold closed from the start of
+       the sampling phase, and its pixels hg_far and lg_far start from a residue held at the far
+       end of the range (HG clipped, LG at vcm - 0.78 V), so the OTA restores 1.2 to 1.3 V before
+       it steps; tests/test_settle.py holds the schedule, and the integrator_settling rows judge it
+       (doc/design.rst, The settle bench)
    * - T4
      - With a 2 V full scale the row allows 10 mV, while the combined error limits of S1 allowed
        20 mV. An HG result 15 mV off after a small clip is kept beside an LG result 2 mV off, and
