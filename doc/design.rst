@@ -1523,6 +1523,10 @@ goes away:
      - the sizer's settling prediction reads 16% long at ff_cold, where the underdamped loop
        approaches its final value faster than the prediction's first-order tail (doc/sizing.rst,
        Switches)
+   * - tests/test_settling_tail.py::test_at_tt_each_cycle_takes_the_charge_of_the_capacitor_ratio
+     - with the switches sized for the settle bench, HG at tt rings once and is within 0.02 mV of
+       its final value 25 ns into the phase, so menos.settling_tail finds no tail to fit and stops
+       before it gives the share of each cycle's charge that the test holds
    * - tests/test_rtl.py::test_hg_clipped_low_is_flagged
      - the low end of HG gives D_F = 1, which the count cannot tell from an input inside the range,
        so the logic does not flag it and the reconstruction takes LG (see Digital logic)

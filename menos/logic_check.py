@@ -121,6 +121,9 @@ def run(workdir, corner_name="tt", points=POINTS, spec_path=ROOT / "specs" / "ch
                   timeout=3600)
     data = conversion.read(Path(workdir) / "conversion.dat", pixels=len(points))
     nominal = conversion.Nominal.from_spec(spec, corners.row_limit("reconstruction_error"))
+    # points without a pixel of v_r = v_s give no offsets to judge the results by
+    if not any(abs(v_r - v_s) < 1e-12 for v_r, v_s in points):
+        return data, None
     return data, compare(data, nominal, points)
 
 

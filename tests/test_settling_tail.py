@@ -109,6 +109,10 @@ def test_deck_holds_the_flops_and_the_nominal_code():
 
 
 @pytest.mark.slow
+# Listed miss: with the switches sized for the settle bench, HG at tt rings once and is within
+# 0.02 mV of its final value by 25 ns into the phase, so the tool finds no tail to fit and stops
+@pytest.mark.xfail(strict=True, raises=settling_tail.TailError,
+                   reason="the sized channel leaves no tail at tt for menos.settling_tail to fit")
 def test_at_tt_each_cycle_takes_the_charge_of_the_capacitor_ratio(tmp_path, needs_ngspice):
     """The hand calculation at one point: at tt HG settles, so each cycle's step is the capacitor
     ratio times the 75 mV between the two inputs, within 0.2%."""

@@ -184,6 +184,7 @@ class OtaSizer:
         # The sources' current is their width times a density that their gate sets, so the width
         # that carries source_to_tail of the tail follows by scaling, rounded up to the grid.
         design = Design(devices, IBIAS_UA, self.spec, self.tables, self.modulator)
+        tried = []
         for _ in range(20):
             current = design.currents("tt", diodes=False)
             mps = devices["mps"]
@@ -192,7 +193,15 @@ class OtaSizer:
             finger = FINGER_STEP_UM * math.ceil(need / count / FINGER_STEP_UM - 1e-6)
             if count == mps.ng and abs(finger * count - mps.w) < 1e-6:
                 break
-            devices["mps"] = Device(mps.kind, round(finger * count, 4), mps.l, count)
+            # Near a change of finger count the narrow-finger gain can flip the width between two
+            # counts; the wider of the two carries at least the current asked for.
+            width = round(finger * count, 4)
+            if (width, count) in tried:
+                width, count = max(tried[tried.index((width, count)):])
+                devices["mps"] = Device(mps.kind, width, mps.l, count)
+                break
+            tried.append((width, count))
+            devices["mps"] = Device(mps.kind, width, mps.l, count)
         else:
             raise RuntimeError("the folding sources do not settle on a width")
         self._bias_diodes(design)
