@@ -1094,7 +1094,181 @@ whose stretched phase is still moving, or whose output never enters the band, pr
 and fails the run.
 
 The deck simulates 7.8 us. On this machine (Intel Xeon at 2.0 GHz) one run of the schematic takes
-150 to 165 CPU s, 19 to 21 s per simulated us.
+145 to 165 CPU s, 19 to 21 s per simulated us, and one with the modulators extracted about 450 s
+(doc/ci_budget.rst, The settle bench).
+
+With the sized switches and OTAs, ``python3 -m menos.settle --run --corner tt,ss_hot,ff_cold`` gave
+on the schematic and with ``--extracted`` on the channel with both modulators as extracted ("rc"), at
+commit 9677b56:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - schematic, HG and LG (ns)
+     - modulators extracted, HG and LG (ns)
+     - held error, worst (mV, extracted)
+   * - tt
+     - 35.03, 34.37
+     - 42.24, 41.07
+     - 0.49
+   * - ss_hot
+     - 42.87, 42.71
+     - 53.74, 50.62
+     - 0.63
+   * - ff_cold
+     - 27.74, 31.83
+     - 34.04, 32.72
+     - 0.42
+
+HG's slowest step is the up step at tt and ff_cold and the back step at ss_hot. The far pixels settle
+as the back steps do (within 0.1 ns), so the restore of 1.2 V in the sampling phase is complete
+before the step starts. The steps read 0.964 and -1.036 V at tt on the schematic, because the top
+plate switches leave a fixed charge in every cycle (doc/sizing.rst, Switches). On the extracted
+channel HG at ss_hot takes 53.7 ns, past the 50 ns we aim for and inside both rows. The CI run's
+rows on the schematic are in doc/ci_budget.rst.
+
+Over 30 mismatch samples at tt with the modulators extracted (``python3 -m menos.settle --run --extracted
+--corner tt --seeds 1-30``, at commit 9677b56, the kit's mismatch drawn from each seed) settle_ns lay
+between 38.69 and 45.49 ns, every sample within 50 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - settle_ns (HG, LG)
+   * - 1
+     - 41.39 (40.25, 41.39)
+   * - 2
+     - 41.78 (41.78, 40.74)
+   * - 3
+     - 41.20 (41.07, 41.20)
+   * - 4
+     - 42.21 (42.21, 37.51)
+   * - 5
+     - 42.89 (42.89, 42.81)
+   * - 6
+     - 41.54 (41.54, 39.94)
+   * - 7
+     - 41.31 (38.23, 41.31)
+   * - 8
+     - 43.01 (43.01, 39.65)
+   * - 9
+     - 42.56 (40.32, 42.56)
+   * - 10
+     - 43.42 (43.42, 40.63)
+   * - 11
+     - 42.27 (42.27, 39.56)
+   * - 12
+     - 44.33 (44.33, 40.79)
+   * - 13
+     - 43.02 (42.22, 43.02)
+   * - 14
+     - 45.49 (45.49, 37.70)
+   * - 15
+     - 40.68 (40.68, 40.19)
+   * - 16
+     - 42.24 (42.24, 38.80)
+   * - 17
+     - 42.04 (39.94, 42.04)
+   * - 18
+     - 43.56 (43.56, 40.67)
+   * - 19
+     - 45.03 (45.03, 40.51)
+   * - 20
+     - 43.07 (43.07, 38.12)
+   * - 21
+     - 41.42 (41.42, 39.77)
+   * - 22
+     - 44.91 (44.91, 40.91)
+   * - 23
+     - 43.53 (43.53, 42.98)
+   * - 24
+     - 42.96 (42.96, 39.94)
+   * - 25
+     - 42.66 (42.19, 42.66)
+   * - 26
+     - 41.60 (41.60, 41.47)
+   * - 27
+     - 41.82 (41.42, 41.82)
+   * - 28
+     - 38.88 (38.88, 37.74)
+   * - 29
+     - 38.69 (38.69, 38.30)
+   * - 30
+     - 42.84 (42.84, 39.69)
+
+A fresh draw of 20 samples at ss_hot and at ff_cold on the schematic, with a seed CI does not use
+(``signoff sim signoff/channel.toml settle --schematic --corner ss_hot --samples 20 --seed 4242``,
+and the same at ff_cold, with the sizes of commit 75284f0), gave settle_ns from 41.78 to 47.20 ns at ss_hot and from
+28.65 to 32.95 ns at ff_cold, every sample within 50 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - ss_hot settle_ns (HG, LG)
+     - ff_cold settle_ns (HG, LG)
+   * - 1
+     - 43.03 (43.03, 42.85)
+     - 31.83 (27.61, 31.83)
+   * - 2
+     - 47.20 (47.20, 44.09)
+     - 31.82 (29.52, 31.82)
+   * - 3
+     - 41.79 (41.79, 39.41)
+     - 30.69 (26.40, 30.69)
+   * - 4
+     - 43.75 (42.50, 43.75)
+     - 31.25 (27.26, 31.25)
+   * - 5
+     - 45.22 (45.22, 43.74)
+     - 31.84 (28.96, 31.84)
+   * - 6
+     - 45.23 (44.43, 45.23)
+     - 32.80 (27.95, 32.80)
+   * - 7
+     - 42.62 (42.62, 40.80)
+     - 30.94 (27.28, 30.94)
+   * - 8
+     - 42.24 (42.16, 42.24)
+     - 31.60 (27.26, 31.60)
+   * - 9
+     - 45.31 (45.31, 42.74)
+     - 31.79 (28.54, 31.79)
+   * - 10
+     - 44.41 (44.41, 39.89)
+     - 31.16 (28.49, 31.16)
+   * - 11
+     - 41.87 (41.87, 40.90)
+     - 30.90 (26.09, 30.90)
+   * - 12
+     - 46.31 (46.31, 38.60)
+     - 29.58 (28.35, 29.58)
+   * - 13
+     - 45.91 (43.29, 45.91)
+     - 32.73 (27.46, 32.73)
+   * - 14
+     - 41.78 (41.78, 38.88)
+     - 30.23 (27.11, 30.23)
+   * - 15
+     - 43.92 (43.13, 43.92)
+     - 32.65 (26.92, 32.65)
+   * - 16
+     - 43.44 (43.44, 39.99)
+     - 29.70 (27.80, 29.70)
+   * - 17
+     - 44.78 (44.78, 44.31)
+     - 32.41 (27.73, 32.41)
+   * - 18
+     - 45.77 (43.76, 45.77)
+     - 32.95 (28.59, 32.95)
+   * - 19
+     - 41.82 (41.82, 38.04)
+     - 28.65 (25.73, 28.65)
+   * - 20
+     - 44.18 (44.18, 43.20)
+     - 32.78 (28.74, 32.78)
 
 The INV fault
 ~~~~~~~~~~~~~
