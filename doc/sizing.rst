@@ -484,9 +484,10 @@ settle bench shows the whole: each cycle's step reads 36 mV short going up and 3
 down at tt on the schematic (0.964 and -1.036 V), 36 mV at the residue in both modulators, against
 24 mV estimated, and 50 mV at ff_cold. Before, with 2 um top plate switches, it was 4.5 mV. In LG
 that is an input offset of 72 mV at tt and 100 mV at ff_cold, past the 80 mV goal that the estimate
-was held to. The conversion bench's ramp still calibrates within the row (doc/ci_budget.rst, the
-wall time of the last whole run), because the loop takes a fixed charge per cycle as an offset,
-which each modulator's V_cm removes.
+was held to. The conversion bench still calibrates well within its row, because the loop takes a
+fixed charge per cycle as an offset, which each modulator's V_cm removes: in the clean-clone CI run
+of commit 60420a6 error_pct_fs was 0.047%, 0.057% and 0.053% at tt, ss_hot and ff_cold, against
+2.8%, 1.7% and 4.6% before calibration, and the channel drew 319 to 338 uA.
 
 The switch tail before and after
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -494,9 +495,10 @@ The switch tail before and after
 settle_ns of the settle bench, the worse of HG and LG. The first five lines were run with ngspice,
 one thread each, on scratch copies of the cell netlists of commit 301fba7 with the switch widths or
 the OTA currents scaled, under the settle deck of commit e032630 at ss_hot, and no command in the
-repository reproduces them. The others are ``python3 -m menos.settle --run --corner
-tt,ss_hot,ff_cold``, with ``--extracted`` for the channel with both modulators as signoff extracts
-them ("rc"), at commit 9677b56.
+repository reproduces them. The sized schematic's line is the integrator_settling rows of
+``signoff run signoff/channel.toml`` in the clean-clone CI run of commit 60420a6, and the extracted
+one is ``python3 -m menos.settle --run --extracted --corner tt,ss_hot,ff_cold`` at commit 9677b56,
+with both modulators as signoff extracts them ("rc"), the same sizes.
 
 .. list-table::
    :header-rows: 1
