@@ -832,6 +832,23 @@ were made on 2026-12-20 on the same kind of machine, on the commits they name.
      - 2437 s
      - 14136 s
      - 8
+   * - ``bash .ci/run`` in a clean clone of commit 60420a6, CI=true and an empty HOME, on the same
+       Intel Xeon cores at 2.0 GHz, with the settle bench's four rows (33 runs) and the
+       ota_tail_halved fault; four to five ngspice runs of the extracted channel shared the machine
+       for its first 35 minutes
+     - 3978 s
+     - 22398 s
+     - 8
+
+In the run of commit 60420a6 pytest took 542 s on 4 to 8 workers (1171 passed, 6 listed misses),
+the spec check 3172 s and the fault check 221 s. Every row item on the schematic was met, the 33
+conversion runs among them with no abort: the settle rows at 35.0, 42.9 and 31.8 ns at the three
+corners and 33.1 to 42.9 ns over 30 samples, the supply current 319 to 339 uA and error_pct_fs
+0.03 to 0.06%. The spec check took 18 minutes more than in the run of 2819299: the settle bench's
+33 runs at about 150 CPU s each, and the conversion runs on the wider switches and OTAs. The run
+failed on the fault check, since the ota_tail_halved patch gave a finger width of 13.875 um, off
+the 0.01 um grid that the sizes files hold, so the fault's build refused it. The patch now halves
+the tail to 13.88 um fingers and tests/test_fault_tail.py applies it and renders the OTA.
 
 In the run of commit 266e611 pytest took 233 s on 8 workers (881 passed, 2 listed misses), the
 spec check of signoff 1975 s and its fault check 197 s (three faults, each on a patched and a clean
