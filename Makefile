@@ -15,7 +15,7 @@ PYTHON_ID := $(shell $(PYTHON) -c "import hashlib, sys; print(hashlib.sha1(sys.p
 INSTALLED := build/python/$(PYTHON_ID).installed
 TEST_INSTALLED := build/python/$(PYTHON_ID).test-installed
 
-.PHONY: all sizes trim-sizes sizing-check netlist layout layout-pictures guard-rings centroid-check cap-check vectors rtl-check logic-check trim-check dc-paths test signoff clean
+.PHONY: all sizes trim-sizes sizing-check netlist layout layout-pictures guard-rings centroid-check cap-check vectors rtl-check logic-check trim-check settle-check dc-paths test signoff clean
 
 all: netlist layout
 
@@ -69,6 +69,10 @@ logic-check: | $(INSTALLED)
 # The trim search of the conversion bench on the schematic channel at tt, and the checks of the bank
 trim-check: | $(INSTALLED)
 	$(PYTHON) -m menos.trim_check
+
+# The settle bench at the integrator_settling row's corners, held to its limit (the tail fault's test)
+settle-check: | $(INSTALLED)
+	$(PYTHON) -m menos.settle --check
 
 # Nodes without a DC path at t = 0, in every state that a bench's analyses start from
 dc-paths: | $(INSTALLED)

@@ -527,16 +527,61 @@ def _one(job):
     return corner, seed, (steps, worst), None
 
 
+def judge(results, limit):
+    """Corners whose settle_ns lies past limit, from {corner: settle_ns}, worst first; a corner with
+    no figure is a fault too."""
+    if not results:
+        return ["no corner was run"]
+    faults = [f"{corner}: no figure" for corner, value in results.items()
+              if not isinstance(value, float) or not math.isfinite(value)]
+    late = sorted(((value, corner) for corner, value in results.items()
+                   if isinstance(value, float) and math.isfinite(value) and value > limit), reverse=True)
+    return faults + [f"{corner}: settle_ns {value:.3f} ns past {limit:g} ns" for value, corner in late]
+
+
+def check(folder, corners_list=("tt", "ss_hot", "ff_cold"), jobs=3):
+    """The halved-tail fault's own check: the deck at the integrator_settling row's corners on the
+    schematic, each held to the row's limit. It stands in for the [[fault]] on the row, whose clean
+    copy signoff runs with every row of the specification (doc/ci_budget.rst, The settle bench)."""
+    from concurrent.futures import ProcessPoolExecutor
+
+    from . import corners
+
+    limit = corners.row_limit("integrator_settling")
+    jobs_list = [(corner, None, False, Path(folder) / corner) for corner in corners_list]
+    results = {}
+    with ProcessPoolExecutor(max(1, jobs)) as pool:
+        for corner, _, result, error in pool.map(_one, jobs_list):
+            results[corner] = max(result[1].values()) if result else None
+            if error:
+                print(f"settle check: {corner}: {error}")
+    for corner, value in results.items():
+        if value is not None:
+            print(f"settle check: {corner}: settle_ns = {value:.3f}")
+    return judge(results, limit)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m menos.settle")
     parser.add_argument("--write", action="store_true", help=f"rewrite {DECK.relative_to(ROOT)}")
     parser.add_argument("--run", action="store_true", help="run the deck and print its figures")
+    parser.add_argument("--check", action="store_true",
+                        help="run the deck at the row's corners and fail past the row's limit")
     parser.add_argument("--corner", default="tt", help="corners, with commas between them")
     parser.add_argument("--seeds", default=None, help="mismatch seeds FIRST-LAST, none for no mismatch")
     parser.add_argument("--extracted", action="store_true", help="the modulators as extracted")
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--out", default=str(ROOT / "build" / "settle"))
     args = parser.parse_args(argv)
+    if args.check:
+        faults = check(Path(args.out) / "check")
+        for fault in faults:
+            print(f"settle check: {fault}")
+        if faults:
+            print("settle check: the integrator settles past the integrator_settling row")
+            return 1
+        print("settle check: every corner within the integrator_settling row")
+        return 0
     if not args.run:
         gains, vcm = design_gains()
         text = deck(gains, vcm)

@@ -456,3 +456,23 @@ def test_no_latch_edge_lies_inside_a_window():
     for t, _ in edges["latch"][0]:
         for window in windows:
             assert t + settle.EDGE < window.start or t > window.end
+
+
+# the halved-tail fault's own check
+
+def test_the_check_passes_at_the_limit_and_fails_just_past_it():
+    assert settle.judge({"tt": 62.5, "ss_hot": 40.0}, 62.5) == []
+    assert settle.judge({"tt": 40.0, "ss_hot": 62.51}, 62.5) == ["ss_hot: settle_ns 62.510 ns past 62.5 ns"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_check_names_the_worst_corner_first_in_both_orders(order):
+    results = dict([("tt", 70.0), ("ss_hot", 80.0), ("ff_cold", 50.0)][::order])
+    assert settle.judge(results, 62.5) == ["ss_hot: settle_ns 80.000 ns past 62.5 ns",
+                                           "tt: settle_ns 70.000 ns past 62.5 ns"]
+
+
+def test_the_check_fails_a_corner_without_a_figure_and_an_empty_run():
+    assert settle.judge({"tt": 40.0, "ss_hot": None}, 62.5) == ["ss_hot: no figure"]
+    assert settle.judge({"tt": float("nan")}, 62.5) == ["tt: no figure"]
+    assert settle.judge({}, 62.5) == ["no corner was run"]
