@@ -737,9 +737,20 @@ The settle bench
 benches/settle.sp simulates 7.8 us a run: six pixels, each with its cycle 7 stretched by 300 ns. It
 has no XSPICE device, so it keeps the default trtol, and it runs at reltol 1e-4, since it resolves
 1 mV of a 1 V step. Its four rows (integrator_settling and integrator_settling_in_phase, at three
-corners and over 30 samples at tt) share 33 runs, and the ota_tail_halved fault reruns the
-three-corner row on a faulty and a clean copy, 6 runs more. That is 304 us a CI run, against the 66
-and 12 us the plan allowed for settle and its fault with runs of 2 us. The plan's runs of 2 us would
+corners and over 30 samples at tt) share 33 runs, and the ota_tail_halved fault's command, ``make
+settle-check``, runs the bench at the three corners on a faulty and a clean copy, 6 runs more. That
+is 304 us a CI run, against the 66 and 12 us the plan allowed for settle and its fault with runs of
+2 us.
+
+The fault was first a [[fault]] with fails = "spec:integrator_settling". signoff 1.6c ran its faulty
+copy with ``--only =spec --items=integrator_settling``, the row's 3 runs, but its clean copy with
+``--only =spec --items=`` and no item, that is every row of the specification at ``-j 2``. In the run
+of commit 23bba41 the clean copy had gone past the settle bench's three corners into its samples when
+it was stopped. The whole specification took 3172 s on 8 cores in the CI run of commit 60420a6, so
+on 2 it would take about three hours, past the 120 minutes of CI. ``make settle-check``
+(menos.settle.check) stands in: the settle bench at the row's corners, each held to the row's
+62.5 ns. The faulty copy gave 55.8, 71.6 and 42.9 ns at tt, ss_hot and ff_cold (in that run of
+23bba41), so the check fails it at ss_hot. The plan's runs of 2 us would
 hold one step each; the bench needs six pixels of 1.3 us for the three steps of each modulator.
 
 Measured on commit 9677b56, this Intel Xeon at 2.0 GHz with 8 cores, eight ngspice runs sharing it:

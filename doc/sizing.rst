@@ -566,9 +566,11 @@ The fault ota_tail_halved halves the tail width in cells/ota_sizes.toml, which b
 netlist and its layout read, and its build renders and redraws every cell that holds the HG OTA.
 With the sized switches, the switch sizer's report predicts 70.9, 79.7 and 63.4 ns at tt, ss_hot
 and ff_cold against the 62.5 ns of the integrator_settling row, so the row should catch it at every
-corner. The prediction reads 16% long at ff_cold and takes the extracted parasitics, while the row
-runs on the schematic until the channel is drawn, so the bench may pass the fault at ff_cold. The
-row fails as soon as one corner fails. The result of ``signoff run``
+corner. The prediction takes the extracted parasitics, while the row runs on the schematic until
+the channel is drawn. On the schematic the faulty copy settles in 55.8, 71.6 and 42.9 ns, so it
+fails the row at ss_hot only (and the project's 59 ns row at ss_hot too). The fault is held by ``make
+settle-check``, the settle bench at the row's three corners against its limit, in place of a fault
+on the row itself (doc/ci_budget.rst, The settle bench). The result of ``signoff run``
 is in doc/ci_budget.rst.
 
 Sizing of the comparator

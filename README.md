@@ -72,7 +72,9 @@ schematic channel at tt and checks every step of the G trim bank (under a minute
 lists every node without a DC path in the state each bench starts from, and fails on any.
 benches/settle.sp, the settle bench, is generated: `python3 -m menos.settle --write` rewrites it
 from the specification and the [trim] table, and `signoff sim signoff/channel.toml settle
---schematic` runs it. `python3 -m menos.settling_tail --corner NAME` shows how much of each cycle's input charge the HG
+--schematic` runs it. `make settle-check` runs it at the integrator_settling row's three corners on
+the schematic and fails past the row's limit (the halved-tail fault's test, a few minutes).
+`python3 -m menos.settling_tail --corner NAME` shows how much of each cycle's input charge the HG
 integrator takes at a corner, and `python3 -m menos.xtrtol` runs the conversion bench at trtol 1
 and with `set xtrtol=7` at the three corners and reports whether they agree (doc/ci_budget.rst).
 
