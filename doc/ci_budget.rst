@@ -744,13 +744,13 @@ is 304 us a CI run, against the 66 and 12 us the plan allowed for settle and its
 
 The fault was first a [[fault]] with fails = "spec:integrator_settling". signoff 1.6c ran its faulty
 copy with ``--only =spec --items=integrator_settling``, the row's 3 runs, but its clean copy with
-``--only =spec --items=`` and no item, that is every row of the specification at ``-j 2``. In the run
-of commit 23bba41 the clean copy had gone past the settle bench's three corners into its samples when
+``--only =spec --items=`` and no item, that is every row of the specification at ``-j 2``. In the
+run of ``signoff run signoff/channel.toml --only faults`` on commit 606eaaa the clean copy had gone past the settle bench's three corners into its samples when
 it was stopped. The whole specification took 3172 s on 8 cores in the CI run of commit 60420a6, so
 on 2 it would take about three hours, past the 120 minutes of CI. ``make settle-check``
 (menos.settle.check) stands in: the settle bench at the row's corners, each held to the row's
-62.5 ns. The faulty copy gave 55.8, 71.6 and 42.9 ns at tt, ss_hot and ff_cold (in that run of
-23bba41), so the check fails it at ss_hot. The plan's runs of 2 us would
+62.5 ns. The faulty copy gave 55.8, 71.6 and 42.9 ns at tt, ss_hot and ff_cold in that run, so the
+check fails it at ss_hot. The plan's runs of 2 us would
 hold one step each; the bench needs six pixels of 1.3 us for the three steps of each modulator.
 
 Measured on commit 9677b56, this Intel Xeon at 2.0 GHz with 8 cores, eight ngspice runs sharing it:
