@@ -750,7 +750,9 @@ it was stopped. The whole specification took 3172 s on 8 cores in the CI run of 
 on 2 it would take about three hours, past the 120 minutes of CI. ``make settle-check``
 (menos.settle.check) stands in: the settle bench at the row's corners, each held to the row's
 62.5 ns. The faulty copy gave 55.8, 71.6 and 42.9 ns at tt, ss_hot and ff_cold in that run, so the
-check fails it at ss_hot. The plan's runs of 2 us would
+check fails it at ss_hot. ``signoff run signoff/channel.toml --only faults`` on commit ce6974c, with the
+fault on ``make settle-check``, caught all four faults in 363 s, the clean copy's check at 35.0,
+42.9 and 31.8 ns and the faulty one's past the row at ss_hot (71.6 ns). The plan's runs of 2 us would
 hold one step each; the bench needs six pixels of 1.3 us for the three steps of each modulator.
 
 Measured on commit 9677b56, this Intel Xeon at 2.0 GHz with 8 cores, eight ngspice runs sharing it:
