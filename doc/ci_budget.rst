@@ -856,7 +856,7 @@ were made on 2026-12-20 on the same kind of machine, on the commits they name.
 In the run of commit 60420a6 pytest took 542 s on 8 workers (1171 passed, 6 listed misses),
 the spec check 3172 s and the fault check 221 s. Every row item on the schematic was met, the 33
 conversion runs among them with no abort: the settle rows at 35.0, 42.9 and 31.8 ns at the three
-corners and 33.1 to 42.9 ns over 30 samples, the supply current 319 to 339 uA and error_pct_fs
+corners and 33.1 to 42.9 ns over 30 samples, the supply current 300 to 352 uA and error_pct_fs
 0.03 to 0.06%. The spec check took 18 minutes more than in the run of 2819299: the settle bench's
 33 runs at about 150 CPU s each, and the conversion runs on the wider switches and OTAs. The run
 failed on the fault check, since the ota_tail_halved patch gave a finger width of 13.875 um, off
