@@ -1095,7 +1095,8 @@ and fails the run.
 
 The deck simulates 7.8 us. On this machine (Intel Xeon at 2.0 GHz) one run of the schematic takes
 145 to 165 CPU s, 19 to 21 s per simulated us, and one with the modulators extracted about 450 s
-(doc/ci_budget.rst, The settle bench).
+(``python3 -m menos.settle --run``, with and without ``--extracted``, at commit 9677b56, eight runs
+sharing the machine; doc/ci_budget.rst, The settle bench).
 
 With the sized switches and OTAs, ``python3 -m menos.settle --run --corner tt,ss_hot,ff_cold`` gave
 on the schematic and with ``--extracted`` on the channel with both modulators as extracted ("rc"), at

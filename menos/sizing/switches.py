@@ -1,12 +1,4 @@
-"""Sizing of the modulators' switches and clock inverters from the switch tables.
-
-Each switch path of the integration and sampling phases is an RC in series with its capacitors:
-the top plate switch with C_s + C_dac, and each bottom plate switch with its own capacitor. The
-time constant of a phase is the charge-weighted mean of its two branches (the first moment of the
-charge that reaches the summing node), and it adds to the OTA's closed-loop tau in the linear part
-of the settling. The sizer widens the switch that buys the most time per um of gate until every
-path at every corner stays within tau_share of the OTA's tau.
-"""
+"""Sizing of the modulators' switches and clock inverter from the switch tables."""
 
 import math
 from dataclasses import dataclass, field
@@ -165,6 +157,10 @@ def phiab_load(table, corner, devices):
     return gates + own
 
 
+# Each phase's charge passes a bottom plate switch and the top plate switch in series with its
+# capacitor; the phase's time constant is the charge-weighted mean of its two branches, and it adds
+# to the OTA's closed-loop tau. The sizer widens the group that buys the most per um2 of gate until
+# every path at every corner is within tau_share of that tau.
 class SwitchSizer:
     def __init__(self, spec: Spec, switch_tables, ota_taus, gains):
         """ota_taus holds the closed-loop tau of each OTA at each corner, {modulator: {corner: s}}."""
