@@ -1437,9 +1437,11 @@ TopMetal2 lines of the two nets run side by side over each column. It holds vcm 
 ground while the top plates sample and nothing once top and sum are joined, so it moves only the
 modulator's offset, which the per-modulator fit takes out.
 
-The extracted trim bits weigh 1 : 2.01 : 4.09 : 8.18 of bit 0 with their wiring, so the step from
-code 7 to 8 is 1.08 LSB, inside the search's 25% step check. The trim check has not yet run on
-an extracted channel.
+In the array alone the extracted trim bits weigh 1 : 2.01 : 4.09 : 8.18 of bit 0 with their
+wiring. In the extracted HG modulator the bank's switches and wiring make bit 3 heavy. The search
+on the channel with both modulators extracted reads the step from code 7 to 8 as 1.269 LSB
+(benches/ci_cost.py --extracted-channel at commit cf4f144). That is past the 25% step check, so
+the calibration refuses the trim there until the bank is redrawn.
 
 Guard rings
 ~~~~~~~~~~~
