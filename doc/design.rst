@@ -1438,10 +1438,12 @@ ground while the top plates sample and nothing once top and sum are joined, so i
 modulator's offset, which the per-modulator fit takes out.
 
 In the array alone the extracted trim bits weigh 1 : 2.01 : 4.09 : 8.18 of bit 0 with their
-wiring. In the extracted HG modulator the bank's switches and wiring make bit 3 heavy. The search
-on the channel with both modulators extracted reads the step from code 7 to 8 as 1.269 LSB
-(benches/ci_cost.py --extracted-channel at commit cf4f144). That is past the 25% step check, so
-the calibration refuses the trim there until the bank is redrawn.
+wiring. Each is the bit's cap_cmim sum plus the wiring between its plates (t0 to t3 against bs),
+read from the netlist that ``make cap-check`` extracts at commit 3cd47b6. The check prints the
+bits' sums but not that wiring. In the extracted HG modulator the bank's switches and wiring make
+bit 3 heavy. The search on the channel with both modulators extracted reads the step from code 7
+to 8 as 1.269 LSB (benches/ci_cost.py --extracted-channel at commit cf4f144). That is past the 25%
+step check, so the calibration refuses the trim there until the bank is redrawn.
 
 Guard rings
 ~~~~~~~~~~~
