@@ -15,7 +15,7 @@ PYTHON_ID := $(shell $(PYTHON) -c "import hashlib, sys; print(hashlib.sha1(sys.p
 INSTALLED := build/python/$(PYTHON_ID).installed
 TEST_INSTALLED := build/python/$(PYTHON_ID).test-installed
 
-.PHONY: all sizes trim-sizes sizing-check netlist layout layout-pictures guard-rings centroid-check cap-check vectors rtl-check logic-check trim-check settle-check dc-paths test signoff clean
+.PHONY: all sizes trim-sizes sizing-check netlist layout layout-pictures guard-rings latchup centroid-check cap-check vectors rtl-check logic-check trim-check settle-check dc-paths test signoff clean
 
 all: netlist layout
 
@@ -133,6 +133,10 @@ guard-rings: layout
 	$(PYTHON_EXE) rules/guard_rings.py --table rules/guard_rings.toml \
 	  $(foreach gds,$(DRAWN),$(addprefix --library ,$(wildcard cells/$(call cell_of,$(gds)).spice))) \
 	  $(foreach gds,$(DRAWN),$(call cell_of,$(gds))=$(gds)$(addprefix :,$(wildcard cells/$(call cell_of,$(gds)).spice)))
+
+# The kit's latch-up rules on every drawn cell with transistors, for each part of a diffusion
+latchup: layout
+	$(PYTHON_EXE) rules/latchup.py $(foreach gds,$(filter-out $(ARRAYS),$(DRAWN)),$(call cell_of,$(gds))=$(gds))
 
 # Regenerating the vectors rewrites the committed file, so it is not part of the main job
 vectors: | $(INSTALLED)

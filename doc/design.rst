@@ -1298,8 +1298,8 @@ Layout
 
 The channel's layout is drawn cell by cell with klayout.db and the kit's SG13_dev PCells, and
 each cell is signed off on its own before the level above uses it. This section holds the two
-capacitor arrays, the guard ring rule and the comparator redrawn inside its rings. The OTA's
-layout is unchanged.
+capacitor arrays, the guard ring rule, the latch-up rules, the comparator redrawn inside its rings
+and the modulator cells.
 
 Capacitor arrays
 ~~~~~~~~~~~~~~~~
@@ -1497,6 +1497,37 @@ of its own. signoff rebuilds the comparator's GDS and runs ``make guard-rings`` 
 patched copy. The patched one fails, because the only ring left around the pair is that of the
 whole n half, which also holds the latch, the drivers, the tail and the clock device. The tests
 apply it to a copy of the generator too, with a second patch that takes the OTA input pair's ring away.
+
+Latch-up ties
+~~~~~~~~~~~~~
+
+The kit's rules LU.a and LU.b allow at most 20 um from any part of P+Activ inside NWell to an
+NWell tie, and from any part of N+Activ outside NWell to a substrate tie. The kit's DRC deck flags
+only a diffusion that lies wholly out of reach, so a finger that starts beside a tap passes it
+however far it runs. rules/latchup.py judges each part. It grows every tie by a
+64-sided polygon inside the circle of the kit's distance (LU_a and LU_b of the deck's values under
+$PDK_ROOT), so a part off the axes and diagonals may be flagged up to 24 nm early but never late,
+and lists each part left outside. ``make latchup`` runs it on every drawn cell with transistors,
+and CI runs it before ``signoff run``. A missing or unreadable GDS, another top cell, a layout
+without Activ and a kit value that is no distance all fail.
+
+The OTAs and the HG switch block failed LU.b as first drawn. The n half of the OTA had a ptap
+only in the bottom rail and the input pair's ring. The tail device's fingers beside the ring reach
+31 um (HG) and 37 um (LG) above the rail, and a bias device in the band over them stands just under
+the well's ntap row, so the upper parts of both lay more than 20 um from any ptap. In the HG switch
+block the upper of the two n rows reached 30 um above the vss rail, with the well's ntap row over
+it. Both generators now add ptap rows:
+
+- the OTA's n half has a ptap row under each band. The row over the ring's band is joined to the
+  vss rail by ptap uprights at both column edges, so the band stands in a ring of its own, as the
+  comparator's halves do. The band keeps 0.40 um from the uprights (pSD.j1).
+- the switch block has a ptap row between its n rows, joined to the vss rail by uprights in the
+  same way. LG has one n row and needs none.
+
+On the layouts of commit b5d192e, before the change, the rule finds 2 parts out of reach in ota,
+2 in ota_lg, 5 in modulator_hg and 2 in modulator_lg, all under LU.b. With the new rows ``make
+latchup`` passes all five cells. No cell had a part out of reach under LU.a, and the comparator,
+whose halves already stood in rings, had none under either rule.
 
 The comparator in its rings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

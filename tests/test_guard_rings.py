@@ -337,7 +337,7 @@ def test_committed_rings_pass(committed):
 
 FAULTS = [
     ("guard_ring_removed_ota.patch", "ota", ("ota", "input pair"),
-     "fail: no closed ptap ring around any of XMin1, XMin2"),
+     "fail: the closed ptap ring (0.70, 0.30)-(47.30, "),
     ("guard_ring_removed.patch", "comparator", ("comparator", "input pair"),
      "fail: the closed ptap ring (0.70, 0.30)-(47.30, "),
 ]

@@ -5,7 +5,7 @@ import pytest
 
 from menos import ROOT, sizes
 from menos.layout import ota
-from menos.layout.pcells import Canvas, LayoutError
+from menos.layout.pcells import TAP, WELL_MARGIN, Canvas, LayoutError, TapRow
 from menos.netlist import render_ota
 from menos.sizing import ota as sizer
 
@@ -126,21 +126,42 @@ def test_input_pair_alone_in_its_ring():
     assert {row.name.split("_")[0] for row in ring.devices} == {"min"}
 
 
+def band_above(elements, part):
+    """The nearest band over the part, past the tap rows between them."""
+    return next(element for element in reversed(elements[:elements.index(part)]) if hasattr(element, "devices"))
+
+
 def test_ring_takes_the_load_beside_it_in_order():
     elements = parts(ota.SIZES)
     [ring] = [part for part in elements if getattr(part, "ring", None)]
     beside = [device.name for device in ring.beside]
     assert beside[:4] == ["mnc1", "mnm_0", "mnc2", "mtail"]
     assert ring.width <= ota.WIDTH - 2 * ota.MARGIN
-    above = elements[elements.index(ring) - 1]
+    above = band_above(elements, ring)
     assert ring.width + above.devices[0].width + ring.gap > ota.WIDTH - 2 * ota.MARGIN
+
+
+@pytest.mark.parametrize("sizes_path", [ota.SIZES, ROOT / "cells" / "ota_lg_sizes.toml"])
+def test_every_n_band_stands_on_a_ptap_row(sizes_path):
+    elements = parts(sizes_path)
+    well = next(index for index, part in enumerate(elements) if isinstance(part, TapRow) and part.kind == "ntap1"
+                and not part.rail)
+    lower = elements[well + 1:]
+    bands = [index for index, part in enumerate(lower) if hasattr(part, "devices")]
+    assert bands
+    for index in bands:
+        below = lower[index + 1]
+        assert isinstance(below, TapRow) and below.kind == "ptap1" and below.net == "vss"
+    [ring] = [part for part in lower if getattr(part, "ring", None)]
+    assert lower[lower.index(ring) - 1].closes is lower[-1]
+    assert ring.width <= ota.WIDTH - 2 * (WELL_MARGIN + TAP + ota.UPRIGHT_CLEAR)
 
 
 def test_bias_beside_the_ring_moves_out_when_too_long(cases):
     elements = parts(cases / "layout/bias_longest.toml")
     [ring] = [part for part in elements if getattr(part, "ring", None)]
     assert "mnb3" not in {device.name for device in ring.beside}
-    assert [device.name for device in elements[elements.index(ring) - 1].devices] == ["mnb3"]
+    assert [device.name for device in band_above(elements, ring).devices] == ["mnb3"]
     assert {row.name.split("_")[0] for row in ring.devices} == {"min"}
 
 

@@ -14,7 +14,7 @@ from ..spec import SpecError
 from . import cap_array, comparator, ota
 from .comparator import Reach
 from .pcells import (GRID, LINE, PAD, PITCH, TAP, VIA_HALF, WELL_MARGIN, Band, Canvas, LayoutError, Line, Mos, Pin,
-                     Stack, TapRow, snap)
+                     Stack, TapRow, snap, uprights)
 
 WIDTH = 48.0
 MARGIN = 1.0
@@ -311,11 +311,19 @@ class Modulator:
             rail_top = TapRow("ntap1", "vdd", rail=True)
             well_row = TapRow("ntap1", "vdd")
             rail_bottom = TapRow("ptap1", "vss", rail=True)
-            elements = [self.header_pads, rail_top, Columns(rows[0], spans, well="n"), well_row,
-                        *[Columns(row, spans) for row in rows[1:]], rail_bottom, self.footer_pads]
+            # a ptap row between n rows, the lowest joined to the rail by taps up both ends of the column
+            n_rows = [Columns(row, spans) for row in rows[1:]]
+            ties = [TapRow("ptap1", "vss") for _ in n_rows[1:]]
+            if ties:
+                ties[-1] = TapRow("ptap1", "vss", closes=rail_bottom)
+            lower = [n_rows[0], *[part for tie, row in zip(ties, n_rows[1:]) for part in (tie, row)]]
+            elements = [self.header_pads, rail_top, Columns(rows[0], spans, well="n"), well_row, *lower, rail_bottom,
+                        self.footer_pads]
             stack = Switches(canvas, WIDTH, elements, {}, margin=MARGIN)
             stack.run()
             self.rows = {element: origin for element, origin in zip(elements, stack.origins)}
+            if ties:
+                uprights(canvas, "ptap1", 0.0, WIDTH, self.rows[rail_bottom], self.rows[ties[-1]] + TAP)
             canvas.rect("NWell", 0, self.rows[well_row] - WELL_MARGIN, WIDTH, self.rows[rail_top] + TAP + WELL_MARGIN)
             canvas.rect("ThickGateOx", 0, stack.bottom, WIDTH, self.rows[rail_top] + TAP + WELL_MARGIN)
             self.lines = stack.lines

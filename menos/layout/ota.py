@@ -5,12 +5,13 @@ import sys
 
 from .. import ROOT, sizes
 from ..netlist import OTA_DEVICES
-from .pcells import RING, RING_CLEAR, Band, LayoutError, Mos, TapRow, command, draw
+from .pcells import RING, RING_CLEAR, TAP, WELL_MARGIN, Band, LayoutError, Mos, TapRow, command, draw
 
 WIDTH = 48.0
 MARGIN = 1.0
 GAP = 1.0
 FINGER_SPACE = 0.38      # contact and its two gate spacings between fingers of the SG13_dev MOS PCells
+UPRIGHT_CLEAR = 0.40     # a ptap upright to n diffusion, for pSD.j1 (0.40 um to a thick-oxide n gate)
 SIZES = ROOT / "cells" / "ota_sizes.toml"
 OUT = ROOT / "build" / "gds" / "ota.gds"
 CELLS = ("ota", "ota_lg")
@@ -142,17 +143,21 @@ def elements(canvas, d):
             *single(canvas, "mnb1", d["mnb1"], "vbp", "ibias", "vss", room),
             *single(canvas, "mnb2", d["mnb2"], "vbpc", "ibias", "vss", room),
             *single(canvas, "mnb3", d["mnb3"], "vbnc", "vbnc", "vss", room)]
-    ring_room = room - 2 * (RING + RING_CLEAR)
+    # the ring's band stands inside the taps that join the tap row over it to the rail
+    inside = WIDTH - 2 * (WELL_MARGIN + TAP + UPRIGHT_CLEAR)
+    ring_room = inside - 2 * (RING + RING_CLEAR)
     inputs = pair(canvas, "min", d["min"], ("f1", "f2"), ("inp", "inn"), "tail", ring_room, bottom=True)
     if len(inputs) != 1:
         raise LayoutError(f"the input pair needs {len(inputs)} rows; its ring holds one")
     beside = 0
-    while beside < len(load) and Band(inputs, ring="vss", beside=load[:beside + 1]).width <= room:
+    while beside < len(load) and Band(inputs, ring="vss", beside=load[:beside + 1]).width <= inside:
         beside += 1
-    lower = [Band(band) for band in flow(load[beside:], room)] + [Band(inputs, ring="vss", beside=load[:beside])]
+    # a ptap row under each band, the last joined to the rail by taps up both ends of the column
+    rail = TapRow("ptap1", "vss", rail=True)
+    lower = [part for band in flow(load[beside:], room) for part in (Band(band), TapRow("ptap1", "vss"))][:-1]
+    lower += [TapRow("ptap1", "vss", closes=rail), Band(inputs, ring="vss", beside=load[:beside]), rail]
 
-    return [TapRow("ntap1", "vdd", rail=True), *upper, TapRow("ntap1", "vdd"), *lower,
-            TapRow("ptap1", "vss", rail=True)]
+    return [TapRow("ntap1", "vdd", rail=True), *upper, TapRow("ntap1", "vdd"), *lower]
 
 
 def build(sizes_path=SIZES, out=OUT, cell="ota"):

@@ -80,7 +80,9 @@ and with `set xtrtol=7` at the three corners and reports whether they agree (doc
 
 `make guard-rings` runs the project's guard ring rule (rules/guard_rings.py) on every drawn cell.
 The device groups that need a ring come from rules/guard_rings.toml, which names devices of the
-schematic netlists, and the rule finds them in the GDS on its own. `make centroid-check` prints the
+schematic netlists, and the rule finds them in the GDS on its own. `make latchup` runs the kit's
+latch-up rules LU.a and LU.b (rules/latchup.py) on every drawn cell with transistors, for each part
+of a diffusion rather than each diffusion as the kit's deck does. `make centroid-check` prints the
 centroid of each capacitor group of both arrays and the error of C_s/C_f and C_dac/C_f under a linear
 gradient, and fails past its tolerance. `make cap-check` has signoff extract the arrays and compares
 each group's extracted capacitance with a hand calculation from the drawn MIM. `make
@@ -122,11 +124,11 @@ signoff/channel.toml (the comparator's) name all three corners and take 30 sampl
 | cells/ | the sizes files and the sized netlists generated from them |
 | benches/ | ngspice decks for signoff with their post scripts, the XSPICE logic, and the CI cost probe |
 | rtl/ | the channel logic in Verilog and its Icarus testbench |
-| rules/ | the guard ring rule and its table of device groups |
+| rules/ | the guard ring rule and its table of device groups, and the latch-up rules |
 | signoff/ | channel.toml, the locked limits copy, pending |
 | doc/ | design review, sizing, CI budget |
 | tests/ | pytest suites, tests/cases (inputs we wrote), tests/faults (planted bugs) |
 
 CI runs `.ci/run`, which builds every netlist and layout from source, runs `make test`, `make
-guard-rings` and `make centroid-check`, runs `signoff run signoff/channel.toml` whole and prints
-signoff/pending.
+guard-rings`, `make latchup` and `make centroid-check`, runs `signoff run signoff/channel.toml`
+whole and prints signoff/pending.
