@@ -1504,19 +1504,16 @@ Latch-up ties
 The kit's rules LU.a and LU.b allow at most 20 um from any part of P+Activ inside NWell to an
 NWell tie, and from any part of N+Activ outside NWell to a substrate tie. The kit's DRC deck flags
 only a diffusion that lies wholly out of reach, so a finger that starts beside a tap passes it
-however far it runs. rules/latchup.py judges each part. It grows every tie by a
-64-sided polygon inside the circle of the kit's distance (LU_a and LU_b of the deck's values under
-$PDK_ROOT), so a part off the axes and diagonals may be flagged up to 24 nm early but never late,
-and lists each part left outside. ``make latchup`` runs it on every drawn cell with transistors,
-and CI runs it before ``signoff run``. A missing or unreadable GDS, another top cell, a layout
-without Activ and a kit value that is no distance all fail.
+however far it runs. rules/latchup.py judges each part. It grows every tie by a 64-sided polygon
+inside the circle of the kit's distance (LU_a and LU_b of the deck's values under $PDK_ROOT), so a
+part off the axes and diagonals may be flagged up to 24 nm early but never late, and it lists each
+part left outside. ``make latchup`` runs it on every drawn cell with transistors, and CI runs it
+before ``signoff run``. A missing or unreadable GDS, another top cell, a layout without Activ and a
+kit value that is no distance all fail.
 
-The OTAs and the HG switch block failed LU.b as first drawn. The n half of the OTA had a ptap
-only in the bottom rail and the input pair's ring. The tail device's fingers beside the ring reach
-31 um (HG) and 37 um (LG) above the rail, and a bias device in the band over them stands just under
-the well's ntap row, so the upper parts of both lay more than 20 um from any ptap. In the HG switch
-block the upper of the two n rows reached 30 um above the vss rail, with the well's ntap row over
-it. Both generators now add ptap rows:
+The tail device's fingers beside the OTA's input ring reach 31 um (HG) and 37 um (LG) above the
+vss rail, and the HG switch block's upper n row 31 um, so the rail alone is not enough. The
+generators add ptap rows:
 
 - the OTA's n half has a ptap row under each band. The row over the ring's band is joined to the
   vss rail by ptap uprights at both column edges, so the band stands in a ring of its own, as the
@@ -1524,10 +1521,7 @@ it. Both generators now add ptap rows:
 - the switch block has a ptap row between its n rows, joined to the vss rail by uprights in the
   same way. LG has one n row and needs none.
 
-On the layouts of commit b5d192e, before the change, the rule finds 2 parts out of reach in ota,
-2 in ota_lg, 5 in modulator_hg and 2 in modulator_lg, all under LU.b. With the new rows ``make
-latchup`` passes all five cells. No cell had a part out of reach under LU.a, and the comparator,
-whose halves already stood in rings, had none under either rule.
+``make latchup`` at commit 5a6a3e6 passes all five cells under both rules.
 
 The comparator in its rings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1574,10 +1568,11 @@ shares are 160 less the 9 clock inverter and bias devices of the channel, split 
 the netlist counts of the first drawing (80 and 67): 82 for HG and 69 for LG. tests/test_layout_modulator.py holds a count at the
 share (drawn) and one past it (refused) for both.
 
-``signoff run signoff/channel.toml --only drc,lvs,pex`` passes DRC, LVS and extraction (parasitics
-"rc") of both, and of every other drawn cell, at commit 75284f0, with the switches and OTAs sized
-for the settle bench (doc/sizing.rst, Switches). The switch rows are taller than before, since the
-widest switches take fingers of up to 12 um:
+``signoff run signoff/channel.toml --only drawn`` passes DRC, LVS and extraction (parasitics "rc")
+of both, and of every other drawn cell, at commit 5a6a3e6, with the switches and OTAs sized for the
+settle bench (doc/sizing.rst, Switches) and the ptap rows of the latch-up rules (Latch-up ties,
+above). The switch rows are taller than at first, since the widest switches take fingers of up to
+12 um. The resistors are those of signoff's extracted netlist:
 
 .. list-table::
    :header-rows: 1
@@ -1588,27 +1583,27 @@ widest switches take fingers of up to 12 um:
      - share
      - extracted wiring
    * - modulator_hg
-     - 48.00 x 282.23
+     - 48.00 x 284.82
      - 81
      - 82
-     - 1173 fF, 813 resistors
+     - 1179 fF, 806 resistors
    * - modulator_lg
-     - 48.00 x 241.52
+     - 48.00 x 242.81
      - 68
      - 69
-     - 971.9 fF, 542 resistors
+     - 964.4 fF, 534 resistors
    * - ota (HG)
-     - 48.00 x 82.70
+     - 48.00 x 84.00
      - 39
      -
-     - 359.3 fF
+     - 361.4 fF
    * - ota_lg
-     - 48.00 x 87.25
+     - 48.00 x 88.55
      - 34
      -
-     - 365.4 fF
+     - 356.9 fF
 
-The modulators together are 523.75 um high, so the channel will not meet its stretch row of
+The modulators together are 527.63 um high, so the channel will not meet its stretch row of
 500 um. At commit 267f2ed, before the settle bench, they were 48.00 x 258.62 and 48.00 x 217.06 um
 with 67 and 58 transistors.
 
