@@ -35,11 +35,12 @@ def run(*cells, kit=KIT):
 
 
 def draw(folder, shapes, name="case"):
-    """A GDS of boxes in um on the rule's layers, with the top cell named name."""
+    """A GDS of boxes in um, or polygons, on the rule's layers, with the top cell named name."""
     layout = db.Layout()
     top = layout.create_cell(name)
-    for layer, box in shapes:
-        top.shapes(layout.layer(*rule.LAYERS[layer])).insert(db.DBox(*box))
+    for layer, shape in shapes:
+        top.shapes(layout.layer(*rule.LAYERS[layer])).insert(shape if isinstance(shape, db.DPolygon)
+                                                              else db.DBox(*shape))
     path = folder / f"{name}.gds"
     layout.write(str(path))
     return f"{name}={path}"
@@ -97,6 +98,22 @@ def test_the_nearer_tap_decides_in_either_order(tmp_path, left, right, passes):
         folder.mkdir()
         code, output = run(draw(folder, order))
         assert (code == 0) == passes, output
+
+
+def ring(x0, y0, x1, y1, width):
+    """A polygon with a hole, as a merged guard ring is."""
+    polygon = db.DPolygon(db.DBox(x0, y0, x1, y1))
+    polygon.insert_hole(db.DBox(x0 + width, y0 + width, x1 - width, y1 - width))
+    return polygon
+
+
+@pytest.mark.parametrize("end, passes", [(20.0, True), (21.0, True), (21.02, False)])
+def test_a_ring_reaches_inward_from_its_inner_edges(tmp_path, end, passes):
+    # a 1 um ring around a 60 um hole; the diffusion at mid-height is 29 um from the top and bottom
+    shapes = [("Activ", ring(0, 0, 62, 62, 1)), ("pSD", ring(-0.03, -0.03, 62.03, 62.03, 1.06)),
+              ("Activ", (2, 30, end, 31))]
+    code, output = run(draw(tmp_path, shapes))
+    assert (code == 0) == passes, output
 
 
 @pytest.mark.parametrize("end, passes", [(21.0, True), (21.01, False)])

@@ -136,9 +136,10 @@ def test_ring_takes_the_load_beside_it_in_order():
     [ring] = [part for part in elements if getattr(part, "ring", None)]
     beside = [device.name for device in ring.beside]
     assert beside[:4] == ["mnc1", "mnm_0", "mnc2", "mtail"]
-    assert ring.width <= ota.WIDTH - 2 * ota.MARGIN
+    inside = ota.WIDTH - 2 * (WELL_MARGIN + TAP + ota.UPRIGHT_CLEAR)
+    assert ring.width <= inside
     above = band_above(elements, ring)
-    assert ring.width + above.devices[0].width + ring.gap > ota.WIDTH - 2 * ota.MARGIN
+    assert ring.width + above.devices[0].width + ring.gap > inside
 
 
 @pytest.mark.parametrize("sizes_path", [ota.SIZES, ROOT / "cells" / "ota_lg_sizes.toml"])
@@ -154,7 +155,6 @@ def test_every_n_band_stands_on_a_ptap_row(sizes_path):
         assert isinstance(below, TapRow) and below.kind == "ptap1" and below.net == "vss"
     [ring] = [part for part in lower if getattr(part, "ring", None)]
     assert lower[lower.index(ring) - 1].closes is lower[-1]
-    assert ring.width <= ota.WIDTH - 2 * (WELL_MARGIN + TAP + ota.UPRIGHT_CLEAR)
 
 
 def test_bias_beside_the_ring_moves_out_when_too_long(cases):
