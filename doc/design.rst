@@ -1506,14 +1506,16 @@ NWell tie, and from any part of N+Activ outside NWell to a substrate tie. The ki
 only a diffusion that lies wholly out of reach, so a finger that starts beside a tap passes it
 however far it runs. rules/latchup.py judges each part. It grows every tie by a 64-sided polygon
 inside the circle of the kit's distance (LU_a and LU_b of the deck's values under $PDK_ROOT), so a
-part off the axes and diagonals may be flagged up to 24 nm early but never late, and it lists each
-part left outside. ``make latchup`` runs it on every drawn cell with transistors, and CI runs it
-before ``signoff run``. A missing or unreadable GDS, another top cell, a layout without Activ and a
-kit value that is no distance all fail.
+part off the axes and diagonals may be flagged up to 20 um (1 - cos(pi/64)), about 24 nm, early
+but never late, and it lists each part left outside. ``make latchup`` runs it on every drawn cell
+with transistors, and CI runs it before ``signoff run``. A missing or unreadable GDS, another top
+cell, a layout without Activ and a kit value that is no distance all fail. A cell with no
+diffusion of a rule's kind prints so for that rule and is not failed by it.
 
-The tail device's fingers beside the OTA's input ring reach 31 um (HG) and 37 um (LG) above the
-vss rail, and the HG switch block's upper n row 31 um, so the rail alone is not enough. The
-generators add ptap rows:
+Read off the Activ and pSD shapes of the GDS that ``make layout`` builds at commit 5a6a3e6 (by a
+short script that is not committed), the tail device's fingers beside the OTA's input ring reach
+31 um (HG) and 37 um (LG) above the vss rail, and the HG switch block's upper n row 31 um, so the
+rail alone is not enough. The generators add ptap rows:
 
 - the OTA's n half has a ptap row under each band. The row over the ring's band is joined to the
   vss rail by ptap uprights at both column edges, so the band stands in a ring of its own, as the
